@@ -1,0 +1,48 @@
+.subckt errant_delay_cell INP INN OUTP OUTN VBN VBP VCTRL BAND3 BAND2 BAND1 BAND0 VDD VSS
+* pair and tail
+Ntail TAIL VBN VSS VSS nmos_lvt l=20n nfin=96 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ 1.1 mA at tt from the replica
+Nin_p OUTN INP TAIL VSS nmos_lvt l=20n nfin=72 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ steers the whole tail with 0.4 V of swing
+Nin_n OUTP INN TAIL VSS nmos_lvt l=20n nfin=72 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ matches nin_p
+
+* symmetric loads, fixed pair at vbp
+Nfix_p OUTP VBP VDD VDD pmos_lvt l=20n nfin=72 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ lvt near its zero-tc bias, keeps the corner spread low
+Ndio_p OUTP OUTP VDD VDD pmos_lvt l=20n nfin=72 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ matches nfix_p for a symmetric load
+Nfix_n OUTN VBP VDD VDD pmos_lvt l=20n nfin=72 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nfix_p
+Ndio_n OUTN OUTN VDD VDD pmos_lvt l=20n nfin=72 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as ndio_p
+
+* control pair
+Nctl_p OUTP VCTRL VDD VDD pmos_slvt l=20n nfin=10 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ slvt for a straight tuning curve, near 30% span a band
+Nctl_n OUTN VCTRL VDD VDD pmos_slvt l=20n nfin=10 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nctl_p
+
+* band bank, band bit high adds capacitance
+* the fixed part sets the fastest band, because the stage alone would run near 40 GHz
+Cfix_p OUTP VSS {57f*cscale}
+Cb0_p OUTP SW0_P {16f*cscale}
+Cb1_p OUTP SW1_P {32f*cscale}
+Cb2_p OUTP SW2_P {64f*cscale}
+Cb3_p OUTP SW3_P {128f*cscale}
+Nsw0_p SW0_P BAND0 VSS VSS nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ 1 kohm, 16 ps with its capacitor
+Nsw1_p SW1_P BAND1 VSS VSS nmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ fins follow the weight
+Nsw2_p SW2_P BAND2 VSS VSS nmos_rvt l=20n nfin=24 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ fins follow the weight
+Nsw3_p SW3_P BAND3 VSS VSS nmos_rvt l=20n nfin=48 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ fins follow the weight
+Cfix_n OUTN VSS {57f*cscale}
+Cb0_n OUTN SW0_N {16f*cscale}
+Cb1_n OUTN SW1_N {32f*cscale}
+Cb2_n OUTN SW2_N {64f*cscale}
+Cb3_n OUTN SW3_N {128f*cscale}
+Nsw0_n SW0_N BAND0 VSS VSS nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nsw0_p
+Nsw1_n SW1_N BAND1 VSS VSS nmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nsw1_p
+Nsw2_n SW2_N BAND2 VSS VSS nmos_rvt l=20n nfin=24 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nsw2_p
+Nsw3_n SW3_N BAND3 VSS VSS nmos_rvt l=20n nfin=48 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nsw3_p
+
+* wire load
+Cw_tail TAIL 0 {cwire}
+Cw_sw0_p SW0_P 0 {cwire}
+Cw_sw1_p SW1_P 0 {cwire}
+Cw_sw2_p SW2_P 0 {cwire}
+Cw_sw3_p SW3_P 0 {cwire}
+Cw_sw0_n SW0_N 0 {cwire}
+Cw_sw1_n SW1_N 0 {cwire}
+Cw_sw2_n SW2_N 0 {cwire}
+Cw_sw3_n SW3_N 0 {cwire}
+.ends errant_delay_cell

@@ -1,0 +1,27 @@
+.subckt errant_replica_bias VCTRL EN VBN VBP VDD VSS
+* half cell at half size, input held on
+Nrtail RTAIL VBN VSS VSS nmos_lvt l=20n nfin=48 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ half of ntail
+Nrin REP VDD RTAIL VSS nmos_lvt l=20n nfin=36 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ half of nin_p
+Nrfix REP VBP VDD VDD pmos_lvt l=20n nfin=36 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ half of nfix_p
+Nrdio REP REP VDD VDD pmos_lvt l=20n nfin=36 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ half of ndio_p
+Nrctl REP VCTRL VDD VDD pmos_slvt l=20n nfin=5 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ half of nctl_p
+
+* amplifier, holds rep at vbp
+Natail ATAIL VBP VDD VDD pmos_slvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ slvt for headroom under a 0.3 V input at 0.665 V
+Namp_rep AMIR REP ATAIL VDD pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ pmos pair for the low input level
+Namp_ref VBN VBP ATAIL VDD pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ matches namp_rep
+Nmirror_in AMIR AMIR VSS VSS nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ mirror load, sets the loop above 1 GHz
+Nmirror_out VBN AMIR VSS VSS nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ matches nmirror_in
+
+* enable, low pulls vbn down and stops the ring
+Nen_p ENB EN VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ static inverter
+Nen_n ENB EN VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ static inverter
+Noff VBN ENB VSS VSS nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ outruns the amplifier's 50 ua
+
+* wire load
+Cw_rtail RTAIL 0 {cwire}
+Cw_rep REP 0 {cwire}
+Cw_atail ATAIL 0 {cwire}
+Cw_amir AMIR 0 {cwire}
+Cw_enb ENB 0 {cwire}
+.ends errant_replica_bias

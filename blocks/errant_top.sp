@@ -1,0 +1,32 @@
+* errant analog loop
+
+.subckt errant_top REF N4 N3 N2 N1 N0 BAND3 BAND2 BAND1 BAND0 ICODE5 ICODE4 ICODE3 ICODE2 ICODE1 ICODE0
++ FORCE VSEL1 VSEL0 RSTB EN CLKOUT FB VDD VSS
+
+Xpfd REF FB RSTB UP UPB DN DNB VDD VSS errant_pfd
+Xcp UP UPB DN DNB ICODE5 ICODE4 ICODE3 ICODE2 ICODE1 ICODE0 IREF EN VCTRL VDD VSS errant_cp
+Xbias EN FORCE IREF VBP VMID VCALLO VCALHI VDD VSS errant_bias
+Xcal VCTRL VZ VMID VCALLO VCALHI VSEL1 VSEL0 FORCE VDD VSS errant_calswitch
+Xfilter VCTRL VZ VDD errant_filter
+Xvco VCTRL BAND3 BAND2 BAND1 BAND0 EN VBP OUTP OUTN VDD VSS errant_vco
+
+* one buffer for the serializer, one for the divider
+Xclkout OUTP OUTN CLKOUT VDD VSS errant_buffer
+Xclkdiv OUTP OUTN CKDIV VDD VSS errant_buffer
+Xdiv CKDIV N4 N3 N2 N1 N0 FB VDD VSS errant_divider
+
+Cw_up UP 0 {cwire}
+Cw_upb UPB 0 {cwire}
+Cw_dn DN 0 {cwire}
+Cw_dnb DNB 0 {cwire}
+Cw_iref IREF 0 {cwire}
+Cw_vctrl VCTRL 0 {cwire}
+Cw_vz VZ 0 {cwire}
+Cw_vbp VBP 0 {cwire}
+Cw_vmid VMID 0 {cwire}
+Cw_vcallo VCALLO 0 {cwire}
+Cw_vcalhi VCALHI 0 {cwire}
+Cw_outp OUTP 0 {cwire}
+Cw_outn OUTN 0 {cwire}
+Cw_ckdiv CKDIV 0 {cwire}
+.ends errant_top

@@ -1,0 +1,115 @@
+import math
+
+import numpy
+import pytest
+
+from model import measure
+
+
+def square(period, delay, stop, points=40001, rise=20e-12, vdd=0.7):
+    time = numpy.linspace(0, stop, points)
+    phase = numpy.mod(time - delay + rise / 2, period)
+    value = numpy.clip(phase / rise, 0, 1) - numpy.clip((phase - period / 2) / rise, 0, 1)
+    return time, vdd * value
+
+
+def test_rising_crossings_of_a_known_clock():
+    time, value = square(4e-9, 1e-9, 40e-9)
+    edges = measure.crossings(time, value, 0.35)
+    assert len(edges) == 10
+    assert numpy.allclose(numpy.diff(edges), 4e-9, atol=1e-13)
+    assert edges[0] == pytest.approx(1e-9, abs=2e-12)
+
+
+def test_falling_edges_are_not_rising_edges():
+    time, value = square(4e-9, 1e-9, 40e-9)
+    falling = measure.crossings(time, value, 0.35, rising=False)
+    assert falling[0] == pytest.approx(3e-9, abs=2e-12)
+
+
+def test_offset_sign_lagging_feedback_is_positive():
+    reference = numpy.arange(10) * 4e-9
+    times, found = measure.offsets(reference, reference + 30e-12, 4e-9)
+    assert len(times) == 10
+    assert numpy.allclose(found, 30e-12)
+    _, leading = measure.offsets(reference, reference - 30e-12, 4e-9)
+    assert numpy.allclose(leading, -30e-12)
+
+
+def test_lock_error_takes_the_largest_of_the_last_cycles_in_either_order():
+    values = numpy.zeros(40)
+    values[-5], values[-20] = 12e-12, -18e-12
+    assert measure.lock_error(values) == pytest.approx(18e-12)
+    values[-5], values[-20] = -18e-12, 12e-12
+    assert measure.lock_error(values) == pytest.approx(18e-12)
+    values[0] = 400e-12
+    assert measure.lock_error(values) == pytest.approx(18e-12)
+
+
+def test_lock_error_needs_32_cycles():
+    with pytest.raises(measure.MeasureError):
+        measure.lock_error(numpy.zeros(31))
+
+
+def damped(step=400e-12, overshoot=0.25, cycles=200, period=4e-9, tau=60e-9, offset=3e-12):
+    times = numpy.arange(cycles) * period
+    frequency = 1 / tau
+    response = step * numpy.exp(-times / tau) * (numpy.cos(2 * math.pi * frequency * times))
+    return times, response + offset
+
+
+def test_overshoot_and_settling_of_a_known_response():
+    times, values = damped()
+    shoot = measure.overshoot_pct(times, values, 0)
+    grid = numpy.arange(200) * 4e-9
+    expected = -numpy.min(numpy.exp(-grid / 60e-9) * numpy.cos(2 * math.pi * grid / 60e-9)) * 100
+    assert shoot == pytest.approx(expected, rel=1e-4)
+    assert 40 < shoot < 70
+    settle = measure.settling_time(times, values, 0, 20e-12)
+    assert 100e-9 < settle < 300e-9
+    slower = measure.settling_time(times, values, 0, 10e-12)
+    assert slower > settle
+
+
+def test_step_of_either_sign_gives_the_same_overshoot():
+    times, values = damped()
+    assert measure.overshoot_pct(times, -values, 0) == pytest.approx(measure.overshoot_pct(times, values, 0))
+
+
+def test_unsettled_response_is_an_error():
+    times, values = damped(tau=2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(times, values, 0, 1e-12)
+
+
+def test_percent_error_is_relative_to_the_reference():
+    assert measure.percent_error(110, 100) == pytest.approx(10)
+    assert measure.percent_error(100, 110) == pytest.approx(100 / 11)
+    with pytest.raises(measure.MeasureError):
+        measure.percent_error(1, 0)
+
+
+def test_spur_from_a_known_ripple():
+    time = numpy.arange(0, 200e-9, 1e-12)
+    amplitude = 100e-6
+    ripple = 0.3 + amplitude * numpy.sin(2 * math.pi * 250e6 * time + 0.3) + 50e-6 * numpy.sin(2 * math.pi * 500e6 * time)
+    assert measure.tone_amplitude(time, ripple, 250e6, 32) == pytest.approx(amplitude, rel=1e-3)
+    expected = 20 * math.log10(4.75e9 * amplitude / 250e6 / 2)
+    assert measure.spur_dbc(time, ripple, 250e6, 4.75e9) == pytest.approx(expected, abs=0.05)
+    assert measure.spur_dbc(time, ripple, 250e6, 2 * 4.75e9) == pytest.approx(expected + 6.02, abs=0.05)
+
+
+@pytest.mark.parametrize("time, value", [
+    ([0.0], [0.0]),
+    ([0.0, 1.0, 0.5], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0, 2.0], [0.0, float("nan"), 1.0]),
+    ([0.0, 1.0], [0.0, 1.0, 2.0]),
+])
+def test_garbled_waveforms_are_refused(time, value):
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(time, value, 0.5)
+
+
+def test_missing_edges_are_refused():
+    with pytest.raises(measure.MeasureError):
+        measure.offsets([], [1e-9], 4e-9)

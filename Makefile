@@ -29,3 +29,7 @@ clean:
 plots:
 	$(PYTHON) model/plots.py build/signoff/errant.sim.ring/spec/ring/tt/ring_table.json \
 		build/signoff/errant.sim.loop/spec/loop/tt/loop.json doc
+
+# pump current over 30 mismatch seeds at ICODE 16, outside the sign-off run
+pump-mismatch:
+	$(PYTHON) benches/pump_mismatch.py $(CORNER) 30 16 build/pump_mismatch/$(CORNER)

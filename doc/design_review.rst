@@ -74,8 +74,9 @@ check that covers it, does not exist yet, and the item stands in ``signoff/pendi
      - With C1 and C2 returned to VSS, a 10 mV supply step moves the output by 207 ps at N = 19.
      - Medium
      - C1 and C2 return to VDD and the forcing voltages are ratios of VDD.
-     - ``errant_filter`` returns both capacitors to VDD. The supply step in the model and on the
-       transistor loop is not built yet.
+     - ``errant_filter`` returns both capacitors to VDD. The ring bench prints the supply pushing, 18 MHz/mV
+       at tt, because VBP is a fixed fraction of VDD and the swing moves with the supply. That part of the
+       case is still open. The supply step in the model and on the transistor loop is not built yet.
    * - DR-10
      - A differential-pair converter and the ring's offsets give 5.2 to 7.1% duty error with the
        systematic part.
@@ -114,4 +115,8 @@ check that covers it, does not exist yet, and the item stands in ``signoff/pendi
      - Medium
      - Fixed-seed mismatch on the bias and pump, the lowest and highest currents used in the bandwidth and
        phase-margin figures, and mirror mismatch as its own budget term.
-     - Not built yet (pump mismatch run and model bandwidth rows).
+     - The case holds, and is worse than stated. ``make pump-mismatch CORNER=tt`` (30 seeds of
+       ``errant_bias`` with ``errant_cp``, ICODE 16, VCTRL 0.3 V, schematic) gives a sigma of 25.7% on the
+       UP current and 30.6% on DN, from 19.7 to 62.8 µA against 40 µA nominal. The mirrors must be
+       redesigned for a larger overdrive before the bandwidth rows can hold. Still open, listed in
+       ``signoff/pending``.

@@ -40,3 +40,66 @@ Replica time constant hidden by the averaging
 Ring bench over its CPU share
    The first ring bench took 276 s a corner. Three points a band, midpoints only on the bands in use,
    per-point bounds and three measured periods brought it under 120 s.
+
+Detector
+--------
+
+Reset delay spread too wide
+   Plain LVT and SLVT inverter chains spread 1.53 to 1.75 : 1 between ss and ff, and the wire load widened
+   it, which left almost no margin in the 50 to 80 ps window. Ratioed stages (an LVT NMOS against an
+   always-on RVT PMOS load) bring the spread to about 1.27 : 1.
+
+Reset delay off centre
+   The first sizing gave 74.7 ps at ss and 59.2 ps at ff. A 1-fin NMOS in the first even stage moved it to
+   72.2 and 56.7 ps. Weakening the even-stage PMOS made the delay longer, because the rising edge of those
+   stages is part of the delay.
+
+No operating point at -40 °C
+   The detector's DC operating point ends in NaN at -40 °C with gmin and source stepping alike. Benches of
+   the detector alone start from ``uic`` with RSTB held low for the first 0.5 ns.
+
+Buffer and divider
+------------------
+
+Charge sharing in the 2/3 cell
+   With the clock PMOS on the supply side, the stack node and its wire load shared charge into the sense node
+   during the high phase, and the second cell made 24 ps glitches instead of dividing. The clock PMOS now sits
+   next to the sense node.
+
+Lost counts at a low input frequency
+   With LVT devices, N = 31 at ss failed at 0.6 GHz, because dynamic nodes leak at 125 °C during long clock
+   phases. The cell is all RVT, counts at 0.3 GHz and still reaches 13.5 GHz at ss.
+
+No operating point for the divider
+   The TSPC nodes have only leakage paths at DC, so the divider's operating point does not converge at tt or
+   ff. Every deck that holds the divider starts from ``uic``, with the supplies and the filter given.
+
+Converter latched at 0.1 V input
+   The cross-coupled pair had as many fins as the input inverter. The input inverter has 2 fins and the cross
+   pair 1-fin RVT devices.
+
+Buffer duty 48.3% at ss
+   The output driver had equal NMOS and PMOS fins. A 6n/9p driver after a 2n/3p stage gives 50.0 to 50.3%.
+
+Closed loop
+-----------
+
+Lone feedback edge before the first reference edge
+   The first behavioural loop ran the detector from time zero, so the first FB edge set DN for 4 ns and
+   charged C2 by 0.16 V before REF arrived. The detector is held in reset until half a period before the first
+   REF edge.
+
+Control voltage moved by the supply at start
+   With ``uic``, C1 and C2 kept their initial charge while VDD rose from 0 V, so VCTRL started 0.7 V above its
+   preset. Decks that start from ``uic`` give the supplies in ``.ic`` too.
+
+Settling run held to a 2 ps step
+   ngspice takes the print step as its largest time step when none is given, so the first settling run crept
+   along at 2 ps and took 5.8 s a nanosecond. An oscillator made of XSPICE events added a forced step at every
+   ring edge. The ring and divider are now one analog phase integrator at f/N, and the step limit is given
+   separately.
+
+Newton stalls at a REF edge under a long step
+   With a 5 ps or longer step limit, the settling run stopped with "Timestep too small" just after a REF edge,
+   at a time that moved with the integration method and the source shape. A 3 ps limit ran a 110 ns test at tt
+   through, and the bench repeats a run once at half the step limit if ngspice stops this way.

@@ -163,8 +163,11 @@ def wires(*nets):
     return "\n".join(f"cw_{net} {net} 0 {{cwire}}" for net in nets)
 
 
-def settling_deck(start, vdd, includes, output):
-    """Detector, pump, bias, forcing switches and filter in transistors, ring and divider behavioural."""
+def settling_deck(start, vdd, includes, output, step=3e-12):
+    """Detector, pump, bias, forcing switches and filter in transistors, ring and divider behavioural.
+
+    The detector has no DC operating point at -40 C, so the run starts from uic with the supply, the
+    filter and the phase given, and the detector held in reset until the bias has settled."""
     ring, phase = oscillator(start, vdd, "fb_source", inverted=True)
     return "\n".join([
         "errant settling run, behavioural ring and divider",
@@ -183,17 +186,17 @@ def settling_deck(start, vdd, includes, output):
         ring,
         "rfb_source fb_source fb_input 100",
         f"xfb_driver 0 vdd fb_input fb {KIT_INVERTER}",
-        f".ic v(vctrl)={start.vctrl} v(vz)={start.vctrl} v(phase)={phase}",
+        f".ic v(vdd)={vdd} v(vctrl)={start.vctrl} v(vz)={start.vctrl} v(phase)={phase}",
         ".options method=gear",
         spice.control([
-            f"tran 10p {start.stop:.6e} 0 5p",
+            f"tran 10p {start.stop:.6e} 0 {step:.3e} uic",
             f"wrdata {output} v(ref) v(fb) v(vctrl) v(vz) i(vsupply)",
         ]),
         ".end",
     ])
 
 
-def transistor_deck(start, vdd, includes, output, vz, release, lead=0.0, stop=None):
+def transistor_deck(start, vdd, includes, output, vz, release, lead=0.0, stop=None, step=2e-12):
     """The whole analog loop in transistors, started with VCTRL and VZ at their locked values.
 
     The detector is held in reset until release, and REF rising edges fall at first_edge + k periods, less
@@ -222,8 +225,37 @@ def transistor_deck(start, vdd, includes, output, vz, release, lead=0.0, stop=No
         f".ic v(vdd)={vdd} v(vdrive)={vdd} v(xtop.vctrl)={start.vctrl} v(xtop.vz)={vz}",
         ".options method=gear",
         spice.control([
-            f"tran 10p {stop:.6e} 0 2p uic",
+            f"tran 10p {stop:.6e} 0 {step:.3e} uic",
             f"wrdata {output} v(ref) v(fb) v(xtop.vctrl) i(vsupply) v(clkout)",
+        ]),
+        ".end",
+    ])
+
+
+def pump_gain_deck(start, vdd, includes, output, offset, step=3e-12, cycles=4):
+    """Detector and pump into VCTRL held at its preset value, with FB offset seconds behind REF."""
+    feedback = replace(start, step=0.0, first_edge=start.first_edge + offset)
+    reference_start = replace(start, step=0.0)
+    stop = start.first_edge + cycles * PERIOD
+    return "\n".join([
+        "errant detector and pump gain",
+        *(f".include {path}" for path in includes),
+        ".param mismatch=0",
+        f"vsupply vdd 0 {vdd}",
+        f"vcontrol vctrl 0 {start.vctrl}",
+        driver("ref", "ref", vdd, source=reference(reference_start, vdd, "ref_source", inverted=True, cycles=cycles + 1)),
+        driver("fb", "fb", vdd, source=reference(feedback, vdd, "fb_source", inverted=True, cycles=cycles + 1)),
+        driver("rstb", "rstb", vdd, source=reset_release(start, vdd, "rstb_source", inverted=True)),
+        static_inputs(vdd, icode=(start.icode, 6), en=1, force=0),
+        "xpfd ref fb rstb up upb dn dnb vdd 0 errant_pfd",
+        "xcp up upb dn dnb icode5 icode4 icode3 icode2 icode1 icode0 iref en vctrl vdd 0 errant_cp",
+        "xbias en force iref vbp vmid vcallo vcalhi vdd 0 errant_bias",
+        wires("ref", "fb", "rstb", "up", "upb", "dn", "dnb", "iref", "vbp", "vmid", "vcallo", "vcalhi"),
+        ".options method=gear",
+        spice.control([
+            f"tran 10p {stop:.6e} 0 {step:.3e} uic",
+            f"meas tran charge integ i(vcontrol) from={stop - 2 * PERIOD:.6e} to={stop:.6e}",
+            "print charge",
         ]),
         ".end",
     ])

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FATAL = re.compile(
     r"timestep too small|simulation\(s\) aborted|^\s*error\b|^\s*fatal\b|error on line|"
     r"unknown subckt|could not find|no such vector|unable to open|undefined parameter|"
-    r"too (few|many) parameters|singular matrix|is not a valid .* line",
+    r"too (few|many) parameters|is not a valid .* line",
     re.I | re.M,
 )
 

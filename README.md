@@ -19,7 +19,39 @@ the detector wrongly nor slip a cycle.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (hand-written netlists of ASAP7 devices, with the estimated wire
+load on every local net); nothing is extracted yet. The ring rows come from the ring bench
+(`signoff sim signoff/errant.toml ring --corner C`). The loop rows come from the loop bench, whose runs are
+described under "Closed loop".
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Band margin, worst N (%) | 27.2 | 18.7 | 34.7 | ≥ 10 | ring bench |
+| Kvco at the lock points (GHz/V) | 2.19 to 4.38 | 1.95 to 2.76 | 2.24 to 4.82 | 1.5 to 5 (plan) | ring bench |
+| Ring range, all bands (GHz) | 1.46 to 7.48 | 1.09 to 5.23 | 2.27 to 11.75 | | ring bench |
+| Replica-bias pole (MHz) | 1253 | 989 | 1460 | ≥ 200 (plan) | ring bench |
+LOOP_ROWS
+
+Rows of the specification that have no bench yet (loop bandwidth, phase margin, lock time, jitter, upsets,
+duty cycle, the logic and its flow) are listed in `signoff/pending` with the part that is missing.
+
+## Closed loop
+
+The loop bench (`benches/loop.py`) starts the loop at N = 19 from a preset band, pump code and control
+voltage, and steps the reference phase by 400 ps. The whole loop in transistors costs about 13 CPU seconds
+for each simulated nanosecond, so a settled run of 400 ns or more would take well over 30 minutes a corner.
+The bench therefore uses the specification's two-run method, and each figure names its run:
+
+| Run | What is in transistors | What it shows |
+|---|---|---|
+| ring fit | the ring, at five VCTRL points of the preset band | the band holding 4.75 GHz, the frequency table, Kvco and the preset VCTRL |
+| pump gain fit | detector, pump and bias, with VCTRL held at its preset | the charge per cycle with REF 100 ps ahead of FB and behind it, so the pump gain that the behavioural loop uses |
+| behavioural loop | nothing but the filter | the model's step response, from the same start |
+| settling run | detector, pump, bias, forcing switches, filter and the kit input drivers; ring and divider are a phase integrator fitted to the ring fit at that corner | `lock_error_ps` over the last 32 of 100 reference cycles, the step response, `spur_dbc` from the control-voltage ripple and the fitted Kvco |
+| transistor run | everything, `errant_top` | ten reference cycles started in lock with REF 30 ps ahead: the division count, the sign of the correction and `power_mw` |
+
+The pump code is the one that puts the loop's crossover at 6.3 MHz with the fitted Kvco, as the gain trim
+will. `overshoot_error_pct` and `settling_error_pct` compare the behavioural loop with the settling run.
 
 ## Running
 

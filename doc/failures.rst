@@ -81,6 +81,40 @@ Converter latched at 0.1 V input
 Buffer duty 48.3% at ss
    The output driver had equal NMOS and PMOS fins. A 6n/9p driver after a 2n/3p stage gives 50.0 to 50.3%.
 
+Pump, bias and forcing switches
+-------------------------------
+
+Bias amplifier offset
+   With an SLVT pair and stacked diode loads, the pair had about 30 mV of drain-source voltage at ss, which
+   gave a 12 mV offset and IREF 9% high. An RVT pair, which lifts the tail, with 1-fin stacked loads brings
+   the offset to 2.3 mV or less.
+
+Follower starved at the top of the window
+   With a 1x tail and a 48-fin pair, the dummy node rose to 0.69 V at ff with code 63 and UP alone on, and
+   the PMOS sources collapsed. A 128-fin SLVT pair and a tail that grows with the code hold it.
+
+Follower power
+   A tail of 6 fins a code unit drew 312 µA at code 16. Two fins a unit bring the pump to 155 µA.
+
+No operating point at -40 °C in unused bits
+   The node between two off devices in each stack had too little conductance to solve at -40 °C. Only the
+   rail-side device is now gated by the code, which moved the ss mismatch by less than 1%.
+
+Forcing switches at slow-cold
+   A NAND decode stack node and the floating ladder (FORCE low) stopped convergence. The decode is a mux tree
+   of transmission gates, and the ladder rests at VSS with no bottom switch.
+
+Disabled bias at -40 °C
+   The IREF node was held only by off devices. An IREF pull-down was added.
+
+Disabled pump at -40 °C
+   The pump with EN low still has no DC operating point at -40 °C without ``rshunt=1e10``. It converges at
+   125 °C and when reached by a transient from the enabled state. This is open.
+
+Gate capacitors dropped
+   MOS capacitors on the PMOS bias and on IREF cut the switching kicks from 17 to 4 mV, but gave
+   singular-matrix warnings at their inner nodes, so they were left out.
+
 Closed loop
 -----------
 
@@ -98,6 +132,15 @@ Settling run held to a 2 ps step
    along at 2 ps and took 5.8 s a nanosecond. An oscillator made of XSPICE events added a forced step at every
    ring edge. The ring and divider are now one analog phase integrator at f/N, and the step limit is given
    separately.
+
+Transistor ring slower than its fit
+   The first transistor run ran 1.35% slow in its first cycle, because the bias generator set VBP at 0.430 of
+   VDD while the ring was fitted with 0.425. The bias divider now gives 0.425.
+
+Behavioural loop against the settling run
+   With the ideal pump current (ICODE x 2.5 µA), the behavioural loop's overshoot and settling time were 21%
+   and 20% away from the settling run at tt. The loop bench now fits the detector and pump gain at the preset
+   VCTRL, which gives 38.5 µA at code 17 and brings both within 17% on that run.
 
 Newton stalls at a REF edge under a long step
    With a 5 ps or longer step limit, the settling run stopped with "Timestep too small" just after a REF edge,

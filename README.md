@@ -53,6 +53,32 @@ The bench therefore uses the specification's two-run method, and each figure nam
 The pump code is the one that puts the loop's crossover at 6.3 MHz with the fitted Kvco, as the gain trim
 will. `overshoot_error_pct` and `settling_error_pct` compare the behavioural loop with the settling run.
 
+## Blocks
+
+Each block is one subcircuit in `blocks/`. Leaf blocks hold ASAP7 devices, and resistors and capacitors only
+where the plan puts them (the filter, the bias resistors, the ring's band bank and the buffer's coupling).
+Every local net carries the `cwire` estimate, and every device draws its own threshold offset when a bench
+sets `mismatch=1`.
+
+| Block | Ports | Devices | Design |
+|---|---|---|---|
+| `errant_pfd` | REF FB RSTB UP UPB DN DNB VDD VSS | 286 | three copies of static master-slave UP and DN flip-flops, a voter and a 57 to 72 ps ratioed reset delay per copy, voted outputs |
+| `errant_cp` | UP UPB DN DNB ICODE5..0 IREF EN VCTRL VDD VSS | 132 | current steering, 2.5 µA a code unit, dummy node held at VCTRL by a follower, PMOS bias matched to a replica at VCTRL |
+| `errant_filter` | VCTRL VZ VDD | R1, C1, C2 | 4 kΩ, 25 pF and 1 pF, both capacitors to VDD |
+| `errant_calswitch` | VCTRL VZ VMID VCALLO VCALHI VSEL1 VSEL0 FORCE VDD VSS | 22 | tap mux and RVT force switches on VCTRL and VZ |
+| `errant_bias` | EN FORCE IREF VBP VMID VCALLO VCALHI VDD VSS | 21 | IREF = 0.25 VDD / R, VBP = 0.425 VDD, a ladder on only while FORCE is high |
+| `errant_delay_cell` | INP INN OUTP OUTN VBN VBP VCTRL BAND3..0 VDD VSS | 17 | NMOS pair and tail, a VBP load pair beside the VCTRL pair, binary band capacitors |
+| `errant_replica_bias` | VCTRL EN VBN VBP VDD VSS | 13 | half-size replica and amplifier setting VBN |
+| `errant_vco` | VCTRL BAND3..0 EN VBP OUTP OUTN VDD VSS | parent | four delay cells and the replica |
+| `errant_buffer` | INP INN OUT VDD VSS | 14 | AC-coupled self-biased inverters merged by a weak cross pair |
+| `errant_div23`, `errant_divext` | CKIN MODIN P CKOUT MODOUT VDD VSS; MODIN EXTEND MODOUT VDD VSS | 30, 6 | TSPC 2/3 cell, all RVT, and the range-extension gate |
+| `errant_divider` | CKIN N4..0 FB VDD VSS | parent | four 2/3 cells, N = 8 to 31 |
+| `errant_top` | REF N4..0 BAND3..0 ICODE5..0 FORCE VSEL1 VSEL0 RSTB EN CLKOUT FB VDD VSS | parent | the analog loop |
+
+The ring's VBP comes from the bias generator, so `errant_vco` has a VBP port. The forcing voltages reach
+`errant_calswitch` as three taps, and VSEL selects one inside it. Benches drive REF and every logic input
+through a kit inverter (`INVx2_ASAP7_75t_R`) from a source with 20 ps edges.
+
 ## Running
 
 The main job is the closed loop at the typical corner, which prints the lock figures:

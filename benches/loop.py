@@ -167,7 +167,10 @@ def main():
     change = float(waves["vctrl"][span][-1] - waves["vctrl"][span][0])
     power = -float(numpy.mean(waves["supply"][span])) * vdd
     simulated = PRE_RUN + stop
-    correct = int(min(counts) == max(counts) == start.divide and change < 0)
+    # the right sign moves VCTRL against the phase error: up (slower ring) while FB leads
+    correct = int(min(counts) == max(counts) == start.divide and change * numpy.mean(offsets) < 0)
+    locked_edges = feedback[feedback >= locked.first_edge - loop.PERIOD / 2]
+    fit_error = (loop.PERIOD / (locked_edges[1] - locked_edges[0]) - 1) * 100
 
     print(f"band = {band}")
     print(f"icode = {start.icode}")
@@ -188,6 +191,7 @@ def main():
     print(f"transistor_first_offset_ps = {offsets[0] * 1e12:.2f}")
     print(f"transistor_last_offset_ps = {offsets[-1] * 1e12:.2f}")
     print(f"transistor_check = {correct}")
+    print(f"transistor_fit_error_pct = {fit_error:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"ring_fit_cpu_s = {ring_cpu:.1f}")
     print(f"settling_cpu_s = {settling_cpu:.1f}")

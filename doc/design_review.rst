@@ -28,8 +28,10 @@ check that covers it, does not exist yet, and the item stands in ``signoff/pendi
        from N = 10 at ff.
      - High
      - 1.8 to 7.0 GHz at tt in 16 bands. The divider counts to 1.2 times the fastest band.
-     - Ring bench ``band_margin_pct`` at tt, ss and ff. The crossings (slow-cold, fast-hot at low supply)
-       and a divider bench of its highest input frequency are not built yet.
+     - Ring bench ``band_margin_pct``: 27.2, 18.7 and 34.7% at tt, ss and ff. The ring measured -27% at ss
+       and +55% at ff, more than the planned ±30%, so the bank spans 1.46 to 7.48 GHz at tt. The crossings
+       (slow-cold, fast-hot at low supply) and a divider bench of its highest input frequency are not built
+       yet.
    * - DR-3
      - With 8 µA pump steps the codes in use are 2 to 17, so one step is 6 to 50% and fc leaves
        4 to 10 MHz after rounding.
@@ -42,8 +44,9 @@ check that covers it, does not exist yet, and the item stands in ``signoff/pendi
      - At ss, the half-period sampling delay and a 100 MHz replica pole leave 44° of phase margin.
      - High
      - C2 = 1.0 pF, a replica-bias loop of at least 200 MHz, both terms in the model's equations.
-     - ``errant_filter`` carries C2 = 1.0 pF. The replica-pole fit, the phase-margin row and the loop run
-       at ss against the model are not built yet.
+     - ``errant_filter`` carries C2 = 1.0 pF. The ring bench steps VCTRL by 20 mV and fits the replica
+       pole: 1253, 989 and 1460 MHz at tt, ss and ff. The loop bench runs at ss against the behavioural
+       loop. The phase-margin row and the pole in the model's equations are not built yet.
    * - DR-5
      - The count window closes on the REF edge that the locked FB edge sits on, so counts read 63 to 65
        at random and loss of lock fires in lock.

@@ -133,14 +133,16 @@ Settling run held to a 2 ps step
    ring edge. The ring and divider are now one analog phase integrator at f/N, and the step limit is given
    separately.
 
-Transistor ring slower than its fit
+Transistor ring away from its fit
    The first transistor run ran 1.35% slow in its first cycle, because the bias generator set VBP at 0.430 of
-   VDD while the ring was fitted with 0.425. The bias divider now gives 0.425.
+   VDD while the ring was fitted with 0.425. The bias divider now gives 0.425, and the ring runs 0.8 to 1.3%
+   fast instead, because the fit loads each output with 1 fF where the loop has two buffers. This is open.
 
 Behavioural loop against the settling run
    With the ideal pump current (ICODE x 2.5 µA), the behavioural loop's overshoot and settling time were 21%
    and 20% away from the settling run at tt. The loop bench now fits the detector and pump gain at the preset
-   VCTRL, which gives 38.5 µA at code 17 and brings both within 17% on that run.
+   VCTRL (38.5 µA at code 17 at tt). That brings the overshoot within 20% at every corner, but the settling
+   time is still 22.2% off at tt and 21.0% at ff in the ``.ci/run`` run of commit db05488. This is open.
 
 Newton stalls at a REF edge under a long step
    With a 5 ps or longer step limit, the settling run stopped with "Timestep too small" just after a REF edge,

@@ -30,7 +30,25 @@ described under "Closed loop".
 | Kvco at the lock points (GHz/V) | 2.19 to 4.38 | 1.95 to 2.76 | 2.24 to 4.82 | 1.5 to 5 (plan) | ring bench |
 | Ring range, all bands (GHz) | 1.46 to 7.48 | 1.09 to 5.23 | 2.27 to 11.75 | | ring bench |
 | Replica-bias pole (MHz) | 1253 | 989 | 1460 | ≥ 200 (plan) | ring bench |
-LOOP_ROWS
+| Preset band, ICODE, VCTRL | 3, 17, 0.288 V | 0, 27, 0.332 V | 7, 18, 0.289 V | | loop bench, ring fit |
+| Lock error, last 32 cycles (ps) | 17.4 | 18.9 | 16.8 | ≤ 25 | loop bench, settling run |
+| Reference spur (dBc) | -65.7 | -64.3 | -71.8 | ≤ -32 | loop bench, settling run ripple × fitted Kvco |
+| Overshoot after the 400 ps step (%) | 16.8 | 13.1 | 19.2 | | loop bench, settling run |
+| Settling to 20 ps (ns) | 234 | 226 | 190 | | loop bench, settling run |
+| Model against settling run, overshoot (%) | 16.7 | 17.5 | 19.8 | ≤ 20 | loop bench, behavioural loop and settling run |
+| Model against settling run, settling time (%) | 22.2 | 8.8 | 21.0 | ≤ 20 (unmet, pending) | loop bench, behavioural loop and settling run |
+| Division count in lock | 19 | 19 | 19 | 19 | loop bench, transistor run |
+| VCTRL move in ten cycles (mV), against the phase error | +13.0 | +13.3 | +18.3 | right sign | loop bench, transistor run |
+| Transistor ring against its fit (%) | +1.1 | +0.8 | +1.3 | | loop bench, transistor run |
+| Power at 4.75 GHz (mW) | 3.85 | 2.68 | 5.97 | ≤ 20 at tt | loop bench, transistor run |
+| Whole transistor loop, estimated CPU (min) | 74 | 71 | 75 | | loop bench, transistor run rate × 412 ns |
+
+The loop figures are from a `.ci/run` run of commit db05488 on an 8-core machine. The division count, the
+sign of the VCTRL move and the fit error were read from that run's transistor waveforms with the bench's
+present code.
+In the transistor run FB starts 30 ps behind REF, but the transistor ring runs about 1% faster than its fit
+(the fit loads each ring output with 1 fF in place of the two buffers), so FB leads after a few cycles and the
+loop raises VCTRL to slow the ring. That is the right sign for the error that was there.
 
 Rows of the specification that have no bench yet (loop bandwidth, phase margin, lock time, jitter, upsets,
 duty cycle, the logic and its flow) are listed in `signoff/pending` with the part that is missing.
@@ -38,8 +56,9 @@ duty cycle, the logic and its flow) are listed in `signoff/pending` with the par
 ## Closed loop
 
 The loop bench (`benches/loop.py`) starts the loop at N = 19 from a preset band, pump code and control
-voltage, and steps the reference phase by 400 ps. The whole loop in transistors costs about 13 CPU seconds
-for each simulated nanosecond, so a settled run of 400 ns or more would take well over 30 minutes a corner.
+voltage, and steps the reference phase by 400 ps. The whole loop in transistors costs about 11 CPU seconds
+for each simulated nanosecond (the transistor run), so a settled run of 412 ns would take about 75 CPU
+minutes a corner, well over the specification's 30 minutes.
 The bench therefore uses the specification's two-run method, and each figure names its run:
 
 | Run | What is in transistors | What it shows |

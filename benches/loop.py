@@ -72,6 +72,14 @@ def preset_band(found, folder, target_ghz):
     return best, window, curves[best]
 
 
+def right_sign(change, offsets):
+    """Whether VCTRL moved against the phase error: up (a slower ring) while FB leads, down while it lags."""
+    offsets = numpy.asarray(offsets, dtype=float)
+    if offsets.size == 0 or not numpy.all(numpy.isfinite(offsets)) or not math.isfinite(change):
+        raise measure.MeasureError("need finite offsets and a finite VCTRL change")
+    return bool(change * numpy.mean(offsets) < 0)
+
+
 def divider_counts(time, waves, vdd, after):
     """Output clock cycles between successive FB rising edges from after on."""
     feedback = measure.crossings(time, waves["fb"], vdd / 2)
@@ -167,8 +175,7 @@ def main():
     change = float(waves["vctrl"][span][-1] - waves["vctrl"][span][0])
     power = -float(numpy.mean(waves["supply"][span])) * vdd
     simulated = PRE_RUN + stop
-    # the right sign moves VCTRL against the phase error: up (slower ring) while FB leads
-    correct = int(min(counts) == max(counts) == start.divide and change * numpy.mean(offsets) < 0)
+    correct = int(min(counts) == max(counts) == start.divide and right_sign(change, offsets))
     locked_edges = feedback[feedback >= locked.first_edge - loop.PERIOD / 2]
     fit_error = (loop.PERIOD / (locked_edges[1] - locked_edges[0]) - 1) * 100
 

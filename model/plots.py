@@ -16,14 +16,16 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 def tuning_curves(record, path):
     figure, axes = plt.subplots(figsize=(5.5, 4), dpi=100)
-    for band, curve in sorted(record["ghz"].items(), key=lambda item: int(item[0])):
-        axes.plot(record["vctrl"], curve, marker=".", linewidth=1, label=band if int(band) % 3 == 0 else None)
+    bands = sorted(record["ghz"].items(), key=lambda item: int(item[0]))
+    for band, curve in bands:
+        colour = plt.cm.viridis(int(band) / max(1, len(bands) - 1))
+        axes.plot(record["vctrl"], curve, marker=".", linewidth=1, color=colour, label=band)
     for divide in range(10, 20):
         axes.axhline(divide * 0.25, color="grey", linewidth=0.4)
     axes.set_xlabel("VCTRL (V)")
     axes.set_ylabel("ring frequency (GHz)")
     axes.set_title(f"Tuning curves, {record['corner']} (schematic, ring bench)")
-    axes.legend(title="band", fontsize=7)
+    axes.legend(title="band", fontsize=6, ncol=2, loc="upper right")
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

@@ -20,9 +20,9 @@ the detector wrongly nor slip a cycle.
 ## Results
 
 Every figure below is from the schematic (hand-written netlists of ASAP7 devices, with the estimated wire
-load on every local net); nothing is extracted yet. The ring rows come from the ring bench
-(`signoff sim signoff/errant.toml ring --corner C`). The loop rows come from the loop bench, whose runs are
-described under "Closed loop".
+load on every local net); nothing is extracted yet. Every figure is from a `.ci/run` run of commit db05488
+on an 8-core machine. The ring rows come from the ring bench, the loop rows from the loop bench, whose runs
+are described under "Closed loop".
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -30,6 +30,7 @@ described under "Closed loop".
 | Kvco at the lock points (GHz/V) | 2.19 to 4.38 | 1.95 to 2.76 | 2.24 to 4.82 | 1.5 to 5 (plan) | ring bench |
 | Ring range, all bands (GHz) | 1.46 to 7.48 | 1.09 to 5.23 | 2.27 to 11.75 | | ring bench |
 | Replica-bias pole (MHz) | 1253 | 989 | 1460 | ≥ 200 (plan) | ring bench |
+| Supply pushing (MHz/mV) | 18.2 | 12.3 | 20.8 | | ring bench (open, see `signoff/pending`) |
 | Preset band, ICODE, VCTRL | 3, 17, 0.288 V | 0, 27, 0.332 V | 7, 18, 0.289 V | | loop bench, ring fit |
 | Lock error, last 32 cycles (ps) | 17.4 | 18.9 | 16.8 | ≤ 25 | loop bench, settling run |
 | Reference spur (dBc) | -65.7 | -64.3 | -71.8 | ≤ -32 | loop bench, settling run ripple × fitted Kvco |
@@ -43,10 +44,8 @@ described under "Closed loop".
 | Power at 4.75 GHz (mW) | 3.85 | 2.68 | 5.97 | ≤ 20 at tt | loop bench, transistor run |
 | Whole transistor loop, estimated CPU (min) | 74 | 71 | 75 | | loop bench, transistor run rate × 412 ns |
 
-The loop figures are from a `.ci/run` run of commit db05488 on an 8-core machine. The division count, the
-sign of the VCTRL move and the fit error were read from that run's transistor waveforms with the bench's
-present code.
-In the transistor run FB starts 30 ps behind REF, but the transistor ring runs about 1% faster than its fit
+The division count, the sign of the VCTRL move and the fit error were read from that run's transistor
+waveforms with the bench's present code. In the transistor run FB starts 30 ps behind REF, but the transistor ring runs about 1% faster than its fit
 (the fit loads each ring output with 1 fF in place of the two buffers), so FB leads after a few cycles and the
 loop raises VCTRL to slow the ring. That is the right sign for the error that was there.
 

@@ -114,7 +114,8 @@ The tests and the whole sign-off run:
     make check
 
 `make check` runs the unit tests of the measurement code (pytest) and then `signoff run
-signoff/errant.toml`. `signoff` is the project's sign-off tool and must be on the PATH, with ngspice 45 and
+signoff/errant.toml`. It took 36 minutes on 8 cores in the run of commit db05488, against the 30 that CI aims
+at. The loop bench is the long pole, about 33 CPU minutes a corner, most of it the settling run. `signoff` is the project's sign-off tool and must be on the PATH, with ngspice 45 and
 the ASAP7 PDK under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which `.ci/run`
 prints.

@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure met on the way to the first closed loop, with its cause and its fix. Figures are from the
-schematic benches named in each entry.
+Each failure met on the way to the first closed loop, with its cause and its fix. All figures are from the
+schematic. Where an entry names a bench or a ``.ci/run`` run, the figure comes from it. The other figures
+come from plain decks run while each block was designed, which are not kept in the repository.
 
 Ring oscillator
 ---------------

@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/errant.toml
 CORNER ?= tt
 
-.PHONY: test check loop loop-full lock-losses ring bench plots clean crossings pump-mismatch supply-step
+.PHONY: test check loop loop-full loop-cycles loop-settling lock-losses ring bench plots clean crossings pump-mismatch supply-step
 
 # unit tests of the measurement code, then the whole sign-off
 check: test
@@ -15,10 +15,18 @@ test:
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# the whole loop bench at one corner, with the gain runs, the settling run and the transistor cycles at the
-# worst seed, over an hour of CPU a corner, outside CI
+# the whole loop bench at one corner, with the transistor cycles and the settling run at the worst seed,
+# about an hour of CPU a corner, outside CI
 loop-full:
 	ERRANT_LOOP_FULL=1 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop-full/$(CORNER)
+
+# the loop bench with free runs and the ten transistor cycles at the worst seed, but no settling run
+loop-cycles:
+	ERRANT_LOOP_CYCLES=1 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop-cycles/$(CORNER)
+
+# the loop bench with the settling run and the model comparison at the worst seed, but no transistor cycles
+loop-settling:
+	ERRANT_LOOP_SETTLING=1 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop-settling/$(CORNER)
 
 ring:
 	signoff sim $(CONFIG) ring --corner $(CORNER)
@@ -30,10 +38,10 @@ bench:
 clean:
 	rm -rf build
 
-# datasheet plots from the last ring and loop runs at tt
+# datasheet plots from the last ring run and the last make loop-full at tt
 plots:
 	$(PYTHON) sim/plots.py build/signoff/errant.sim.ring/spec/ring/tt/ring_table.json \
-		build/signoff/errant.sim.loop/spec/loop/tt/loop.json doc
+		build/loop-full/tt/spec/loop/tt/loop.json doc
 
 # pump currents over 30 mismatch seeds and the static offset, at one corner
 pump-mismatch:

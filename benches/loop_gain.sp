@@ -11,6 +11,9 @@ errant detector and pump gain, FB a fixed offset behind REF, VCTRL held at its p
 .param period=4n first_edge=4n cycles=6 tmax=3p
 .include preset.inc
 .param release={first_edge-period/2} tstop={first_edge+cycles*period-period/4}
+* FB's first edge as one number: a B-source line gets a brace's text with each name replaced and no
+* brackets round the whole, so time-{first_edge+offset} would read time-first_edge+offset
+.param fb_first={first_edge+offset}
 .csparam tstop={tstop}
 .csparam tmax={tmax}
 .csparam before={tstop-2*period}
@@ -21,7 +24,7 @@ Vcontrol VCTRL 0 {vctrl_preset}
 
 * bench inputs
 Xref REF VDD bench_clock first={first_edge}
-Xfb FB VDD bench_clock first={first_edge+offset}
+Xfb FB VDD bench_clock first={fb_first}
 Xrstb RSTB VDD bench_release at={release}
 Xicode ICODE5 ICODE4 ICODE3 ICODE2 ICODE1 ICODE0 VDD bench_code6 value={icode}
 Xen EN VDD bench_level level=1
@@ -36,7 +39,7 @@ Xpfd REF FB RSTB UP2 UP1 UP0 UPB2 UPB1 UPB0 DN2 DN1 DN0 DNB2 DNB1 DNB0 VDD 0 err
 
 * short steps around the clock edges
 Brefphase REFPHASE 0 v=(time-{first_edge})/{period}
-Bfbphase FBPHASE 0 v=(time-{first_edge+offset})/{period}
+Bfbphase FBPHASE 0 v=(time-{fb_first})/{period}
 Xpacer REFPHASE FBPHASE step_pacer
 
 * wire loads
@@ -63,7 +66,11 @@ Cw_vcalhi VCALHI 0 {cwire}
 
 .ic v(vdd)={vdd}
 .include initial.inc
-.options method=gear
+* chgtol: ngspice's charge tolerance in the truncation error test (1e-14 C by default) is more than a fF node
+* swings, so by default the step is never shortened where the detector switches. At 1e-16 C it is: at ff a
+* gain run that stalled at the reset edge under a 20 ps limit ran through with it. KLU solves faster here
+* than the default solver, and the deck has no .noise
+.options method=gear chgtol=1e-16 klu
 
 * the charge of each of the last two REF cycles, ending a quarter period before the next edge. The run
 * starts from uic, and with some draws the pump's dummy node takes 10 ns or more to reach its level, so the

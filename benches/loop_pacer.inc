@@ -11,7 +11,8 @@
 .func pacer_bump(x, c, h) {pow(1-min(1, pow((x-c)/h, 2)), 2)}
 .func pacer_window(p) {min(1, 3*(pacer_bump(pacer_fraction(p+0.05), 0.075, 0.0533)+pacer_bump(pacer_fraction(p+0.05), 0.555, 0.023)))}
 
-.subckt step_pacer REFPHASE FBPHASE sine=22p
-Bpace pace 0 v=1.2*sin(2*pi*time/{sine})*min(1, pacer_window(v(REFPHASE))+pacer_window(v(FBPHASE)))
+* after: the pacer acts from this time on, rising over 100 ps, and from the start by default
+.subckt step_pacer REFPHASE FBPHASE sine=22p after=-1
+Bpace pace 0 v=1.2*sin(2*pi*time/{sine})*min(1, pacer_window(v(REFPHASE))+pacer_window(v(FBPHASE)))*min(1, max(0, (time-{after})/100p))
 Cpace pace 0 1p
 .ends step_pacer

@@ -71,7 +71,11 @@ Cw_vcalhi VCALHI 0 {cwire}
 * reset until the bias has settled
 .ic v(vdd)={vdd} v(vctrl)={vctrl_preset} v(vz)={vz_preset} v(fbphase)={phase_preset}
 .include initial.inc
-.options method=gear
+* chgtol: ngspice's charge tolerance in the truncation error test (1e-14 C by default) is more than a fF node
+* swings, so by default the step is never shortened where the detector switches. At 1e-16 C it is: at ff a
+* gain run that stalled at the reset edge under a 20 ps limit ran through with it. KLU solves faster here
+* than the default solver, and the deck has no .noise
+.options method=gear chgtol=1e-16 klu
 
 .save v(ref) v(fb) v(vctrl) v(vz) i(vsupply)
 .control

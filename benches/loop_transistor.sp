@@ -35,9 +35,12 @@ Xen EN VDRIVE bench_level level=1
 Xtop REF N4 N3 N2 N1 N0 BAND3 BAND2 BAND1 BAND0 ICODE5 ICODE4 ICODE3 ICODE2 ICODE1 ICODE0 FORCE VSEL1 VSEL0 RSTB EN
 + CLKOUT FB VDD 0 errant_top
 
-* short steps around the REF edges, where FB falls too once the loop is near lock
+* short steps around the REF edges, where FB falls too once the loop is near lock, from 300 ps before the
+* detector's release. Before then a run takes the same steps as a free run from the same preset, which has
+* no release, so the divider's start from uic, which differs from run to run by whole ring cycles, is the
+* free run's, and FB's edges up to the first REF edge are the free run's
 Brefphase REFPHASE 0 v=(time-{first_edge})/{period}
-Xpacer REFPHASE REFPHASE step_pacer
+Xpacer REFPHASE REFPHASE step_pacer after={release-300p}
 
 * serializer clock input
 Cserializer CLKOUT 0 8f
@@ -73,7 +76,9 @@ Ikick xtop.outn xtop.outp pulse(0 300u 10p 10p 10p 40p)
 * VBP given. VBP sits on 20 pF fed by microamps, so it must start at its operating point
 .ic v(vdd)={vdd} v(vdrive)={vdd} v(xtop.vctrl)={vctrl_preset} v(xtop.vz)={vz_preset} v(xtop.vbp)={vbp_preset}
 .include initial.inc
-.options method=gear
+* KLU solves faster here than the default solver, and the deck has no .noise. The loop decks' lower charge
+* tolerance is not used here: it shortens the step on every ring edge, and a free run took over twice as long
+.options method=gear klu
 
 .control
 set num_threads=1

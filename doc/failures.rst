@@ -242,11 +242,28 @@ Worst seed beyond the lock limit
    fix belongs in the pump's slaving amplifier.
 
 Gain runs stalled at ff
-   With the present blocks the gain runs at ff stop with a time step too small at 5.9 ns (FB's falling edge)
+   With the present blocks the gain runs at ff stopped with a time step too small at 5.9 ns (FB's falling edge)
    under a 20 ps step limit and at 16.1 ns under 4 and 3 ps, with and without mismatch, with the earlier
    pump or the earlier bias, with gmin raised, with ``rshunt`` and with the earlier pacer window (the
-   ``.ci/run`` of commit 0ac06e9 and decks by hand at ff). Under a 1 ps limit the run finishes (5.64 fC
-   at FB 100 ps early, seed 29). A 1 ps retry was added, which costs about ten CPU minutes a run.
+   ``.ci/run`` of commit 0ac06e9 and decks by hand at ff). Under a 1 ps limit the run finished (5.64 fC
+   at FB 100 ps early, seed 29). Two causes were found (next two entries); with both repaired the gain runs
+   run at every corner under the 20 ps limit.
+
+FB's pacer window 200 ps away in the gain runs
+   The gain deck placed FB's pacer window with ``v=(time-{first_edge+offset})/{period}``. ngspice's listing
+   shows that a B-source line gets the brace's text with each name replaced and no brackets round the whole,
+   so the line read ``time-(4e-9)+(-1e-10)``: the window stood 200 ps from FB's edges in both gain runs, and
+   FB's falling edge at 5.9 ns met a 20 ps step. FB's first edge is now one parameter, ``fb_first``. The ff
+   run of seed 29 then went on to 16.1 ns.
+
+Reset edge at ff under the default charge tolerance
+   At 16.1 ns the run stopped just after the reset request fell 0.42 V in one 3.2 ps step. ngspice's
+   truncation error test uses a charge tolerance of 1e-14 C, more than a node of a few fF swings, so the
+   step is never shortened where the detector switches. With ``chgtol=1e-16`` the gain runs of seed 29 at
+   ff ran through under a 20 ps limit in 140 CPU seconds a run, with 5.62 and -5.41 fC against 5.65 and
+   -5.39 fC under a 3 ps limit (249 CPU seconds). The gain and settling decks now set it. The transistor
+   deck does not, because there it shortens the step on every ring edge and a free run took more than
+   twice as long.
 
 Loop bench over its CPU share
    With the pump's offset repaired, the settling run at tt still takes 21 CPU seconds a reference cycle (553
@@ -307,6 +324,67 @@ Free-run frequency read over part of a period
    and the frequency is the mean rate between the first and last ring edge of its last 4 ns, one REF period
    with one of each window as every cycle has. A straight-line fit of the edges weighted the windows by
    where they fell in the span.
+
+Start from uic with no device charge
+   A loop deck starts from ``uic``, and the kit's OSDI devices then start with no charge: a node held by
+   device capacitance alone loses its ``.ic`` value in the first step (a node between two off NMOS, set to
+   0.4 V, read 30 nV at the first point; a node with 1 fF beside them read 0.339 V). In the whole-loop deck
+   VCTRL rose 6.6 mV over the first nanosecond at tt and relaxed toward VZ through R1 over the next ten.
+   The free runs read the ring's frequency at that raised VCTRL and corrected the preset as if the ring ran
+   at the preset, so the ten transistor cycles at tt started 0.4% fast: the offset ran from +15.8 ps to
+   -98.7 ps and the loop was still pulling in at cycle 10 (nominal draw, a run by hand). Static inputs given
+   ``.ic`` values did not help, since they lose them in the same way. Each free run now averages VCTRL over
+   the span where it reads the frequency, the next start is that VCTRL moved by the frequency error over
+   Kvco (the secant after two runs), and the cycles start with VCTRL and VZ both there.
+
+Cycles placed on another run's divider start
+   The first REF edge of the ten cycles was placed from an FB edge of the last free run. At tt and seed 16
+   the first cycle then started at -390 ps instead of 25 ps ahead of the zero-charge offset, and the loop
+   was still pulling in at cycle 10 (-7.11 ps against -7.70 ps; the check passed, with a ratio of 0.525 on
+   the last cycle). The divider starts from ``uic`` differently from run to run: the free run gave FB edges at
+   0.23, 0.67, 2.15 and 4.48 ns, the cycles run at 0.12, 1.72 and 4.05 ns, two ring cycles apart, because
+   the two runs started from different presets and took different steps under the pacer. The cycles now
+   start from the last free run's own preset, the pacer acts only from 300 ps before the detector's release,
+   and the cycles run first under the step that served the free run, so both runs take the same steps up to
+   the release and the cycles meet the free run's FB edges. Free runs stop once a run's own preset is within
+   0.1% (in frequency) of the corrected VCTRL.
+
+Seed's ring outside its band
+   At seed 29 the first free run at ss found the ring 9.2% fast (5.189 GHz at 0.336 V), and the corrections
+   asked for VCTRL of 0.571 V at ss and 0.576 V at ff, beyond the VCTRL window (0.415 and 0.485 V), where the
+   pump has no headroom. The seed's draws on the ring and the bias move the ring further than the band
+   margin allows, which in the product the band search absorbs. The free runs now take the next band,
+   as the band search would, where the corrected VCTRL leaves the window, starting where that band's fit
+   reaches the target over the seed's measured ratio.
+
+Cycles judged against the gain runs' zero-charge offset
+   With the cycles placed right, the check still printed 0 at tt and ss (seeds 16 and 29, ``make
+   loop-cycles`` on the working tree before this entry). At ss the charge a cycle fitted a zero-charge offset
+   of -0.57 ps against the gain runs' +9.39 ps: the whole loop's filter lost about 0.3 fC a cycle besides
+   the pump (0.075 fC a nanosecond between edges), which the gain deck, with VCTRL on a source, cannot see,
+   and FB comes from the divider instead of a kit inverter. As the offset neared +9.39 ps the ratios ran
+   from 1.15 to 5.7 and then turned negative. The loop's own zero-charge offset is now taken from the
+   cycles: where a line of the gain runs' pump gain through their charges crosses zero (-7.02 ps at tt
+   against -7.70 ps, -0.57 ps at ss). The cycle after the release carried +3.8 fC at tt that the devices gave
+   up after the uic start (5.3 times its expected charge, of the wrong sign), so the run holds eleven
+   cycles and judges the last ten. Near its zero-charge offset the loop's error is too small for a ratio: at
+   tt the tenth cycle's 1.4 ps read 2.16 on 0.07 fC of difference, so an error under 2 ps is held only to a
+   charge within twice that of a 2 ps error.
+
+Model started out of lock
+   The model proper started from the loop bench's preset VCTRL, where its ring, a quadratic through three
+   measured points, runs 0.6% slow at tt: before the step its offset ran from -1.7 to 62.5 ps in three
+   cycles, and the 400 ps step then overshot by 46.3% against the settling run's 17.5% (overshoot error
+   165%, ``make loop-full`` on the working tree before this entry; the settling time agreed within 15.2%).
+   The model now starts at the VCTRL where its own ring is in lock (0.2282 V against the preset 0.2345 V at
+   tt), with the same codes and step.
+
+Transistor deck at ff under a 4.2 ps step
+   At ff the whole-loop deck stopped with a time step too small within the first 0.4 ns under a 4.2 ps limit,
+   with the detector, the pump, the divider or the forcing switches taken out in turn, from an operating
+   point with ``rshunt`` instead of ``uic``, with ``trtol=1``, and, with 2 ps steps held over the first 1.2 or
+   3 ns, at 50 ps after the hold ended (free runs of seed 29 by hand). The ring bench meets the same limit at
+   ff, where the buffers' latch flips within one step. The deck runs under 2 ps at ff, twice the CPU.
 
 Logic
 -----

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
 BENCHES = ROOT / "benches"
 PERIOD = 4e-9
+REFERENCE_HZ = 1 / PERIOD
 FIRST_EDGE = 10e-9
 BITS = (5, 4, 3, 2, 1, 0)
 
@@ -296,21 +297,49 @@ def code_current(fit, code, vctrl):
     return total / 2
 
 
+def ring_vctrl(vctrls, curve, hertz):
+    """VCTRL where the model ring's quadratic through its three table points runs at hertz, inside the table.
+
+    It is the curve of model/errant_ring.va between vlow and vhigh, solved by bisection, because the ring
+    speeds up as VCTRL falls. A frequency outside the table's span raises."""
+    (low_v, mid_v, high_v), (low, mid, high) = [float(value) for value in vctrls], [float(value) for value in curve]
+
+    def frequency(v):
+        return (low * (v - mid_v) * (v - high_v) / ((low_v - mid_v) * (low_v - high_v))
+                + mid * (v - low_v) * (v - high_v) / ((mid_v - low_v) * (mid_v - high_v))
+                + high * (v - low_v) * (v - mid_v) / ((high_v - low_v) * (high_v - mid_v)))
+
+    if not frequency(high_v) <= hertz <= frequency(low_v):
+        raise ValueError(f"{hertz / 1e9:.4f} GHz is outside the model ring's table")
+    below, above = low_v, high_v
+    for _ in range(60):
+        middle = (below + above) / 2
+        if frequency(middle) > hertz:
+            below = middle
+        else:
+            above = middle
+    return (below + above) / 2
+
+
 def step_offsets(found, folder, start, pump_amps=None, max_step=2e-12):
     """The model proper from a loop bench's preset start, as REF-interval offsets from reset release.
 
     start holds divide, band, icode, vctrl, step, step_cycle and cycles. The ring, detector and pump are
     fitted at the corner for that band alone. With pump_amps, the pump is scaled to carry that current at
-    the start's code and VCTRL, so the model runs with a measured pump gain."""
+    the start's code and VCTRL, so the model runs with a measured pump gain. The model starts at the VCTRL
+    where its own ring runs at N times the reference, so that it starts in lock as the settling run does:
+    its three-point table read 0.6% slow at the loop bench's preset at tt, which drifted 21 ps a cycle
+    before the step. Returns the first REF edge, the offsets and that VCTRL."""
     from model import fits
 
     folder = Path(folder)
     fit = fits.model_fit(found, folder, bands=[start["band"]], lock_band=start["band"], lock_vctrl=start["vctrl"])
     if pump_amps is not None:
         fit = pump_scaled(fit, pump_amps / code_current(fit, start["icode"], start["vctrl"]))
+    vctrl = ring_vctrl(fit["vctrls"], fit["table"][start["band"]], start["divide"] * REFERENCE_HZ)
     run = build(folder / "model", logic=False)
     (run / "model.inc").write_text(fit_include(found, fit))
-    first, reference, feedback = step_edges(run, start["divide"], start["band"], start["icode"], start["vctrl"],
+    first, reference, feedback = step_edges(run, start["divide"], start["band"], start["icode"], vctrl,
                                             start["step"], start["step_cycle"], start["cycles"], max_step)
     _, offsets = measure.cycle_offsets(reference, feedback, first - PERIOD / 2, PERIOD, first + start["cycles"] * PERIOD)
-    return first, offsets
+    return first, offsets, vctrl

@@ -33,7 +33,7 @@ def tuning_curves(record, path):
 
 def lock_transient(record, path):
     figure, axes = plt.subplots(figsize=(5.5, 3.5), dpi=100)
-    for key, label in (("offsets_settling", "settling run (transistor detector and pump)"), ("offsets_model", "behavioural loop")):
+    for key, label in (("offsets_settling", "settling run (transistor detector and pump)"), ("offsets_model", "model, pump at the gain runs' gain")):
         offsets = [value * 1e12 for value in record[key]]
         axes.plot([cycle * 4 for cycle in range(len(offsets))], offsets, linewidth=1, label=label)
     axes.set_xlabel("time (ns)")

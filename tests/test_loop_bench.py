@@ -73,6 +73,15 @@ def test_the_error_is_taken_from_the_zero_charge_offset():
     assert passed == [False]
 
 
+def test_an_error_under_the_floor_is_held_to_a_bound_on_the_charge():
+    offsets = ZERO + numpy.array([1.4e-12, -1.0e-12, 1.4e-12, 3e-12])
+    # 2.16 times a 1.4 ps error is within twice the charge of the 2 ps floor, either sign; 5 times is not,
+    # and at 3 ps the ratio itself holds
+    charges = GAIN * numpy.array([-2.16 * 1.4e-12, -1.5e-12, -5 * 1.4e-12, -2.16 * 3e-12])
+    passed, _ = bench.corrections(charges, offsets, GAIN, ZERO)
+    assert passed == [True, True, False, False]
+
+
 @pytest.mark.parametrize("charges, offsets, gain", [
     ([], [], GAIN),
     ([1e-15, 2e-15], [1e-12], GAIN),
@@ -361,12 +370,12 @@ def test_the_free_run_reads_the_ring_over_one_whole_period(monkeypatch, tmp_path
     monkeypatch.setattr(bench, "pump_start", lambda found, folder, start: tmp_path / "pump.ic")
     monkeypatch.setattr(loop, "run_stepped", lambda *args, **kwargs: ("", 4.2e-12))
     monkeypatch.setattr(spice, "read_columns", lambda path, names: (time, waves))
-    _, ring_hz, _ = bench.free_run({"vdd": 0.7}, tmp_path, loop.Start(vz=0.3))
+    _, ring_hz, _, _ = bench.free_run({"vdd": 0.7}, tmp_path, loop.Start(vz=0.3))
     assert ring_hz == pytest.approx(average, rel=1e-4)
 
     # three quarters of a period would read the fast part as if it held for the whole cycle
     monkeypatch.setattr(bench, "FREE_WINDOW", 3e-9)
-    _, biased, _ = bench.free_run({"vdd": 0.7}, tmp_path, loop.Start(vz=0.3))
+    _, biased, _, _ = bench.free_run({"vdd": 0.7}, tmp_path, loop.Start(vz=0.3))
     assert abs(biased / average - 1) > 2e-4
 
 
@@ -381,3 +390,131 @@ def test_pump_conditions_keep_the_pump_and_bias_nodes(tmp_path):
     nodes.write_text(".ic v(vctrl) = 0.3\n")
     with pytest.raises(spice.SimulationError):
         loop.pump_conditions(nodes)
+
+
+def test_the_mean_over_a_span_of_a_known_ramp_and_step():
+    time = numpy.linspace(0, 4e-9, 401)
+    ramp = 0.2 + 1e7 * time
+    # the mean of a ramp is its middle value, also between samples
+    assert bench.mean_over(time, ramp, 1.005e-9, 3.005e-9) == pytest.approx(0.2 + 1e7 * 2.005e-9, rel=1e-9)
+    # a step at 3 ns weighs by the time on each side, not by the count of samples
+    uneven = numpy.concatenate([numpy.linspace(0, 2.999e-9, 4), numpy.linspace(3.001e-9, 4e-9, 200)])
+    level = numpy.where(uneven < 3e-9, 0.0, 1.0)
+    assert bench.mean_over(uneven, level, 0.0, 4e-9) == pytest.approx(0.25, abs=0.001)
+
+
+@pytest.mark.parametrize("begin, end", [(2e-9, 1e-9), (-1e-9, 1e-9), (1e-9, 5e-9)])
+def test_a_mean_over_a_span_outside_the_run_fails(begin, end):
+    time = numpy.linspace(0, 4e-9, 5)
+    with pytest.raises(measure.MeasureError):
+        bench.mean_over(time, numpy.ones(5), begin, end)
+
+
+def test_free_runs_correct_from_the_mean_vctrl_and_start_the_cycles_there(monkeypatch, tmp_path):
+    kvco = 4e9
+    kick = 6e-3
+
+    # the ring at its mean VCTRL, which sits a kick above the start as in the deck
+    def ring(vctrl):
+        return 4.75e9 - kvco * (vctrl - 0.2222)
+
+    starts = []
+
+    def free_run(found, folder, start, name="free"):
+        starts.append(start.vctrl)
+        mean = start.vctrl + kick
+        return numpy.array([1e-9, 5e-9]), ring(mean), 4.2e-12, mean
+
+    monkeypatch.setattr(bench, "free_run", free_run)
+    start = loop.Start(vctrl=0.2344, band=4, vco_volts=[0.15, 0.3, 0.45], vco_ghz=[5.1, 4.7, 4.3])
+    locked, runs, _, served = bench.lock_by_free_runs({"vdd": 0.7}, tmp_path, start, kvco)
+    # the first run is off by more than the limit, so a second runs at the corrected VCTRL, where the ring
+    # settles at 4.75 GHz once the kick has gone, and the cycles start from that run's own preset
+    assert starts == [0.2344, pytest.approx(0.2222)]
+    assert locked.vctrl == pytest.approx(0.2222) and locked.vz == locked.vctrl and locked.band == 4
+    assert len(runs) == 2 and runs[1][1] == pytest.approx(0.2222 + kick) and served == 4.2e-12
+
+
+def test_a_ring_too_fast_for_its_band_moves_to_the_slower_band(monkeypatch, tmp_path):
+    window = [0.15, 0.225, 0.3, 0.375, 0.45]
+    fitted = {4: [5.2, 5.0, 4.8, 4.6, 4.4], 5: [4.9, 4.7, 4.5, 4.3, 4.1]}
+    fast = 1.09
+    runs = []
+
+    # the seed's ring runs 9% above each band's fit, and its VCTRL is the start's
+    def free_run(found, folder, start, name="free"):
+        runs.append((start.band, start.vctrl))
+        hz = fast * numpy.interp(start.vctrl, window, fitted[start.band]) * 1e9
+        return numpy.array([1e-9, 5e-9]), hz, 4.2e-12, start.vctrl
+
+    monkeypatch.setattr(bench, "free_run", free_run)
+    monkeypatch.setattr(bench, "band_curve", lambda found, folder, band, volts, ghz: fitted[band])
+    start = loop.Start(vctrl=0.2875, band=4, vco_volts=window, vco_ghz=fitted[4])
+    locked, done, _, _ = bench.lock_by_free_runs({"vdd": 0.7}, tmp_path, start, 2.67e9)
+    # band 4 would need VCTRL beyond 0.45 V, so band 5, started where its fit gives 4.75 / 1.09 GHz
+    assert runs[0] == (4, 0.2875) and runs[1][0] == 5
+    assert runs[1][1] == pytest.approx(numpy.interp(-4.75 / fast, [-f for f in fitted[5]], window))
+    assert locked.band == 5 and 0.15 <= locked.vctrl <= 0.45
+    assert fast * numpy.interp(locked.vctrl, window, fitted[5]) == pytest.approx(4.75, rel=2e-3)
+
+
+def test_a_seed_preset_at_a_target_beyond_the_band_takes_the_nearer_end():
+    window, curve = [0.15, 0.3, 0.45], [5.0, 4.6, 4.2]
+    assert bench.seed_preset(window, curve, 4.8) == pytest.approx(0.225)
+    assert bench.seed_preset(window, curve, 5.5) == 0.15
+    assert bench.seed_preset(window, curve, 3.9) == 0.45
+    with pytest.raises(measure.MeasureError):
+        bench.seed_preset(window, [4.2, 4.6, 5.0], 4.8)
+    with pytest.raises(measure.MeasureError):
+        bench.seed_preset(window, curve[:2], 4.8)
+
+
+def test_the_first_reference_edge_leads_an_fb_edge_with_its_predecessor_before_the_release():
+    period = loop.PERIOD
+    # the divider's start leaves edges at 0.2, 0.7 and 2.3 ns, then runs every 4 ns
+    edges = numpy.array([0.2e-9, 0.7e-9, 2.3e-9, 4.45e-9, 8.45e-9])
+    first = bench.first_reference(edges, -7.7e-12)
+    assert first == pytest.approx(4.45e-9 + 7.7e-12 - bench.LEAD)
+    assert edges[2] < first - period / 2
+    # an edge just after the release of that choice moves the choice to the next edge
+    late = numpy.array([0.2e-9, 2.5e-9, 4.45e-9, 8.45e-9])
+    assert bench.first_reference(late, 0.0) == pytest.approx(8.45e-9 - bench.LEAD)
+    with pytest.raises(measure.MeasureError):
+        bench.first_reference(numpy.array([0.2e-9, 2.5e-9, 4.45e-9]), 0.0)
+
+
+def test_in_ci_the_bench_stops_after_the_gain_runs(monkeypatch, tmp_path, capsys):
+    start = loop.Start(band=4, icode=17, vctrl=0.2345, vco_volts=[0.15, 0.3, 0.45], vco_ghz=[5.1, 4.7, 4.3])
+    monkeypatch.delenv("ERRANT_LOOP_FULL", raising=False)
+    monkeypatch.delenv("ERRANT_LOOP_CYCLES", raising=False)
+    monkeypatch.delenv("ERRANT_LOOP_SETTLING", raising=False)
+    monkeypatch.delenv("ERRANT_SUPPLY_STEP", raising=False)
+    monkeypatch.setattr(spice, "corner", lambda: {"dir": tmp_path, "vdd": 0.7, "corner": "tt"})
+    monkeypatch.setattr(bench, "fitted_start", lambda found, folder: (start, 4.35e9))
+    monkeypatch.setattr(bench, "seed_sweep", lambda found, folder, start: (numpy.zeros(len(bench.SEEDS)), {16: 78.7e-12}))
+    monkeypatch.setattr(bench, "worst_by_gain", lambda seeds, spread, measure_seed: (16, 43.65e-6, -7.7e-12, -0.88e-12, [29, 16]))
+
+    def never(*args, **kwargs):
+        raise AssertionError("a transistor run in CI")
+
+    monkeypatch.setattr(bench, "lock_by_free_runs", never)
+    monkeypatch.setattr(bench, "settling_figures", never)
+    bench.main()
+    printed = capsys.readouterr()
+    values = dict(line.split(" = ") for line in printed.out.splitlines() if " = " in line)
+    assert values["worst_seed"] == "16" and values["seed_zero_charge_offset_ps"] == "-7.70"
+    assert values["seed_pump_gain_ua"] == "43.65" and "cpu_s" in values
+    assert "transistor_check" not in values and "lock_error_ps" not in values
+    assert "make loop-cycles" in printed.err and "make loop-settling" in printed.err
+
+
+def test_the_loop_zero_offset_of_known_cycles():
+    offsets = numpy.array([30e-12, 20e-12, 10e-12, 4e-12])
+    charges = -GAIN * (offsets - (-2e-12))
+    assert bench.loop_zero_offset(charges, offsets, GAIN) == pytest.approx(-2e-12)
+    # a leak of 0.3 fC a cycle moves it by 0.3 fC over the gain, and the sign follows the charge
+    assert bench.loop_zero_offset(charges - 0.3e-15, offsets, GAIN) == pytest.approx(-2e-12 - 0.3e-15 / GAIN)
+    with pytest.raises(measure.MeasureError):
+        bench.loop_zero_offset(charges[:2], offsets, GAIN)
+    with pytest.raises(measure.MeasureError):
+        bench.loop_zero_offset(charges, offsets, -GAIN)

@@ -92,3 +92,23 @@ def test_filter_values_follow_the_corner(tmp_path):
     netlist.write_text(".subckt f A B C\nR1 A B {4k*rscale}\n.ends\n")
     with pytest.raises(ValueError):
         equations.filter_values(netlist, 1.0, 1.0)
+
+
+def test_the_model_ring_vctrl_solves_its_quadratic_both_ways():
+    from model import loop as model_loop
+
+    vctrls = [0.15, 0.3, 0.45]
+    curve = [5.124962e9, 4.454238e9, 3.987893e9]
+    # the quadratic through the three points, written out, at the VCTRL found
+    v = model_loop.ring_vctrl(vctrls, curve, 4.75e9)
+    value = (curve[0] * (v - 0.3) * (v - 0.45) / ((0.15 - 0.3) * (0.15 - 0.45))
+             + curve[1] * (v - 0.15) * (v - 0.45) / ((0.3 - 0.15) * (0.3 - 0.45))
+             + curve[2] * (v - 0.15) * (v - 0.3) / ((0.45 - 0.15) * (0.45 - 0.3)))
+    assert value == pytest.approx(4.75e9, rel=1e-9)
+    assert v == pytest.approx(0.22815, abs=2e-5)
+    # a slower target sits at a higher VCTRL, and the table points themselves come back
+    assert model_loop.ring_vctrl(vctrls, curve, 4.2e9) > v
+    assert model_loop.ring_vctrl(vctrls, curve, curve[1]) == pytest.approx(0.3, abs=1e-9)
+    for outside in (5.2e9, 3.9e9):
+        with pytest.raises(ValueError):
+            model_loop.ring_vctrl(vctrls, curve, outside)

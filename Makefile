@@ -38,10 +38,10 @@ bench:
 clean:
 	rm -rf build
 
-# datasheet plots from the last ring run and the last make loop-full at tt
+# datasheet plots from the last ring run and the last make loop-settling at tt
 plots:
 	$(PYTHON) sim/plots.py build/signoff/errant.sim.ring/spec/ring/tt/ring_table.json \
-		build/loop-full/tt/spec/loop/tt/loop.json doc
+		build/loop-settling/tt/spec/loop/tt/loop.json doc
 
 # pump currents over 30 mismatch seeds and the static offset, at one corner
 pump-mismatch:

@@ -37,9 +37,10 @@ RESET_WIDTH = 65e-12
 CANDIDATES = 3
 
 # settling run, long enough for the tail at every corner (at tt the last 32 offsets drift 0.066 ps a cycle
-# after 120 cycles and 0.037 after 130). A run paused and resumed in ngspice stalls 4 ps after the resume, so
-# the run is never extended, and a tail that still drifts at the end leaves the lock error unprinted
-SETTLING_CYCLES = 130
+# after 120 cycles and 0.037 after 130; at ss, seed 29, still 0.135 after 130, on a tail that falls by e in
+# about 33 cycles, so 180). A run paused and resumed in ngspice stalls 4 ps after the resume, so the run is
+# never extended, and a tail that still drifts at the end leaves the lock error unprinted
+SETTLING_CYCLES = 180
 # a stall inside a pacer window does not move with the step limit between windows, so the first retry
 # changes the pacer's sine instead, which moves every offset by up to 0.5 ps at tt
 SETTLING_STEPS = ({"tmax": 40e-12}, {"tmax": 40e-12, "pace": 20e-12}, {"tmax": 3e-12})

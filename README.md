@@ -77,30 +77,27 @@ loop bench no longer reaches its settling run, so that plot has not been redrawn
 
 ## Closed loop
 
-The loop bench starts the loop at N = 19 from a preset band, pump code and control voltage, and steps the
-reference phase by 400 ps. The whole loop in transistors costs about 11 CPU seconds for each simulated
-nanosecond, so a settled run would take over an hour a corner, and the bench uses the specification's
-two-run method. Each figure names its run:
+The loop bench starts the loop at N = 19 from a preset band, pump code and control voltage, at the worst of
+30 mismatch seeds, and uses the specification's two-run method. Each figure names its run:
 
-| Run | What is in transistors | What it shows |
-|---|---|---|
-| ring fit | the ring with both buffers, the divider's input and the real bias | the band that holds 4.75 GHz, its table, Kvco and the preset VCTRL |
-| seed sweep | bias and pump, then detector | UP and DN currents and the reset width at 30 fixed seeds, the seed furthest from lock |
-| gain runs | detector, pump and bias at the worst seed | the charge a cycle with FB 100 ps late and early, so the pump gain and the zero-charge offset |
-| settling run | detector, pump, bias, forcing switches, filter and the kit drivers; ring and divider as a phase integrator fitted at that corner | the REF-interval offsets from reset release over 130 cycles, lock error when the tail has settled, spur from VCTRL |
-| transistor cycles | everything, `errant_top` | ten reference cycles from the settled state, the count and the charge of every cycle, spur from the CLKOUT edge phase, power |
+| Run | What is in transistors | What it shows | Where it runs |
+|---|---|---|---|
+| ring fit | the ring with both buffers, the divider's input and the real bias | the band that holds 4.75 GHz, its table, Kvco and the preset VCTRL | CI |
+| seed sweep | bias and pump, then detector | UP and DN currents and the reset width at 30 fixed seeds, the seeds furthest from lock | CI |
+| gain runs | detector, pump and bias at the worst seed | the charge a cycle with FB 100 ps late and early, so the pump gain and the zero-charge offset | CI |
+| free runs | everything, `errant_top`, detector held in reset | the ring's frequency at the seed, the VCTRL (and band) where it runs at 4.75 GHz | `make loop-cycles` |
+| transistor cycles | everything, `errant_top` | eleven reference cycles started in lock, the last ten judged: the count and the charge of every cycle, the loop's own zero-charge offset, spur from VCTRL and from the ring's edge phase, power | `make loop-cycles` |
+| settling run | detector, pump, bias, forcing switches, filter and the kit drivers; ring and divider as a phase integrator fitted at that corner | the REF-interval offsets over 130 cycles after a 400 ps reference step, lock error when the tail has settled | `make loop-settling` |
+| model | the model proper, pump at the gain runs' gain, from its own lock with the same codes and step | overshoot and settling time against the settling run | `make loop-settling` |
 
-The settling run takes about 21 CPU seconds a reference cycle at tt, because the detector's reset path and
-the clock drivers need steps near 2 ps around every edge, so the settling run and the transistor cycles
-together take about an hour of CPU a corner, and at ff the gain runs finish only under a 1 ps step limit.
-That is over the share of CI that the loop bench can have, so `signoff run` (and CI) runs the ring fit and
-the seed sweep, and `make loop-full CORNER=tt` runs the whole bench, gain runs, settling run, model
-comparison and transistor cycles included. The lock, transistor-cycle, spur, power and model-agreement rows stand in `signoff/pending` as not
-measured in CI. `make loop-full` was started at tt, ss and ff on commit 08cf6df and stopped before the end
-of its settling runs to leave the machine to CI, and at ff it had stopped in its gain runs with a time
-step too small (since repaired by a 1 ps retry), so it has no recorded figures yet. Every loop deck
-starts the pump and bias from the seed's own operating point, because the pump's slaving amplifier
-integrates on 6 pF and takes about 150 ns to settle from zero.
+The free runs and transistor cycles take about 16 CPU minutes a corner at tt and twice that at ff, where
+the whole-loop deck needs a 2 ps step, and the settling run takes about 38 CPU minutes at tt (20 CPU seconds
+a reference cycle, most of it in the 2 ps steps that the detector's reset path needs around every edge).
+That is over the share of CI that the loop bench can have, so CI runs the ring fit, the seed sweep and the
+gain runs, and `make loop-cycles`, `make loop-settling` and `make loop-full` (both) run the rest. The rows
+they hold stand in `signoff/pending` as not measured in CI, with their figures from those runs.
+
+@@LOOPRESULTS@@
 
 ## Behavioural model
 
@@ -187,10 +184,12 @@ Other targets run outside CI:
 | `make bench BENCH=ring CORNER=ss` | one bench at one corner |
 | `make pump-mismatch CORNER=tt` | the pump bench: 30 seeds and the static offset |
 | `make supply-step CORNER=tt` | a 10 mV VDD step at N = 19 in the model and on the settling run |
-| `make loop-full CORNER=tt` | the whole loop bench: gain runs, settling run, model comparison and transistor cycles at the worst seed |
+| `make loop-cycles CORNER=tt` | the loop bench with free runs and the transistor cycles at the worst seed |
+| `make loop-settling CORNER=tt` | the loop bench with the settling run and the model comparison at the worst seed |
+| `make loop-full CORNER=tt` | the loop bench with both |
 | `make lock-losses CORNER=tt` | the model bench with the loop held 20 µs past lock, counting the falls of LOCK |
 | `make crossings` | the forcing, divider and ring benches at the crossings |
-| `make plots` | the tuning-curve and lock-transient plots from the last ring and loop runs |
+| `make plots` | the tuning-curve plot from the last ring run and the lock-transient plot from the last `make loop-settling` at tt |
 
 ## Layout
 

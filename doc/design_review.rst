@@ -3,7 +3,7 @@ Design review
 
 Three reviews are kept here. The plan was reviewed before design work by reviewers who had no part in it.
 They read the specification and the plan in three passes (ordinary operation, limits and mode changes,
-budgets), worked concrete cases through by hand and ran no circuit, and reported only faults that they could
+budgets), worked concrete cases through on paper and ran no circuit, and reported only faults that they could
 show (DR-1 to DR-12). A second reading of the plan and the specification added R2-1 to R2-3. The first closed
 loop was then reviewed netlist by netlist and bench by bench (R3-1 to R3-13). Its circuit findings were
 confirmed by short single-block runs at tt, ss, ff and the slow-cold and fast-hot crossings, its measurement
@@ -202,17 +202,25 @@ which carries the fix, or the check that covers it, does not exist yet, and the 
        32 offsets must drift by less than 0.05 ps a cycle over a settling run of 130 cycles, or no lock
        error is printed.
      - ``tests/test_measure.py`` (a slip in each direction, a drifting tail, garbled input) and
-       ``tests/test_loop_bench.py`` (CI).
+       ``tests/test_loop_bench.py`` (CI). The settling run at the worst seed settled at tt and ff (lock error
+       9.43 and 2.35 ps, ``make loop-settling`` of commit da9bfa4, read from its waveform file, see R3-9),
+       and at ss its tail still drifted 0.135 ps a cycle after 130 cycles, so it printed no lock error; the
+       run is 180 cycles since commit 57c5494.
    * - R3-7
      - The transistor cycles start 1% off lock, so the offset runs from +22 to -231 ps while the check
        prints 1, and only the mean sign is judged.
      - High
-     - Up to three free runs correct the preset VCTRL by the frequency error over Kvco, then every
-       cycle's count and every cycle's charge on the filter is judged against that cycle's offset in
-       sign and within a factor of two of the fitted pump gain. A wrong count exits non-zero.
-     - The locked row ``transistor_cycles``. Not measured in CI, because the settling run and the
-       transistor cycles take about an hour of CPU a corner and run under ``make loop-full``, which has
-       not finished in a recorded run yet.
+     - Free runs of the whole transistor loop, detector held, read the ring's frequency at the mean VCTRL
+       it ran at, and the next preset is that VCTRL moved by the frequency error over Kvco, then by the
+       secant; where the seed's ring needs a VCTRL outside the window, the next band is taken, as the band
+       search would. The cycles start from the last free run's own preset and take its steps up to the
+       detector's release, so REF is placed on its FB edges, 25 ps ahead of the zero-charge offset. Eleven
+       cycles run and the last ten are judged: every count, and every cycle's charge on the filter against
+       that cycle's error from the loop's own zero-charge offset, in sign and within a factor of two of the
+       gain runs' pump gain (an error under 2 ps only bounds the charge). A wrong count exits non-zero.
+     - The locked row ``transistor_cycles``: 1 at tt, ss and ff (``make loop-cycles`` of commit da9bfa4, seeds
+       16, 29 and 29). The offsets stay within 22.6, 29.6 and 34.8 ps of REF over the ten cycles. Not measured in
+       CI: the free runs and cycles take 17 CPU minutes at tt and 30 at ff.
    * - R3-8
      - Every loop deck sets mismatch to 0, and the static offset is -18.7 ps at tt even so.
      - High
@@ -221,38 +229,45 @@ which carries the fix, or the check that covers it, does not exist yet, and the 
        PMOS switches are SLVT. The loop bench ranks 30 fixed seeds by the pump's seed currents and the
        detector's reset width and runs the gain runs at the worst. The slaving amplifier's offset, which
        put the worst seed at -234 ps, was repaired in the pump (R3-4), and every loop deck starts the
-       pump and bias from the seed's own operating point.
+       pump and bias from the seed's own operating point. The gain deck's FB pacer window, which stood
+       200 ps from FB's edges, was repaired, and the gain and settling decks shorten their step at the
+       detector's edges (``chgtol``), so the gain runs run at every corner under a 20 ps limit.
      - Pump bench ``static_offset_ps`` without mismatch (project row, within ±12.5 ps): -0.20, +1.47 and
        -1.10 ps, and ``seed_offset_max_ps`` at the seeds with the dummy node furthest either way
        (project row): -3.11, +5.13 and -3.44 ps at tt, ss and ff (CI). The loop bench's gain runs at the
-       worst seed gave a zero-charge offset of -7.54 ps at tt (seed 16) and +9.41 ps at ss (seed 29)
-       (CI). At ff they stalled at 5.9 ns under 20, 4 and 3 ps step limits and finish under 1 ps (a run
-       by hand), so the gain runs now run with the lock rows under ``make loop-full``, outside CI.
+       worst seed (project row ``worst_seed_offset``, within ±12.5 ps): -7.70 ps at tt (seed 16), +9.39
+       ps at ss and +1.89 ps at ff (seed 29) (CI). In the whole loop on transistors the loop's own
+       zero-charge offset is -7.25, -0.62 and +4.36 ps, and the settling run's static offset -9.11 and
+       +2.27 ps at tt and ff and +4.71 ps at ss, where its tail still drifted after 130 cycles (``make
+       loop-cycles`` and ``make loop-settling`` of commit da9bfa4).
    * - R3-9
      - The settling run and the behavioural loop share one oscillator table and one ideal divider, so
        the comparison passes on a stand-in.
      - Medium
      - The model proper (Verilog-A ring with the replica pole, XSPICE detector and divider, the pump's
        measured code table, the Verilated logic) with a step limit of 2 ps, and a function that runs it
-       from the loop bench's start.
+       from the loop bench's codes, from the VCTRL where its own ring is in lock.
      - The model bench runs the model proper at every corner (CI), and the loop bench compares the model
        proper, fitted at the corner for the preset band with its pump scaled to the gain runs' pump
-       gain, with the settling run. That comparison runs under ``make loop-full``, outside CI.
+       gain, with the settling run: ``model_overshoot`` 5.53% and ``model_settling`` 3.05% at ss
+       (``make loop-settling`` of commit da9bfa4). At tt and ff the model's run stalled after the settling
+       run and printed nothing (``model/step_stall`` in ``signoff/pending``). Not measured in CI.
    * - R3-10
      - The ring bench loads the ring with 1 fF and a VBP stand-in, so it runs 0.94% away from the ring
        in the loop.
      - Medium
      - One ring deck (``benches/ring_tuning.sp``) with both buffers, 8 fF on CLKOUT, the divider's first
        cell and the real bias, used by the ring, model, noise, divider and loop benches.
-     - The ring bench at every corner and over the box (CI). The loop bench's fit error against the
-       transistor loop is not measured while it stops at the worst seed.
+     - The ring bench at every corner and over the box (CI). At the worst seeds the transistor loop's
+       first free run read 1.41% (tt, seed 16), 9.18% (ss, seed 29) and 16.95% (ff, seed 29) away
+       from the fit, which holds no mismatch (``make loop-cycles`` of commit da9bfa4).
    * - R3-11
      - The spur was measured out of lock and never with mismatch.
      - Medium
      - The spur is taken from the transistor cycles in lock at the worst seed, from VCTRL and from the
-       CLKOUT edge phase, and the worse is printed.
-     - The locked row ``spur``. Not measured in CI, because the transistor cycles run under ``make
-       loop-full`` (R3-7).
+       ring's edge phase over the ten judged cycles, and the worse is printed.
+     - The locked row ``spur`` (at most -32 dBc): -48.58, -49.76 and -53.06 dBc at tt, ss and ff
+       (``make loop-cycles`` of commit da9bfa4). Not measured in CI.
    * - R3-12
      - ``errant_pfd`` repeats one flip-flop six times and one voter six times in 471 lines.
      - Low
@@ -268,5 +283,8 @@ which carries the fix, or the check that covers it, does not exist yet, and the 
        and the drivers from ``benches/drivers.inc``. Python writes only fitted tables and presets.
      - Reading the benches.
 
-The CI run is the ``.ci/run`` of commit 0ac06e9 on a clean clone with an empty HOME on an 8-core
-machine. ``make crossings`` and the plain decks named above were run once outside CI.
+The CI run is the ``.ci/run`` of commit 57c5494 on a clean clone with an empty HOME on an 8-core
+machine, which printed the same figures as the ``.ci/run`` of commit 0ac06e9 for the rows that both ran;
+the loop bench's ``make loop-cycles`` and ``make loop-settling`` figures are from commit da9bfa4, named
+where they are given. ``make crossings`` and the plain decks named above were run
+once outside CI.

@@ -245,7 +245,7 @@ Gain runs stalled at ff
    With the present blocks the gain runs at ff stopped with a time step too small at 5.9 ns (FB's falling edge)
    under a 20 ps step limit and at 16.1 ns under 4 and 3 ps, with and without mismatch, with the earlier
    pump or the earlier bias, with gmin raised, with ``rshunt`` and with the earlier pacer window (the
-   ``.ci/run`` of commit 0ac06e9 and decks by hand at ff). Under a 1 ps limit the run finished (5.64 fC
+   ``.ci/run`` of commit 0ac06e9 and plain decks at ff). Under a 1 ps limit the run finished (5.64 fC
    at FB 100 ps early, seed 29). Two causes were found (next two entries); with both repaired the gain runs
    run at every corner under the 20 ps limit.
 
@@ -332,7 +332,7 @@ Start from uic with no device charge
    VCTRL rose 6.6 mV over the first nanosecond at tt and relaxed toward VZ through R1 over the next ten.
    The free runs read the ring's frequency at that raised VCTRL and corrected the preset as if the ring ran
    at the preset, so the ten transistor cycles at tt started 0.4% fast: the offset ran from +15.8 ps to
-   -98.7 ps and the loop was still pulling in at cycle 10 (nominal draw, a run by hand). Static inputs given
+   -98.7 ps and the loop was still pulling in at cycle 10 (nominal draw, a run outside the benches). Static inputs given
    ``.ic`` values did not help, since they lose them in the same way. Each free run now averages VCTRL over
    the span where it reads the frequency, the next start is that VCTRL moved by the frequency error over
    Kvco (the secant after two runs), and the cycles start with VCTRL and VZ both there.
@@ -379,11 +379,25 @@ Model started out of lock
    The model now starts at the VCTRL where its own ring is in lock (0.2282 V against the preset 0.2345 V at
    tt), with the same codes and step.
 
+Settling tail at ss after 130 cycles
+   At ss and seed 29 the settling run's last 32 offsets still drifted 0.135 ps a cycle after 130 cycles, on a
+   tail that falls by e in about 33 cycles, so no lock error was printed (static offset 4.71 ps, largest
+   offset over the last 32 cycles 7.48 ps; ``make loop-settling`` of commit da9bfa4). The settling run is
+   now 180 cycles, which has not yet been run at ss.
+
+Model step run stalled from its own lock
+   Started at the VCTRL where its ring is in lock, the model's 130-cycle step run stopped advancing at
+   479.8 ns at tt and 499.8 ns at ff, both 1.82 ns after a REF edge, printing the same time over four
+   thousand times with no error, and the runs were stopped after about 20 CPU minutes (``make
+   loop-settling`` of commit da9bfa4). From the preset VCTRL the tt run had finished, and at ss the run
+   from its own lock finished. The bench prints its figures only at the end, so the settling runs' figures
+   at tt and ff were read from their waveform files with the bench's own functions. This is open.
+
 Transistor deck at ff under a 4.2 ps step
    At ff the whole-loop deck stopped with a time step too small within the first 0.4 ns under a 4.2 ps limit,
    with the detector, the pump, the divider or the forcing switches taken out in turn, from an operating
    point with ``rshunt`` instead of ``uic``, with ``trtol=1``, and, with 2 ps steps held over the first 1.2 or
-   3 ns, at 50 ps after the hold ended (free runs of seed 29 by hand). The ring bench meets the same limit at
+   3 ns, at 50 ps after the hold ended (free runs of seed 29 outside the benches). The ring bench meets the same limit at
    ff, where the buffers' latch flips within one step. The deck runs under 2 ps at ff, twice the CPU.
 
 Logic
@@ -579,7 +593,7 @@ Slaving loop slow from zero
    kept). The lock deck starts the pump and bias from their operating point, and so do the loop decks, from the
    seed's own idle point that the seed sweep leaves. Before that, a 12-cycle settling run at tt drifted from
    -513 to -608 ps after the 400 ps step, and from the operating point it recovers from -377 to -86 ps over the
-   same cycles (settling deck by hand at tt, no mismatch).
+   same cycles (the settling deck run alone at tt, no mismatch).
 
 Pump's own current spread
    UP spreads by 7.2% sigma over the seeds at tt and ICODE 16, of which about 4.5% comes with IREF. Resistors
@@ -674,7 +688,7 @@ Detector operating point at -40 °C
    ``rshunt=1e10`` the operating point converges by gmin stepping in 6.5 s, and the two measured cycles agree,
    so the earlier ringing came from the start and not from the slaving loop. An AC loop gain of the slaving
    loop, broken at the amplifier output, gives 35.6 dB, 111 MHz at unity gain and 88.5° of phase margin at
-   ff (64 MHz at tt), from a deck that was run by hand and is not in the tree. The same shunt makes the
+   ff (64 MHz at tt), from a deck that was run once and is not in the tree. The same shunt makes the
    operating point fail at 25 °C, so it is applied to cold runs only, and the pump bench prints every figure
    at ff.
 

@@ -21,17 +21,16 @@ the detector wrongly nor slip a cycle.
 
 Every figure below is from the schematic (hand-written netlists of ASAP7 devices, with the estimated wire
 load on every local net) or from the behavioural model, as its run says; nothing is extracted. Unless a row
-names another run, the figures are from the `.ci/run` of commit 7c54de7 on a clean clone with an empty HOME
+names another run, the figures are from the `.ci/run` of commit 57c5494 on a clean clone with an empty HOME
 on an 8-core machine. The limits are the specification's, except the rows marked "project", which
 `signoff/errant.toml` adds.
 
-The final `.ci/run`, of commit 7c54de7 on a clean clone with an empty HOME on 8 cores, ended SIGNOFF OPEN
-with every failure on the pending list and both planted faults caught. It took 26.5 minutes of wall time and
-137 CPU minutes (model 68.5 with the planted fault's reruns, ring 36.6, loop 16.3, the rest 14.8), and printed
-the same figures as the table below. The loop bench's gain runs and the model's held lock run are from the
-`.ci/run` of commit 0ac06e9, the run before it, which took 39.9 minutes beside three other runs on the same
-machine; commit 7c54de7 moved both out of CI. The commits after 7c54de7 change the README and put the loop
-bench's two early-stop printouts into one function (its tt run in CI mode printed the same figures after it).
+The final `.ci/run`, of commit 57c5494 on a clean clone with an empty HOME on 8 cores, ended SIGNOFF OPEN
+with every failure on the pending list and both planted faults caught. It took 27.2 minutes of wall time and
+151.7 CPU minutes (the benches printed 151.3: model 67.5 with the planted fault's reruns, ring 36.4, loop
+33.5, the rest 13.9). The model's held lock run is from the `.ci/run` of commit 0ac06e9, which took 39.9
+minutes beside three other runs on the same machine; commit 7c54de7 moved it out of CI. The commit after
+57c5494 changes the README, the design notes, the pending list and the lock-transient plot.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -48,7 +47,7 @@ bench's two early-stop printouts into one function (its tt run in CI mode printe
 | Static offset, no mismatch (ps) | -0.20 | +1.47 | -1.10 | ±12.5 (project) | pump bench, detector and pump |
 | Static offset at the extreme seeds (ps) | -3.11 | +5.13 | -3.44 | ±12.5 (project) | pump bench, the seeds with the dummy node furthest either way |
 | Detector reset width (ps) | 77.5 | 87.8 | 69.3 | | pump bench |
-| Worst seed's zero-charge offset (ps) | -7.54 (seed 16) | +9.41 (seed 29) | | | loop bench's gain runs in the `.ci/run` of 0ac06e9; they stalled at ff and now run under `make loop-full` |
+| Worst seed's zero-charge offset, gain runs (ps) | -7.70 (seed 16) | +9.39 (seed 29) | +1.89 (seed 29) | ±12.5 (project) | loop bench's gain runs |
 | Lock time, worst N (µs) | 3.316 | 3.324 | 3.308 | ≤ 4 | model bench, the Verilated logic from reset release |
 | Loop bandwidth, lowest (MHz) | 4.09 | 4.35 | 4.21 | ≥ 4 | model bench, lowest pump seed |
 | Loop bandwidth, highest (MHz) | 8.98 | 9.20 | 9.94 | ≤ 10 | model bench, highest pump seed |
@@ -58,10 +57,10 @@ bench's two early-stop printouts into one function (its tt run in CI mode printe
 | Logic bench failures, cases | 0 of 37 | | | 0 | logic bench (Icarus) |
 | Unknown outputs after reset | 0 | | | 0 | logic bench (Icarus) |
 
-The lock, transistor-cycle, spur, power and model-agreement rows are not measured in CI. The settling run
-and the transistor cycles at the worst seed take about an hour of CPU a corner and run under
-`make loop-full`, outside CI (see Closed loop). Those rows stand in `signoff/pending` with the rows that have
-no bench yet.
+The lock, transistor-cycle, spur, power and model-agreement rows are not measured in CI. The transistor
+cycles and the settling run at the worst seed run under `make loop-cycles` and `make loop-settling`, outside
+CI; their figures are under Closed loop. Those rows stand in `signoff/pending` with the rows that have no
+bench yet.
 
 The noise figure is an estimate from simulated sensitivities and device noise, not the jitter of a
 noiseless run. The model cards have no noise section, so BSIM-CMG default flicker noise applies.
@@ -72,8 +71,8 @@ noiseless run. The model cards have no noise section, so BSIM-CMG default flicke
 `doc/tuning_curves.png` (the bands that hold an N over the VCTRL window, tt) is drawn by `sim/plots.py` from
 the tt ring bench of the `.ci/run` of commit 6512edc, and `doc/phase_noise.png` (phase noise by source at tt)
 by `python3 model/noise.py --plot` from the noise budget of the tt model bench in the same run.
-`doc/lock_transient.png` is from the first closed loop (the `.ci/run` of commit db05488, no mismatch). The
-loop bench no longer reaches its settling run, so that plot has not been redrawn.
+`doc/lock_transient.png` (settling run against the model at ss, seed 29) is drawn by `sim/plots.py`
+(`lock_transient`) from the `loop.json` of `make loop-settling CORNER=ss` of commit da9bfa4.
 
 ## Closed loop
 
@@ -97,7 +96,29 @@ That is over the share of CI that the loop bench can have, so CI runs the ring f
 gain runs, and `make loop-cycles`, `make loop-settling` and `make loop-full` (both) run the rest. The rows
 they hold stand in `signoff/pending` as not measured in CI, with their figures from those runs.
 
-@@LOOPRESULTS@@
+Figures at the worst seed, from `make loop-cycles` and `make loop-settling` of commit da9bfa4 (one run of
+each at each corner, side by side on one 8-core machine):
+
+| Figure | tt (seed 16) | ss (seed 29) | ff (seed 29) | Limit | Run |
+|---|---|---|---|---|---|
+| Transistor cycles: every count N and every charge within a factor of two | 1 | 1 | 1 | 1 | `make loop-cycles` |
+| Band of the transistor cycles (fit's band) | 4 (4) | 2 (1) | 7 (6) | | free runs; the seed's ring ran 1.41, 9.18 and 16.95% fast in the fit's band |
+| Offset over the ten judged cycles, largest (ps) | 22.61 | 29.55 | 34.81 | | `make loop-cycles`, started 25 ps ahead of the zero-charge offset |
+| Loop's own zero-charge offset (ps) | -7.25 | -0.62 | +4.36 | | `make loop-cycles` |
+| Reference spur, worse of VCTRL and edge phase (dBc) | -48.58 | -49.76 | -53.06 | ≤ -32 (stretch -35) | `make loop-cycles` |
+| Power (mW) | 3.82 | 2.73 | 5.60 | ≤ 20 at tt | `make loop-cycles` |
+| Lock error, last 32 of 130 cycles (ps) | 9.43 | not settled | 2.35 | ≤ 25 | settling run of `make loop-settling`; tt and ff read from its waveform file |
+| Static offset, mean of the last 32 cycles (ps) | -9.11 | +4.71 | +2.27 | | settling run |
+| Tail drift over the last 32 cycles (ps a cycle) | -0.031 | -0.135 | +0.001 | under 0.05 | settling run |
+| Overshoot after the 400 ps step (%) | 17.47 | 16.85 | 18.50 | | settling run |
+| Model against settling run, overshoot / settling time (%) | stalled | 5.53 / 3.05 | stalled | ≤ 20 | `make loop-settling` |
+
+At tt and ff the model's step run after the settling run stopped advancing (1.82 ns after a REF edge, time
+step collapsed, no error) and was stopped after about 20 CPU minutes, so those benches printed nothing; their
+settling figures were read from the settling run's waveform file with the bench's own functions, and the
+model comparison there is open (`model/step_stall`). At ss the tail still drifted after 130 cycles, so the
+settling run is 180 cycles since commit 57c5494, not yet run at ss. `doc/lock_transient.png` shows the ss
+run.
 
 ## Behavioural model
 

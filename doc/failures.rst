@@ -390,8 +390,11 @@ Model step run stalled from its own lock
    479.8 ns at tt and 499.8 ns at ff, both 1.82 ns after a REF edge, printing the same time over four
    thousand times with no error, and the runs were stopped after about 20 CPU minutes (``make
    loop-settling`` of commit da9bfa4). From the preset VCTRL the tt run had finished, and at ss the run
-   from its own lock finished. The bench prints its figures only at the end, so the settling runs' figures
-   at tt and ff were read from their waveform files with the bench's own functions. This is open.
+   from its own lock finished. The same tt deck under a 1.9 or a 2.1 ps step limit ran all 130 cycles in 20
+   and 17 CPU seconds, so the stall follows the exact run of steps. The bench prints its figures only at
+   the end, so the settling runs' figures at tt and ff were read from their waveform files with the bench's
+   own functions. A guard that sees the run stop advancing and retries it under another limit is not built
+   yet. This is open.
 
 Transistor deck at ff under a 4.2 ps step
    At ff the whole-loop deck stopped with a time step too small within the first 0.4 ns under a 4.2 ps limit,

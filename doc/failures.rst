@@ -393,8 +393,10 @@ Model step run stalled from its own lock
    from its own lock finished. The same tt deck under a 1.9 or a 2.1 ps step limit ran all 130 cycles in 20
    and 17 CPU seconds, so the stall follows the exact run of steps. The bench prints its figures only at
    the end, so the settling runs' figures at tt and ff were read from their waveform files with the bench's
-   own functions. A guard that sees the run stop advancing and retries it under another limit is not built
-   yet. This is open.
+   own functions. A preset model run that reports one time 400 times in a row is now stopped and run again
+   under 0.95 and then 1.05 of its step limit; on the tt deck it stopped the 2 ps run at 479.8 ns and the
+   1.9 ps run finished, 142 s in all (``model.loop.step_edges`` run alone). ``make loop-settling`` has not
+   been run again at tt and ff, so the model rows there are still open.
 
 Transistor deck at ff under a 4.2 ps step
    At ff the whole-loop deck stopped with a time step too small within the first 0.4 ns under a 4.2 ps limit,

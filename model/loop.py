@@ -1,7 +1,10 @@
 """The behavioural loop in ngspice: build, fitted include, cold start, phase step and supply step."""
 
 import math
+import os
+import re
 import subprocess
+import time
 from pathlib import Path
 
 import numpy
@@ -161,6 +164,53 @@ def _run(name, folder, settings):
     return spice.run((BENCHES / f"{name}.sp").read_text(), folder, name)
 
 
+# a preset run whose time step collapses stops advancing without an error: ngspice reports the same time
+# again and again (4784 times at tt, 479.8 ns into a step run, before it was stopped). This many reports of
+# one time in a row stop the run, and it runs again under a step limit a little shorter, then longer,
+# because the stall follows the exact run of steps (the same deck ran through under 1.9 and 2.1 ps)
+STALL_REPORTS = 400
+STEP_SCALES = (1.0, 0.95, 1.05)
+REPORT = re.compile(r"Reference value :\s*([-+0-9.eE]+)")
+
+
+class Stalled(spice.SimulationError):
+    """A run that reported one simulated time too many times in a row."""
+
+
+def stalled(text, limit=STALL_REPORTS):
+    """Whether ngspice's progress reports in text hold one time limit times in a row."""
+    if limit < 2:
+        raise ValueError("a stall needs at least two reports of one time")
+    last, count = None, 0
+    for value in REPORT.findall(text):
+        count = count + 1 if value == last else 1
+        last = value
+        if count >= limit:
+            return True
+    return False
+
+
+def _run_watched(name, folder, settings, limit=STALL_REPORTS, poll=2.0):
+    """As _run, but a run that stalls is stopped and raises Stalled. The limit is a count of reports."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.inc").write_text("\n".join(settings) + "\n")
+    source = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    source.write_text((BENCHES / f"{name}.sp").read_text())
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", source.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                   env=environment)
+        while process.poll() is None:
+            time.sleep(poll)
+            if stalled(log.read_text(errors="replace"), limit):
+                process.kill()
+                process.wait()
+                raise Stalled(f"{source}: the time stopped advancing ({limit} reports of one time)")
+    return spice.checked(source, log, process.returncode)
+
+
 def _code(values, prefix, bits):
     return int(sum(round(values[f"{prefix}{bit}"]) << bit for bit in bits))
 
@@ -227,12 +277,19 @@ def preset_run(folder, start, name, cycles, max_step=2e-12, settings=lambda firs
             lines = [f".param first={first:.6e} release_at={10 * stop:.6e}"]
         else:
             lines = [f".param first={first:.6e} release_at={first - PERIOD / 2:.6e}", *settings(first)]
-        control = spice.control([
-            "save ref_edge fb_edge",
-            f"tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e} uic",
-            f"wrdata {name}_{attempt}.txt ref_edge fb_edge",
-        ])
-        _run("model_step", folder, [*base, *lines, control])
+        for scale in STEP_SCALES:
+            step = max_step * scale
+            control = spice.control([
+                "save ref_edge fb_edge",
+                f"tran {step:.3e} {stop:.6e} 0 {step:.3e} uic",
+                f"wrdata {name}_{attempt}.txt ref_edge fb_edge",
+            ])
+            try:
+                _run_watched("model_step", folder, [*base, *lines, control])
+                break
+            except Stalled:
+                if scale == STEP_SCALES[-1]:
+                    raise
         reference, feedback = _edges(Path(folder) / f"{name}_{attempt}.txt")
         if attempt == "free":
             if len(feedback) < 3:

@@ -63,10 +63,15 @@ def run(deck, folder, name):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", source.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT, env=environment)
+    return checked(source, log, done.returncode)
+
+
+def checked(source, log, returncode):
+    """The log text of a finished run of source; an error line, a non-zero exit or a log without ngspice's end raises."""
     text = log.read_text(errors="replace")
     bad = [line.strip() for line in text.splitlines() if FATAL.search(line)]
-    if done.returncode != 0 or bad:
-        detail = bad[0] if bad else f"exit code {done.returncode}"
+    if returncode != 0 or bad:
+        detail = bad[0] if bad else f"exit code {returncode}"
         raise SimulationError(f"{source}: {detail}")
     if "ngspice-" not in text or " done" not in text:
         raise SimulationError(f"{source}: ngspice did not finish (see {log})")

@@ -112,3 +112,19 @@ def test_the_model_ring_vctrl_solves_its_quadratic_both_ways():
     for outside in (5.2e9, 3.9e9):
         with pytest.raises(ValueError):
             model_loop.ring_vctrl(vctrls, curve, outside)
+
+
+def test_a_stall_is_a_run_of_reports_of_one_time():
+    from model import loop as model_loop
+
+    moving = "".join(f" Reference value :  {4.7e-7 + index * 1e-12:.5e}" for index in range(1000))
+    stuck = moving + " Reference value :  4.79821e-07" * 400
+    assert not model_loop.stalled(moving, 400)
+    assert model_loop.stalled(stuck, 400)
+    # one report short of the limit is no stall, and a change of time starts the count again
+    assert not model_loop.stalled(moving + " Reference value :  4.79821e-07" * 399, 400)
+    broken = " Reference value :  4.79821e-07" * 300 + " Reference value :  4.79822e-07" + " Reference value :  4.79821e-07" * 300
+    assert not model_loop.stalled(broken, 400)
+    assert not model_loop.stalled("", 400)
+    with pytest.raises(ValueError):
+        model_loop.stalled(stuck, 1)

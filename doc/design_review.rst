@@ -283,7 +283,7 @@ which carries the fix, or the check that covers it, does not exist yet, and the 
        and the drivers from ``benches/drivers.inc``. Python writes only fitted tables and presets.
      - Reading the benches.
 
-The CI run is the ``.ci/run`` of commit 57c5494 on a clean clone with an empty HOME on an 8-core
+The CI run is the ``.ci/run`` of commit 8be2249 on a clean clone with an empty HOME on an 8-core
 machine, which printed the same figures as the ``.ci/run`` of commit 0ac06e9 for the rows that both ran;
 the loop bench's ``make loop-cycles`` and ``make loop-settling`` figures are from commit da9bfa4, named
 where they are given. ``make crossings`` and the plain decks named above were run

@@ -21,16 +21,17 @@ the detector wrongly nor slip a cycle.
 
 Every figure below is from the schematic (hand-written netlists of ASAP7 devices, with the estimated wire
 load on every local net) or from the behavioural model, as its run says; nothing is extracted. Unless a row
-names another run, the figures are from the `.ci/run` of commit 57c5494 on a clean clone with an empty HOME
+names another run, the figures are from the `.ci/run` of commit 8be2249 on a clean clone with an empty HOME
 on an 8-core machine. The limits are the specification's, except the rows marked "project", which
 `signoff/errant.toml` adds.
 
-The final `.ci/run`, of commit 57c5494 on a clean clone with an empty HOME on 8 cores, ended SIGNOFF OPEN
-with every failure on the pending list and both planted faults caught. It took 27.2 minutes of wall time and
-151.7 CPU minutes (the benches printed 151.3: model 67.5 with the planted fault's reruns, ring 36.4, loop
-33.5, the rest 13.9). The model's held lock run is from the `.ci/run` of commit 0ac06e9, which took 39.9
-minutes beside three other runs on the same machine; commit 7c54de7 moved it out of CI. The commit after
-57c5494 changes the README, the design notes, the pending list and the lock-transient plot.
+The final `.ci/run`, of commit 8be2249 on a clean clone with an empty HOME on 8 cores, ended SIGNOFF OPEN
+with every failure on the pending list and both planted faults caught, exit 0. It took 25.9 minutes of wall
+time and 153.6 CPU minutes (the benches printed 153.2: model 66.6 with the planted fault's reruns, loop 35.9,
+ring 35.1, the rest 15.4), and printed the same figures as the `.ci/run` of commit 57c5494 before it. The
+model's held lock run is from the `.ci/run` of commit 0ac06e9, which took 39.9 minutes beside three other
+runs on the same machine; commit 7c54de7 moved it out of CI. The commit after 8be2249 changes only this
+README and the design review.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|

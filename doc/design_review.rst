@@ -218,8 +218,11 @@ which carries the fix, or the check that covers it, does not exist yet, and the 
        cycles run and the last ten are judged: every count, and every cycle's charge on the filter against
        that cycle's error from the loop's own zero-charge offset, in sign and within a factor of two of the
        gain runs' pump gain (an error under 2 ps only bounds the charge). A wrong count exits non-zero.
-     - The locked row ``transistor_cycles``: 1 at tt, ss and ff (``make loop-cycles`` of commit da9bfa4, seeds
-       16, 29 and 29). The offsets stay within 22.6, 29.6 and 34.8 ps of REF over the ten cycles. Not measured in
+     - ``tests/test_loop_bench.py`` (CI): free runs corrected from the mean VCTRL, a ring too fast for its
+       band moving to the next, the first REF edge placed after an FB edge whose predecessor precedes the
+       release, a wrong sign or a doubled gain failing its cycle, the 2 ps floor in both signs, the loop's
+       zero-charge offset of known cycles and with a leak. The locked row ``transistor_cycles``: 1 at tt, ss
+       and ff (``make loop-cycles`` of commit da9bfa4, seeds 16, 29 and 29). The offsets stay within 22.6, 29.6 and 34.8 ps of REF over the ten cycles. Not measured in
        CI: the free runs and cycles take 17 CPU minutes at tt and 30 at ff.
    * - R3-8
      - Every loop deck sets mismatch to 0, and the static offset is -18.7 ps at tt even so.
@@ -236,7 +239,8 @@ which carries the fix, or the check that covers it, does not exist yet, and the 
        -1.10 ps, and ``seed_offset_max_ps`` at the seeds with the dummy node furthest either way
        (project row): -3.11, +5.13 and -3.44 ps at tt, ss and ff (CI). The loop bench's gain runs at the
        worst seed (project row ``worst_seed_offset``, within ±12.5 ps): -7.70 ps at tt (seed 16), +9.39
-       ps at ss and +1.89 ps at ff (seed 29) (CI). In the whole loop on transistors the loop's own
+       ps at ss and +1.89 ps at ff (seed 29) (CI), and ``tests/test_deck_expressions.py`` (CI) holds every
+       deck's B-source lines free of the brace slip that had misplaced the FB window. In the whole loop on transistors the loop's own
        zero-charge offset is -7.25, -0.62 and +4.36 ps, and the settling run's static offset -9.11 and
        +2.27 ps at tt and ff and +4.71 ps at ss, where its tail still drifted after 130 cycles (``make
        loop-cycles`` and ``make loop-settling`` of commit da9bfa4).
@@ -247,7 +251,9 @@ which carries the fix, or the check that covers it, does not exist yet, and the 
      - The model proper (Verilog-A ring with the replica pole, XSPICE detector and divider, the pump's
        measured code table, the Verilated logic) with a step limit of 2 ps, and a function that runs it
        from the loop bench's codes, from the VCTRL where its own ring is in lock.
-     - The model bench runs the model proper at every corner (CI), and the loop bench compares the model
+     - ``tests/test_model_equations.py`` (CI): the model ring's lock VCTRL against its quadratic written
+       out, and a stalled run's reports. The model bench runs the model proper at every corner (CI), and
+       the loop bench compares the model
        proper, fitted at the corner for the preset band with its pump scaled to the gain runs' pump
        gain, with the settling run: ``model_overshoot`` 5.53% and ``model_settling`` 3.05% at ss
        (``make loop-settling`` of commit da9bfa4). At tt and ff the model's run stalled after the settling

@@ -98,7 +98,9 @@ gain runs, and `make loop-cycles`, `make loop-settling` and `make loop-full` (bo
 they hold stand in `signoff/pending` as not measured in CI, with their figures from those runs.
 
 Figures at the worst seed, from `make loop-cycles` and `make loop-settling` of commit da9bfa4 (one run of
-each at each corner, side by side on one 8-core machine):
+each at each corner, side by side on one 8-core machine). All are from the schematic (transistor runs,
+ring and divider of the settling run a phase integrator fitted to the schematic at that corner), except the
+last row, which holds the behavioural model against the settling run:
 
 | Figure | tt (seed 16) | ss (seed 29) | ff (seed 29) | Limit | Run |
 |---|---|---|---|---|---|

@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/errant.toml
 CORNER ?= tt
 
-.PHONY: test check loop loop-full loop-cycles loop-settling lock-losses ring bench plots clean crossings pump-mismatch supply-step
+.PHONY: test check loop full-loop loop-full loop-cycles loop-settling lock-losses ring bench plots clean crossings pump-mismatch supply-step
 
 # unit tests of the measurement code, then the whole sign-off
 check: test
@@ -19,6 +19,11 @@ loop:
 # about an hour of CPU a corner, outside CI
 loop-full:
 	ERRANT_LOOP_FULL=1 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop-full/$(CORNER)
+
+# the specification's closed loop itself: the whole loop on transistors from the preset with the 400 ps
+# step, 100 reference cycles, no mismatch (about 75 CPU minutes a corner)
+full-loop:
+	ERRANT_WHOLE_LOOP=1 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/full-loop/$(CORNER)
 
 # the loop bench with free runs and the ten transistor cycles at the worst seed, but no settling run
 loop-cycles:

@@ -68,6 +68,9 @@ ERROR_FLOOR = 2e-12
 RELEASE_MARGIN = 100e-12
 FACTOR = 2.0
 
+# the specification's closed loop, run by make full-loop
+WHOLE_LOOP_CYCLES = 100
+
 # supply step of the make target, run when ERRANT_SUPPLY_STEP is set
 SUPPLY_STEP = 10e-3
 SUPPLY_CYCLE = 16
@@ -577,6 +580,64 @@ def cycle_figures(found, folder, locked, kvco, free_edges, served, seed_gain, se
     return figures, lines, record, counted, sorted(set(counts))
 
 
+def whole_loop(found, folder, start, kvco):
+    """The whole loop on transistors from the fitted preset with the reference phase step, no mismatch.
+
+    A free run at the preset places REF LEAD ahead of one of its FB edges, and the run takes the free run's
+    steps up to the detector's release, so the phase error at the start is LEAD, and the step adds 400 ps
+    from the fourth cycle on. The lock error is printed only where the last 32 offsets have settled."""
+    vdd = found["vdd"]
+    start = replace(start, vz=start.vctrl)
+    free_edges, ring_hz, served, _ = free_run(found, folder, start, "whole_free")
+    first_edge = first_reference(free_edges, 0.0)
+    params = dict(divide=start.divide, band=start.band, icode=start.icode, vctrl_preset=start.vctrl, vz_preset=start.vz,
+                  vbp_preset=bias_point(found, folder, start), first_edge=first_edge, release=first_edge - loop.PERIOD / 2,
+                  cycles=WHOLE_LOOP_CYCLES + 0.3, ref_step=start.step, step_cycle=start.step_cycle, mismatch=0)
+    steps = tuple(step for step in TRANSISTOR_STEPS if step <= served)
+    _, step = loop.run_stepped("loop_transistor.sp", folder / "whole", found, params, steps, parents=PARENTS,
+                               initial=pump_start(found, folder, start), prefix="xtop.")
+    time, waves = spice.read_columns(folder / "whole" / "transistor.txt", TRANSISTOR_NAMES)
+    references, offsets = measure.cycle_offsets(edges(time, waves, "ref", vdd), edges(time, waves, "fb", vdd),
+                                                first_edge - loop.PERIOD / 2, loop.PERIOD, time[-1])
+    if len(offsets) < WHOLE_LOOP_CYCLES:
+        raise measure.MeasureError(f"{len(offsets)} whole REF cycles in the whole-loop run, fewer than {WHOLE_LOOP_CYCLES}")
+    slope = measure.tail_slope(offsets)
+    tail = (time >= references[-32] - loop.PERIOD / 2) & (time <= references[-1] + loop.PERIOD / 2)
+    clock_edges = measure.crossings(time, waves["clkout"], vdd / 2)
+    clock_edges = clock_edges[(clock_edges >= references[-32] - loop.PERIOD / 2) & (clock_edges <= references[-1] + loop.PERIOD / 2)]
+    figures = {
+        "whole_cycles": len(offsets),
+        "whole_ring_fit_error_pct": ((ring_hz / (start.divide * loop.REF_HZ) - 1) * 100, 3),
+        "whole_first_offset_ps": (offsets[0] * 1e12, 2),
+        "whole_tail_slope_ps_per_cycle": (slope * 1e12, 4),
+        "whole_tail_settled": int(abs(slope) < SLOPE_LIMIT),
+        "whole_largest_last32_ps": (measure.lock_error(offsets) * 1e12, 3),
+        "whole_static_offset_ps": (float(numpy.mean(offsets[-32:])) * 1e12, 2),
+        "whole_edge_spur_dbc": (measure.edge_spur_dbc(clock_edges, loop.REF_HZ, 30), 2),
+        "whole_vctrl_spur_dbc": (measure.spur_dbc(time[tail], waves["vctrl"][tail], loop.REF_HZ, kvco, cycles=30), 2),
+        "whole_power_mw": (-float(numpy.mean(waves["supply"][tail])) * vdd * 1e3, 3),
+        "whole_step_ps": (step * 1e12, 3),
+    }
+    if abs(slope) < SLOPE_LIMIT:
+        figures["whole_lock_error_ps"] = (measure.lock_error(offsets) * 1e12, 3)
+    return figures, offsets
+
+
+def whole_main(found, folder):
+    """make full-loop: the ring fit and the whole loop from the preset, outside CI."""
+    timer = Clock()
+    start, kvco = fitted_start(found, folder)
+    timer.lap("ring_fit")
+    figures, offsets = whole_loop(found, folder, start, kvco)
+    figures.update({"band": start.band, "icode": start.icode, "vctrl_preset_v": (start.vctrl, 4),
+                    "kvco_ghz_per_v": (kvco / 1e9, 3)})
+    timer.lap("whole_loop")
+    report(figures, timer)
+    for index, offset in enumerate(offsets):
+        print(f"cycle {index}: offset {offset * 1e12:.2f} ps")
+    (folder / "whole_loop.json").write_text(json.dumps({"corner": found["corner"], "offsets": offsets.tolist()}))
+
+
 def settling_figures(found, folder, start, pump_gain, kvco):
     """The settling run from the preset with the reference phase step, and the model proper from the same start."""
     start = replace(start, cycles=SETTLING_CYCLES)
@@ -620,6 +681,9 @@ def main():
     folder = found["dir"]
     if os.environ.get("ERRANT_SUPPLY_STEP"):
         supply_main(found, folder)
+        return
+    if os.environ.get("ERRANT_WHOLE_LOOP"):
+        whole_main(found, folder)
         return
     timer = Clock()
 

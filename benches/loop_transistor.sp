@@ -11,7 +11,7 @@ errant whole loop at N = 19 in transistors, from a preset VCTRL
 
 * presets, then the values fitted at this corner. A free run sets release past the stop time
 .param divide=19 band=8 icode=16 vctrl_preset=0.3 vz_preset=0.3 vbp_preset=0.3 mismatch=0
-.param period=4n first_edge=8n cycles=10 tmax=4p
+.param period=4n first_edge=8n cycles=10 tmax=4p ref_step=0 step_cycle=4
 .param release={first_edge-period/2}
 .include preset.inc
 .param tstop={first_edge+cycles*period}
@@ -23,7 +23,7 @@ Vsupply VDD 0 {vdd}
 Vdrive VDRIVE 0 {vdd}
 
 * bench inputs
-Xref REF VDRIVE bench_clock first={first_edge}
+Xref REF VDRIVE bench_clock first={first_edge} step={ref_step} step_cycle={step_cycle}
 Xrstb RSTB VDRIVE bench_release at={release}
 Xdivide N4 N3 N2 N1 N0 VDRIVE bench_code5 value={divide}
 Xband BAND3 BAND2 BAND1 BAND0 VDRIVE bench_code4 value={band}
@@ -39,7 +39,7 @@ Xtop REF N4 N3 N2 N1 N0 BAND3 BAND2 BAND1 BAND0 ICODE5 ICODE4 ICODE3 ICODE2 ICOD
 * detector's release. Before then a run takes the same steps as a free run from the same preset, which has
 * no release, so the divider's start from uic, which differs from run to run by whole ring cycles, is the
 * free run's, and FB's edges up to the first REF edge are the free run's
-Brefphase REFPHASE 0 v=(time-{first_edge})/{period}
+Brefphase REFPHASE 0 v=(time-(time<{first_edge+(step_cycle-0.5)*period} ? {first_edge} : {first_edge+ref_step}))/{period}
 Xpacer REFPHASE REFPHASE step_pacer after={release-300p}
 
 * serializer clock input

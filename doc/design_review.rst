@@ -100,10 +100,12 @@ which carries the fix, or the check that covers it, does not exist yet, and the 
      - Medium
      - C1 and C2 return to VDD and the forcing voltages are ratios of VDD.
      - The ring bench's supply pushing, held by the project row ``supply_pushing`` (at most 3 MHz/mV):
-       0.18, 0.97 and 0.06 MHz/mV at tt, ss and ff (CI). The model's 10 mV VDD step at N = 19 gave a
-       peak phase error of 9.4 ps at tt and 48.2 ps at ss (CI). At ff its run stalled at a REF edge with
-       the time step collapsed, so the step now runs under ``make supply-step``, outside CI, with the
-       same step once on the settling run (42.3 ps at tt before the VBP filter).
+       0.18, 0.97 and 0.06 MHz/mV at tt, ss and ff (CI). The 10 mV VDD step at N = 19 runs under
+       ``make supply-step``, outside CI, because the model's run once stalled at a REF edge at ff. In
+       ``make supply-step`` of commit c8be45a the model's peak phase error was 7.75, 48.19 and 3.30 ps at
+       tt, ss and ff, and the same step on the settling run (detector, pump, bias and filter in
+       transistors) gave 18.58 ps at tt and 65.31 ps at ss. The settling run reads more than the model
+       because its pump and bias see the step too, which the model leaves out.
    * - DR-10
      - A differential-pair converter and the ring's offsets give 5.2 to 7.1% duty error with the
        systematic part.
@@ -199,13 +201,12 @@ which carries the fix, or the check that covers it, does not exist yet, and the 
        offsets at tt still drift 0.52 ps a cycle.
      - High
      - FB edges are counted one for each REF interval from reset release, and any slip fails. The last
-       32 offsets must drift by less than 0.05 ps a cycle over a settling run of 130 cycles, or no lock
+       32 offsets must drift by less than 0.05 ps a cycle over a settling run of 180 cycles, or no lock
        error is printed.
      - ``tests/test_measure.py`` (a slip in each direction, a drifting tail, garbled input) and
-       ``tests/test_loop_bench.py`` (CI). The settling run at the worst seed settled at tt and ff (lock error
-       9.43 and 2.35 ps, ``make loop-settling`` of commit da9bfa4, read from its waveform file, see R3-9),
-       and at ss its tail still drifted 0.135 ps a cycle after 130 cycles, so it printed no lock error; the
-       run is 180 cycles since commit 57c5494.
+       ``tests/test_loop_bench.py`` (CI). The 180-cycle settling run at the worst seed settled at every
+       corner, with a lock error of 9.49, 2.33 and 2.37 ps and a tail drift of -0.0001, -0.0123 and -0.0012
+       ps a cycle at tt, ss and ff (``make loop-settling`` of commit c8be45a). Not measured in CI.
    * - R3-7
      - The transistor cycles start 1% off lock, so the offset runs from +22 to -231 ps while the check
        prints 1, and only the mean sign is judged.
@@ -241,9 +242,9 @@ which carries the fix, or the check that covers it, does not exist yet, and the 
        worst seed (project row ``worst_seed_offset``, within ±12.5 ps): -7.70 ps at tt (seed 16), +9.39
        ps at ss and +1.89 ps at ff (seed 29) (CI), and ``tests/test_deck_expressions.py`` (CI) holds every
        deck's B-source lines free of the brace slip that had misplaced the FB window. In the whole loop on transistors the loop's own
-       zero-charge offset is -7.25, -0.62 and +4.36 ps, and the settling run's static offset -9.11 and
-       +2.27 ps at tt and ff and +4.71 ps at ss, where its tail still drifted after 130 cycles (``make
-       loop-cycles`` and ``make loop-settling`` of commit da9bfa4).
+       zero-charge offset is -7.25, -0.62 and +4.36 ps (``make loop-cycles`` of commit da9bfa4), and the
+       settling run's static offset -9.43, +2.07 and +2.28 ps at tt, ss and ff (``make loop-settling`` of
+       commit c8be45a).
    * - R3-9
      - The settling run and the behavioural loop share one oscillator table and one ideal divider, so
        the comparison passes on a stand-in.
@@ -255,9 +256,10 @@ which carries the fix, or the check that covers it, does not exist yet, and the 
        out, and a stalled run's reports. The model bench runs the model proper at every corner (CI), and
        the loop bench compares the model
        proper, fitted at the corner for the preset band with its pump scaled to the gain runs' pump
-       gain, with the settling run: ``model_overshoot`` 5.53% and ``model_settling`` 3.05% at ss
-       (``make loop-settling`` of commit da9bfa4). At tt and ff the model's run stalled after the settling
-       run and printed nothing (``model/step_stall`` in ``signoff/pending``). Not measured in CI.
+       gain, with the settling run: ``model_overshoot`` 7.83, 5.37 and 0.38% and ``model_settling`` 3.81,
+       2.96 and 4.94% at tt, ss and ff (``make loop-settling`` of commit c8be45a). A preset model run that
+       stops advancing is stopped and run again under another step limit (commit 8be2249); in that run
+       none stopped. Not measured in CI.
    * - R3-10
      - The ring bench loads the ring with 1 fF and a VBP stand-in, so it runs 0.94% away from the ring
        in the loop.

@@ -383,7 +383,8 @@ Settling tail at ss after 130 cycles
    At ss and seed 29 the settling run's last 32 offsets still drifted 0.135 ps a cycle after 130 cycles, on a
    tail that falls by e in about 33 cycles, so no lock error was printed (static offset 4.71 ps, largest
    offset over the last 32 cycles 7.48 ps; ``make loop-settling`` of commit da9bfa4). The settling run is
-   now 180 cycles, which has not yet been run at ss.
+   now 180 cycles, and at ss its tail drifted -0.0123 ps a cycle, with a lock error of 2.33 ps (``make
+   loop-settling`` of commit c8be45a).
 
 Model step run stalled from its own lock
    Started at the VCTRL where its ring is in lock, the model's 130-cycle step run stopped advancing at
@@ -395,8 +396,8 @@ Model step run stalled from its own lock
    the end, so the settling runs' figures at tt and ff were read from their waveform files with the bench's
    own functions. A preset model run that reports one time 400 times in a row is now stopped and run again
    under 0.95 and then 1.05 of its step limit; on the tt deck it stopped the 2 ps run at 479.8 ns and the
-   1.9 ps run finished, 142 s in all (``model.loop.step_edges`` run alone). ``make loop-settling`` has not
-   been run again at tt and ff, so the model rows there are still open.
+   1.9 ps run finished, 142 s in all (``model.loop.step_edges`` run alone). In ``make loop-settling`` of
+   commit c8be45a, with 180 cycles, the model's step run finished at tt, ss and ff without being stopped.
 
 Transistor deck at ff under a 4.2 ps step
    At ff the whole-loop deck stopped with a time step too small within the first 0.4 ns under a 4.2 ps limit,
@@ -658,7 +659,9 @@ Bandwidth outside 4 to 10 MHz at the pump's extreme seeds
 Supply step stalled at ff
    The model's 10 mV supply-step run stopped advancing at a REF edge at ff (171.2 ns, time step collapsed)
    and held the bench until it was stopped, in the ``.ci/run`` of commit 6512edc. It ran in 11 s at tt. The step
-   now runs only under ``make supply-step``.
+   now runs only under ``make supply-step``, whose model run finished at tt, ss and ff on commit c8be45a. The target
+   first stopped after the model run, because ``signoff sim`` exits non-zero for the rows that the run leaves
+   unmeasured, so it now runs both benches and passes on their two printed peaks.
 
 Lock deck unsettled at ff
    The detector has no operating point at ff and -40 °C, even from a nodeset taken at 25 °C, so the lock

@@ -72,8 +72,8 @@ noiseless run. The model cards have no noise section, so BSIM-CMG default flicke
 `doc/tuning_curves.png` (the bands that hold an N over the VCTRL window, tt) is drawn by `sim/plots.py` from
 the tt ring bench of the `.ci/run` of commit 6512edc, and `doc/phase_noise.png` (phase noise by source at tt)
 by `python3 model/noise.py --plot` from the noise budget of the tt model bench in the same run.
-`doc/lock_transient.png` (settling run against the model at ss, seed 29) is drawn by `sim/plots.py`
-(`lock_transient`) from the `loop.json` of `make loop-settling CORNER=ss` of commit da9bfa4.
+`doc/lock_transient.png` (settling run against the model at tt, seed 16) is drawn by `sim/plots.py`
+(`lock_transient`) from the `loop.json` of `make loop-settling CORNER=tt` of commit c8be45a.
 
 ## Closed loop
 
@@ -87,20 +87,22 @@ The loop bench starts the loop at N = 19 from a preset band, pump code and contr
 | gain runs | detector, pump and bias at the worst seed | the charge a cycle with FB 100 ps late and early, so the pump gain and the zero-charge offset | CI |
 | free runs | everything, `errant_top`, detector held in reset | the ring's frequency at the seed, the VCTRL (and band) where it runs at 4.75 GHz | `make loop-cycles` |
 | transistor cycles | everything, `errant_top` | eleven reference cycles started in lock, the last ten judged: the count and the charge of every cycle, the loop's own zero-charge offset, spur from VCTRL and from the ring's edge phase, power | `make loop-cycles` |
-| settling run | detector, pump, bias, forcing switches, filter and the kit drivers; ring and divider as a phase integrator fitted at that corner | the REF-interval offsets over 130 cycles after a 400 ps reference step, lock error when the tail has settled | `make loop-settling` |
+| settling run | detector, pump, bias, forcing switches, filter and the kit drivers; ring and divider as a phase integrator fitted at that corner | the REF-interval offsets over 180 cycles after a 400 ps reference step, lock error when the tail has settled | `make loop-settling` |
 | model | the model proper, pump at the gain runs' gain, from its own lock with the same codes and step | overshoot and settling time against the settling run | `make loop-settling` |
 
 The free runs and transistor cycles take about 16 CPU minutes a corner at tt and twice that at ff, where
-the whole-loop deck needs a 2 ps step, and the settling run takes about 38 CPU minutes at tt (20 CPU seconds
-a reference cycle, most of it in the 2 ps steps that the detector's reset path needs around every edge).
+the whole-loop deck needs a 2 ps step, and the settling run takes about 52 CPU minutes a corner (17 CPU
+seconds a reference cycle, most of it in the short steps that the detector's reset path needs around every
+edge).
 That is over the share of CI that the loop bench can have, so CI runs the ring fit, the seed sweep and the
 gain runs, and `make loop-cycles`, `make loop-settling` and `make loop-full` (both) run the rest. The rows
 they hold stand in `signoff/pending` as not measured in CI, with their figures from those runs.
 
-Figures at the worst seed, from `make loop-cycles` and `make loop-settling` of commit da9bfa4 (one run of
-each at each corner, side by side on one 8-core machine). All are from the schematic (transistor runs,
-ring and divider of the settling run a phase integrator fitted to the schematic at that corner), except the
-last row, which holds the behavioural model against the settling run:
+Figures at the worst seed, from `make loop-cycles` of commit da9bfa4 and `make loop-settling` of commit
+c8be45a (one run of each at each corner, side by side on one 8-core machine, at the single wire load of
+0.15 fF). All are from the schematic (transistor runs, ring and divider of the settling run a phase
+integrator fitted to the schematic at that corner), except the last row, which holds the behavioural model
+against the settling run:
 
 | Figure | tt (seed 16) | ss (seed 29) | ff (seed 29) | Limit | Run |
 |---|---|---|---|---|---|
@@ -110,18 +112,18 @@ last row, which holds the behavioural model against the settling run:
 | Loop's own zero-charge offset (ps) | -7.25 | -0.62 | +4.36 | | `make loop-cycles` |
 | Reference spur, worse of VCTRL and edge phase (dBc) | -48.58 | -49.76 | -53.06 | ≤ -32 (stretch -35) | `make loop-cycles` |
 | Power (mW) | 3.82 | 2.73 | 5.60 | ≤ 20 at tt | `make loop-cycles` |
-| Lock error, last 32 of 130 cycles (ps) | 9.43 | not settled | 2.35 | ≤ 25 | settling run of `make loop-settling`; tt and ff read from its waveform file |
-| Static offset, mean of the last 32 cycles (ps) | -9.11 | +4.71 | +2.27 | | settling run |
-| Tail drift over the last 32 cycles (ps a cycle) | -0.031 | -0.135 | +0.001 | under 0.05 | settling run |
-| Overshoot after the 400 ps step (%) | 17.47 | 16.85 | 18.50 | | settling run |
-| Model against settling run, overshoot / settling time (%) | stalled | 5.53 / 3.05 | stalled | ≤ 20 | `make loop-settling` |
+| Lock error, last 32 of 180 cycles (ps) | 9.49 | 2.33 | 2.37 | ≤ 25 | settling run of `make loop-settling` |
+| Static offset, mean of the last 32 cycles (ps) | -9.43 | +2.07 | +2.28 | | settling run |
+| Tail drift over the last 32 cycles (ps a cycle) | -0.0001 | -0.0123 | -0.0012 | under 0.05 | settling run |
+| Overshoot after the 400 ps step (%) | 17.50 | 17.36 | 18.50 | | settling run |
+| Model against settling run, overshoot / settling time (%) | 7.83 / 3.81 | 5.37 / 2.96 | 0.38 / 4.94 | ≤ 20 | `make loop-settling` |
 
-At tt and ff the model's step run after the settling run stopped advancing (1.82 ns after a REF edge, time
-step collapsed, no error) and was stopped after about 20 CPU minutes, so those benches printed nothing; their
-settling figures were read from the settling run's waveform file with the bench's own functions, and the
-model comparison there is open (`model/step_stall`). At ss the tail still drifted after 130 cycles, so the
-settling run is 180 cycles since commit 57c5494, not yet run at ss. `doc/lock_transient.png` shows the ss
-run.
+The settling run took 3133, 3025 and 3273 CPU seconds at tt, ss and ff, and each bench about 3900 in all.
+`doc/lock_transient.png` shows the tt run against the model.
+
+The 10 mV VDD step at N = 19 (DR-9) runs under `make supply-step`. On commit c8be45a the model's peak phase
+error was 7.75, 48.19 and 3.30 ps at tt, ss and ff, and the settling run's was 18.58 ps at tt and 65.31 ps
+at ss. The settling run reads more because its pump and bias see the step too.
 
 ## Behavioural model
 

@@ -1,8 +1,8 @@
 PYTHON ?= python3
-CONFIG := signoff/errant.toml
+CONFIG := signoff/errant.wire2.toml
 CORNER ?= tt
 
-.PHONY: test check loop full-loop loop-full loop-cycles loop-settling lock-losses ring bench plots clean crossings pump-mismatch supply-step
+.PHONY: test check loop full-loop loop-full loop-cycles loop-settling lock-losses ring bench plots clean crossings pump-mismatch supply-step duty-200
 
 # unit tests of the measurement code, then the whole sign-off
 check: test
@@ -36,6 +36,10 @@ loop-settling:
 ring:
 	signoff sim $(CONFIG) ring --corner $(CORNER)
 
+# output duty over 200 mismatch seeds at tt, for the recorded sigma and worst case, outside CI
+duty-200:
+	ERRANT_DUTY_SEEDS=200 signoff sim $(CONFIG) duty --corner tt --out build/duty-200
+
 # any bench at any corner: make bench BENCH=ring CORNER=ss
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -45,7 +49,7 @@ clean:
 
 # datasheet plots from the last ring run and the last make loop-settling at tt
 plots:
-	$(PYTHON) sim/plots.py build/signoff/errant.sim.ring/spec/ring/tt/ring_table.json \
+	$(PYTHON) sim/plots.py build/signoff/errant.wire2.sim.ring/spec/ring/tt/ring_table.json \
 		build/loop-settling/tt/spec/loop/tt/loop.json doc
 
 # pump currents over 30 mismatch seeds and the static offset, at one corner

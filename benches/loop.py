@@ -581,14 +581,16 @@ def cycle_figures(found, folder, locked, kvco, free_edges, served, seed_gain, se
 
 
 def whole_loop(found, folder, start, kvco):
-    """The whole loop on transistors from the fitted preset with the reference phase step, no mismatch.
+    """The whole loop on transistors from a preset with the reference phase step, no mismatch.
 
-    A free run at the preset places REF LEAD ahead of one of its FB edges, and the run takes the free run's
-    steps up to the detector's release, so the phase error at the start is LEAD, and the step adds 400 ps
+    The fitted preset is corrected by free runs, as for the transistor cycles, because the transistor ring
+    runs up to 1.4% from the fit (ss, doubled wire loads), which adds a frequency step that the loop takes more
+    than 100 cycles to settle. The last free run places REF LEAD ahead of one of its FB edges, and the run takes
+    its steps up to the detector's release, so the phase error at the start is LEAD, and the step adds 400 ps
     from the fourth cycle on. The lock error is printed only where the last 32 offsets have settled."""
     vdd = found["vdd"]
-    start = replace(start, vz=start.vctrl)
-    free_edges, ring_hz, served, _ = free_run(found, folder, start, "whole_free")
+    fitted = start
+    start, runs, free_edges, served = lock_by_free_runs(found, folder, start, kvco)
     first_edge = first_reference(free_edges, 0.0)
     params = dict(divide=start.divide, band=start.band, icode=start.icode, vctrl_preset=start.vctrl, vz_preset=start.vz,
                   vbp_preset=bias_point(found, folder, start), first_edge=first_edge, release=first_edge - loop.PERIOD / 2,
@@ -607,7 +609,11 @@ def whole_loop(found, folder, start, kvco):
     clock_edges = clock_edges[(clock_edges >= references[-32] - loop.PERIOD / 2) & (clock_edges <= references[-1] + loop.PERIOD / 2)]
     figures = {
         "whole_cycles": len(offsets),
-        "whole_ring_fit_error_pct": ((ring_hz / (start.divide * loop.REF_HZ) - 1) * 100, 3),
+        "whole_ring_fit_error_pct": ((runs[0][2] / fitted.ring_hz(runs[0][1]) - 1) * 100, 3),
+        "whole_free_runs": len(runs),
+        "whole_band": start.band,
+        "whole_vctrl_v": (start.vctrl, 4),
+        "whole_free_error_pct": ((runs[-1][2] / (start.divide * loop.REF_HZ) - 1) * 100, 3),
         "whole_first_offset_ps": (offsets[0] * 1e12, 2),
         "whole_tail_slope_ps_per_cycle": (slope * 1e12, 4),
         "whole_tail_settled": int(abs(slope) < SLOPE_LIMIT),

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import json
 import math
 import os
 import resource
@@ -42,6 +43,40 @@ def pump_current(weights, code, vctrls, vctrl):
             if (code >> bit) & 1:
                 total += numpy.interp(vctrl, vctrls, weights[direction][index])
     return total / 2
+
+
+def loop_figures(design, sixteenths, cold=True):
+    """Crossover and phase margin for every N, every band that holds it and the nominal and extreme pump, with the
+    code that the gain trim gives at TRIM_K = sixteenths; in the band of the model's own cold start, its code.
+
+    design holds the corner's fitted ring table, pump weights, extreme seed ratios, filter and replica pole, as
+    the bench writes it to design.json. Without cold, every band takes the trim's code. Returns the figures and
+    the largest code difference from the cold start."""
+    table = {int(band): curve for band, curve in design["table"].items()}
+    vctrls, vdd, taps = design["vctrls"], design["vdd"], design["taps"]
+    low_ratio, high_ratio = design["ratios"]
+    r1, c1, c2 = design["filter"]
+    figures, disagreement = [], 0
+    for divide in DIVIDES:
+        target = divide * ring.REFERENCE_GHZ
+        cold_band, cold_code = design["cold"][str(divide)]
+        for band, curve in sorted(table.items()):
+            if not min(curve) <= target <= max(curve):
+                continue
+            vctrl, slope = ring.lock_point(curve, vctrls, target)
+            count_low = equations.trim_count(frequency(curve, vctrls, taps[0] * vdd))
+            count_high = equations.trim_count(frequency(curve, vctrls, taps[2] * vdd))
+            code = equations.trim_code(sixteenths, divide, count_low, count_high)
+            if cold and band == cold_band:
+                disagreement = max(disagreement, abs(code - cold_code))
+                code = cold_code
+            nominal = pump_current(design["weights"], code, vctrls, vctrl)
+            for name, icp in (("nominal", nominal), ("lowest seed", nominal * low_ratio), ("highest seed", nominal * high_ratio)):
+                gain = equations.Loop(icp=icp, kvco=-slope * 1e9, divide=divide, r1=r1, c1=c1, c2=c2,
+                                      replica_tau=design["replica_tau"])
+                hertz = equations.crossover(gain)
+                figures.append((hertz, equations.phase_margin(gain, hertz), divide, band, code, name))
+    return figures, disagreement
 
 
 def main():
@@ -110,25 +145,11 @@ def main():
 
     # loop equations with the trimmed code, every N and every band that holds it
     sixteenths = equations.trim_constant(ROOT / "rtl" / "errant_apb.sv")
-    figures = []
-    disagreement = 0
-    for divide in DIVIDES:
-        target = divide * ring.REFERENCE_GHZ
-        for band, curve in sorted(table.items()):
-            if not min(curve) <= target <= max(curve):
-                continue
-            vctrl, slope = ring.lock_point(curve, vctrls, target)
-            count_low = equations.trim_count(frequency(curve, vctrls, taps[0] * vdd))
-            count_high = equations.trim_count(frequency(curve, vctrls, taps[2] * vdd))
-            code = equations.trim_code(sixteenths, divide, count_low, count_high)
-            if band == cold[divide]["band"]:
-                disagreement = max(disagreement, abs(code - cold[divide]["icode"]))
-                code = cold[divide]["icode"]
-            nominal = pump_current(weights, code, vctrls, vctrl)
-            for name, icp in (("nominal", nominal), ("lowest seed", nominal * low_ratio), ("highest seed", nominal * high_ratio)):
-                gain = equations.Loop(icp=icp, kvco=-slope * 1e9, divide=divide, r1=r1, c1=c1, c2=c2, replica_tau=replica_tau)
-                hertz = equations.crossover(gain)
-                figures.append((hertz, equations.phase_margin(gain, hertz), divide, band, code, name))
+    design = {"table": table, "vctrls": list(vctrls), "vdd": vdd, "taps": list(taps), "weights": weights,
+              "ratios": [low_ratio, high_ratio], "filter": [r1, c1, c2], "replica_tau": replica_tau,
+              "cold": {str(divide): [result["band"], result["icode"]] for divide, result in cold.items()}}
+    (folder / "design.json").write_text(json.dumps(design, default=lambda value: value.tolist()))
+    figures, disagreement = loop_figures(design, sixteenths)
     low = min(figures)
     high = max(figures)
     margin = min(figures, key=lambda row: row[1])

@@ -112,7 +112,12 @@ which carries the fix, or the check that covers it, does not exist yet, and the 
      - High
      - Each ring phase is AC-coupled into a resistively self-biased inverter, the phases are merged by
        weak cross-coupled inverters, and the systematic error is held to 1.5%.
-     - ``errant_buffer`` has that structure. The duty bench (30 seeds at every corner) is not built yet.
+     - The duty bench (CI): ring, replica, bias and both buffers, CLKOUT into 8 fF, each of 30 seeds aimed at
+       4.75 GHz, mismatch on every device, untrimmed, with ``tests/test_measure.py`` holding its duty
+       measurement. At the doubled wire load it read 48.57 to 51.82% at tt and 48.53 to 52.67% at ss, and a
+       hand-set 17 mV offset on one buffer input moved the duty by about 0.3% (50.34% against 50.01% at tt).
+       At ff the ring of one seed stops, so the rows have no figure there (``design/ring_stops_at_seed``).
+       The planted driver fault (fins swapped) is aimed at ``duty_low``.
    * - DR-11
      - 24 storage nodes at 16 times each with a recovery cycle is 60 to 85 core-minutes a corner.
      - Medium

@@ -708,3 +708,51 @@ UP against DN at the extreme seeds
    0.66% at tt and 0.60% at ff, but moved the static offset at tt from -4.03 ps to +12.56 ps. 15 kOhm gave
    0.72% and +5.52 ps at tt and 0.68% and -0.24 ps at ff, but at ss the lock transient stalled near 1.24 ns
    with steps of about 10 fs. The resistors stay at 10 kOhm, and the row stays open at ff.
+
+Doubled wire loads
+------------------
+
+Bandwidth over 10 MHz at ff
+   With every wire load doubled, the model bench read a highest bandwidth of 10.119 MHz at ff (N = 18, band 8,
+   ICODE 21, highest pump seed), where 9.938 MHz had held at the single load, and the lowest bandwidth rose to
+   4.351, 4.362 and 4.284 MHz at tt, ss and ff (``signoff run`` of commit c65a07d). N = 18 in band 8 took
+   ICODE 21, one more than it takes at TRIM_K 956, which is a step of about 5% in bandwidth. The model bench
+   now leaves its fitted tables in ``design.json``, and ``model/trim_range.py`` on the three corners' files
+   finds every row held for TRIM_K from 920 to 983 sixteenths. The reset value moved from 990 to 956 (59.75),
+   the middle of 953 to 960, where the extremes are 4.148 and 9.670 MHz, and the model bench then read 4.148 to
+   8.243, 4.214 to 8.839 and 4.284 to 9.670 MHz at tt, ss and ff (model bench on that tree at the doubled load).
+
+Pump bench over its time limit at ff
+   In the ``signoff run`` of commit c65a07d, beside three whole-loop runs and the duty bench's runs, the pump
+   bench at ff had not finished after its 6 minutes, and again when run alone under the same load (its seed
+   runs took 3 minutes, against under 2 CPU minutes for the whole bench in the ``.ci/run`` of commit c8be45a).
+   The bench's limit is now 12 minutes.
+
+Configuration at the doubled loads
+   With ``signoff/errant.toml`` including the doubled-load limits file in place of the single-load one,
+   ``signoff run`` failed its lock check ("locked limits files of this name are not included"), and a list
+   that includes both files is refused because both set ``cwire``. A lock item cannot stand in the pending
+   list. The doubled loads therefore have their own configuration, ``signoff/errant.wire2.toml``, which
+   includes the locked file of its name and passes the lock check, and both configurations share
+   ``signoff/errant.project.toml``.
+
+Duty bench
+----------
+
+Seeds far from the target frequency
+   At the nominal lock point the 30 seeds' rings ran from 24% slow to 28% fast at tt, so a duty read there
+   is not a duty at 4.75 GHz. Each seed is now probed first and aimed at 4.75 GHz through the band curves
+   scaled by the probe, as the band search and the loop would set it, and must land within 2%.
+
+Ring stopped at a seed
+   With mismatch on ring, replica, bias and buffers, the ring of seed 9 at ss stops in band 3 at 0.25 and
+   0.31 V and in band 4 at 0.15 V, and runs near 4.75 GHz only in band 2 at the top of the window (4.98 GHz).
+   At ff the ring of seed 17 (and at the single load seeds 9 and 17) does not oscillate in bands 5 to 7 at
+   the lock point, so the bench exits non-zero at ff. At seed 9 at ff the operating point gives VBP 0.288 V
+   against 0.329 V nominal and VBN 0.517 V against 0.429 V, which points to the bias generator's mismatch on
+   VBP. It is not repaired yet.
+
+Planted driver fault too weak
+   A driver PMOS with as many fins as its NMOS (6 in place of 9) gave 47.70% systematic duty at tt and a lowest
+   seed of 44.86% at ss, 0.14 points under the limit (duty bench on the patched copy). The planted fault is
+   now the driver's fin counts swapped (NMOS 9, PMOS 6), which gave 45.5% systematic at tt.

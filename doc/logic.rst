@@ -160,8 +160,8 @@ in the access phase, and reads have no side effects.
    * - 0x10
      - TRIM_K
      - RW
-     - 990
-     - [11:0] the trim constant K in sixteenths (990 is 61.88)
+     - 956
+     - [11:0] the trim constant K in sixteenths (956 is 59.75)
    * - 0x14
      - STATUS
      - RO, W1C
@@ -337,10 +337,11 @@ The code is computed in 17 cycles by a restoring divider as
 so q carries one fractional bit and ICODE is K N / (COUNT_LO - COUNT_HI) rounded half up and clamped to
 8..63. A zero or negative difference gives 63. ICODE is updated whether the trim passes or not. With
 VCALHI - VCALLO = 0.32 VDD, R1 = 4 kΩ and 2.5 µA a code unit, K = 56.8 would put the crossover at 6.3 MHz
-at any VDD. The reset value is 61.9, because the chord against the local slope and the pump's seeds spread
-the bandwidth unevenly about the nominal, and 61.9 is the middle of the range of K (61.1 to 62.5) for which
-the model's equations, with the tables fitted by the model bench at tt, ss and ff, keep every N, band and
-extreme pump seed inside 4 to 10 MHz.
+at any VDD. The reset value is 59.75, because the chord against the local slope and the pump's seeds spread
+the bandwidth unevenly about the nominal. With the tables that the model bench fits at tt, ss and ff at the
+doubled wire loads, the model's equations keep every N, band and extreme pump seed inside 4 to 10 MHz for K
+from 57.5 to 61.44 (``model/trim_range.py`` on the ``design.json`` of each corner), and 59.75 is the middle
+of 59.56 to 60.0, over which the extremes are 4.148 and 9.670 MHz, the most even margins to both limits.
 
 Lock detector and watchdog
 --------------------------

@@ -34,6 +34,57 @@ def crossings(time, value, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+UNEVEN = 0.25
+
+
+def _periods(time, value, level, periods):
+    if periods < 1 or int(periods) != periods:
+        raise MeasureError(f"{periods} periods: need a whole number, one or more")
+    rising = crossings(time, value, level)
+    falling = crossings(time, value, level, rising=False)
+    if rising.size < periods + 1:
+        raise MeasureError(f"{rising.size} rising edges, fewer than the {periods + 1} that {periods} periods need")
+    edges = rising[-periods - 1:]
+    highs = []
+    for start, end in zip(edges[:-1], edges[1:]):
+        inside = falling[(falling > start) & (falling < end)]
+        if inside.size != 1:
+            raise MeasureError(f"{inside.size} falling edges in the period from {start * 1e9:.4f} ns")
+        highs.append(inside[0] - start)
+    lengths = numpy.diff(edges)
+    if numpy.any(numpy.abs(lengths - lengths.mean()) > UNEVEN * lengths.mean()):
+        raise MeasureError("the periods differ by more than a quarter, a glitch or a stopped clock")
+    return edges, numpy.array(highs)
+
+
+def duty_cycle(time, value, level, periods):
+    """Mean high fraction over the last whole periods, rising edge to rising edge, in percent.
+
+    Each period must hold exactly one falling edge."""
+    edges, highs = _periods(time, value, level, periods)
+    return float(100.0 * highs.sum() / (edges[-1] - edges[0]))
+
+
+def period_duties(time, value, level, periods):
+    """High fraction of each of the last whole periods, in percent, oldest first."""
+    edges, highs = _periods(time, value, level, periods)
+    return 100.0 * highs / numpy.diff(edges)
+
+
+def extremes(labels, values):
+    """The label and value of the lowest and of the highest value, the first on a tie:
+    (low label, low value, high label, high value)."""
+    labels = list(labels)
+    values = [float(value) for value in values]
+    if not values or len(labels) != len(values):
+        raise MeasureError(f"{len(values)} values for {len(labels)} labels, one or more of each")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("values must be finite")
+    low = values.index(min(values))
+    high = values.index(max(values))
+    return labels[low], values[low], labels[high], values[high]
+
+
 class SlipError(MeasureError):
     pass
 

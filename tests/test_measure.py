@@ -198,3 +198,78 @@ def test_edge_spur_needs_a_rising_list_long_enough():
         measure.edge_spur_dbc(numpy.arange(20) * clock, 250e6, 8)
     with pytest.raises(measure.MeasureError):
         measure.edge_spur_dbc(numpy.arange(200)[::-1] * clock, 250e6, 8)
+
+
+def pulses(duty, period=1 / 4.75e9, delay=30e-12, stop=2.5e-9, step=0.5e-12, rise=12e-12, vdd=0.7):
+    """A clock of the given duty in percent with linear edges, high from delay + k periods."""
+    time = numpy.arange(0, stop, step)
+    phase = numpy.mod(time - delay + rise / 2, period)
+    high = duty / 100 * period
+    value = numpy.clip(phase / rise, 0, 1) - numpy.clip((phase - high) / rise, 0, 1)
+    return time, vdd * value
+
+
+@pytest.mark.parametrize("duty", [40.0, 60.0])
+def test_duty_cycle_of_a_known_clock(duty):
+    time, value = pulses(duty)
+    assert measure.duty_cycle(time, value, 0.35, 4) == pytest.approx(duty, abs=0.2)
+    assert numpy.allclose(measure.period_duties(time, value, 0.35, 4), duty, atol=0.2)
+
+
+def test_duty_cycle_counts_whole_periods_only():
+    time, value = pulses(40.0)
+    for end in (0.3, 0.5, 0.7):
+        cut = time < 2e-9 + end / 4.75e9
+        assert measure.duty_cycle(time[cut], value[cut], 0.35, 3) == pytest.approx(40.0, abs=0.2)
+
+
+def test_duty_cycle_follows_the_level():
+    time, value = pulses(50.0, rise=40e-12)
+    low = measure.duty_cycle(time, value, 0.2, 4)
+    high = measure.duty_cycle(time, value, 0.5, 4)
+    assert low > 50.5 and high < 49.5
+
+
+def test_duty_cycle_needs_enough_edges():
+    time, value = pulses(40.0, stop=0.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.duty_cycle(time, value, 0.35, 4)
+    with pytest.raises(measure.MeasureError):
+        measure.duty_cycle(time, numpy.full(time.size, 0.7), 0.35, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.duty_cycle(time, value, 0.35, 0)
+
+
+@pytest.mark.parametrize("time, value", [
+    ([], []),
+    ([0.0, 1e-10, 0.5e-10, 2e-10], [0.0, 0.7, 0.0, 0.7]),
+    ([0.0, 1e-10, 2e-10, 3e-10], [0.0, float("nan"), 0.0, 0.7]),
+    ([0.0, 1e-10], [0.0, 0.7, 0.0]),
+])
+def test_duty_cycle_of_garbled_input_raises(time, value):
+    with pytest.raises(measure.MeasureError):
+        measure.duty_cycle(time, value, 0.35, 1)
+
+
+def test_duty_cycle_refuses_a_glitch():
+    time, value = pulses(50.0)
+    value = value.copy()
+    value[(time > 1.5e-9 + 30e-12) & (time < 1.5e-9 + 45e-12)] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.duty_cycle(time, value, 0.35, 8)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_extremes_of_unequal_values_in_either_order(order):
+    seeds = [3, 9, 17][::order]
+    values = [47.2, 53.1, 50.0][::order]
+    assert measure.extremes(seeds, values) == (3, 47.2, 9, 53.1)
+
+
+def test_extremes_refuse_missing_or_garbled_values():
+    with pytest.raises(measure.MeasureError):
+        measure.extremes([], [])
+    with pytest.raises(measure.MeasureError):
+        measure.extremes([1, 2], [50.0])
+    with pytest.raises(measure.MeasureError):
+        measure.extremes([1, 2], [50.0, float("nan")])

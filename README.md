@@ -23,7 +23,7 @@ Every figure below is from the schematic (hand-written netlists of ASAP7 devices
 load on every local net) or from the behavioural model, as its run says; nothing is extracted. Unless a row
 names another run, the figures are from the `.ci/run` of commit 8be2249 on a clean clone with an empty HOME
 on an 8-core machine. The limits are the specification's, except the rows marked "project", which
-`signoff/errant.toml` adds.
+`signoff/errant.project.toml` adds.
 
 The final `.ci/run`, of commit 8be2249 on a clean clone with an empty HOME on 8 cores, ended SIGNOFF OPEN
 with every failure on the pending list and both planted faults caught, exit 0. It took 25.9 minutes of wall
@@ -196,8 +196,11 @@ The tests and the whole sign-off run:
     make check
 
 `make check` runs the unit tests of the measurement code (pytest) and then `signoff run
-signoff/errant.toml`, which runs every bench at tt, ss and ff and the ring over the supply and temperature
-box. `.ci/run` installs what it needs, prints `signoff/pending`, runs `make check` and prints its wall and CPU
+signoff/errant.wire2.toml`, the sign-off at the doubled wire load of 0.3 fF, which runs every bench at tt, ss
+and ff and the ring over the supply and temperature box. `signoff/errant.toml` is the same project at the
+single wire load of 0.15 fF. signoff's lock check holds each configuration to the locked limits file of its own
+name and refuses to include both files in one, so the two configurations share `signoff/errant.project.toml`
+(benches, cells, project rows and planted faults) and each includes one limits file. `.ci/run` installs what it needs, prints `signoff/pending`, runs `make check` and prints its wall and CPU
 time and the CPU time that each bench printed. `signoff` is the project's sign-off tool and must be on the
 PATH, with ngspice 45, OpenVAF, Verilator, Icarus Verilog, Yosys and the ASAP7 PDK under `$PDK_ROOT`. The last
 line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
@@ -213,6 +216,8 @@ Other targets run outside CI:
 | `make loop-cycles CORNER=tt` | the loop bench with free runs and the transistor cycles at the worst seed |
 | `make loop-settling CORNER=tt` | the loop bench with the settling run and the model comparison at the worst seed |
 | `make loop-full CORNER=tt` | the loop bench with both |
+| `make full-loop CORNER=tt` | the whole loop on transistors from a preset corrected by free runs, with the 400 ps step, 100 reference cycles, no mismatch |
+| `make duty-200` | the duty bench over 200 seeds at tt |
 | `make lock-losses CORNER=tt` | the model bench with the loop held 20 µs past lock, counting the falls of LOCK |
 | `make crossings` | the forcing, divider and ring benches at the crossings |
 | `make plots` | the tuning-curve plot from the last ring run and the lock-transient plot from the last `make loop-settling` at tt |

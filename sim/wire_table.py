@@ -3,7 +3,7 @@
 
   wire_table.py collect LIMITS OUT RUN BUILD [BUILD ...]   the figures of one run (named RUN) as a CSV,
                                                           missing ones from the further run folders
-  wire_table.py table LIMITS A B       a reStructuredText table of both runs, their margins and the moves
+  wire_table.py table A B LIMITS [LIMITS ...]   a reStructuredText table of both runs, their margins and the moves
 """
 
 import csv
@@ -92,13 +92,14 @@ def read_rows(path):
     return rows
 
 
-def limits(path):
-    """{row name: (min or None, max or None)} from a limits file."""
+def limits(paths):
+    """{row name: (min or None, max or None)} from one limits file or several (the project's rows too)."""
     found = {}
-    for row in tomllib.loads(Path(path).read_text()).get("spec", []):
-        found[row["name"]] = (row.get("min"), row.get("max"))
+    for path in [paths] if isinstance(paths, (str, Path)) else paths:
+        for row in tomllib.loads(Path(path).read_text()).get("spec", []):
+            found[row["name"]] = (row.get("min"), row.get("max"))
     if not found:
-        raise TableError(f"{path} holds no [[spec]] rows")
+        raise TableError(f"{paths} holds no [[spec]] rows")
     return found
 
 
@@ -114,7 +115,7 @@ def margin(value, bounds):
 
 def large(move, before_margin):
     """A move of more than a tenth of the margin it started from (any move of a row already outside)."""
-    if move is None or before_margin is None:
+    if move is None or before_margin is None or move == 0:
         return False
     return abs(move) > abs(before_margin) / 10 or before_margin <= 0
 
@@ -152,8 +153,8 @@ def main(argv):
             writer.writeheader()
             writer.writerows({**row, "value": "" if row["value"] is None else row["value"]} for row in rows)
         return 0
-    if len(argv) == 4 and argv[0] == "table":
-        sys.stdout.write(table(*argv[1:]))
+    if len(argv) >= 4 and argv[0] == "table":
+        sys.stdout.write(table(argv[3:], argv[1], argv[2]))
         return 0
     sys.stderr.write(__doc__)
     return 2

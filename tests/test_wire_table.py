@@ -25,6 +25,7 @@ def test_large_move_against_a_tenth_of_the_margin():
     assert not wire_table.large(-0.9, 10.0)
     assert wire_table.large(0.1, -1.0)
     assert not wire_table.large(None, 10.0)
+    assert not wire_table.large(0.0, 0.0)
 
 
 def test_table_rows_margins_and_moves(tmp_path):
@@ -80,3 +81,9 @@ def test_collect_reads_rows_and_printed_figures(tmp_path):
     assert rows[("duty_low", "ss")] is None
     assert rows[("pump.reset_width_ps", "ss")] == 87.8
     assert rows[("duty.duty_systematic_pct", "tt")] == 49.9
+
+
+def test_project_rows_from_a_second_file(tmp_path):
+    locked = write(tmp_path / "limits.toml", '[[spec]]\nname = "jitter"\nfigure = "model.jitter_ps"\nmax = 4\n')
+    project = write(tmp_path / "project.toml", '[[spec]]\nname = "pump_matching"\nfigure = "pump.up_dn_sigma_pct"\nmax = 3\n')
+    assert wire_table.limits([locked, project]) == {"jitter": (None, 4), "pump_matching": (None, 3)}

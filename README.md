@@ -20,41 +20,44 @@ the detector wrongly nor slip a cycle.
 ## Results
 
 Every figure below is from the schematic (hand-written netlists of ASAP7 devices, with the estimated wire
-load on every local net) or from the behavioural model, as its run says; nothing is extracted. Unless a row
-names another run, the figures are from the `.ci/run` of commit 8be2249 on a clean clone with an empty HOME
-on an 8-core machine. The limits are the specification's, except the rows marked "project", which
-`signoff/errant.project.toml` adds.
+load on every local net) or from the behavioural model, as its run says; nothing is extracted. The sign-off is
+at the doubled wire load of 0.3 fF, which stands in for layout, and unless a row names another run, the
+figures are from the `.ci/run` of commit 655dc77 on a clean clone with an empty HOME on an 8-core machine.
+`doc/wire_load.rst` gives every row at 0.15 fF and at 0.3 fF, the margins, and the causes of the large moves.
+The limits are the specification's, except the rows marked "project", which `signoff/errant.project.toml`
+adds.
 
-The final `.ci/run`, of commit 8be2249 on a clean clone with an empty HOME on 8 cores, ended SIGNOFF OPEN
-with every failure on the pending list and both planted faults caught, exit 0. It took 25.9 minutes of wall
-time and 153.6 CPU minutes (the benches printed 153.2: model 66.6 with the planted fault's reruns, loop 35.9,
-ring 35.1, the rest 15.4), and printed the same figures as the `.ci/run` of commit 57c5494 before it. The
-model's held lock run is from the `.ci/run` of commit 0ac06e9, which took 39.9 minutes beside three other
-runs on the same machine; commit 7c54de7 moved it out of CI. The commit after 8be2249 changes only this
-README and the design review.
+The final `.ci/run`, of commit 655dc77, ended SIGNOFF OPEN with every failure on the pending list, exit 0,
+309 tests passed. The logic and pump faults were caught; the duty fault could catch nothing, because
+`duty_low` has no figure at ff without it (pending). It took 38.1 minutes of wall time and 201.7 CPU minutes
+(duty 67.3 with the planted fault's reruns, model 57.3, loop 32.2, ring 29.6, the rest 15.4), over the 30
+minutes and 180 CPU minutes that CI must fit (`cpu/ci_total` in `signoff/pending`). Two whole-loop runs of
+`make full-loop` shared the machine during it.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Band margin, worst N (%) | 23.12 | 21.25 | 33.52 | ≥ 10 | ring bench |
-| Band margin over -40 and 125 °C, 0.665 and 0.735 V (%) | 22.51 | 21.10 | 29.68 | ≥ 10 | ring bench, 4 combinations a corner |
-| Supply pushing, worst of the box (MHz/mV) | 2.48 | 2.37 | 2.15 | ≤ 3 (project) | ring bench |
-| Kvco at the lock points (GHz/V) | 1.88 to 4.31 | 1.59 to 2.99 | 2.17 to 4.41 | 1.5 to 5 (plan) | ring bench; 5.28 at tt, -40 °C, 0.665 V |
-| Replica-bias pole (MHz) | 4301 | 4081 | 6366 | ≥ 200 (plan) | ring bench |
+| Band margin, worst N (%) | 26.21 | 18.71 | 34.42 | ≥ 10 | ring bench |
+| Band margin over -40 and 125 °C, 0.665 and 0.735 V (%) | 18.14 | 18.71 | 30.91 | ≥ 10 | ring bench, 4 combinations a corner |
+| Supply pushing, worst of the box (MHz/mV) | 2.44 | 2.25 | 2.12 | ≤ 3 (project) | ring bench |
+| Kvco at the lock points (GHz/V) | 1.89 to 4.32 | 1.58 to 3.01 | 2.17 to 4.42 | 1.5 to 5 (plan) | ring bench; 5.32 at tt, -40 °C, 0.665 V |
+| Replica-bias pole (MHz) | 4081 | 4081 | 6366 | ≥ 200 (plan) | ring bench |
 | Forcing error at a count window's start (mV) | 0.025 | 0.40 | 0.0001 | ≤ 2 (project) | forcing bench |
-| Divider's highest input over the fastest band | ≥ 1.94 | ≥ 1.94 | ≥ 1.94 | ≥ 1.2 (project) | divider bench, a sweep that stops at 1.94 |
+| Divider's highest input over the fastest band | 1.75 | 1.82 | 1.60 | ≥ 1.2 (project) | divider bench |
 | Pump UP / DN current sigma, 30 seeds (%) | 6.06 / 6.07 | 5.37 / 5.38 | 6.97 / 6.98 | | pump bench, ICODE 16 |
 | Pump UP against DN sigma (%) | 0.15 | 0.24 | 0.14 | ≤ 3 (project) | pump bench |
-| Dummy node from VCTRL, worst of 30 seeds (mV) | 12.9 | 15.8 | 14.3 | | pump bench |
-| Static offset, no mismatch (ps) | -0.20 | +1.47 | -1.10 | ±12.5 (project) | pump bench, detector and pump |
-| Static offset at the extreme seeds (ps) | -3.11 | +5.13 | -3.44 | ±12.5 (project) | pump bench, the seeds with the dummy node furthest either way |
-| Detector reset width (ps) | 77.5 | 87.8 | 69.3 | | pump bench |
-| Worst seed's zero-charge offset, gain runs (ps) | -7.70 (seed 16) | +9.39 (seed 29) | +1.89 (seed 29) | ±12.5 (project) | loop bench's gain runs |
-| Lock time, worst N (µs) | 3.316 | 3.324 | 3.308 | ≤ 4 | model bench, the Verilated logic from reset release |
-| Loop bandwidth, lowest (MHz) | 4.09 | 4.35 | 4.21 | ≥ 4 | model bench, lowest pump seed |
-| Loop bandwidth, highest (MHz) | 8.98 | 9.20 | 9.94 | ≤ 10 | model bench, highest pump seed |
-| Phase margin, lowest (°) | 60.09 | 59.41 | 55.12 | ≥ 50 | model bench |
-| Random jitter, 1 to 100 MHz at 4.75 GHz (ps rms) | 2.31 | 2.82 | 2.30 | ≤ 4 (stretch 3) | model bench, estimate from the ISF and .noise |
-| Falls of LOCK over 20 µs after lock, N = 19 | 0 | 0 | 0 | | model bench in the `.ci/run` of 0ac06e9, now `make lock-losses` |
+| Static offset, no mismatch (ps) | +0.11 | +1.78 | -0.75 | ±12.5 (project) | pump bench, detector and pump |
+| Static offset at the extreme seeds (ps) | -3.11 | +5.73 | -3.28 | ±12.5 (project) | pump bench |
+| Detector reset width (ps) | 97.4 | 113.2 | 85.5 | | pump bench |
+| Worst seed's zero-charge offset, gain runs (ps) | -8.57 (seed 16) | +9.15 (seed 29) | +2.11 (seed 29) | ±12.5 (project) | loop bench's gain runs |
+| Lock time, worst N (µs) | 3.320 | 3.316 | 3.316 | ≤ 4 | model bench, the Verilated logic from reset release |
+| Loop bandwidth, lowest (MHz) | 4.148 | 4.214 | 4.284 | ≥ 4 | model bench, lowest pump seed |
+| Loop bandwidth, highest (MHz) | 8.243 | 8.839 | 9.670 | ≤ 10 | model bench, highest pump seed |
+| Phase margin, lowest (°) | 60.24 | 59.98 | 55.39 | ≥ 50 | model bench |
+| Random jitter, 1 to 100 MHz at 4.75 GHz (ps rms) | 2.37 | 2.86 | 2.34 | ≤ 4 (stretch 3) | model bench, estimate from the ISF and .noise |
+| Output duty, lowest / highest of 30 seeds (%) | 48.57 / 51.82 | 48.53 / 52.67 | no figure | 45 to 55 | duty bench; at ff the ring of seed 17 stops |
+| Output duty without mismatch / sigma (%) | 50.01 / 0.85 | 50.08 / 1.04 | | | duty bench |
+| Output duty with 17 mV on one buffer input (%) | 50.34 | 50.45 | | | duty bench |
+| Seeds that no band brings to 4.75 GHz | 0 | 1 (seed 9) | | 0 (project) | duty bench |
 | Logic bench failures, cases | 0 of 37 | | | 0 | logic bench (Icarus) |
 | Unknown outputs after reset | 0 | | | 0 | logic bench (Icarus) |
 
@@ -70,7 +73,7 @@ noiseless run. The model cards have no noise section, so BSIM-CMG default flicke
 ## Plots
 
 `doc/tuning_curves.png` (the bands that hold an N over the VCTRL window, tt) is drawn by `sim/plots.py` from
-the tt ring bench of the `.ci/run` of commit 6512edc, and `doc/phase_noise.png` (phase noise by source at tt)
+the tt ring bench of the `.ci/run` of commit 6512edc (at the single wire load of 0.15 fF), and `doc/phase_noise.png` (phase noise by source at tt)
 by `python3 model/noise.py --plot` from the noise budget of the tt model bench in the same run.
 `doc/lock_transient.png` (settling run against the model at tt, seed 16) is drawn by `sim/plots.py`
 (`lock_transient`) from the `loop.json` of `make loop-settling CORNER=tt` of commit c8be45a.
@@ -232,5 +235,5 @@ Other targets run outside CI:
 | `rtl/` | the calibration and lock logic |
 | `sim/` | the ngspice runner, the ring and loop analysis and the measurement code |
 | `tests/` | unit tests, the logic benches, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | logic manual, design review, design failures and plots |
+| `doc/` | logic manual, design review, design failures, wire-load report (`doc/wire_load.rst`) and plots |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

@@ -736,6 +736,14 @@ Configuration at the doubled loads
    includes the locked file of its name and passes the lock check, and both configurations share
    ``signoff/errant.project.toml``.
 
+Whole loop from the fitted preset
+   In ``make full-loop`` of commit 9373171 at the doubled loads, the transistor ring ran 1.71% (tt) and 1.35%
+   (ss) slower than the ring fit at the preset, so the run held a frequency step as well as the 400 ps phase
+   step. The offsets overshot to 240 ps (tt) and 281 ps (ss) and after 100 cycles still drifted 0.65 and 1.48 ps
+   a cycle, with 12.53 and 53.72 ps the largest over the last 32 cycles. The preset is now corrected by free
+   runs first, as for the transistor cycles. At ff the run stopped under a 4.2 ps step at 17.3 ns, and under
+   2 ps it had not finished when the loop bench's 170-minute limit stopped it.
+
 Duty bench
 ----------
 

@@ -124,6 +124,10 @@ against the settling run:
 The settling run took 3133, 3025 and 3273 CPU seconds at tt, ss and ff, and each bench about 3900 in all.
 `doc/lock_transient.png` shows the tt run against the model.
 
+`make full-loop` runs the specification's closed loop itself (100 cycles of `errant_top` from a preset, with
+the 400 ps step, no mismatch) at the doubled wire loads. Its results, and why its tails had not settled
+after 100 cycles, are in `doc/wire_load.rst` (Whole loop at the doubled loads).
+
 The 10 mV VDD step at N = 19 (DR-9) runs under `make supply-step`. On commit c8be45a the model's peak phase
 error was 7.75, 48.19 and 3.30 ps at tt, ss and ff, and the settling run's was 18.58 ps at tt and 65.31 ps
 at ss. The settling run reads more because its pump and bias see the step too.

@@ -61,6 +61,11 @@ minutes and 180 CPU minutes that CI must fit (`cpu/ci_total` in `signoff/pending
 | Logic bench failures, cases | 0 of 37 | | | 0 | logic bench (Icarus) |
 | Unknown outputs after reset | 0 | | | 0 | logic bench (Icarus) |
 
+`make duty-200` of commit 655dc77 (tt, doubled wire load) ended non-zero: the rings of seeds 43 and 162 stop in
+bands 3 to 5 at the lock point and seed 47's ring gave one edge. The 197 other seeds, read from the bench's
+printed line for each seed, gave a duty sigma of 0.81% and a worst case of 48.17% (seed 78) and 52.21%
+(seed 63), at 4.66 to 4.84 GHz.
+
 The lock, transistor-cycle, spur, power and model-agreement rows are not measured in CI. The transistor
 cycles and the settling run at the worst seed run under `make loop-cycles` and `make loop-settling`, outside
 CI; their figures are under Closed loop. Those rows stand in `signoff/pending` with the rows that have no

@@ -758,7 +758,8 @@ Ring stopped at a seed
    At ff the ring of seed 17 (and at the single load seeds 9 and 17) does not oscillate in bands 5 to 7 at
    the lock point, so the bench exits non-zero at ff. At seed 9 at ff the operating point gives VBP 0.288 V
    against 0.329 V nominal and VBN 0.517 V against 0.429 V, which points to the bias generator's mismatch on
-   VBP. It is not repaired yet.
+   VBP. In ``make duty-200`` of commit 655dc77 at tt the rings of seeds 43 and 162 stop in bands 3 to 5 at the
+   lock point and seed 47's gives one edge, so the target exits non-zero. It is not repaired yet.
 
 Planted driver fault too weak
    A driver PMOS with as many fins as its NMOS (6 in place of 9) gave 47.70% systematic duty at tt and a lowest

@@ -1,12 +1,14 @@
 PYTHON ?= python3
-CONFIG := signoff/errant.wire2.toml
+CONFIG := signoff/errant.toml
+# every sign-off configuration in signoff/, leaving out the files that they include
+CONFIGS := $(filter-out %.limits.toml %.project.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: test check loop full-loop loop-full loop-cycles loop-settling lock-losses ring bench plots clean crossings pump-mismatch supply-step duty-200
 
 # unit tests of the measurement code, then the whole sign-off
 check: test
-	signoff run $(CONFIG)
+	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test:
 	$(PYTHON) -m pytest -q
@@ -49,7 +51,7 @@ clean:
 
 # datasheet plots from the last ring run and the last make loop-settling at tt
 plots:
-	$(PYTHON) sim/plots.py build/signoff/errant.wire2.sim.ring/spec/ring/tt/ring_table.json \
+	$(PYTHON) sim/plots.py build/signoff/errant.sim.ring/spec/ring/tt/ring_table.json \
 		build/loop-settling/tt/spec/loop/tt/loop.json doc
 
 # pump currents over 30 mismatch seeds and the static offset, at one corner

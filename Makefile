@@ -38,9 +38,12 @@ loop-settling:
 ring:
 	signoff sim $(CONFIG) ring --corner $(CORNER)
 
-# output duty over 200 mismatch seeds at tt, for the recorded sigma and worst case, outside CI
+# output duty over 200 mismatch seeds at tt, ss and ff, one corner after the other, for the recorded sigma
+# and worst case, outside CI. Every corner runs even when one fails, and the target then fails
 duty-200:
-	ERRANT_DUTY_SEEDS=200 signoff sim $(CONFIG) duty --corner tt --out build/duty-200
+	status=0; for corner in tt ss ff; do \
+		ERRANT_DUTY_SEEDS=200 signoff sim $(CONFIG) duty --corner $$corner --out build/duty-200/$$corner || status=1; \
+	done; exit $$status
 
 # any bench at any corner: make bench BENCH=ring CORNER=ss
 bench:

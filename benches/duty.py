@@ -4,12 +4,11 @@ import math
 import os
 import re
 import resource
-import shutil
 import statistics
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
@@ -19,29 +18,26 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sim import measure, pump, ring, spice  # noqa: E402
 
 DECK = spice.ROOT / "benches" / "duty.sp"
-DRIVERS = spice.ROOT / "benches" / "drivers.inc"
 DIVIDE = max(ring.DIVIDES)
 TARGET_GHZ = DIVIDE * ring.REFERENCE_GHZ
 PROCESSES = 2
 OFFSET_V = 0.017
 
-# a seed's ring runs from 24% slow to 28% fast at the nominal lock point (tt), so every case first probes
-# the ring frequency and is aimed at the target through the band curves scaled by it, as the band search and
-# the loop would set it. Probe and settling run at the ring bench's 50 steps a cycle, the measuring run at 2 ps
-SETTLE_STEP = 4e-12
-STEP = 2e-12
-PROBE_START = 0.6e-9
-PROBE_SLOW = 1.35
+# one case a deck, and seed n is the deck's .option seed=n. Five seeds as rings of one deck cost 1.4 times as
+# much a ring as five decks, because every step iterates until the slowest ring converges
 
-# the self-biased buffer inputs settle with a time constant near 0.5 ns (a seed at tt), so the measuring run
-# starts from the end of a settling run at the aimed point, which starts from the end of the probe. A reading
-# that still drifts is settled further, because a seed moved by 24% and two bands takes about 1.5 ns
-SETTLE = 1.0e-9
-SETTLES = 3
-MEASURE_START = 0.1e-9
+# runs after the cold probe carry on from the last end state, so the buffers' coupling (0.34 ns at ss) keeps
+# its settling. A band switch that opens keeps the charge of that instant, uneven between the two sides of a
+# stage and microseconds from leaking away, so its node gets its stage output's swing about zero instead
+STEP = 6e-12
+PROBE_START = 0.15e-9
+PROBE_STOP = 0.65e-9
+SETTLE = 1.5e-9
 PERIODS = 2
-RUN_PERIODS = 3.2
+RUN_PERIODS = 2.3
+SETTLES = 2
 AIMS = 3
+SLOWEST_GHZ = TARGET_GHZ / 1.35
 
 # checks on every measuring run: periods that still drift, a clock short of the rails, a ring off the target
 SETTLED_PCT = 0.05
@@ -53,13 +49,16 @@ FREQUENCY_TOLERANCE = 0.02
 RING_SWING = 0.2
 RING_FADE = 0.02
 
-# nodes held by sources, which an earlier run's state must not pin
-SOURCE_NODES = re.compile(r"^(vdd|vctrl|band\d|xband\..*)$")
+STAGE_OUTPUTS = {1: ("xring.xvco.p1", "xring.xvco.n1"), 2: ("xring.xvco.p2", "xring.xvco.n2"),
+                 3: ("xring.xvco.p3", "xring.xvco.n3"), 4: ("outp", "outn")}
+SAVED = ("clkout", *[node for pair in STAGE_OUTPUTS.values() for node in pair])
 
-# a cold start takes the buffers' inner nodes from the nominal DC point and every other node as a nodeset.
-# Newton fails on the CLKOUT buffer alone for some seeds (seed 5 at tt with the driver fault) from any start
-# and with any stepping, and the oscillation sets those nodes within the settling time anyway
-BUFFER_NODES = re.compile(r"^(xclkout|xclkdiv)\.")
+# nodes held by sources, which an earlier run's state must not pin
+SOURCE_NODES = re.compile(r"^(vdd|(.*\.)?(vctrl|band\d)|(.*\.)?xband\..*)$")
+
+# Newton fails on the buffers of some seeds from any start, so the cold start holds their second stages at the
+# nominal DC point through the operating point. Their first stages, which set the coupling nodes, solve freely
+HELD_NODES = re.compile(r"^xring\.(xclkout|xclkdiv)\.mid_[pn]$")
 
 
 def cpu_seconds():
@@ -75,41 +74,21 @@ def seed_count():
 
 
 class Bands:
-    """Nominal band curves over the VCTRL window, from the ring bench's search, measured further on demand."""
+    """Nominal band curves over the VCTRL window from the ring bench's search. A band that the search measured
+    at its slowest point alone, or not at all, takes the shape of its measured neighbours, which serves only to
+    aim, because every aimed point is measured."""
 
     def __init__(self, found, folder):
-        self.found, self.folder = found, folder
         self.vctrls = ring.window(found["vdd"])
-        table, self.bottoms = ring.search_table(self.vctrls, folder, found, divides=(DIVIDE,))
-        self.curves = dict(table)
-        self.lock = threading.Lock()
+        table, bottoms = ring.search_table(self.vctrls, folder, found, divides=(DIVIDE,))
         self.band, held, self.vctrl, self.kvco = ring.gains(table, self.vctrls, divides=(DIVIDE,))[DIVIDE]
         if held < 0 or not math.isfinite(self.vctrl):
             raise spice.SimulationError(f"no band holds {TARGET_GHZ:.3f} GHz")
-
-    def curve(self, band):
-        with self.lock:
-            if band not in self.curves:
-                faster, slower = self.curves.get(band - 1), self.curves.get(band + 1)
-                if faster:
-                    bounds = [(value * 1.02, value / ring.STEP_LIMIT) for value in faster]
-                elif slower:
-                    bounds = [(value * ring.STEP_LIMIT * 1.02, value / 1.02) for value in slower]
-                else:
-                    bounds = None
-                try:
-                    curve = ring.band_frequencies(band, self.vctrls, self.folder, self.found, bounds, f"band{band:02d}_full")
-                    if bounds and any(value > fast for value, (fast, _) in zip(curve, bounds)):
-                        raise spice.SimulationError(f"band {band} faster than its bounds")
-                except spice.SimulationError:
-                    curve = ring.band_frequencies(band, self.vctrls, self.folder, self.found, None, f"band{band:02d}_wide")
-                ring.check_table({band: curve}, self.vctrls)
-                self.curves[band] = curve
-            return self.curves[band]
+        self.curves = extend_table(table, bottoms)
 
     def frequency(self, band, vctrl):
         """Nominal frequency of a band at vctrl, on the quadratic through its curve."""
-        return float(numpy.polyval(numpy.polyfit(self.vctrls, self.curve(band), 2), vctrl))
+        return float(numpy.polyval(numpy.polyfit(self.vctrls, self.curves[band], 2), vctrl))
 
     def aim(self, ratio):
         """Points (band, VCTRL) that hold the target for a ring running ratio times the nominal curves, in the
@@ -118,14 +97,9 @@ class Bands:
         target = TARGET_GHZ / ratio
         held, ends = {}, []
         for band in range(ring.BANDS):
-            if self.bottoms.get(band, 0.0) > target:
-                ends.append((self.bottoms[band], band, self.vctrls[-1]))
-                continue
-            curve = self.curve(band)
+            curve = self.curves[band]
             ends += [(max(curve), band, self.vctrls[0]), (min(curve), band, self.vctrls[-1])]
-            if max(curve) < target:
-                break
-            if min(curve) <= target:
+            if min(curve) <= target <= max(curve):
                 held[band] = curve
         if not held:
             _, band, vctrl = min(ends, key=lambda end: abs(math.log(end[0] / target)))
@@ -142,63 +116,85 @@ class Bands:
 
     def within(self, band, ratio):
         """VCTRL where the band's curve scaled by ratio meets the target, or None outside the window."""
-        curve = [ratio * value for value in self.curve(band)]
+        curve = [ratio * value for value in self.curves[band]]
         if not min(curve) <= TARGET_GHZ <= max(curve):
             return None
         return ring.lock_point(curve, self.vctrls, TARGET_GHZ)[0]
 
 
-def offset_copies(found, folder):
-    """A copy of the deck whose CLKOUT buffer has the hand-set offset on its p-side NMOS sense device, and the
-    corner's cells with that buffer added under its own name, so the divider's buffer stays as drawn."""
-    netlist = Path(found["netlist"]).read_text()
+def extend_table(table, bottoms, bands=ring.BANDS):
+    """Curves for every band from the measured ones: a faster band is its next slower band's curve scaled to
+    its own slowest point where the search measured it, and otherwise one band step faster, and a slower band
+    continues the step between the last two."""
+    measured = sorted(table)
+    if not measured or measured != list(range(measured[0], measured[-1] + 1)):
+        raise ValueError(f"measured bands {measured} are not a run of one or more")
+    curves = {band: list(map(float, table[band])) for band in measured}
+    for band in range(measured[0] - 1, -1, -1):
+        shape = curves[band + 1]
+        step = shape[-1] / curves[band + 2][-1] if band + 2 in curves else ring.STEP_LIMIT
+        bottom = bottoms.get(band, shape[-1] * step)
+        curves[band] = [value * bottom / shape[-1] for value in shape]
+    for band in range(measured[-1] + 1, bands):
+        last = curves[band - 1]
+        before = curves.get(band - 2, [value * ring.STEP_LIMIT for value in last])
+        curves[band] = [value * value / older for value, older in zip(last, before)]
+    ring.check_table(curves, list(range(len(curves[measured[0]]))))
+    return curves
+
+
+def offset_cells(netlist):
+    """Subcircuits for the case with the hand-set offset: a copy of the buffer with offset_vt added to its
+    p-side NMOS sense device, and a copy of duty_ring whose CLKOUT buffer is that copy, so the divider's
+    buffer stays as drawn."""
     block = re.search(r"(?ms)^\.subckt errant_buffer\s.*?^\.ends errant_buffer\b[^\n]*\n", netlist)
     if not block:
-        raise spice.SimulationError(f"{found['netlist']} holds no errant_buffer")
+        raise spice.SimulationError("the corner's cells hold no errant_buffer")
     buffer = block.group(0).replace("errant_buffer", "errant_buffer_offset")
     buffer, count = re.subn(r"(?m)^(Nsense_p_n\s.*delvtrand=\{)", r"\1offset_vt+", buffer)
     if count != 1:
         raise spice.SimulationError(f"{count} Nsense_p_n devices with delvtrand in errant_buffer, not one")
-    cells = folder / "cells_offset.spice"
-    cells.write_text(netlist + "\n" + buffer)
-
-    text = DECK.read_text()
-    line = "Xclkout OUTP OUTN CLKOUT VDD 0 errant_buffer\n"
-    if text.count(line) != 1:
-        raise spice.SimulationError(f"{DECK} does not instantiate the CLKOUT buffer exactly once")
-    deck = folder / "duty_offset.sp"
-    deck.write_text(text.replace(line, line.replace("errant_buffer", "errant_buffer_offset")))
-    shutil.copyfile(DRIVERS, folder / "drivers.inc")
-    return deck, cells
+    block = re.search(r"(?ms)^\.subckt duty_ring\s.*?^\.ends duty_ring\b[^\n]*\n", DECK.read_text())
+    if not block:
+        raise spice.SimulationError(f"{DECK} holds no duty_ring")
+    copy, count = re.subn(r"(?m)^(Xclkout\s.*\s)errant_buffer\s*$", r"\1errant_buffer_offset", block.group(0))
+    if count != 1:
+        raise spice.SimulationError(f"{DECK}: duty_ring does not instantiate the CLKOUT buffer exactly once")
+    return f".param offset_vt={OFFSET_V}\n" + buffer + copy.replace("duty_ring", "duty_ring_offset")
 
 
-def initial_conditions(state, held=None):
-    """The node voltages of an earlier run's end state as .ic lines, less the nodes that sources hold. With held,
-    only the nodes that it matches are .ic lines, and the others .nodeset lines."""
-    if not state.exists():
-        raise spice.SimulationError(f"{state} was not written")
-    kept = []
-    for line in state.read_text().splitlines():
-        found = re.match(r"\.ic (v\(([^)]+)\).*)", line)
-        if found and not SOURCE_NODES.match(found.group(2)):
-            keyword = ".ic" if held is None or held.match(found.group(2)) else ".nodeset"
-            kept.append(f"{keyword} {found.group(1)}")
-    if not kept:
-        raise spice.SimulationError(f"{state} holds no node voltage")
-    return "\n".join(kept) + "\n"
+def read_saved(path):
+    """Time and every saved vector of a wrdata file written with wr_singlescale and wr_vecnames. ngspice can
+    repeat the time column part way along, and every copy must match the first."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"{path} was not written")
+    with open(path) as stream:
+        header = stream.readline().split()
+        try:
+            table = numpy.loadtxt(stream, ndmin=2)
+        except ValueError as error:
+            raise spice.SimulationError(f"{path}: {error}") from None
+    if not header or header[0] != "time" or table.shape[0] < 2 or table.shape[1] != len(header):
+        raise spice.SimulationError(f"{path}: columns {header} do not match {table.shape[1]} columns of data")
+    columns = {}
+    for index, name in enumerate(header):
+        if name == "time" and index:
+            if not numpy.array_equal(table[:, index], table[:, 0]):
+                raise spice.SimulationError(f"{path}: its time columns differ")
+        elif name in columns:
+            raise spice.SimulationError(f"{path}: {name} twice")
+        else:
+            columns[name] = table[:, index]
+    return columns.pop("time"), columns
 
 
-def nominal_nodes(found, folder, band, vctrl):
-    """The DC point at the nominal lock point without mismatch, from a run that stops before the kick.
-
-    Some seeds find no operating point of their own (seed 5 at tt), and do from this one."""
-    stop = 2 * SETTLE_STEP
-    params = {"band": band, "vctrl": vctrl, "mismatch": 0, "tstep": SETTLE_STEP, "tstart": 0, "tstop": stop}
-    here = ring.prepare(Path(folder) / "nodes")
-    (here / "initial.inc").write_text("")
-    (here / "state.ic").unlink(missing_ok=True)
-    ring.run_deck(DECK, folder, found, params, "nodes")
-    return here / "state.ic"
+def read_state(text):
+    """Node voltages of a wrnodev file as a dict."""
+    values = {node: float(value) for node, value in re.findall(r"(?m)^\.ic v\(([^)]+)\)\s*=\s*(\S+)", text)}
+    if not values:
+        raise spice.SimulationError("the state holds no node voltage")
+    return values
 
 
 def ring_frequency(time_points, diff, periods):
@@ -208,78 +204,195 @@ def ring_frequency(time_points, diff, periods):
     return periods / (edges[-1] - edges[-periods - 1]) / 1e9
 
 
+def last_period_means(time_points, diff, columns):
+    """Mean of each column over the ring's last whole period, from rising edge to rising edge of diff."""
+    edges = measure.crossings(time_points, diff, 0.0)
+    if edges.size < 2:
+        raise measure.MeasureError(f"{edges.size} rising ring edges, no whole period")
+    inside = (time_points >= edges[-2]) & (time_points <= edges[-1])
+    return {name: float(numpy.trapezoid(value[inside], time_points[inside]) / (time_points[inside][-1] - time_points[inside][0]))
+            for name, value in columns.items()}
+
+
+def carried_state(state, means, old_band, new_band):
+    """.ic lines that carry on from a run's end state at another band: every node as it ended, except the
+    switch nodes of the band capacitors that the new band opens, which get their stage output's swing about
+    zero."""
+    values = dict(state)
+    opened = [bit for bit in range(4) if old_band >> bit & 1 and not new_band >> bit & 1]
+    for stage, outputs in STAGE_OUTPUTS.items():
+        for side, output in zip("pn", outputs):
+            for bit in opened:
+                node = f"xring.xvco.xstage{stage}.sw{bit}_{side}"
+                if node not in values:
+                    raise spice.SimulationError(f"the state holds no {node}")
+                values[node] = values[output] - means[output]
+    return [f".ic v({node}) = {value:.9g}" for node, value in values.items() if not SOURCE_NODES.match(node)]
+
+
 class Stopped(spice.SimulationError):
     pass
 
 
-class Case:
-    """One circuit (nominal, a seed, or the hand-set offset) in its own folder, aimed at the target."""
+@dataclass
+class Point:
+    band: int
+    vctrl: float
+    probe: bool = False
+    carry: bool = False
 
-    def __init__(self, found, folder, name, nodes, mismatch, seed=1, offset=None):
-        self.nodes = nodes
+
+@dataclass
+class Reading:
+    frequency: float
+    duty: float = math.nan
+    settled: bool = True
+
+
+def check_swing(time_points, diff, vdd, fade):
+    """Raise Stopped where the ring's swing is under RING_SWING of VDD, or falls by fade across the window."""
+    half = time_points < (time_points[0] + time_points[-1]) / 2
+    if half.sum() < 2 or (~half).sum() < 2:
+        raise measure.MeasureError("the window holds too few points")
+    early, late = numpy.ptp(diff[half]), numpy.ptp(diff[~half])
+    if late < RING_SWING * vdd or late < (1 - fade) * early:
+        raise Stopped(f"the ring does not hold its swing ({early:.3f} then {late:.3f} V)")
+
+
+class Case:
+    """One circuit (nominal, a seed, or the hand-set offset) in its own folder, run from point to point."""
+
+    def __init__(self, found, folder, name, nodes, mismatch, seed=1, offset=False):
         self.here = ring.prepare(Path(folder) / name)
         header = self.here / "header.spice"
         header.write_text(pump.seeded_header(found, seed))
         self.found = dict(found, header=header)
-        self.deck = DECK
         self.params = {"mismatch": mismatch}
-        if offset is not None:
-            self.deck, self.found["netlist"] = offset_copies(found, self.here)
-            self.params["offset_vt"] = offset
-        self.state = None
+        self.cells = offset_cells(Path(found["netlist"]).read_text()) if offset else ""
+        self.kind = "duty_ring_offset" if offset else "duty_ring"
+        self.held = [(node, value) for node, value in read_state(nodes.read_text()).items() if HELD_NODES.match(node)]
+        if len(self.held) != 4:
+            raise spice.SimulationError(f"{nodes} holds {len(self.held)} of the buffers' second-stage nodes, not 4")
         self.runs = 0
+        self.state = self.means = self.band = None
 
-    def run(self, name, band, vctrl, step, start, stop, kick=True):
-        """One run from the last run's end state, or from the nominal DC point for the first; returns the
-        waveform. Every run but a measuring run kicks the ring, so a ring moved to another band starts."""
+    def run(self, point):
+        """One run at point, cold for a probe and otherwise carried on from the last run; returns the Reading."""
+        self.runs += 1
+        name = f"run{self.runs}_band{point.band:02d}"
         folder = self.here / name
         folder.mkdir(exist_ok=True)
         for stale in ("duty.txt", "state.ic"):
             (folder / stale).unlink(missing_ok=True)
-        params = dict(self.params, band=band, vctrl=vctrl, tstep=step, tstart=start, tstop=stop)
-        if self.state is None:
-            (folder / "initial.inc").write_text(initial_conditions(self.nodes, BUFFER_NODES))
+
+        kick = 300e-6 if point.probe else 0
+        (folder / "ring.inc").write_text(
+            f"{self.cells}Xring VDD EN FORCE MODIN PROGRAM CLKOUT OUTP OUTN {self.kind} band={point.band} "
+            f"vctrl={point.vctrl:.6f} kick={kick:g}\n.save " + " ".join(f"v({node})" for node in SAVED) + "\n")
+        if point.probe:
+            initial = [f".ic v({node}) = {value:.9g}" for node, value in self.held]
+            start, stop = PROBE_START, PROBE_STOP
         else:
-            (folder / "initial.inc").write_text(initial_conditions(self.state))
-        if not kick:
-            params["kick"] = 0
-        ring.run_deck(self.deck, self.here, self.found, params, name)
-        self.state = folder / "state.ic"
-        time_points, columns = spice.read_columns(folder / "duty.txt", ["clkout", "diff"])
-        return time_points, columns
+            if self.state is None:
+                raise spice.SimulationError("a measuring run needs a run before it")
+            initial = carried_state(self.state, self.means, self.band, point.band)
+            start = SETTLE if not point.carry else SETTLE / 2
+            stop = start + RUN_PERIODS / (SLOWEST_GHZ * 1e9)
+        (folder / "initial.inc").write_text("\n".join(initial) + "\n")
+        params = dict(self.params, tstep=STEP, tstart=start, tstop=stop)
+        ring.run_deck(DECK, self.here, self.found, params, name)
 
-    def oscillating(self, time_points, diff, band, vctrl, fade=RING_FADE):
-        """Raise Stopped where the ring's swing is under RING_SWING of VDD or falls by fade across the window."""
-        half = time_points < (time_points[0] + time_points[-1]) / 2
-        early, late = numpy.ptp(diff[half]), numpy.ptp(diff[~half])
-        if late < RING_SWING * self.found["vdd"] or late < (1 - fade) * early:
-            raise Stopped(f"the ring does not hold its swing at band {band}, VCTRL {vctrl:.4f} V "
-                          f"({early:.3f} then {late:.3f} V)")
+        time_points, columns = read_saved(folder / "duty.txt")
+        missing = [node for node in SAVED if node not in columns]
+        if missing:
+            raise spice.SimulationError(f"{folder / 'duty.txt'} holds no {missing[0]}")
+        if not (folder / "state.ic").exists():
+            raise spice.SimulationError(f"{folder / 'state.ic'} was not written")
+        self.state = read_state((folder / "state.ic").read_text())
+        self.band = point.band
+        diff = columns["outp"] - columns["outn"]
+        vdd = self.found["vdd"]
+        check_swing(time_points, diff, vdd, 1.0 if point.probe else RING_FADE)
+        self.means = last_period_means(time_points, diff, columns)
+        if point.probe:
+            return Reading(1e-9 / measure.last_period(time_points, diff, 0.0))
 
-    def probe(self, band, vctrl):
-        """Ring frequency in GHz a little after the kick."""
-        stop = PROBE_START + 2 * PROBE_SLOW / (TARGET_GHZ * 1e9)
-        time_points, columns = self.run(f"probe_band{band:02d}", band, vctrl, SETTLE_STEP, PROBE_START, stop)
-        self.oscillating(time_points, columns["diff"], band, vctrl, fade=1.0)
-        return ring_frequency(time_points, columns["diff"], 1)
-
-    def measure(self, band, vctrl):
-        """Duty in % and ring frequency in GHz after settling; a reading that still drifts after SETTLES settling
-        runs, or is otherwise doubtful, raises."""
-        for settle in range(SETTLES):
-            self.runs += 1
-            self.run(f"settle{self.runs}", band, vctrl, SETTLE_STEP, SETTLE - SETTLE_STEP * 10, SETTLE)
-            stop = MEASURE_START + RUN_PERIODS / (TARGET_GHZ * 1e9)
-            time_points, columns = self.run(f"measure{self.runs}", band, vctrl, STEP, MEASURE_START, stop, kick=False)
-            self.oscillating(time_points, columns["diff"], band, vctrl)
-            clock, vdd = columns["clkout"], self.found["vdd"]
-            if clock.min() > RAIL_FRACTION * vdd or clock.max() < (1 - RAIL_FRACTION) * vdd:
-                raise measure.MeasureError(f"CLKOUT swings from {clock.min():.3f} to {clock.max():.3f} V only")
+        # a ring far off the target can give too few clock periods in the window, and is aimed again
+        frequency = ring_frequency(time_points, diff, 1)
+        clock = columns["clkout"]
+        if clock.min() > RAIL_FRACTION * vdd or clock.max() < (1 - RAIL_FRACTION) * vdd:
+            raise measure.MeasureError(f"CLKOUT swings from {clock.min():.3f} to {clock.max():.3f} V only")
+        try:
             duties = measure.period_duties(time_points, clock, vdd / 2, PERIODS)
-            if duties.max() - duties.min() <= SETTLED_PCT:
-                duty = measure.duty_cycle(time_points, clock, vdd / 2, PERIODS)
-                return duty, ring_frequency(time_points, columns["diff"], PERIODS)
-        raise measure.MeasureError(f"the duty still moves, {duties.min():.3f} to {duties.max():.3f} %")
+        except measure.MeasureError:
+            if abs(frequency / TARGET_GHZ - 1) <= FREQUENCY_TOLERANCE:
+                raise
+            return Reading(frequency)
+        return Reading(ring_frequency(time_points, diff, PERIODS), measure.duty_cycle(time_points, clock, vdd / 2, PERIODS),
+                       bool(duties.max() - duties.min() <= SETTLED_PCT))
+
+
+def stops_text(stopped):
+    return ", ".join(f"band {band} and {vctrl:.4f} V" for band, vctrl in stopped)
+
+
+def course(bands):
+    """One case's points as a generator: it yields the next Point and is sent the Reading there, or thrown
+    Stopped. It returns duty in %, ring frequency in GHz, band, VCTRL, whether the ring is at the target, and
+    the points where the ring stopped.
+
+    Where the ring stops at the best band's lock point, the next band that holds the target is taken, as the
+    band search would, and the stop is reported. A ring that no running point brings to the target is read at
+    the point nearest to it and reported as off the target, because that is still the best reading of the
+    circuit. A ring that stops everywhere raises Stopped."""
+    stopped = []
+
+    # probe at the nominal lock point, or where the ring stops there, in the bands either side
+    for band in (bands.band, bands.band - 1, bands.band + 1):
+        if not 0 <= band < ring.BANDS:
+            continue
+        try:
+            probed = yield Point(band, bands.vctrl, probe=True)
+            break
+        except Stopped:
+            stopped.append((band, bands.vctrl))
+    else:
+        raise Stopped("the ring stops at " + stops_text(stopped))
+
+    points = bands.aim(probed.frequency / bands.frequency(band, bands.vctrl))
+    history, tried, running = [], [], True
+    while points and len(history) < AIMS:
+        band, vctrl = points.pop(0)
+        if any(band == old and abs(vctrl - volts) < 1e-4 for old, volts in tried):
+            continue
+        tried.append((band, vctrl))
+
+        # a stopped ring has no swing to carry on from, so it starts cold again with a probe
+        try:
+            if not running:
+                yield Point(band, vctrl, probe=True)
+                running = True
+            reading = yield Point(band, vctrl)
+            for _ in range(SETTLES):
+                if reading.settled:
+                    break
+                reading = yield Point(band, vctrl, carry=True)
+        except Stopped:
+            stopped.append((band, vctrl))
+            running = False
+            continue
+        if not reading.settled:
+            raise measure.MeasureError(f"the duty still moves at band {band} and {vctrl:.4f} V")
+        history.append((band, vctrl, reading.frequency, reading.duty))
+        if abs(reading.frequency / TARGET_GHZ - 1) <= FREQUENCY_TOLERANCE:
+            return reading.duty, reading.frequency, band, vctrl, True, stopped
+        points = next_aim(bands, [entry[:3] for entry in history])
+    if not history:
+        raise Stopped("the ring stops at " + stops_text(stopped))
+    band, vctrl, frequency, duty = min(history, key=lambda entry: abs(entry[2] - TARGET_GHZ))
+    if not math.isfinite(duty):
+        raise measure.MeasureError(f"the nearest point to the target, band {band} and {vctrl:.4f} V, gives too few periods")
+    return duty, frequency, band, vctrl, False, stopped
 
 
 def next_aim(bands, history):
@@ -299,50 +412,38 @@ def next_aim(bands, history):
     return bands.aim(ratio)
 
 
-def duty_at_target(found, folder, bands, nodes, name, mismatch, seed=1, offset=None):
-    """Duty in %, ring frequency in GHz, band, VCTRL, whether the ring is at the target, and the points where
-    the ring stopped, for one case.
-
-    Where the ring stops at the best band's lock point, the next band that holds the target is taken, as the
-    band search would, and the stop is reported. A case that no running point brings to the target is read at
-    the point nearest to it and reported as off the target, because that is still the best reading of the
-    circuit; a case whose ring stops everywhere raises."""
+def duty_at_target(found, folder, bands, nodes, name, mismatch, seed=1, offset=False):
+    """The result of course() for one case, run in its own folder."""
     try:
         case = Case(found, folder, name, nodes, mismatch, seed, offset)
-        history, stopped, tried = [], [], []
-
-        # probe at the nominal lock point, or where the ring stops there, in the bands either side
-        for band in (bands.band, bands.band - 1, bands.band + 1):
-            if not 0 <= band < ring.BANDS:
-                continue
+        steps = course(bands)
+        point = next(steps)
+        while True:
             try:
-                probed = case.probe(band, bands.vctrl)
-                break
-            except Stopped:
-                stopped.append((band, bands.vctrl))
-        else:
-            raise Stopped("the ring stops at " + ", ".join(f"band {key} and {volts:.4f} V" for key, volts in stopped))
-        points = bands.aim(probed / bands.frequency(band, bands.vctrl))
-        while points and len(history) < AIMS:
-            band, vctrl = points.pop(0)
-            if any(band == old and abs(vctrl - volts) < 1e-4 for old, volts in tried):
-                continue
-            tried.append((band, vctrl))
-            try:
-                duty, frequency = case.measure(band, vctrl)
-            except Stopped:
-                stopped.append((band, vctrl))
-                continue
-            history.append((band, vctrl, frequency, duty))
-            if abs(frequency / TARGET_GHZ - 1) <= FREQUENCY_TOLERANCE:
-                return duty, frequency, band, vctrl, True, stopped
-            points = next_aim(bands, [entry[:3] for entry in history])
-        if not history:
-            raise Stopped("the ring stops at " + ", ".join(f"band {key} and {volts:.4f} V" for key, volts in stopped))
-        band, vctrl, frequency, duty = min(history, key=lambda entry: abs(entry[2] - TARGET_GHZ))
-        return duty, frequency, band, vctrl, False, stopped
+                reading = case.run(point)
+            except Stopped as error:
+                point = steps.throw(error)
+            else:
+                point = steps.send(reading)
+    except StopIteration as done:
+        return done.value
     except (spice.SimulationError, ValueError) as error:
         raise spice.SimulationError(f"{name}: {error}") from None
+
+
+def nominal_nodes(found, folder, band, vctrl):
+    """The DC point of the ring at the nominal lock point without mismatch, from a run that stops before the
+    kick."""
+    here = ring.prepare(Path(folder) / "nodes")
+    (here / "ring.inc").write_text(f"Xring VDD EN FORCE MODIN PROGRAM CLKOUT OUTP OUTN duty_ring band={band} "
+                                   f"vctrl={vctrl:.6f} kick=300u\n.save v(clkout)\n")
+    (here / "initial.inc").write_text("")
+    (here / "state.ic").unlink(missing_ok=True)
+    params = {"mismatch": 0, "tstep": STEP, "tstart": 0, "tstop": 2 * STEP}
+    ring.run_deck(DECK, folder, found, params, "nodes")
+    if not (here / "state.ic").exists():
+        raise spice.SimulationError(f"{here / 'state.ic'} was not written")
+    return here / "state.ic"
 
 
 def main():
@@ -353,14 +454,13 @@ def main():
     bands = Bands(found, folder / "ring")
     print(f"# ring bench lock point of N = {DIVIDE}: band {bands.band}, VCTRL {bands.vctrl:.4f} V, "
           f"Kvco {bands.kvco:.2f} GHz/V", flush=True)
-
     nodes = nominal_nodes(found, folder, bands.band, bands.vctrl)
 
     # two ngspice processes at a time, a folder a case. Every case runs to its end, so a failed seed does not
     # hide how the others fare, and any failure fails the bench after they are listed
     with ThreadPoolExecutor(PROCESSES) as pool:
         futures = {"systematic": pool.submit(duty_at_target, found, folder, bands, nodes, "systematic", 0),
-                   "offset17": pool.submit(duty_at_target, found, folder, bands, nodes, "offset17", 0, offset=OFFSET_V)}
+                   "offset": pool.submit(duty_at_target, found, folder, bands, nodes, "offset", 0, offset=True)}
         for seed in seeds:
             futures[seed] = pool.submit(duty_at_target, found, folder, bands, nodes, f"seed{seed:03d}", 1, seed)
         results, failures = {}, {}
@@ -377,15 +477,16 @@ def main():
         print(f"# {label}: {duty:.3f} % at {frequency:.4f} GHz, band {band}, VCTRL {vctrl:.4f} V{note}")
     for error in failures.values():
         print(f"# failed: {error}")
+    stops = [seed for seed in seeds if seed in results and results[seed][5] or "the ring stops" in str(failures.get(seed, ""))]
+    print(f"seeds_ring_stopped = {len(stops)}")
     if failures:
         print(f"cpu_s = {cpu_seconds():.1f}")
         raise spice.SimulationError(f"{len(failures)} of {len(futures)} cases failed, the first {next(iter(failures.values()))}")
-    for key in ("systematic", "offset17"):
+    for key in ("systematic", "offset"):
         if not results[key][4]:
             raise spice.SimulationError(f"{key}: the ring without mismatch does not reach {TARGET_GHZ:.3f} GHz")
     duties = [results[seed][0] for seed in seeds]
     off_target = [seed for seed in seeds if not results[seed][4]]
-    stops = [seed for seed in seeds if results[seed][5]]
     low_seed, low, high_seed, high = measure.extremes(seeds, duties)
     systematic, frequency, *_ = results["systematic"]
 
@@ -399,13 +500,12 @@ def main():
     print(f"duty_max_seed = {high_seed}")
     print(f"duty_sigma_pct = {statistics.stdev(duties):.3f}")
     print(f"duty_systematic_pct = {systematic:.3f}")
-    print(f"duty_offset17_pct = {results['offset17'][0]:.3f}")
+    print(f"duty_offset_pct = {results['offset'][0]:.3f}")
     print(f"frequency_ghz = {frequency:.4f}")
     print(f"band = {bands.band}")
     print(f"vctrl_v = {bands.vctrl:.4f}")
     print(f"seeds = {len(seeds)}")
     print(f"seeds_off_target = {len(off_target)}")
-    print(f"seeds_ring_stopped = {len(stops)}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

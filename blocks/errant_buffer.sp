@@ -7,9 +7,10 @@ Cin_p INP gate_p {1.5f*cscale} $ coupling, large against the inverter gate
 Cin_n INN gate_n {1.5f*cscale} $ coupling, large against the inverter gate
 
 * self-biased input inverters
-* 500k puts the coupling corner near 0.2 ghz and keeps the square wave fed back to the gate small
-Rbias_p stage_p gate_p {500k*rscale} $ self-bias, corner far below the ring frequency
-Rbias_n stage_n gate_n {500k*rscale} $ self-bias, corner far below the ring frequency
+* the inverter's gain divides 500k as seen from the gate (miller), so the coupling corner lies at 0.47 to
+* 0.94 ghz over the corners, and 0.87 or more of the ring's swing reaches the gate at 2.5 ghz
+Rbias_p stage_p gate_p {500k*rscale} $ self-bias, keeps the square wave fed back to the gate small
+Rbias_n stage_n gate_n {500k*rscale} $ self-bias, keeps the square wave fed back to the gate small
 Nsense_p_n stage_p gate_p VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ 2 fins: flips the cross pair at 60 mv input
 Nsense_p_p stage_p gate_p VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ 2 fins: flips the cross pair at 60 mv input
 Nsense_n_n stage_n gate_n VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ 2 fins: flips the cross pair at 60 mv input

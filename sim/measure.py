@@ -34,6 +34,18 @@ def crossings(time, value, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def last_period(time, value, level):
+    """Length of the last whole period, between the last two rising or the last two falling crossings of level,
+    whichever pair ends later."""
+    rising = crossings(time, value, level)
+    falling = crossings(time, value, level, rising=False)
+    pairs = [edges[-2:] for edges in (rising, falling) if edges.size >= 2]
+    if not pairs:
+        raise MeasureError(f"{rising.size} rising and {falling.size} falling crossings, no whole period")
+    first, last = max(pairs, key=lambda pair: pair[1])
+    return float(last - first)
+
+
 UNEVEN = 0.25
 
 

@@ -32,15 +32,19 @@ OFFSET_V = 0.017
 STEP = 6e-12
 PROBE_START = 0.15e-9
 PROBE_STOP = 0.65e-9
-SETTLE = 1.5e-9
-PERIODS = 2
-RUN_PERIODS = 2.3
+SETTLE = 1.2e-9
 SETTLES = 2
 AIMS = 3
-SLOWEST_GHZ = TARGET_GHZ / 1.35
 
-# checks on every measuring run: periods that still drift, a clock short of the rails, a ring off the target
-SETTLED_PCT = 0.05
+# the divider's first cell loads one buffer and gives the duty a pattern that repeats every three periods, so
+# the duty is read over three and the drift between two periods three apart. A window of five periods of a
+# ring at the tolerance's slow end holds four whole periods
+PERIODS = 3
+WINDOW = 5 / (TARGET_GHZ * 1e9 * 0.98)
+
+# checks on every measuring run: a duty that still drifts, a clock short of the rails, a ring off the target.
+# The 6 ps step alone moves one period's duty by up to 0.08 points against the next, so the drift limit is 0.1
+SETTLED_PCT = 0.1
 RAIL_FRACTION = 0.1
 FREQUENCY_TOLERANCE = 0.02
 
@@ -297,7 +301,7 @@ class Case:
                 raise spice.SimulationError("a measuring run needs a run before it")
             initial = carried_state(self.state, self.means, self.band, point.band)
             start = SETTLE if not point.carry else SETTLE / 2
-            stop = start + RUN_PERIODS / (SLOWEST_GHZ * 1e9)
+            stop = start + WINDOW
         (folder / "initial.inc").write_text("\n".join(initial) + "\n")
         params = dict(self.params, tstep=STEP, tstart=start, tstop=stop)
         ring.run_deck(DECK, self.here, self.found, params, name)
@@ -323,13 +327,13 @@ class Case:
         if clock.min() > RAIL_FRACTION * vdd or clock.max() < (1 - RAIL_FRACTION) * vdd:
             raise measure.MeasureError(f"CLKOUT swings from {clock.min():.3f} to {clock.max():.3f} V only")
         try:
-            duties = measure.period_duties(time_points, clock, vdd / 2, PERIODS)
+            duties = measure.period_duties(time_points, clock, vdd / 2, PERIODS + 1)
         except measure.MeasureError:
             if abs(frequency / TARGET_GHZ - 1) <= FREQUENCY_TOLERANCE:
                 raise
             return Reading(frequency)
         return Reading(ring_frequency(time_points, diff, PERIODS), measure.duty_cycle(time_points, clock, vdd / 2, PERIODS),
-                       bool(duties.max() - duties.min() <= SETTLED_PCT))
+                       bool(abs(duties[-1] - duties[0]) <= SETTLED_PCT))
 
 
 def stops_text(stopped):

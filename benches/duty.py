@@ -31,7 +31,7 @@ OFFSET_V = 0.017
 # stage and microseconds from leaking away, so its node gets its stage output's swing about zero instead
 STEP = 6e-12
 PROBE_START = 0.15e-9
-PROBE_STOP = 0.65e-9
+PROBE_STOP = 0.75e-9
 SETTLE = 1.2e-9
 SETTLES = 2
 AIMS = 3
@@ -43,9 +43,11 @@ PERIODS = 3
 WINDOW = 5 / (TARGET_GHZ * 1e9 * 0.98)
 
 # checks on every measuring run: a duty that still drifts, a clock short of the rails, a ring off the target.
-# The 6 ps step alone moves one period's duty by up to 0.08 points against the next, so the drift limit is 0.1
+# The 6 ps step alone moves one period's duty by up to 0.08 points against the next, so the drift limit is 0.1.
+# A clock that passes under a fifth and over four fifths of VDD has clean edges at half VDD; a weak driver that
+# stops short of the rail (87% at ss with a third of its PMOS fins) gives a duty to read and judge
 SETTLED_PCT = 0.1
-RAIL_FRACTION = 0.1
+RAIL_FRACTION = 0.2
 FREQUENCY_TOLERANCE = 0.02
 
 # a ring has stopped where its swing is under a fifth of VDD, as in the ring bench, or shrinks by 2% over the
@@ -60,9 +62,11 @@ SAVED = ("clkout", *[node for pair in STAGE_OUTPUTS.values() for node in pair])
 # nodes held by sources, which an earlier run's state must not pin
 SOURCE_NODES = re.compile(r"^(vdd|(.*\.)?(vctrl|band\d)|(.*\.)?xband\..*)$")
 
-# Newton fails on the buffers of some seeds from any start, so the cold start holds their second stages at the
-# nominal DC point through the operating point. Their first stages, which set the coupling nodes, solve freely
+# a cold start takes every node from the nominal DC point as a nodeset, so the bias settles in its designed
+# state, except the buffers' first stages, which set the coupling nodes and solve freely. Newton fails on the
+# buffers of some seeds from any start, so their second stages are held there through the operating point
 HELD_NODES = re.compile(r"^xring\.(xclkout|xclkdiv)\.mid_[pn]$")
+FREE_NODES = re.compile(r"^xring\.(xclkout|xclkdiv)\.(gate|stage)_[pn]$")
 
 
 def cpu_seconds():
@@ -274,9 +278,11 @@ class Case:
         self.params = {"mismatch": mismatch}
         self.cells = offset_cells(Path(found["netlist"]).read_text()) if offset else ""
         self.kind = "duty_ring_offset" if offset else "duty_ring"
-        self.held = [(node, value) for node, value in read_state(nodes.read_text()).items() if HELD_NODES.match(node)]
-        if len(self.held) != 4:
-            raise spice.SimulationError(f"{nodes} holds {len(self.held)} of the buffers' second-stage nodes, not 4")
+        nominal = read_state(nodes.read_text())
+        if sum(1 for node in nominal if HELD_NODES.match(node)) != 4:
+            raise spice.SimulationError(f"{nodes} does not hold the buffers' four second-stage nodes")
+        self.cold = [f"{'.ic' if HELD_NODES.match(node) else '.nodeset'} v({node}) = {value:.9g}"
+                     for node, value in nominal.items() if not SOURCE_NODES.match(node) and not FREE_NODES.match(node)]
         self.runs = 0
         self.state = self.means = self.band = None
 
@@ -294,7 +300,7 @@ class Case:
             f"{self.cells}Xring VDD EN FORCE MODIN PROGRAM CLKOUT OUTP OUTN {self.kind} band={point.band} "
             f"vctrl={point.vctrl:.6f} kick={kick:g}\n.save " + " ".join(f"v({node})" for node in SAVED) + "\n")
         if point.probe:
-            initial = [f".ic v({node}) = {value:.9g}" for node, value in self.held]
+            initial = self.cold
             start, stop = PROBE_START, PROBE_STOP
         else:
             if self.state is None:

@@ -4,7 +4,9 @@ CONFIG := signoff/errant.toml
 CONFIGS := $(filter-out %.limits.toml %.project.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test check loop full-loop loop-full loop-cycles loop-settling lock-losses ring bench plots clean crossings pump-mismatch supply-step duty-200
+WIRE_SINGLE_BENCHES ?= ring ring_margin ring_start duty pump divider forcing model loop
+
+.PHONY: wire-single test check loop full-loop loop-full loop-cycles loop-settling lock-losses ring bench plots clean crossings pump-mismatch supply-step duty-200
 
 # unit tests of the measurement code, then the whole sign-off
 check: test
@@ -59,7 +61,7 @@ pump-mismatch:
 	signoff sim $(CONFIG) pump --corner $(CORNER)
 
 # each block's shortest bench once at the crossings of the specification's ranges, outside CI, one run at a time
-CROSSING_BENCHES ?= forcing divider ring
+CROSSING_BENCHES ?= forcing divider ring ring_start pump duty
 crossing_slow_cold := --corner ss --at temp=-40 --at vdd=0.665
 crossing_fast_hot := --corner ff --at temp=125 --at vdd=0.665
 crossing_slow_passives := --corner ss --at rscale=0.85 --at cscale=0.85
@@ -82,3 +84,15 @@ supply-step:
 	-ERRANT_SUPPLY_STEP=1 signoff sim $(CONFIG) model --corner $(CORNER) --out build/supply-step/model_$(CORNER)
 	-ERRANT_SUPPLY_STEP=1 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/supply-step/loop_$(CORNER)
 	test $$(cat build/supply-step/*_$(CORNER)/spec/*/$(CORNER)/command.log | grep -cE '^supply_step_(peak|error)_ps = ') -eq 2
+
+
+# every bench at every corner, its rows' supply, temperature and passive points too, at the single wire load of
+# 0.15 fF, for the wire-load report, outside CI. Two runs at a time; a run that fails is listed, not stopped on
+wire-single:
+	rm -rf build/wire-single && mkdir -p build/wire-single
+	for corner in tt ss ff; do for bench in $(WIRE_SINGLE_BENCHES); do echo $$bench $$corner; done; done \
+		| xargs -P 2 -n 2 sh -c 'signoff sim $(CONFIG) $$0 --corner $$1 --at cwire=1.5e-16 \
+		--out build/wire-single/$$0_$$1 > build/wire-single/$$0_$$1.txt 2>&1 || echo "failed: $$0 at $$1"' \
+		| tee build/wire-single/failed.log
+	$(PYTHON) sim/wire_table.py collect signoff/errant.limits.toml,signoff/errant.project.toml \
+		doc/wire_load/figures_0p15.csv "make wire-single of commit $$(git rev-parse --short HEAD)" build/wire-single/*/

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Margins of every row at two wire loads, from the figures of two signoff runs.
 
-  wire_table.py collect LIMITS OUT RUN BUILD [BUILD ...]   the figures of one run (named RUN) as a CSV,
-                                                          missing ones from the further run folders
+  wire_table.py collect LIMITS[,LIMITS] OUT RUN BUILD [BUILD ...]   the figures of one run (named RUN) as
+                                                          a CSV, from every run folder given
   wire_table.py table A B LIMITS [LIMITS ...]   a reStructuredText table of both runs, their margins and the moves
 """
 
@@ -40,34 +40,46 @@ def _printed(log, name):
 def _search(builds, bench, corner, name):
     """The figure printed by the first run folder that holds the bench's log at the corner, or None."""
     for build in builds:
-        log = Path(build) / "spec" / bench / corner / "command.log"
-        if log.exists():
-            return _printed(log, name)
+        folder = Path(build) / "spec" / bench
+        # a run at another wire load names its folder after the parameter too
+        logs = [folder / corner / "command.log", *sorted(folder.glob(f"{corner}_cwire_*/command.log"))]
+        for log in logs:
+            if log.exists():
+                return _printed(log, name)
     return None
 
 
+def _place(where):
+    """A values.csv place without the wire-load parameter that a run at another load adds to it."""
+    return " ".join(word for word in where.split() if not word.startswith("cwire="))
+
+
 def collect(limits_path, builds):
-    """Rows of one run: every row and place of the first folder's values.csv; a row that it lacks at a corner,
-    and the extra figures, from the first folder that ran the bench there, else None (not run)."""
+    """Rows of one run: every row and place of the run folders' values.csv files (a whole sign-off run, or one
+    folder a bench and corner); a row that none holds at a corner, and the extra figures, from the first folder
+    that ran the bench there, else None (not run)."""
     builds = [Path(build) for build in builds]
-    values = builds[0] / "spec" / "values.csv"
-    if not values.exists():
-        raise TableError(f"{values} is missing")
+    tables = [build / "spec" / "values.csv" for build in builds if (build / "spec" / "values.csv").exists()]
+    if not tables:
+        raise TableError(f"no spec/values.csv below {', '.join(str(build) for build in builds)}")
     rows = []
-    with values.open() as handle:
-        for line in csv.DictReader(handle):
-            try:
-                value = float(line["value"]) if line["value"] != "" else None
-            except (KeyError, ValueError):
-                raise TableError(f"{values}: a line without a number or a column: {line}") from None
-            rows.append({"item": line["row"], "where": line["where"], "value": value, "unit": line["unit"]})
+    for values in tables:
+        with values.open() as handle:
+            for line in csv.DictReader(handle):
+                try:
+                    value = float(line["value"]) if line["value"] != "" else None
+                    rows.append({"item": line["row"], "where": _place(line["where"]), "value": value,
+                                 "unit": line["unit"]})
+                except (KeyError, ValueError, AttributeError):
+                    raise TableError(f"{values}: a line without a number or a column: {line}") from None
     present = {(row["item"], row["where"]) for row in rows}
-    for row in tomllib.loads(Path(limits_path).read_text()).get("spec", []):
-        bench, name = row["figure"].split(".", 1)
-        for corner in row.get("corners", CORNERS):
-            if not any(item == row["name"] for item, _ in present):
-                rows.append({"item": row["name"], "where": corner, "value": _search(builds, bench, corner, name),
-                             "unit": row.get("unit", "")})
+    for path in [limits_path] if isinstance(limits_path, (str, Path)) else limits_path:
+        for row in tomllib.loads(Path(path).read_text()).get("spec", []):
+            bench, name = row["figure"].split(".", 1)
+            for corner in row.get("corners", CORNERS):
+                if not any(item == row["name"] for item, _ in present):
+                    rows.append({"item": row["name"], "where": corner, "value": _search(builds, bench, corner, name),
+                                 "unit": row.get("unit", "")})
     for bench, name, unit in EXTRA:
         for corner in CORNERS:
             rows.append({"item": f"{bench}.{name}", "where": corner, "value": _search(builds, bench, corner, name),
@@ -146,7 +158,7 @@ def table(limits_path, before_path, after_path):
 
 def main(argv):
     if len(argv) >= 5 and argv[0] == "collect":
-        rows = collect(argv[1], argv[4:])
+        rows = collect(argv[1].split(","), argv[4:])
         with open(argv[2], "w", newline="") as handle:
             handle.write(f"# generated by sim/wire_table.py collect from the signoff run folders of {argv[3]}\n")
             writer = csv.DictWriter(handle, FIELDS)

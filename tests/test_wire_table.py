@@ -87,3 +87,24 @@ def test_project_rows_from_a_second_file(tmp_path):
     locked = write(tmp_path / "limits.toml", '[[spec]]\nname = "jitter"\nfigure = "model.jitter_ps"\nmax = 4\n')
     project = write(tmp_path / "project.toml", '[[spec]]\nname = "pump_matching"\nfigure = "pump.up_dn_sigma_pct"\nmax = 3\n')
     assert wire_table.limits([locked, project]) == {"jitter": (None, 4), "pump_matching": (None, 3)}
+
+
+def test_collect_from_one_folder_a_bench_at_another_load(tmp_path):
+    limits = write(tmp_path / "limits.toml", '[[spec]]\nname = "duty_low"\nfigure = "duty.duty_min_pct"\nmin = 45\n')
+    ring = tmp_path / "ring_tt"
+    (ring / "spec").mkdir(parents=True)
+    write(ring / "spec" / "values.csv", "row,where,value,unit,netlist\n"
+          "band_margin,tt cwire=1.5e-16,26.5,%,schematic\nband_margin_box,tt cwire=1.5e-16 temp=-40 vdd=0.665,24,%,schematic\n")
+    duty = tmp_path / "duty_ss"
+    (duty / "spec" / "duty" / "ss_cwire_1.5e-16").mkdir(parents=True)
+    write(duty / "spec" / "duty" / "ss_cwire_1.5e-16" / "command.log", "duty_min_pct = 48.5\n")
+    rows = {(row["item"], row["where"]): row["value"] for row in wire_table.collect([limits], [ring, duty])}
+    assert rows[("band_margin", "tt")] == 26.5
+    assert rows[("band_margin_box", "tt temp=-40 vdd=0.665")] == 24
+    assert rows[("duty_low", "ss")] == 48.5
+    assert rows[("duty_low", "tt")] is None
+    with pytest.raises(wire_table.TableError):
+        wire_table.collect([limits], [tmp_path / "nothing_here"])
+    write(ring / "spec" / "values.csv", "row,where,value,unit,netlist\nband_margin,tt,twenty,%,schematic\n")
+    with pytest.raises(wire_table.TableError):
+        wire_table.collect([limits], [ring, duty])

@@ -9,30 +9,89 @@ Nforceb_n forceb FORCE VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(
 Nforceb_p forceb FORCE VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ static logic
 
 * ring load bias, vbp = vdd less the gate drive of a diode copy of the ring's fixed load
-* the copy runs from a threshold-referenced current, vgs(nvt_sense) / rvt, and not from a constant-gm
-* reference: a current that rises with temperature made the ring 50% faster at 125 than at -40 c at ss.
-* the reference stays on while EN is low, so the 20 pF is charged when the ring starts
+* the copy runs from a threshold-referenced current, vgs(nvt_sense) / rvt. every device of the reference
+* and the copy is split into 1-fin lines, in parallel or stacked, because each line draws its own offset
+* and the copy's gate drive moves with every one of them. the reference stays on while EN is low, so the
+* 20 pF is charged when the ring starts
 * vbp is the diode node through 100k into the 20 pF, a pole near 80 khz that keeps the reference's
 * flicker noise out of the loop band. the bypass shorts the resistor while EN is low, so vbp settles
 * within about 2 us of power-up instead of 13 us
-Nvt_sense vt_gate vt_source VSS VSS nmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ its vgs sits across rvt, slvt for headroom at 0.665 v
-Nvt_follow vt_pdiode vt_gate vt_source VSS nmos_slvt l=20n nfin=16 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ wide, so vt_gate stays low enough for the mirror at -40 c
-Rvt vt_source VSS {24k*rscale} $ vgs over 24k, a current that rises when cold as the ring needs
+Nvt_sense0 vt_gate vt_source VSS VSS nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ its vgs sits across rvt, 1-fin lines so the current drifts less with temperature
+Nvt_sense1 vt_gate vt_source VSS VSS nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_sense0
+Nvt_follow0 vt_pdiode vt_gate vt_source VSS nmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ keeps vt_gate low enough for the mirror at -40 c
+Nvt_follow1 vt_pdiode vt_gate vt_source VSS nmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ keeps vt_gate low enough for the mirror at -40 c
+Nvt_follow2 vt_pdiode vt_gate vt_source VSS nmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ keeps vt_gate low enough for the mirror at -40 c
+Nvt_follow3 vt_pdiode vt_gate vt_source VSS nmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ keeps vt_gate low enough for the mirror at -40 c
+Rvt vt_source VSS {22k*rscale} $ vgs over 22k
 * a current from vdd into the resistor node takes that much off the mirror as vdd rises, which cancels
 * the ring's own rise of about 0.04% a mV
 Rvt_push VDD vt_source {300k*rscale} $ adds a vdd share that cancels the ring's own pushing
-Nvt_pdiode_a vt_pdiode vt_pdiode vt_pdiodemid VDD pmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ three high, the mirror drains move with vdd
-Nvt_pdiode_b vt_pdiodemid vt_pdiode vt_pdiodetop VDD pmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ three high, the mirror drains move with vdd
-Nvt_pdiode_c vt_pdiodetop vt_pdiode VDD VDD pmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ three high, the mirror drains move with vdd
-Nvt_mirror_a vt_gate vt_pdiode vt_mirrormid VDD pmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode
-Nvt_mirror_b vt_mirrormid vt_pdiode vt_mirrortop VDD pmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode
-Nvt_mirror_c vt_mirrortop vt_pdiode VDD VDD pmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode
-Nvt_copy_a vt_ndiode vt_pdiode vt_copymid VDD pmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode
-Nvt_copy_b vt_copymid vt_pdiode vt_copytop VDD pmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode
-Nvt_copy_c vt_copytop vt_pdiode VDD VDD pmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode
-Nvt_ndiode_a vt_ndiode vt_ndiode vt_ndiodemid VSS nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ three high, matches the sink
-Nvt_ndiode_b vt_ndiodemid vt_ndiode vt_ndiodelow VSS nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ three high, matches the sink
-Nvt_ndiode_c vt_ndiodelow vt_ndiode VSS VSS nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ three high, matches the sink
+Nvt_pdiode0_a vt_pdiode vt_pdiode vt_pdiode0mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ 1-fin lines in six stacks, so 18 offsets average
+Nvt_pdiode0_b vt_pdiode0mid vt_pdiode vt_pdiode0low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ 1-fin lines in six stacks, so 18 offsets average
+Nvt_pdiode0_c vt_pdiode0low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ 1-fin lines in six stacks, so 18 offsets average
+Nvt_pdiode1_a vt_pdiode vt_pdiode vt_pdiode1mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode1_b vt_pdiode1mid vt_pdiode vt_pdiode1low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode1_c vt_pdiode1low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode2_a vt_pdiode vt_pdiode vt_pdiode2mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode2_b vt_pdiode2mid vt_pdiode vt_pdiode2low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode2_c vt_pdiode2low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode3_a vt_pdiode vt_pdiode vt_pdiode3mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode3_b vt_pdiode3mid vt_pdiode vt_pdiode3low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode3_c vt_pdiode3low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode4_a vt_pdiode vt_pdiode vt_pdiode4mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode4_b vt_pdiode4mid vt_pdiode vt_pdiode4low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode4_c vt_pdiode4low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode5_a vt_pdiode vt_pdiode vt_pdiode5mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode5_b vt_pdiode5mid vt_pdiode vt_pdiode5low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode5_c vt_pdiode5low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_mirror0_a vt_gate vt_pdiode vt_mirror0mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_mirror0_b vt_mirror0mid vt_pdiode vt_mirror0low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_mirror0_c vt_mirror0low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_mirror1_a vt_gate vt_pdiode vt_mirror1mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_mirror1_b vt_mirror1mid vt_pdiode vt_mirror1low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_mirror1_c vt_mirror1low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_mirror2_a vt_gate vt_pdiode vt_mirror2mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_mirror2_b vt_mirror2mid vt_pdiode vt_mirror2low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_mirror2_c vt_mirror2low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_mirror3_a vt_gate vt_pdiode vt_mirror3mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_mirror3_b vt_mirror3mid vt_pdiode vt_mirror3low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_mirror3_c vt_mirror3low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_mirror4_a vt_gate vt_pdiode vt_mirror4mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_mirror4_b vt_mirror4mid vt_pdiode vt_mirror4low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_mirror4_c vt_mirror4low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_mirror5_a vt_gate vt_pdiode vt_mirror5mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_mirror5_b vt_mirror5mid vt_pdiode vt_mirror5low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_mirror5_c vt_mirror5low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy0_a vt_ndiode vt_pdiode vt_copy0mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy0_b vt_copy0mid vt_pdiode vt_copy0low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy0_c vt_copy0low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy1_a vt_ndiode vt_pdiode vt_copy1mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy1_b vt_copy1mid vt_pdiode vt_copy1low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy1_c vt_copy1low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy2_a vt_ndiode vt_pdiode vt_copy2mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy2_b vt_copy2mid vt_pdiode vt_copy2low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy2_c vt_copy2low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy3_a vt_ndiode vt_pdiode vt_copy3mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy3_b vt_copy3mid vt_pdiode vt_copy3low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy3_c vt_copy3low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy4_a vt_ndiode vt_pdiode vt_copy4mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy4_b vt_copy4mid vt_pdiode vt_copy4low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy4_c vt_copy4low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy5_a vt_ndiode vt_pdiode vt_copy5mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy5_b vt_copy5mid vt_pdiode vt_copy5low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy5_c vt_copy5low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_ndiode0_a vt_ndiode vt_ndiode vt_ndiode0mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ three high, a quarter of the sink
+Nvt_ndiode0_b vt_ndiode0mid vt_ndiode vt_ndiode0low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ three high, a quarter of the sink
+Nvt_ndiode0_c vt_ndiode0low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ three high, a quarter of the sink
+Nvt_ndiode1_a vt_ndiode vt_ndiode vt_ndiode1mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_ndiode0
+Nvt_ndiode1_b vt_ndiode1mid vt_ndiode vt_ndiode1low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_ndiode0
+Nvt_ndiode1_c vt_ndiode1low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_ndiode0
+Nvt_ndiode2_a vt_ndiode vt_ndiode vt_ndiode2mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_ndiode0
+Nvt_ndiode2_b vt_ndiode2mid vt_ndiode vt_ndiode2low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_ndiode0
+Nvt_ndiode2_c vt_ndiode2low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_ndiode0
+Nvt_ndiode3_a vt_ndiode vt_ndiode vt_ndiode3mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_ndiode0
+Nvt_ndiode3_b vt_ndiode3mid vt_ndiode vt_ndiode3low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_ndiode0
+Nvt_ndiode3_c vt_ndiode3low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_ndiode0
 
 * start-up, pulls the mirror on while vt_ndiode is low
 Nvt_kick vt_pdiode vt_start VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ off once the reference runs
@@ -41,11 +100,63 @@ Nvt_start_a vt_start VSS vt_starta VDD pmos_rvt l=20n nfin=1 delvtrand={mismatch
 Nvt_start_b vt_starta VSS vt_startb VDD pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ weak pull-up, three high
 Nvt_start_c vt_startb VSS VDD VDD pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ weak pull-up, three high
 
-* diode copy, 2 of the load's 72 fins at twice the reference current
-Nvbp_diode vbp_copy vbp_copy VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ copy of nfix_p, gate drive about 0.4 v at tt
-Nvbp_sink_a vbp_copy vt_ndiode vbp_sinkmid VSS nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ three high, its drain follows vdd
-Nvbp_sink_b vbp_sinkmid vt_ndiode vbp_sinklow VSS nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ three high, its drain follows vdd
-Nvbp_sink_c vbp_sinklow vt_ndiode VSS VSS nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ three high, its drain follows vdd
+* diode copy
+Nvbp_diode0 vbp_copy vbp_copy VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ copy of nfix_p in 1-fin lines at four times the reference, so the offsets average
+Nvbp_diode1 vbp_copy vbp_copy VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_diode0
+Nvbp_diode2 vbp_copy vbp_copy VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_diode0
+Nvbp_diode3 vbp_copy vbp_copy VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_diode0
+Nvbp_diode4 vbp_copy vbp_copy VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_diode0
+Nvbp_diode5 vbp_copy vbp_copy VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_diode0
+Nvbp_diode6 vbp_copy vbp_copy VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_diode0
+Nvbp_diode7 vbp_copy vbp_copy VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_diode0
+Nvbp_sink0_a vbp_copy vt_ndiode vbp_sink0mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ three high, its drain follows vdd
+Nvbp_sink0_b vbp_sink0mid vt_ndiode vbp_sink0low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ three high, its drain follows vdd
+Nvbp_sink0_c vbp_sink0low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ three high, its drain follows vdd
+Nvbp_sink1_a vbp_copy vt_ndiode vbp_sink1mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink1_b vbp_sink1mid vt_ndiode vbp_sink1low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink1_c vbp_sink1low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink2_a vbp_copy vt_ndiode vbp_sink2mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink2_b vbp_sink2mid vt_ndiode vbp_sink2low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink2_c vbp_sink2low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink3_a vbp_copy vt_ndiode vbp_sink3mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink3_b vbp_sink3mid vt_ndiode vbp_sink3low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink3_c vbp_sink3low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink4_a vbp_copy vt_ndiode vbp_sink4mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink4_b vbp_sink4mid vt_ndiode vbp_sink4low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink4_c vbp_sink4low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink5_a vbp_copy vt_ndiode vbp_sink5mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink5_b vbp_sink5mid vt_ndiode vbp_sink5low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink5_c vbp_sink5low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink6_a vbp_copy vt_ndiode vbp_sink6mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink6_b vbp_sink6mid vt_ndiode vbp_sink6low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink6_c vbp_sink6low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink7_a vbp_copy vt_ndiode vbp_sink7mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink7_b vbp_sink7mid vt_ndiode vbp_sink7low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink7_c vbp_sink7low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink8_a vbp_copy vt_ndiode vbp_sink8mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink8_b vbp_sink8mid vt_ndiode vbp_sink8low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink8_c vbp_sink8low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink9_a vbp_copy vt_ndiode vbp_sink9mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink9_b vbp_sink9mid vt_ndiode vbp_sink9low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink9_c vbp_sink9low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink10_a vbp_copy vt_ndiode vbp_sink10mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink10_b vbp_sink10mid vt_ndiode vbp_sink10low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink10_c vbp_sink10low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink11_a vbp_copy vt_ndiode vbp_sink11mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink11_b vbp_sink11mid vt_ndiode vbp_sink11low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink11_c vbp_sink11low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink12_a vbp_copy vt_ndiode vbp_sink12mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink12_b vbp_sink12mid vt_ndiode vbp_sink12low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink12_c vbp_sink12low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink13_a vbp_copy vt_ndiode vbp_sink13mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink13_b vbp_sink13mid vt_ndiode vbp_sink13low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink13_c vbp_sink13low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink14_a vbp_copy vt_ndiode vbp_sink14mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink14_b vbp_sink14mid vt_ndiode vbp_sink14low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink14_c vbp_sink14low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink15_a vbp_copy vt_ndiode vbp_sink15mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink15_b vbp_sink15mid vt_ndiode vbp_sink15low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
+Nvbp_sink15_c vbp_sink15low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
 
 * noise filter
 * the loads' gate leakage, under 1 na at 125 c, drops less than 0.1 mV on the resistor
@@ -56,21 +167,87 @@ Nvbp_bypass vbp_copy enb VBP VSS nmos_slvt l=20n nfin=4 delvtrand={mismatch*agau
 Cw_vt_gate vt_gate 0 {cwire}
 Cw_vt_source vt_source 0 {cwire}
 Cw_vt_pdiode vt_pdiode 0 {cwire}
-Cw_vt_pdiodemid vt_pdiodemid 0 {cwire}
-Cw_vt_pdiodetop vt_pdiodetop 0 {cwire}
-Cw_vt_mirrormid vt_mirrormid 0 {cwire}
-Cw_vt_mirrortop vt_mirrortop 0 {cwire}
-Cw_vt_copymid vt_copymid 0 {cwire}
-Cw_vt_copytop vt_copytop 0 {cwire}
 Cw_vt_ndiode vt_ndiode 0 {cwire}
-Cw_vt_ndiodemid vt_ndiodemid 0 {cwire}
-Cw_vt_ndiodelow vt_ndiodelow 0 {cwire}
 Cw_vt_start vt_start 0 {cwire}
 Cw_vt_starta vt_starta 0 {cwire}
 Cw_vt_startb vt_startb 0 {cwire}
 Cw_vbp_copy vbp_copy 0 {cwire}
-Cw_vbp_sinkmid vbp_sinkmid 0 {cwire}
-Cw_vbp_sinklow vbp_sinklow 0 {cwire}
+Cw_vt_pdiode0mid vt_pdiode0mid 0 {cwire}
+Cw_vt_pdiode0low vt_pdiode0low 0 {cwire}
+Cw_vt_pdiode1mid vt_pdiode1mid 0 {cwire}
+Cw_vt_pdiode1low vt_pdiode1low 0 {cwire}
+Cw_vt_pdiode2mid vt_pdiode2mid 0 {cwire}
+Cw_vt_pdiode2low vt_pdiode2low 0 {cwire}
+Cw_vt_pdiode3mid vt_pdiode3mid 0 {cwire}
+Cw_vt_pdiode3low vt_pdiode3low 0 {cwire}
+Cw_vt_pdiode4mid vt_pdiode4mid 0 {cwire}
+Cw_vt_pdiode4low vt_pdiode4low 0 {cwire}
+Cw_vt_pdiode5mid vt_pdiode5mid 0 {cwire}
+Cw_vt_pdiode5low vt_pdiode5low 0 {cwire}
+Cw_vt_copy0mid vt_copy0mid 0 {cwire}
+Cw_vt_copy0low vt_copy0low 0 {cwire}
+Cw_vt_copy1mid vt_copy1mid 0 {cwire}
+Cw_vt_copy1low vt_copy1low 0 {cwire}
+Cw_vt_copy2mid vt_copy2mid 0 {cwire}
+Cw_vt_copy2low vt_copy2low 0 {cwire}
+Cw_vt_copy3mid vt_copy3mid 0 {cwire}
+Cw_vt_copy3low vt_copy3low 0 {cwire}
+Cw_vt_copy4mid vt_copy4mid 0 {cwire}
+Cw_vt_copy4low vt_copy4low 0 {cwire}
+Cw_vt_copy5mid vt_copy5mid 0 {cwire}
+Cw_vt_copy5low vt_copy5low 0 {cwire}
+Cw_vt_ndiode0mid vt_ndiode0mid 0 {cwire}
+Cw_vt_ndiode0low vt_ndiode0low 0 {cwire}
+Cw_vt_ndiode1mid vt_ndiode1mid 0 {cwire}
+Cw_vt_ndiode1low vt_ndiode1low 0 {cwire}
+Cw_vt_ndiode2mid vt_ndiode2mid 0 {cwire}
+Cw_vt_ndiode2low vt_ndiode2low 0 {cwire}
+Cw_vt_ndiode3mid vt_ndiode3mid 0 {cwire}
+Cw_vt_ndiode3low vt_ndiode3low 0 {cwire}
+Cw_vt_mirror0mid vt_mirror0mid 0 {cwire}
+Cw_vt_mirror0low vt_mirror0low 0 {cwire}
+Cw_vt_mirror1mid vt_mirror1mid 0 {cwire}
+Cw_vt_mirror1low vt_mirror1low 0 {cwire}
+Cw_vt_mirror2mid vt_mirror2mid 0 {cwire}
+Cw_vt_mirror2low vt_mirror2low 0 {cwire}
+Cw_vt_mirror3mid vt_mirror3mid 0 {cwire}
+Cw_vt_mirror3low vt_mirror3low 0 {cwire}
+Cw_vt_mirror4mid vt_mirror4mid 0 {cwire}
+Cw_vt_mirror4low vt_mirror4low 0 {cwire}
+Cw_vt_mirror5mid vt_mirror5mid 0 {cwire}
+Cw_vt_mirror5low vt_mirror5low 0 {cwire}
+Cw_vbp_sink0mid vbp_sink0mid 0 {cwire}
+Cw_vbp_sink0low vbp_sink0low 0 {cwire}
+Cw_vbp_sink1mid vbp_sink1mid 0 {cwire}
+Cw_vbp_sink1low vbp_sink1low 0 {cwire}
+Cw_vbp_sink2mid vbp_sink2mid 0 {cwire}
+Cw_vbp_sink2low vbp_sink2low 0 {cwire}
+Cw_vbp_sink3mid vbp_sink3mid 0 {cwire}
+Cw_vbp_sink3low vbp_sink3low 0 {cwire}
+Cw_vbp_sink4mid vbp_sink4mid 0 {cwire}
+Cw_vbp_sink4low vbp_sink4low 0 {cwire}
+Cw_vbp_sink5mid vbp_sink5mid 0 {cwire}
+Cw_vbp_sink5low vbp_sink5low 0 {cwire}
+Cw_vbp_sink6mid vbp_sink6mid 0 {cwire}
+Cw_vbp_sink6low vbp_sink6low 0 {cwire}
+Cw_vbp_sink7mid vbp_sink7mid 0 {cwire}
+Cw_vbp_sink7low vbp_sink7low 0 {cwire}
+Cw_vbp_sink8mid vbp_sink8mid 0 {cwire}
+Cw_vbp_sink8low vbp_sink8low 0 {cwire}
+Cw_vbp_sink9mid vbp_sink9mid 0 {cwire}
+Cw_vbp_sink9low vbp_sink9low 0 {cwire}
+Cw_vbp_sink10mid vbp_sink10mid 0 {cwire}
+Cw_vbp_sink10low vbp_sink10low 0 {cwire}
+Cw_vbp_sink11mid vbp_sink11mid 0 {cwire}
+Cw_vbp_sink11low vbp_sink11low 0 {cwire}
+Cw_vbp_sink12mid vbp_sink12mid 0 {cwire}
+Cw_vbp_sink12low vbp_sink12low 0 {cwire}
+Cw_vbp_sink13mid vbp_sink13mid 0 {cwire}
+Cw_vbp_sink13low vbp_sink13low 0 {cwire}
+Cw_vbp_sink14mid vbp_sink14mid 0 {cwire}
+Cw_vbp_sink14low vbp_sink14low 0 {cwire}
+Cw_vbp_sink15mid vbp_sink15mid 0 {cwire}
+Cw_vbp_sink15low vbp_sink15low 0 {cwire}
 
 * reference voltage, 0.3 vdd
 Rref_top VDD vref {70k*rscale} $ vref = 0.3 vdd

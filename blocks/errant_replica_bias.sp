@@ -1,29 +1,49 @@
 .subckt errant_replica_bias VCTRL EN VBN VBP VDD VSS
 * half cell at half size, input held on
-Nrtail RTAIL VBN VSS VSS nmos_lvt l=20n nfin=48 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ half of ntail
-Nrin REP VDD RTAIL VSS nmos_lvt l=20n nfin=36 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ half of nin_p
+Nrtail RTAIL VBN VSS VSS nmos_rvt l=20n nfin=80 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ half of ntail
+Nrin REP VDD RTAIL VSS nmos_slvt l=20n nfin=96 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ half of nin_p
 Nrfix REP VBP VDD VDD pmos_lvt l=20n nfin=36 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ half of nfix_p
 Nrdio REP REP VDD VDD pmos_lvt l=20n nfin=36 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ half of ndio_p
 Nrctl REP VCTRL VDD VDD pmos_slvt l=20n nfin=5 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ half of nctl_p
 
+* amplifier tail current
+* the tail runs from a resistor current of its own, so its headroom does not hang on vbp
+Nabias_p abias abias VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ diode, about 30 ua through rabias
+Rabias abias abiasr {10k*rscale} $ amplifier current
+Nabias_en abiasr EN VSS VSS nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ no bias current while disabled
+Nabias_c abiasn abias VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ copies the diode current
+Nabias_n abiasn abiasn VSS VSS nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ sink diode
+Natail ATAIL abiasn VSS VSS nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ twice the reference, wide for headroom under the pair
+
 * amplifier, holds rep at vbp
-Natail ATAIL VBP VDD VDD pmos_slvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ slvt for headroom under a 0.3 V input at 0.665 V
-Namp_rep AMIR REP ATAIL VDD pmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ pmos pair for the low input level, wide because its flicker noise sets vbn's
-Namp_ref VBN VBP ATAIL VDD pmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ matches namp_rep
-Nmirror_in_a AMIR AMIR mirror_inmid VSS nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ mirror load, two high for less flicker noise
-Nmirror_in_b mirror_inmid AMIR VSS VSS nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ two high for less flicker noise
-Nmirror_out_a VBN AMIR mirror_outmid VSS nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ matches nmirror_in_a
-Nmirror_out_b mirror_outmid AMIR VSS VSS nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ matches nmirror_in_b
+* the pair is three high and the mirror two high, for 30 dB of loop gain at 125 c
+Namp_rep_a AMIR REP amp_repmid VSS nmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ nmos pair, its gates sit near 0.3 v
+Namp_rep_b amp_repmid REP amp_replow VSS nmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as namp_rep_a
+Namp_rep_c amp_replow REP ATAIL VSS nmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as namp_rep_a
+Namp_ref_a VBN VBP amp_refmid VSS nmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ matches namp_rep_a
+Namp_ref_b amp_refmid VBP amp_reflow VSS nmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ matches namp_rep_a
+Namp_ref_c amp_reflow VBP ATAIL VSS nmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ matches namp_rep_a
+Nmirror_in_a AMIR AMIR mirror_inmid VDD pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ mirror load
+Nmirror_in_b mirror_inmid AMIR VDD VDD pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ mirror load
+Nmirror_out_a VBN AMIR mirror_outmid VDD pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ matches nmirror_in_a
+Nmirror_out_b mirror_outmid AMIR VDD VDD pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ matches nmirror_in_b
 
 * enable, low pulls vbn down and stops the ring
 Nen_p ENB EN VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ static inverter
 Nen_n ENB EN VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ static inverter
-Noff VBN ENB VSS VSS nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ outruns the amplifier's 50 ua, vbn under 60 mv
+Noff VBN ENB VSS VSS nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ holds vbn low
 
 * wire load
 Cw_rtail RTAIL 0 {cwire}
 Cw_rep REP 0 {cwire}
+Cw_abias abias 0 {cwire}
+Cw_abiasr abiasr 0 {cwire}
+Cw_abiasn abiasn 0 {cwire}
 Cw_atail ATAIL 0 {cwire}
+Cw_amp_repmid amp_repmid 0 {cwire}
+Cw_amp_replow amp_replow 0 {cwire}
+Cw_amp_refmid amp_refmid 0 {cwire}
+Cw_amp_reflow amp_reflow 0 {cwire}
 Cw_amir AMIR 0 {cwire}
 Cw_mirror_inmid mirror_inmid 0 {cwire}
 Cw_mirror_outmid mirror_outmid 0 {cwire}

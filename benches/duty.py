@@ -36,17 +36,16 @@ SETTLE = 1.2e-9
 SETTLES = 2
 AIMS = 3
 
-# the divider's first cell loads one buffer and gives the duty a pattern that repeats every three periods, so
-# the duty is read over three and the drift between two periods three apart. A window of five periods of a
-# ring at the tolerance's slow end holds four whole periods
+# the divider's first cell gives the duty a pattern that repeats every three periods, and the step one that
+# alternates, so the duty is read over three periods and the drift between the first and the last two of four.
+# A window of five periods of a ring at the tolerance's slow end holds four whole periods
 PERIODS = 3
 WINDOW = 5 / (TARGET_GHZ * 1e9 * 0.98)
 
 # checks on every measuring run: a duty that still drifts, a clock short of the rails, a ring off the target.
-# The 6 ps step alone moves one period's duty by up to 0.08 points against the next, so the drift limit is 0.1.
 # A clock that passes under a fifth and over four fifths of VDD has clean edges at half VDD; a weak driver that
 # stops short of the rail (87% at ss with a third of its PMOS fins) gives a duty to read and judge
-SETTLED_PCT = 0.1
+SETTLED_PCT = 0.08
 RAIL_FRACTION = 0.2
 FREQUENCY_TOLERANCE = 0.02
 
@@ -339,7 +338,7 @@ class Case:
                 raise
             return Reading(frequency)
         return Reading(ring_frequency(time_points, diff, PERIODS), measure.duty_cycle(time_points, clock, vdd / 2, PERIODS),
-                       bool(abs(duties[-1] - duties[0]) <= SETTLED_PCT))
+                       bool(abs(duties[-2:].mean() - duties[:2].mean()) <= SETTLED_PCT))
 
 
 def stops_text(stopped):

@@ -1,0 +1,207 @@
+#!/usr/bin/env python3
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from sim import pump, ring, ring_start, spice  # noqa: E402
+
+DECK = spice.ROOT / "benches" / "ring_start.sp"
+PROCESSES = 2
+
+# a seed is the deck's random seed, so its four cases are one circuit: the draws of bias, ring, replica and
+# buffers come in netlist order and no case parameter changes them
+SEEDS = range(1, 31)
+
+# node voltages of an earlier run, less those that sources hold
+SET_NODE = re.compile(r"\.ic (v\(([^)]+)\).*)")
+SOURCE_NODES = re.compile(r"^(vdd|vctrl|.*source)$")
+
+# the band search holds VCTRL at VMID, the ladder's middle tap
+VMID_FRACTION = 0.43
+LOWEST_VCTRL = 0.0
+
+# band probes: no mismatch, a kick once VBN is up, two periods read at the end at a step fine enough for 1%
+PROBE_STOP = 2.0e-9
+PROBE_STEP = 4e-12
+KICK = 300e-6
+
+# a healthy ring gives its first full CLKOUT cycle within about 1 ns of EN (tt, 30 seeds), and a run lasts
+# START and CYCLES + 1 periods of a ring slower than the nominal one by the seeds' spread: at the top of the
+# window up to 1.41 times the nominal period there (tt), at 0 V no slower than the nominal ring at VMID.
+# The nominal ring at 0 V is not probed, because it may not run there
+START = 0.8e-9
+LOW_SLOW = 1.25
+TOP_SLOW = 1.6
+TOP_FROM_VMID = 1.25
+
+# at 8 ps the step collapsed in about one run in five at tt, and at 6 ps in most runs at ff. A collapsed run
+# is run again at half the step. The halved step does not cap later runs, because at ff one early collapse
+# then doubled the cost of the other runs, which pass at 5 ps
+MAX_STEP = 5e-12
+STEPS_PER_PERIOD = 40
+
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime
+
+
+def run_case(found, folder, params, name, nodes=""):
+    """One run of the deck in its own folder, from the .nodeset lines in nodes; returns time, CLKOUT and the
+    ring's differential output.
+
+    A failed operating point is run again with a shunt on every node and then with gmin steps as well, and
+    a time step too small once at half the step."""
+    here = ring.prepare(Path(folder) / name)
+    includes = [found["header"], found["netlist"], *ring.PARENTS]
+    (here / "corner.inc").write_text("".join(f'.include "{Path(path).resolve()}"\n' for path in includes))
+    (here / "nodes.inc").write_text(nodes)
+    params = dict(params, op_retry=int(found["temp"] < 0))
+    halved = False
+    while True:
+        (here / "preset.inc").write_text("".join(f".param {key}={value:.9g}\n" for key, value in params.items()))
+        (here / "start.txt").unlink(missing_ok=True)
+        log = here / "ring_start.log"
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", str(DECK)], cwd=here, stdout=stream, stderr=subprocess.STDOUT,
+                                  env=dict(os.environ, OMP_NUM_THREADS="1"))
+        try:
+            spice.checked(DECK, log, done.returncode)
+            return ring_start.read_case(here / "start.txt")
+        except spice.SimulationError as error:
+            message = str(error).lower()
+            if "op failed" in message and params["op_retry"] < 2:
+                params["op_retry"] += 1
+            elif "timestep too small" in message and "op failed" not in message and not halved:
+                params["tstep"] /= 2
+                halved = True
+            else:
+                raise spice.SimulationError(f"{name}: {error}") from None
+
+
+def nominal_nodes(found, folder, band, vctrl):
+    """The operating point without mismatch at one band and VCTRL as .nodeset lines, less the nodes that
+    sources hold. Source stepping from it takes a quarter of the time at every seed (ff)."""
+    name = f"nodes_band{band:02d}_{vctrl * 1000:.0f}mv"
+    params = {"band": band, "vctrl": vctrl, "mismatch": 0, "kick": 0, "kick_at": 1.0, "tstep": 1e-12, "tstop": 1e-12}
+    run_case(found, folder, params, name)
+    state = Path(folder) / name / "state.ic"
+    if not state.exists():
+        raise spice.SimulationError(f"{state} was not written")
+    kept = [f".nodeset {found.group(1)}" for found in map(SET_NODE.match, state.read_text().splitlines())
+            if found and not SOURCE_NODES.match(found.group(2))]
+    if not kept:
+        raise spice.SimulationError(f"{state} holds no node voltage")
+    return "\n".join(kept) + "\n"
+
+
+def probe(found, folder, band, vctrl):
+    """Nominal ring frequency in GHz at one band and VCTRL, or None where the ring does not run."""
+    params = {"band": band, "vctrl": vctrl, "mismatch": 0, "kick": KICK, "tstep": PROBE_STEP, "tstop": PROBE_STOP}
+    times, _, diff = run_case(found, folder, params, f"probe_band{band:02d}_{vctrl * 1000:.0f}mv")
+    late = times > times[-1] / 2
+    if numpy.ptp(diff[late]) < ring_start.RING_SWING * found["vdd"]:
+        return None
+    return ring_start.ring_frequency(times, diff)
+
+
+def probe_vmid(found, folder, band):
+    frequency = probe(found, folder, band, VMID_FRACTION * found["vdd"])
+    if frequency is None:
+        raise spice.SimulationError(f"band {band} does not run at VMID without mismatch")
+    return frequency
+
+
+def bands(found, folder, pool):
+    """The bands that the band search ends in for the lowest and the highest N, and the probed frequencies."""
+    targets = {divide: divide * ring.REFERENCE_GHZ for divide in (min(ring.DIVIDES), max(ring.DIVIDES))}
+    frequencies = {}
+    while True:
+        wanted = sorted({band for target in targets.values() for band in ring_start.next_bands(frequencies, target)})
+        if not wanted:
+            break
+        for band, frequency in zip(wanted, pool.map(lambda key: probe_vmid(found, folder, key), wanted)):
+            frequencies[band] = frequency
+    chosen = {divide: ring_start.band_choice(frequencies, target) for divide, target in targets.items()}
+    return chosen, frequencies
+
+
+def case_run(found, folder, seed, band, vctrl, period, nodes):
+    """One seed's ring from EN rising at one band and VCTRL, run for the slowest period expected there; the
+    fault, or None for a steady clock."""
+    params = {"band": band, "vctrl": vctrl, "mismatch": 1, "kick": 0, "kick_at": 1.0,
+              "tstep": min(MAX_STEP, period / STEPS_PER_PERIOD),
+              "tstop": START + (ring_start.CYCLES + 1) * period}
+    name = f"seed{seed:02d}_band{band:02d}_{vctrl * 1000:.0f}mv"
+    here = ring.prepare(Path(folder) / name)
+    header = here / "header.spice"
+    header.write_text(pump.seeded_header(found, seed))
+    times, clock, diff = run_case(dict(found, header=header), folder, params, name, nodes)
+    return ring_start.fault(times, clock, diff, found["vdd"])
+
+
+def main():
+    found = spice.corner()
+    folder = found["dir"] / "ring_start"
+    top = found["vdd"] - ring.WINDOW_HEADROOM
+
+    with ThreadPoolExecutor(PROCESSES) as pool:
+        chosen, frequencies = bands(found, folder / "bands", pool)
+        for band in sorted(frequencies):
+            print(f"# band {band}: {frequencies[band]:.3f} GHz at VMID without mismatch")
+        for divide, band in chosen.items():
+            print(f"# N = {divide}: band {band}")
+
+        slowest, fastest = chosen[min(chosen)], chosen[max(chosen)]
+        used = list(dict.fromkeys((slowest, fastest)))
+        periods = {}
+        for band, frequency in zip(used, pool.map(lambda key: probe(found, folder / "bands", key, top), used)):
+            periods[band, LOWEST_VCTRL] = LOW_SLOW * 1e-9 / frequencies[band]
+            if frequency is None:
+                print(f"# band {band}: no oscillation at VCTRL {top:.3f} V without mismatch, runs set from VMID")
+                frequency = frequencies[band] / TOP_FROM_VMID
+            else:
+                print(f"# band {band}: {frequency:.3f} GHz at VCTRL {top:.3f} V without mismatch")
+            periods[band, top] = TOP_SLOW * 1e-9 / frequency
+
+        cases = list(periods)
+        starts = dict(zip(cases, pool.map(lambda case: nominal_nodes(found, folder / "nodes", *case), cases)))
+        futures = {(seed, case): pool.submit(case_run, found, folder, seed, *case, periods[case], starts[case])
+                   for seed in SEEDS for case in cases}
+        faults, failures = {}, {}
+        for key, future in futures.items():
+            try:
+                faults[key] = future.result()
+            except (spice.SimulationError, ValueError) as error:
+                failures[key] = error
+
+    for (seed, (band, vctrl)), found_fault in faults.items():
+        if found_fault is not None:
+            print(f"# seed {seed}, band {band}, VCTRL {vctrl:.3f} V: {found_fault}")
+    for (seed, (band, vctrl)), error in failures.items():
+        print(f"# failed: seed {seed}, band {band}, VCTRL {vctrl:.3f} V: {error}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    if failures:
+        raise spice.SimulationError(f"{len(failures)} of {len(futures)} runs failed")
+
+    print(f"stopped_seeds = {len(ring_start.stopped_seeds(faults))}")
+    print(f"cases = {len(faults)}")
+    print(f"band_slowest = {slowest}")
+    print(f"band_fastest = {fastest}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"ring start bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -34,10 +34,11 @@ PROBE_STOP = 2.0e-9
 PROBE_STEP = 4e-12
 KICK = 300e-6
 
-# a healthy ring gives its first full CLKOUT cycle within about 1 ns of EN (tt, 30 seeds), and a run lasts
-# START and CYCLES + 1 periods of a ring slower than the nominal one by the seeds' spread: at the top of the
-# window up to 1.41 times the nominal period there (tt), at 0 V no slower than the nominal ring at VMID.
-# The nominal ring at 0 V is not probed, because it may not run there
+# a run lasts START and CYCLES + 1 periods of a ring slower than the nominal one by the seeds' spread: at the
+# top of the window up to 1.41 times the nominal period there, at 0 V no slower than the nominal ring at VMID
+# (tt). A seed at the nominal frequency then has about 1 ns from EN to its first full CLKOUT cycle, which
+# the seeds that pass take at most (1.03 ns at tt, 0.68 ns at ff). The nominal ring at 0 V is not probed,
+# because it may not run there
 START = 0.8e-9
 LOW_SLOW = 1.25
 TOP_SLOW = 1.6
@@ -90,15 +91,15 @@ def run_case(found, folder, params, name, nodes=""):
 
 def nominal_nodes(found, folder, band, vctrl):
     """The operating point without mismatch at one band and VCTRL as .nodeset lines, less the nodes that
-    sources hold. Source stepping from it takes a quarter of the time at every seed (ff)."""
+    sources hold. From it a seed's operating point takes about a quarter of the time (ff)."""
     name = f"nodes_band{band:02d}_{vctrl * 1000:.0f}mv"
     params = {"band": band, "vctrl": vctrl, "mismatch": 0, "kick": 0, "kick_at": 1.0, "tstep": 1e-12, "tstop": 1e-12}
     run_case(found, folder, params, name)
     state = Path(folder) / name / "state.ic"
     if not state.exists():
         raise spice.SimulationError(f"{state} was not written")
-    kept = [f".nodeset {found.group(1)}" for found in map(SET_NODE.match, state.read_text().splitlines())
-            if found and not SOURCE_NODES.match(found.group(2))]
+    kept = [f".nodeset {match.group(1)}" for match in map(SET_NODE.match, state.read_text().splitlines())
+            if match and not SOURCE_NODES.match(match.group(2))]
     if not kept:
         raise spice.SimulationError(f"{state} holds no node voltage")
     return "\n".join(kept) + "\n"

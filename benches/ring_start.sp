@@ -5,7 +5,7 @@ errant ring start at EN rising from alternating stage outputs, the ring with bot
 
 * presets, then the values that this run sets
 .param band=0 vctrl=0 mismatch=1 kick=0
-.param release=11p kick_at=0.3n tstep=8p tstop=2n op_retry=0
+.param release=11p kick_at=0.3n tstep=5p tstop=2n op_retry=0
 .include preset.inc
 * a nominal operating point as .nodeset lines, written by the bench, or nothing
 .include nodes.inc
@@ -32,8 +32,7 @@ Cserializer CLKOUT 0 8f
 Cdivider CKDIV 0 0.73f
 
 * the band probes run without mismatch, where the alternating state has no differential part, so this
-* pulse starts them. the start runs set kick to 0 and kick_at past the stop, because its breakpoints
-* alone made a run at tt stop with a time step too small
+* pulse starts them. the start runs set kick to 0 and kick_at past the stop, so it adds no breakpoint
 Ikick OUTN OUTP pulse(0 {kick} {kick_at} 10p 10p 40p)
 
 Cw_vctrl VCTRL 0 {cwire}
@@ -52,9 +51,9 @@ Cw_ckdiv CKDIV 0 {cwire}
 .ic v(xvco.p1)={vdd} v(xvco.n1)={vdd} v(xvco.p2)=0 v(xvco.n2)=0
 + v(xvco.p3)={vdd} v(xvco.n3)={vdd} v(outp)=0 v(outn)=0
 
-* with the default 1 uV voltage tolerance Newton fails at the input node of the band MSB's kit inverter, which
-* the ring's switches kick through their gates, and the step collapses in most runs at ff. 10 uV is far below
-* any level that the bench reads
+* with the default 1 uV voltage tolerance Newton failed at the input node of the band MSB's kit inverter, which
+* the ring's switches kick through their gates, and the step collapsed (seed 2 at ff). 10 uV is far below any
+* level that the bench reads
 .option method=gear gminsteps=0 vntol=1e-5
 
 * CLKOUT and the ring's differential output from EN rising, and the node voltages at the end

@@ -34,10 +34,10 @@ PROBE_STOP = 2.0e-9
 PROBE_STEP = 4e-12
 KICK = 300e-6
 
-# a run lasts START and CYCLES + 1 periods of a ring slower than the nominal one by the seeds' spread: at the
-# top of the window up to 1.41 times the nominal period there, at 0 V no slower than the nominal ring at VMID
-# (tt). A seed at the nominal frequency then has about 1 ns from EN to its first full CLKOUT cycle, which
-# the seeds that pass take at most (1.03 ns at tt, 0.68 ns at ff). The nominal ring at 0 V is not probed,
+# a run lasts START and CYCLES + 1 periods of a ring slower than the nominal one by the seeds' spread. At the
+# top of the window the slowest seed ran 1.32 times the nominal period there (ff), and at 0 V no seed ran
+# slower than the nominal ring at VMID. A seed at the nominal frequency then has about 1 ns from EN to its
+# first full CLKOUT cycle, and the seeds took at most 1.06 ns (ss). The nominal ring at 0 V is not probed,
 # because it may not run there
 START = 0.8e-9
 LOW_SLOW = 1.25

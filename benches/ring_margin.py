@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+import math
+import resource
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from sim import measure, spice  # noqa: E402
+from sim import ring_margin as margin  # noqa: E402
+
+BIAS_DECK = spice.ROOT / "benches" / "ring_margin_bias.sp"
+RING_DECK = spice.ROOT / "benches" / "ring_margin.sp"
+SEED_FIRST = 1
+SEED_COUNT = 30
+WINDOW_HEADROOM = 0.25
+
+# the lowest VCTRL that the pump and filter can reach, with no clamp
+VCTRL_FLOOR = 0.0
+
+# all 16 bands are checked. over the corners and the supply, temperature and passive box the bands that hold
+# an N run from band 0 (ss) to the slowest bands (ff), and a narrower set would need the tuning curves,
+# which only a transient gives
+BANDS = range(margin.BANDS)
+
+# balanced means every stage output within this of every other
+BALANCE_LIMIT = 1e-3
+
+# the ring's own nets that its sources drive, kept out of the nodeset because the run moves them
+DRIVEN = ("vdd", "vctrl", "vbp", "band3", "band2", "band1", "band0", "drivep", "driven", "replica_drive")
+
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime
+
+
+def bias_spread(found, folder):
+    """VBP without mismatch, and VBP at each seed, from the bias generator with the ring on VBP."""
+    text = margin.run(BIAS_DECK, folder / "nominal", found, {"bias_mismatch": 0})
+    rows = margin.echoed(text, "vbp_nominal", 1)
+    if len(rows) != 1:
+        raise spice.SimulationError(f"the nominal bias run printed {len(rows)} VBP values")
+    nodes = margin.nodeset((folder / "nominal" / "nodes.ic").read_text())
+    params = {"bias_mismatch": 1, "seed_first": SEED_FIRST, "seed_count": SEED_COUNT}
+    text = margin.run(BIAS_DECK, folder / "seeds", found, params, nodes)
+    seeds = margin.echoed(text, "vbp_seed", 2)
+    if [int(seed) for seed, _ in seeds] != list(range(SEED_FIRST, SEED_FIRST + SEED_COUNT)):
+        raise spice.SimulationError(f"the seed run printed seeds {[int(seed) for seed, _ in seeds]}")
+    return rows[0][0], [value for _, value in seeds]
+
+
+def ring_cases(found, folder, vbps, vctrls):
+    """The balanced point, replica loop and ring loop gains at every VBP, VCTRL and band."""
+    replica = margin.open_replica(Path(found["netlist"]).read_text())
+    params = {"vbp_low": vbps[0], "vbp_high": vbps[1], "vctrl_low": vctrls[0], "vctrl_high": vctrls[1]}
+    files = {"replica_open.inc": replica}
+    margin.run(RING_DECK, folder / "nodes", found, dict(params, nodes_only=1), files=files)
+    nodes = margin.nodeset((folder / "nodes" / "nodes.ic").read_text(), DRIVEN)
+    (folder / "ring" / "ring_ac.txt").unlink(missing_ok=True)
+    text = margin.run(RING_DECK, folder / "ring", found, params, nodes, files)
+
+    points = [(vbp, vctrl) for vbp in vbps for vctrl in vctrls]
+    balanced = margin.echoed(text, "op_point", 13)
+    loops = margin.echoed(text, "replica_loop", 4)
+    labels = margin.echoed(text, "ac_point", 6)
+    sweeps = margin.read_sweeps(folder / "ring" / "ring_ac.txt", len(points) * len(BANDS))
+    if len(balanced) != len(points) or len(loops) != len(points) or len(labels) != len(sweeps):
+        raise spice.SimulationError("the ring run printed too few or too many points")
+
+    cases = []
+    for index, (vbp, vctrl) in enumerate(points):
+        op, loop = balanced[index], loops[index]
+        if not all(math.isclose(value, wanted, abs_tol=1e-6) for value, wanted in zip(op[:2] + loop[:2], (vbp, vctrl) * 2)):
+            raise spice.SimulationError(f"point {index} of the ring run is not VBP {vbp} V, VCTRL {vctrl} V")
+        rep, bias, vbn, *ring = op[2:]
+        if max(ring) - min(ring) > BALANCE_LIMIT:
+            raise spice.SimulationError(f"the ring is not balanced at VBP {vbp} V, VCTRL {vctrl} V: outputs from "
+                                        f"{min(ring):.4f} to {max(ring):.4f} V")
+        # a loop gain with a negative real part is positive feedback, which no figure in dB describes
+        if loop[2] <= 0:
+            raise spice.SimulationError(f"the replica loop at VBP {vbp} V, VCTRL {vctrl} V returns {loop[2]:.3g}, not negative feedback")
+        replica_gain = abs(complex(loop[2], loop[3]))
+        common_point = {"vbp": vbp, "vctrl": vctrl, "vbn": vbn, "miss_mv": abs(rep - bias) * 1e3,
+                        "replica_db": 20 * math.log10(replica_gain)}
+        for band in BANDS:
+            at = index * len(BANDS) + band
+            label = labels[at]
+            if not (math.isclose(label[0], vbp, abs_tol=1e-6) and math.isclose(label[1], vctrl, abs_tol=1e-6)
+                    and margin.band_of([int(bit) for bit in label[2:]]) == band):
+                raise spice.SimulationError(f"sweep {at} of the ring run is not band {band} at VBP {vbp} V, VCTRL {vctrl} V")
+            frequency, differential, common = sweeps[at]
+            point, gain = margin.stage_point(frequency, differential)
+            common_gain, common_frequency = margin.peak(frequency, common)
+            cases.append(dict(common_point, band=band, loop_gain=gain, point_ghz=point * 1e-9, cm_gain=common_gain,
+                              cm_ghz=common_frequency * 1e-9))
+    return cases
+
+
+def describe(case):
+    return f"band {case['band']}, VCTRL {case['vctrl']:.3f} V, VBP {case['vbp']:.4f} V"
+
+
+def main():
+    found = spice.corner()
+    folder = found["dir"] / "ring_margin"
+    vdd = found["vdd"]
+
+    nominal, seeds = bias_spread(found, folder / "bias")
+    low, high, sigma = margin.spread(seeds)
+    low_seed = SEED_FIRST + seeds.index(low)
+    high_seed = SEED_FIRST + seeds.index(high)
+    print(f"# VBP from {low:.4f} V (seed {low_seed}) to {high:.4f} V (seed {high_seed}), {nominal:.4f} V without mismatch")
+
+    vctrls = (VCTRL_FLOOR, round(vdd - WINDOW_HEADROOM, 6))
+    cases = ring_cases(found, folder, (round(low, 6), round(high, 6)), vctrls)
+
+    loop = margin.worst(cases, "loop_gain")
+    common = margin.worst(cases, "cm_gain", largest=True)
+    replica = margin.worst(cases, "replica_db")
+    miss = margin.worst(cases, "miss_mv", largest=True)
+    print(f"# lowest loop gain at {describe(loop)}, each stage at -45 degrees at {loop['point_ghz']:.2f} GHz")
+    print(f"# highest common-mode loop gain at {describe(common)}, {common['cm_ghz']:.3g} GHz")
+    print(f"# lowest replica loop gain at VCTRL {replica['vctrl']:.3f} V, VBP {replica['vbp']:.4f} V, VBN {replica['vbn']:.4f} V")
+    print(f"# largest replica miss at VCTRL {miss['vctrl']:.3f} V, VBP {miss['vbp']:.4f} V")
+    print(f"loop_gain_min = {loop['loop_gain']:.3f}")
+    print(f"cm_gain_max = {common['cm_gain']:.3f}")
+    print(f"replica_gain_min_db = {replica['replica_db']:.2f}")
+    print(f"replica_miss_max_mv = {miss['miss_mv']:.2f}")
+    print(f"vbp_v = {nominal:.4f}")
+    print(f"vdd_minus_vbp_v = {vdd - nominal:.4f}")
+    print(f"vbp_min_v = {low:.4f}")
+    print(f"vbp_max_v = {high:.4f}")
+    print(f"vbp_sigma_mv = {sigma * 1e3:.2f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, ValueError, OSError) as error:
+        print(f"ring margin bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

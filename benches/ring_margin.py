@@ -27,8 +27,11 @@ BANDS = range(margin.BANDS)
 # balanced means every stage output within this of every other
 BALANCE_LIMIT = 1e-3
 
-# the ring's own nets that its sources drive, kept out of the nodeset because the run moves them
-DRIVEN = ("vdd", "vctrl", "vbp", "band3", "band2", "band1", "band0", "drivep", "driven", "replica_drive")
+# VBP and VCTRL points side by side in the ring deck
+POINTS = 4
+
+# the nets that the deck's sources drive, kept out of the nodeset because the run moves them
+DRIVEN = ("vdd", "vctrl_low", "vctrl_high", "vbp_low", "vbp_high", "band3", "band2", "band1", "band0")
 
 
 def cpu_seconds():
@@ -56,45 +59,46 @@ def ring_cases(found, folder, vbps, vctrls):
     replica = margin.open_replica(Path(found["netlist"]).read_text())
     params = {"vbp_low": vbps[0], "vbp_high": vbps[1], "vctrl_low": vctrls[0], "vctrl_high": vctrls[1]}
     files = {"replica_open.inc": replica}
-    margin.run(RING_DECK, folder / "nodes", found, dict(params, nodes_only=1), files=files)
+    text = margin.run(RING_DECK, folder / "nodes", found, dict(params, nodes_only=1), files=files)
+    if margin.echoed(text, "nodes", 1) != [[POINTS]]:
+        raise spice.SimulationError("the nodeset run did not finish")
     nodes = margin.nodeset((folder / "nodes" / "nodes.ic").read_text(), DRIVEN)
-    (folder / "ring" / "ring_ac.txt").unlink(missing_ok=True)
     text = margin.run(RING_DECK, folder / "ring", found, params, nodes, files)
 
+    # the points in the deck's order
     points = [(vbp, vctrl) for vbp in vbps for vctrl in vctrls]
+    sources = margin.echoed(text, "sources", 4)
+    if len(sources) != 1 or not all(math.isclose(value, wanted, abs_tol=1e-6)
+                                    for value, wanted in zip(sources[0], (*vbps, *vctrls))):
+        raise spice.SimulationError(f"the ring run's VBP and VCTRL {sources} are not {vbps} and {vctrls}")
     balanced = margin.echoed(text, "op_point", 13)
-    loops = margin.echoed(text, "replica_loop", 4)
-    labels = margin.echoed(text, "ac_point", 6)
-    sweeps = margin.read_sweeps(folder / "ring" / "ring_ac.txt", len(points) * len(BANDS))
-    if len(balanced) != len(points) or len(loops) != len(points) or len(labels) != len(sweeps):
-        raise spice.SimulationError("the ring run printed too few or too many points")
+    loops = margin.echoed(text, "replica_loop", 3)
+    labels = margin.echoed(text, "ac_point", 4)
+    names = [f"{kind}{point}" for point in range(POINTS) for kind in ("differential", "common")]
+    sweeps = margin.read_sweeps(folder / "ring" / "ring_ac.txt", names, len(BANDS))
+    if [row[0] for row in balanced] != list(range(POINTS)) or [row[0] for row in loops] != list(range(POINTS)):
+        raise spice.SimulationError("the ring run printed its points out of order")
+    if [margin.band_of([int(bit) for bit in label]) for label in labels] != list(BANDS):
+        raise spice.SimulationError("the ring run swept its bands out of order")
 
     cases = []
-    for index, (vbp, vctrl) in enumerate(points):
-        op, loop = balanced[index], loops[index]
-        if not all(math.isclose(value, wanted, abs_tol=1e-6) for value, wanted in zip(op[:2] + loop[:2], (vbp, vctrl) * 2)):
-            raise spice.SimulationError(f"point {index} of the ring run is not VBP {vbp} V, VCTRL {vctrl} V")
-        rep, bias, vbn, *ring = op[2:]
+    for point, (vbp, vctrl) in enumerate(points):
+        rep, vbn, *ring = balanced[point][1:]
         if max(ring) - min(ring) > BALANCE_LIMIT:
             raise spice.SimulationError(f"the ring is not balanced at VBP {vbp} V, VCTRL {vctrl} V: outputs from "
                                         f"{min(ring):.4f} to {max(ring):.4f} V")
+
         # a loop gain with a negative real part is positive feedback, which no figure in dB describes
-        if loop[2] <= 0:
-            raise spice.SimulationError(f"the replica loop at VBP {vbp} V, VCTRL {vctrl} V returns {loop[2]:.3g}, not negative feedback")
-        replica_gain = abs(complex(loop[2], loop[3]))
-        common_point = {"vbp": vbp, "vctrl": vctrl, "vbn": vbn, "miss_mv": abs(rep - bias) * 1e3,
-                        "replica_db": 20 * math.log10(replica_gain)}
-        for band in BANDS:
-            at = index * len(BANDS) + band
-            label = labels[at]
-            if not (math.isclose(label[0], vbp, abs_tol=1e-6) and math.isclose(label[1], vctrl, abs_tol=1e-6)
-                    and margin.band_of([int(bit) for bit in label[2:]]) == band):
-                raise spice.SimulationError(f"sweep {at} of the ring run is not band {band} at VBP {vbp} V, VCTRL {vctrl} V")
-            frequency, differential, common = sweeps[at]
-            point, gain = margin.stage_point(frequency, differential)
-            common_gain, common_frequency = margin.peak(frequency, common)
-            cases.append(dict(common_point, band=band, loop_gain=gain, point_ghz=point * 1e-9, cm_gain=common_gain,
-                              cm_ghz=common_frequency * 1e-9))
+        real, imaginary = loops[point][1:]
+        if real <= 0:
+            raise spice.SimulationError(f"the replica loop at VBP {vbp} V, VCTRL {vctrl} V returns {real:.3g}, not negative feedback")
+        shared = {"vbp": vbp, "vctrl": vctrl, "vbn": vbn, "miss_mv": abs(rep - vbp) * 1e3,
+                  "replica_db": 20 * math.log10(abs(complex(real, imaginary)))}
+
+        for band, (frequency, vectors) in zip(BANDS, sweeps):
+            stage, gain = margin.stage_point(frequency, vectors[f"differential{point}"])
+            common, where = margin.peak(frequency, vectors[f"common{point}"])
+            cases.append(dict(shared, band=band, loop_gain=gain, point_ghz=stage * 1e-9, cm_gain=common, cm_ghz=where * 1e-9))
     return cases
 
 

@@ -8,43 +8,40 @@ errant ring margin, the ring and the replica loop broken at their balanced point
 * presets, then the values that this run sets
 .param mismatch=0 nodes_only=0
 .param vctrl_low=0 vctrl_high=0.45 vbp_low=0.3 vbp_high=0.3
-.param ring_start=1e6 ring_stop=1e11 ring_points=20 replica_frequency=100
+.param ring_start=1e7 ring_stop=1e11 ring_points=16 replica_frequency=100
 .param break_l=1e9 break_c=1 closed_l=1e-15 closed_c=1e-21
 .include preset.inc
 .csparam nodes_only={nodes_only}
-.csparam vctrl_low={vctrl_low}
-.csparam vctrl_high={vctrl_high}
-.csparam vbp_low={vbp_low}
-.csparam vbp_high={vbp_high}
 .csparam ring_start={ring_start}
 .csparam ring_stop={ring_stop}
 .csparam ring_points={ring_points}
 .csparam replica_frequency={replica_frequency}
 .csparam vdd_level={vdd}
-.csparam break_l={break_l}
-.csparam break_c={break_c}
 .csparam closed_l={closed_l}
 .csparam closed_c={closed_c}
 
-Vsupply VDD 0 {vdd}
-Vcontrol VCTRL 0 {vctrl_low}
-Vbias VBP 0 {vbp_low}
-
-* band bits as DC levels. through the kit inverter every band change flips the inverter, which sends each
-* operating point into gmin stepping at about fifty times the Newton steps
-Vband3 BAND3 0 0
-Vband2 BAND2 0 0
-Vband1 BAND1 0 0
-Vband0 BAND0 0 0
-Xen EN VDD bench_level level=1
+* one VCTRL and VBP point: the replica, a balance stage, and the ring's four stages broken before stage 1
+.subckt bench_margin_point VCTRL VBP BAND3 BAND2 BAND1 BAND0 EN VDD
 
 * replica, its amplifier output broken from the tail gates
 Xreplica VCTRL EN VBN_DRIVE VBP VDD 0 VBN errant_replica_bias_open
 Lreplica VBN_DRIVE VBN {break_l}
 Creplica VBN REPLICA_DRIVE {break_c}
-Vreplica REPLICA_DRIVE 0 dc 0 ac 0
+Vreplica REPLICA_DRIVE 0 dc 0 ac 1
 
-* four stages as in errant_vco, stage 1 fed from the break
+* a single stage fed back to itself, crossed as in the ring. both of its loops are negative, so it holds
+* the balanced point even where the ring's own common-mode loop would latch
+Xbalance BALANCE_A BALANCE_B BALANCE_B BALANCE_A VBN VBP VCTRL BAND3 BAND2 BAND1 BAND0 VDD 0 errant_delay_cell
+
+* stage 1's inputs held at the balanced point, filtered below a hertz so that the balance stage's own AC
+* stays out, and driven on the P input only, so one sweep gives the differential and the common-mode gain
+Rfilter BALANCE_A HOLD 1
+Cfilter HOLD 0 1
+Ehold_p INP DRIVE HOLD 0 1
+Ehold_n INN 0 HOLD 0 1
+Vdrive DRIVE 0 dc 0 ac 0
+
+* four stages as in errant_vco
 Xstage1 INP INN P1 N1 VBN VBP VCTRL BAND3 BAND2 BAND1 BAND0 VDD 0 errant_delay_cell
 Xstage2 P1 N1 P2 N2 VBN VBP VCTRL BAND3 BAND2 BAND1 BAND0 VDD 0 errant_delay_cell
 Xstage3 P2 N2 P3 N3 VBN VBP VCTRL BAND3 BAND2 BAND1 BAND0 VDD 0 errant_delay_cell
@@ -53,15 +50,8 @@ Xstage4 P3 N3 OUTP OUTN VBN VBP VCTRL BAND3 BAND2 BAND1 BAND0 VDD 0 errant_delay
 * stage 1's input as a load on stage 4, crossed as in the ring
 Xload OUTN OUTP LOADP LOADN VBN VBP VCTRL BAND3 BAND2 BAND1 BAND0 VDD 0 errant_delay_cell
 
-* ring break, closed at DC and open at every swept frequency. only the P input is driven, so one sweep
-* gives both the differential and the common-mode gain of the symmetric ring
-Lbreak_p OUTN INP {break_l}
-Lbreak_n OUTP INN {break_l}
-Cdrive_p INP DRIVEP {break_c}
-Cdrive_n INN DRIVEN {break_c}
-Vdrive_p DRIVEP 0 dc 0 ac 1
-Vdrive_n DRIVEN 0 dc 0 ac 0
-
+Cw_balance_a BALANCE_A 0 {cwire}
+Cw_balance_b BALANCE_B 0 {cwire}
 Cw_p1 P1 0 {cwire}
 Cw_n1 N1 0 {cwire}
 Cw_p2 P2 0 {cwire}
@@ -73,8 +63,33 @@ Cw_outn OUTN 0 {cwire}
 Cw_loadp LOADP 0 {cwire}
 Cw_loadn LOADN 0 {cwire}
 Cw_vbn VBN 0 {cwire}
-Cw_vbp VBP 0 {cwire}
-Cw_vctrl VCTRL 0 {cwire}
+.ends bench_margin_point
+
+Vsupply VDD 0 {vdd}
+Vcontrol_low VCTRL_LOW 0 {vctrl_low}
+Vcontrol_high VCTRL_HIGH 0 {vctrl_high}
+Vbias_low VBP_LOW 0 {vbp_low}
+Vbias_high VBP_HIGH 0 {vbp_high}
+
+* band bits as DC levels. through the kit inverter every band change flips the inverter, which sends each
+* operating point into gmin stepping at about fifty times the Newton steps
+Vband3 BAND3 0 0
+Vband2 BAND2 0 0
+Vband1 BAND1 0 0
+Vband0 BAND0 0 0
+Xen EN VDD bench_level level=1
+
+* the four points side by side, so that one operating point a band serves them all. apart the ring's
+* operating point is solved afresh for every band, and from one nodeset it fails on the far points
+Xpoint0 VCTRL_LOW VBP_LOW BAND3 BAND2 BAND1 BAND0 EN VDD bench_margin_point
+Xpoint1 VCTRL_HIGH VBP_LOW BAND3 BAND2 BAND1 BAND0 EN VDD bench_margin_point
+Xpoint2 VCTRL_LOW VBP_HIGH BAND3 BAND2 BAND1 BAND0 EN VDD bench_margin_point
+Xpoint3 VCTRL_HIGH VBP_HIGH BAND3 BAND2 BAND1 BAND0 EN VDD bench_margin_point
+
+Cw_vctrl_low VCTRL_LOW 0 {cwire}
+Cw_vctrl_high VCTRL_HIGH 0 {cwire}
+Cw_vbp_low VBP_LOW 0 {cwire}
+Cw_vbp_high VBP_HIGH 0 {cwire}
 
 * the band switches' nodes float when off, so every node gets 1 nS to ground
 .option rshunt=1e9
@@ -85,68 +100,69 @@ set wr_singlescale
 set wr_vecnames
 set appendwrite
 
-* a balanced point for the nodeset of the measuring run
+* balanced points, and the nodeset of the measuring run. without a nodeset the plain Newton steps fail,
+* so the first run goes straight to gmin stepping
 if $&nodes_only > 0
-  op
+  option noopiter
+end
+op
+if $&nodes_only > 0
   wrnodev nodes.ic
+  echo "nodes 4" >> results.txt
   quit
 end
+let low = v(vbp_low)
+let high = v(vbp_high)
+let floor = v(vctrl_low)
+let top = v(vctrl_high)
+echo "sources $&low $&high $&floor $&top" >> results.txt
+foreach point 0 1 2 3
+  let rep = v(xpoint{$point}.xreplica.rep)
+  let bn = v(xpoint{$point}.vbn)
+  let a = v(xpoint{$point}.balance_a)
+  let b = v(xpoint{$point}.balance_b)
+  let p1 = v(xpoint{$point}.p1)
+  let n1 = v(xpoint{$point}.n1)
+  let p2 = v(xpoint{$point}.p2)
+  let n2 = v(xpoint{$point}.n2)
+  let p3 = v(xpoint{$point}.p3)
+  let n3 = v(xpoint{$point}.n3)
+  let p4 = v(xpoint{$point}.outp)
+  let n4 = v(xpoint{$point}.outn)
+  echo "op_point $point $&rep $&bn $&a $&b $&p1 $&n1 $&p2 $&n2 $&p3 $&n3 $&p4 $&n4" >> results.txt
+end
 
-foreach vbp_value $&vbp_low $&vbp_high
-  alter vbias dc = $vbp_value
-  foreach vctrl_value $&vctrl_low $&vctrl_high
-    alter vcontrol dc = $vctrl_value
-    alter vband3 dc = 0
-    alter vband2 dc = 0
-    alter vband1 dc = 0
-    alter vband0 dc = 0
+* replica loops
+ac lin 1 $&replica_frequency $&replica_frequency
+foreach point 0 1 2 3
+  let replica = -v(xpoint{$point}.vbn_drive) / v(xpoint{$point}.vbn)
+  let replica_re = real(replica)
+  let replica_im = imag(replica)
+  echo "replica_loop $point $&replica_re $&replica_im" >> results.txt
+end
 
-    * balanced point
-    op
-    let rep = v(xreplica.rep)
-    let bias = v(vbp)
-    let bn = v(vbn)
-    let p1 = v(p1)
-    let n1 = v(n1)
-    let p2 = v(p2)
-    let n2 = v(n2)
-    let p3 = v(p3)
-    let n3 = v(n3)
-    let p4 = v(outp)
-    let n4 = v(outn)
-    echo "op_point $vbp_value $vctrl_value $&rep $&bias $&bn $&p1 $&n1 $&p2 $&n2 $&p3 $&n3 $&p4 $&n4"
-
-    * replica loop
-    alter lreplica = $&break_l
-    alter creplica = $&break_c
-    alter vdrive_p acmag = 0
-    alter vreplica acmag = 1
-    ac lin 1 $&replica_frequency $&replica_frequency
-    let replica = -v(vbn_drive) / v(vbn)
-    let replica_re = real(replica)
-    let replica_im = imag(replica)
-    echo "replica_loop $vbp_value $vctrl_value $&replica_re $&replica_im"
-
-    * ring loop in every band, the replica loop closed again so VBN has its own impedance
-    alter lreplica = $&closed_l
-    alter creplica = $&closed_c
-    alter vdrive_p acmag = 1
-    alter vreplica acmag = 0
-    foreach bit3 0 1
-      alter vband3 dc = $bit3 * $&vdd_level
-      foreach bit2 0 1
-        alter vband2 dc = $bit2 * $&vdd_level
-        foreach bit1 0 1
-          alter vband1 dc = $bit1 * $&vdd_level
-          foreach bit0 0 1
-            alter vband0 dc = $bit0 * $&vdd_level
-            ac dec $&ring_points $&ring_start $&ring_stop
-            let differential = (v(outn) - v(outp)) / (v(inp) - v(inn))
-            let common = (v(outn) + v(outp)) / (v(inp) + v(inn))
-            wrdata ring_ac.txt differential common
-            echo "ac_point $vbp_value $vctrl_value $bit3 $bit2 $bit1 $bit0"
-          end
+* ring loops in every band, the replica loop closed again so that VBN has its own impedance
+foreach point 0 1 2 3
+  alter v.xpoint{$point}.vreplica acmag = 0
+  alter l.xpoint{$point}.lreplica = $&closed_l
+  alter c.xpoint{$point}.creplica = $&closed_c
+  alter v.xpoint{$point}.vdrive acmag = 1
+end
+foreach bit3 0 1
+  alter vband3 dc = $bit3 * $&vdd_level
+  foreach bit2 0 1
+    alter vband2 dc = $bit2 * $&vdd_level
+    foreach bit1 0 1
+      alter vband1 dc = $bit1 * $&vdd_level
+      foreach bit0 0 1
+        alter vband0 dc = $bit0 * $&vdd_level
+        ac dec $&ring_points $&ring_start $&ring_stop
+        foreach point 0 1 2 3
+          let differential$point = (v(xpoint{$point}.outn) - v(xpoint{$point}.outp)) / (v(xpoint{$point}.inp) - v(xpoint{$point}.inn))
+          let common$point = (v(xpoint{$point}.outn) + v(xpoint{$point}.outp)) / (v(xpoint{$point}.inp) + v(xpoint{$point}.inn))
         end
+        wrdata ring_ac.txt differential0 common0 differential1 common1 differential2 common2 differential3 common3
+        echo "ac_point $bit3 $bit2 $bit1 $bit0" >> results.txt
       end
     end
   end

@@ -44,7 +44,7 @@ set num_threads=1
 if $&bias_mismatch = 0
   op
   let bias = v(vbp)
-  echo "vbp_nominal $&bias"
+  echo "vbp_nominal $&bias" >> results.txt
   wrnodev nodes.ic
   quit
 end
@@ -56,7 +56,7 @@ repeat $&seed_count
   mc_source
   op
   let bias = v(vbp)
-  echo "vbp_seed $seed $&bias"
+  echo "vbp_seed $seed $&bias" >> results.txt
   let next = $seed + 1
   set seed = "$&next"
 end

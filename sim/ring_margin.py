@@ -40,9 +40,15 @@ def number(value):
     return f"{value:.9g}" if isinstance(value, float) else str(value)
 
 
+OUTPUTS = ("results.txt", "ring_ac.txt", "nodes.ic")
+
+
 def run(deck, folder, found, params, nodeset="", files=None):
-    """Run a committed deck in folder with the corner, the presets and a nodeset; returns the log text."""
+    """Run a committed deck in folder with the corner, the presets and a nodeset, and return the text of the
+    results.txt that its echo lines wrote. Files left from an earlier run are removed first."""
     folder = prepare(folder)
+    for name in OUTPUTS:
+        (folder / name).unlink(missing_ok=True)
     (folder / "header.inc").write_text(unseeded_header(found["header"]))
     includes = [folder / "header.inc", found["netlist"], *PARENTS]
     (folder / "corner.inc").write_text("".join(f'.include "{Path(path).resolve()}"\n' for path in includes))
@@ -55,7 +61,11 @@ def run(deck, folder, found, params, nodeset="", files=None):
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
                               env=environment)
-    return spice.checked(Path(deck), log, done.returncode)
+    spice.checked(Path(deck), log, done.returncode)
+    results = folder / "results.txt"
+    if not results.exists():
+        raise spice.SimulationError(f"{deck} wrote no results in {folder}")
+    return results.read_text()
 
 
 def open_replica(netlist, cell="errant_replica_bias", net="VBN", sense="VBN_SENSE"):
@@ -128,22 +138,23 @@ def echoed(text, tag, count):
     return rows
 
 
-def read_sweeps(path, count):
-    """The sweeps that wrdata appended to path: a list of (frequency, differential, common), each an array.
+def read_sweeps(path, names, count):
+    """The sweeps that wrdata appended to path, count of them: a list of (frequency, {name: complex array}).
 
-    Every sweep must hold a header of frequency and the two complex loop gains, and at least two rising
-    frequencies."""
+    Every sweep must hold a header of frequency and each complex vector in names (a real and an imaginary
+    column each), and at least two rising frequencies."""
     path = Path(path)
     if not path.exists():
         raise spice.SimulationError(f"{path} was not written")
+    header = ["frequency"] + [name for name in names for _ in range(2)]
     sweeps, rows = [], None
     for line in path.read_text().splitlines():
         words = line.split()
         if not words:
             continue
         if words[0] == "frequency":
-            if words != ["frequency", "differential", "differential", "common", "common"]:
-                raise spice.SimulationError(f"{path}: unexpected columns {words}")
+            if words != header:
+                raise spice.SimulationError(f"{path}: columns {words}, not {header}")
             rows = []
             sweeps.append(rows)
             continue
@@ -153,7 +164,7 @@ def read_sweeps(path, count):
             values = [float(word) for word in words]
         except ValueError:
             raise spice.SimulationError(f"{path}: unreadable line {line.strip()}") from None
-        if len(values) != 5:
+        if len(values) != len(header):
             raise spice.SimulationError(f"{path}: {len(values)} columns in {line.strip()}")
         rows.append(values)
     if len(sweeps) != count:
@@ -163,7 +174,8 @@ def read_sweeps(path, count):
         table = numpy.array(rows, dtype=float)
         if table.shape[0] < 2 or not numpy.all(numpy.isfinite(table)) or numpy.any(numpy.diff(table[:, 0]) <= 0):
             raise spice.SimulationError(f"{path}: a sweep with fewer than two finite, rising points")
-        result.append((table[:, 0], table[:, 1] + 1j * table[:, 2], table[:, 3] + 1j * table[:, 4]))
+        vectors = {name: table[:, 1 + 2 * index] + 1j * table[:, 2 + 2 * index] for index, name in enumerate(names)}
+        result.append((table[:, 0], vectors))
     return result
 
 
@@ -186,12 +198,11 @@ def stage_point(frequency, loop, stages=STAGES, lag=STAGE_LAG):
 
     loop is the differential loop gain with the crossing's sign, negative at low frequency. Its phase
     before the crossing (of -loop) is unwrapped from the lowest frequency, where it must lie within
-    START_PHASE_LIMIT of zero, and the stages * lag point is interpolated linearly in log frequency, the
-    magnitude in log-log."""
+    START_PHASE_LIMIT of zero, and the stages * lag point is interpolated linearly in log frequency."""
     frequency, loop = _sweep(frequency, loop)
     phase = numpy.degrees(numpy.unwrap(numpy.angle(-loop)))
     if abs(phase[0]) > START_PHASE_LIMIT:
-        raise measure.MeasureError(f"phase {phase[0]:.1f} degrees at the lowest frequency: the loop has the wrong sign")
+        raise measure.MeasureError(f"phase {phase[0]:.1f} degrees at the lowest frequency: the loop has the wrong sign or the sweep starts too high")
     target = -stages * lag
     below = numpy.nonzero(phase <= target)[0]
     if below.size == 0:
@@ -199,12 +210,15 @@ def stage_point(frequency, loop, stages=STAGES, lag=STAGE_LAG):
     index = int(below[0])
     if index == 0:
         raise measure.MeasureError(f"the phase is past {target:.0f} degrees at the lowest frequency")
-    logs = numpy.log(frequency[index - 1:index + 1])
-    magnitudes = numpy.log(numpy.abs(loop[index - 1:index + 1]))
+    logs = numpy.log(frequency)
     share = (target - phase[index - 1]) / (phase[index] - phase[index - 1])
-    point = math.exp(logs[0] + share * (logs[1] - logs[0]))
-    gain = math.exp(magnitudes[0] + share * (magnitudes[1] - magnitudes[0]))
-    return point, gain
+    point = logs[index - 1] + share * (logs[index] - logs[index - 1])
+
+    # magnitude from a parabola through three points, as a line leaves 0.5% at 16 points a decade
+    first = min(max(index - 1, 0), len(logs) - 3) if len(logs) >= 3 else 0
+    picked = slice(first, first + min(3, len(logs)))
+    fit = numpy.polyfit(logs[picked], numpy.log(numpy.abs(loop[picked])), min(2, len(logs) - 1))
+    return math.exp(point), math.exp(numpy.polyval(fit, point))
 
 
 def peak(frequency, loop):

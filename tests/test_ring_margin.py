@@ -8,7 +8,7 @@ from sim import measure, spice
 from sim import ring_margin as margin
 
 ROOT = Path(__file__).resolve().parent.parent
-FREQUENCY = numpy.logspace(6, 11, 101)
+FREQUENCY = numpy.logspace(7, 11, 65)
 
 
 def single_pole(gain, pole, stages, frequency=FREQUENCY):
@@ -19,19 +19,19 @@ def single_pole(gain, pole, stages, frequency=FREQUENCY):
 def test_four_single_pole_stages_lag_45_degrees_each_at_the_pole():
     point, gain = margin.stage_point(FREQUENCY, single_pole(2.0, 3e9, 4))
     assert point == pytest.approx(3e9, rel=2e-3)
-    assert gain == pytest.approx(2.0 ** 4 / 4, rel=1e-2)
+    assert gain == pytest.approx(2.0 ** 4 / 4, rel=1e-3)
 
 
 def test_a_weak_ring_reads_below_one():
     point, gain = margin.stage_point(FREQUENCY, single_pole(1.2, 1.7e9, 4))
     assert point == pytest.approx(1.7e9, rel=2e-3)
-    assert gain == pytest.approx(1.2 ** 4 / 4, rel=1e-2)
+    assert gain == pytest.approx(1.2 ** 4 / 4, rel=1e-3)
 
 
 def test_three_stages_cubed_turn_135_degrees_at_the_pole():
     point, gain = margin.stage_point(FREQUENCY, single_pole(3.0, 5e8, 3), stages=3)
     assert point == pytest.approx(5e8, rel=2e-3)
-    assert gain == pytest.approx(3.0 ** 3 / 2 ** 1.5, rel=1e-2)
+    assert gain == pytest.approx(3.0 ** 3 / 2 ** 1.5, rel=1e-3)
 
 
 def test_a_loop_without_the_crossing_has_the_wrong_sign():
@@ -57,7 +57,7 @@ def test_a_garbled_sweep_raises():
 
 def test_common_mode_peak_is_the_largest_magnitude():
     flat = 0.3 / (1 + 1j * FREQUENCY / 2e9)
-    assert margin.peak(FREQUENCY, flat) == (pytest.approx(0.3, rel=1e-6), FREQUENCY[0])
+    assert margin.peak(FREQUENCY, flat) == (pytest.approx(0.3, rel=1e-4), FREQUENCY[0])
     resonant = 0.2 / (1 - (FREQUENCY / 1e9) ** 2 + 0.1j * FREQUENCY / 1e9)
     value, where = margin.peak(FREQUENCY, resonant)
     assert value == pytest.approx(2.0, rel=0.02)
@@ -95,18 +95,19 @@ def test_band_from_its_bits():
         margin.band_of([2, 0, 0, 0])
 
 
-HEADER = " frequency       differential    differential    common          common\n"
+HEADER = " frequency       differential0    differential0    common0          common0\n"
+NAMES = ["differential0", "common0"]
 
 
 def test_sweeps_read_back(tmp_path):
     path = tmp_path / "ring_ac.txt"
     rows = " 1e6 -4 0.1 0.2 0\n 1e7 -3.9 0.5 0.19 -0.01\n"
     path.write_text(HEADER + rows + HEADER + rows)
-    sweeps = margin.read_sweeps(path, 2)
-    frequency, differential, common = sweeps[1]
+    sweeps = margin.read_sweeps(path, NAMES, 2)
+    frequency, vectors = sweeps[1]
     assert list(frequency) == [1e6, 1e7]
-    assert differential[1] == complex(-3.9, 0.5)
-    assert common[0] == complex(0.2, 0)
+    assert vectors["differential0"][1] == complex(-3.9, 0.5)
+    assert vectors["common0"][0] == complex(0.2, 0)
 
 
 @pytest.mark.parametrize("text", [
@@ -122,12 +123,12 @@ def test_a_missing_or_garbled_sweep_raises(tmp_path, text):
     path = tmp_path / "ring_ac.txt"
     path.write_text(text)
     with pytest.raises(spice.SimulationError):
-        margin.read_sweeps(path, 1)
+        margin.read_sweeps(path, NAMES, 1)
 
 
 def test_a_sweep_file_never_written_raises(tmp_path):
     with pytest.raises(spice.SimulationError, match="not written"):
-        margin.read_sweeps(tmp_path / "ring_ac.txt", 1)
+        margin.read_sweeps(tmp_path / "ring_ac.txt", NAMES, 1)
 
 
 def test_echoed_lines():

@@ -7,14 +7,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sim import measure, spice  # noqa: E402
+from sim import measure, ring, spice  # noqa: E402
 from sim import ring_margin as margin  # noqa: E402
 
 BIAS_DECK = spice.ROOT / "benches" / "ring_margin_bias.sp"
 RING_DECK = spice.ROOT / "benches" / "ring_margin.sp"
 SEED_FIRST = 1
 SEED_COUNT = 30
-WINDOW_HEADROOM = 0.25
 
 # the lowest VCTRL that the pump and filter can reach, with no clamp
 VCTRL_FLOOR = 0.0
@@ -22,7 +21,7 @@ VCTRL_FLOOR = 0.0
 # all 16 bands are checked. over the corners and the supply, temperature and passive box the bands that hold
 # an N run from band 0 (ss) to the slowest bands (ff), and a narrower set would need the tuning curves,
 # which only a transient gives
-BANDS = range(margin.BANDS)
+BANDS = range(ring.BANDS)
 
 # balanced means every stage output within this of every other
 BALANCE_LIMIT = 1e-3
@@ -117,7 +116,7 @@ def main():
     high_seed = SEED_FIRST + seeds.index(high)
     print(f"# VBP from {low:.4f} V (seed {low_seed}) to {high:.4f} V (seed {high_seed}), {nominal:.4f} V without mismatch")
 
-    vctrls = (VCTRL_FLOOR, round(vdd - WINDOW_HEADROOM, 6))
+    vctrls = (VCTRL_FLOOR, round(vdd - ring.WINDOW_HEADROOM, 6))
     cases = ring_cases(found, folder, (round(low, 6), round(high, 6)), vctrls)
 
     loop = margin.worst(cases, "loop_gain")

@@ -13,7 +13,6 @@ from sim import measure, spice
 
 STAGES = 4
 STAGE_LAG = 45.0
-BANDS = 16
 PARENTS = (spice.ROOT / "blocks" / "errant_vco.sp",)
 
 # at the lowest frequency the phase before the crossing must be near zero, or the loop has the wrong sign

@@ -79,8 +79,8 @@ Vband1 BAND1 0 0
 Vband0 BAND0 0 0
 Xen EN VDD bench_level level=1
 
-* the four points side by side, so that one operating point a band serves them all. apart the ring's
-* operating point is solved afresh for every band, and from one nodeset it fails on the far points
+* the four points side by side share one operating point a band. ngspice solves it afresh from the
+* nodeset before every AC run, and a nodeset taken at one point does not converge at the far ones
 Xpoint0 VCTRL_LOW VBP_LOW BAND3 BAND2 BAND1 BAND0 EN VDD bench_margin_point
 Xpoint1 VCTRL_HIGH VBP_LOW BAND3 BAND2 BAND1 BAND0 EN VDD bench_margin_point
 Xpoint2 VCTRL_LOW VBP_HIGH BAND3 BAND2 BAND1 BAND0 EN VDD bench_margin_point

@@ -1,4 +1,5 @@
 import math
+import os
 from pathlib import Path
 
 import numpy
@@ -184,3 +185,41 @@ def test_nodeset_from_written_nodes():
     assert margin.nodeset(text, ["VDD"]) == ".nodeset v(xstage1.tail) = 1.2e-01\n"
     with pytest.raises(spice.SimulationError):
         margin.nodeset("* nothing\n")
+
+
+def fake_ngspice(folder, monkeypatch, lines, results=None):
+    """An ngspice stand-in on the PATH that prints lines and, given results, writes them to results.txt."""
+    program = folder / "bin" / "ngspice"
+    program.parent.mkdir()
+    script = ["#!/bin/sh", *(f"echo '{line}'" for line in lines)]
+    if results is not None:
+        script.append(f"printf '{results}' > results.txt")
+    program.write_text("\n".join(script) + "\n")
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{program.parent}:{os.environ['PATH']}")
+    monkeypatch.setattr(spice, "start_file", lambda: "")
+    header = folder / "header.spice"
+    header.write_text(".option seed=1\n.param vdd=0.7\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("")
+    return {"header": header, "netlist": netlist}
+
+
+FINISHED = ["** ngspice-45 : Circuit level simulation program", "ngspice-45 done"]
+
+
+def test_a_run_reads_its_results(tmp_path, monkeypatch):
+    found = fake_ngspice(tmp_path, monkeypatch, FINISHED, "vbp_nominal 0.3\\n")
+    text = margin.run(ROOT / "benches" / "ring_margin_bias.sp", tmp_path / "run", found, {"bias_mismatch": 0})
+    assert margin.echoed(text, "vbp_nominal", 1) == [[0.3]]
+
+
+@pytest.mark.parametrize("lines, results", [
+    (FINISHED, None),
+    (["** ngspice-45 : Circuit level simulation program", "Error: no such vector v(vbp)", "ngspice-45 done"], "vbp_nominal 0.3\\n"),
+    (["** ngspice-45 : Circuit level simulation program"], "vbp_nominal 0.3\\n"),
+])
+def test_a_failed_or_silent_run_raises(tmp_path, monkeypatch, lines, results):
+    found = fake_ngspice(tmp_path, monkeypatch, lines, results)
+    with pytest.raises(spice.SimulationError):
+        margin.run(ROOT / "benches" / "ring_margin_bias.sp", tmp_path / "run", found, {"bias_mismatch": 0})

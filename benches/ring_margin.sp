@@ -8,7 +8,7 @@ errant ring margin, the ring and the replica loop broken at their balanced point
 * presets, then the values that this run sets
 .param mismatch=0 nodes_only=0
 .param vctrl_low=0 vctrl_high=0.45 vbp_low=0.3 vbp_high=0.3
-.param ring_start=1e7 ring_stop=1e11 ring_points=16 replica_frequency=100
+.param ring_start=1e7 ring_stop=1e11 ring_points=12 replica_frequency=100
 .param break_l=1e9 break_c=1 closed_l=1e-15 closed_c=1e-21
 .include preset.inc
 .csparam nodes_only={nodes_only}
@@ -100,11 +100,7 @@ set wr_singlescale
 set wr_vecnames
 set appendwrite
 
-* balanced points, and the nodeset of the measuring run. without a nodeset the plain Newton steps fail,
-* so the first run goes straight to gmin stepping
-if $&nodes_only > 0
-  option noopiter
-end
+* balanced points, and the nodeset of the measuring run
 op
 if $&nodes_only > 0
   wrnodev nodes.ic

@@ -9,7 +9,7 @@ from sim import measure, spice
 from sim import ring_margin as margin
 
 ROOT = Path(__file__).resolve().parent.parent
-FREQUENCY = numpy.logspace(7, 11, 65)
+FREQUENCY = numpy.logspace(7, 11, 49)
 
 
 def single_pole(gain, pole, stages, frequency=FREQUENCY):

@@ -213,7 +213,7 @@ def stage_point(frequency, loop, stages=STAGES, lag=STAGE_LAG):
     share = (target - phase[index - 1]) / (phase[index] - phase[index - 1])
     point = logs[index - 1] + share * (logs[index] - logs[index - 1])
 
-    # magnitude from a parabola through three points, as a line leaves 0.5% at the sweep's spacing
+    # magnitude from a parabola through three points, as a line leaves up to 1% at 12 points a decade
     first = min(max(index - 1, 0), len(logs) - 3) if len(logs) >= 3 else 0
     picked = slice(first, first + min(3, len(logs)))
     fit = numpy.polyfit(logs[picked], numpy.log(numpy.abs(loop[picked])), min(2, len(logs) - 1))

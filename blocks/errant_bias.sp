@@ -9,8 +9,8 @@ Nforceb_n forceb FORCE VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(
 Nforceb_p forceb FORCE VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ static logic
 
 * ring load bias, vbp = vdd less the gate drive of a diode copy of the ring's fixed load
-* the copy runs from a threshold-referenced current, vgs(nvt_sense) / rvt. every device of the reference
-* and the copy is split into 1-fin lines, in parallel or stacked, because each line draws its own offset
+* the copy runs from a threshold-referenced current, vgs(nvt_sense) / rvt. the devices of the reference
+* and the copy are split into small lines, in parallel or stacked, because each line draws its own offset
 * and the copy's gate drive moves with every one of them. the reference stays on while EN is low, so the
 * 20 pF is charged when the ring starts
 * vbp is the diode node through 100k into the 20 pF, a pole near 80 khz that keeps the reference's
@@ -18,80 +18,71 @@ Nforceb_p forceb FORCE VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(
 * within about 2 us of power-up instead of 13 us
 Nvt_sense0 vt_gate vt_source VSS VSS nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ its vgs sits across rvt, 1-fin lines so the current drifts less with temperature
 Nvt_sense1 vt_gate vt_source VSS VSS nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_sense0
-Nvt_follow0 vt_pdiode vt_gate vt_source VSS nmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ keeps vt_gate low enough for the mirror at -40 c
-Nvt_follow1 vt_pdiode vt_gate vt_source VSS nmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ keeps vt_gate low enough for the mirror at -40 c
-Nvt_follow2 vt_pdiode vt_gate vt_source VSS nmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ keeps vt_gate low enough for the mirror at -40 c
-Nvt_follow3 vt_pdiode vt_gate vt_source VSS nmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ keeps vt_gate low enough for the mirror at -40 c
+Nvt_follow0 vt_pdiode vt_gate vt_source VSS nmos_slvt l=20n nfin=16 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ wide, so vt_gate stays low enough for the mirror at -40 c
 Rvt vt_source VSS {22k*rscale} $ vgs over 22k
 * a current from vdd into the resistor node takes that much off the mirror as vdd rises, which cancels
 * the ring's own rise of about 0.04% a mV
 Rvt_push VDD vt_source {300k*rscale} $ adds a vdd share that cancels the ring's own pushing
-Nvt_pdiode0_a vt_pdiode vt_pdiode vt_pdiode0mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ 1-fin lines in six stacks, so 18 offsets average
-Nvt_pdiode0_b vt_pdiode0mid vt_pdiode vt_pdiode0low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ 1-fin lines in six stacks, so 18 offsets average
-Nvt_pdiode0_c vt_pdiode0low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ 1-fin lines in six stacks, so 18 offsets average
-Nvt_pdiode1_a vt_pdiode vt_pdiode vt_pdiode1mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_pdiode1_b vt_pdiode1mid vt_pdiode vt_pdiode1low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_pdiode1_c vt_pdiode1low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_pdiode2_a vt_pdiode vt_pdiode vt_pdiode2mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_pdiode2_b vt_pdiode2mid vt_pdiode vt_pdiode2low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_pdiode2_c vt_pdiode2low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_pdiode3_a vt_pdiode vt_pdiode vt_pdiode3mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_pdiode3_b vt_pdiode3mid vt_pdiode vt_pdiode3low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_pdiode3_c vt_pdiode3low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_pdiode4_a vt_pdiode vt_pdiode vt_pdiode4mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_pdiode4_b vt_pdiode4mid vt_pdiode vt_pdiode4low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_pdiode4_c vt_pdiode4low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_pdiode5_a vt_pdiode vt_pdiode vt_pdiode5mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_pdiode5_b vt_pdiode5mid vt_pdiode vt_pdiode5low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_pdiode5_c vt_pdiode5low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_mirror0_a vt_gate vt_pdiode vt_mirror0mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_mirror0_b vt_mirror0mid vt_pdiode vt_mirror0low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_mirror0_c vt_mirror0low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_mirror1_a vt_gate vt_pdiode vt_mirror1mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_mirror1_b vt_mirror1mid vt_pdiode vt_mirror1low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_mirror1_c vt_mirror1low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_mirror2_a vt_gate vt_pdiode vt_mirror2mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_mirror2_b vt_mirror2mid vt_pdiode vt_mirror2low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_mirror2_c vt_mirror2low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_mirror3_a vt_gate vt_pdiode vt_mirror3mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_mirror3_b vt_mirror3mid vt_pdiode vt_mirror3low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_mirror3_c vt_mirror3low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_mirror4_a vt_gate vt_pdiode vt_mirror4mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_mirror4_b vt_mirror4mid vt_pdiode vt_mirror4low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_mirror4_c vt_mirror4low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_mirror5_a vt_gate vt_pdiode vt_mirror5mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_mirror5_b vt_mirror5mid vt_pdiode vt_mirror5low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_mirror5_c vt_mirror5low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_copy0_a vt_ndiode vt_pdiode vt_copy0mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_copy0_b vt_copy0mid vt_pdiode vt_copy0low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_copy0_c vt_copy0low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_copy1_a vt_ndiode vt_pdiode vt_copy1mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_copy1_b vt_copy1mid vt_pdiode vt_copy1low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_copy1_c vt_copy1low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_copy2_a vt_ndiode vt_pdiode vt_copy2mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_copy2_b vt_copy2mid vt_pdiode vt_copy2low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_copy2_c vt_copy2low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_copy3_a vt_ndiode vt_pdiode vt_copy3mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_copy3_b vt_copy3mid vt_pdiode vt_copy3low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_copy3_c vt_copy3low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_copy4_a vt_ndiode vt_pdiode vt_copy4mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_copy4_b vt_copy4mid vt_pdiode vt_copy4low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_copy4_c vt_copy4low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_copy5_a vt_ndiode vt_pdiode vt_copy5mid VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_copy5_b vt_copy5mid vt_pdiode vt_copy5low VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
-Nvt_copy5_c vt_copy5low vt_pdiode VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode0_a vt_pdiode vt_pdiode vt_pdiode0mid VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ 2-fin lines in eight stacks, so 24 offsets average
+Nvt_pdiode0_b vt_pdiode0mid vt_pdiode vt_pdiode0low VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ 2-fin lines in eight stacks, so 24 offsets average
+Nvt_pdiode0_c vt_pdiode0low vt_pdiode VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ 2-fin lines in eight stacks, so 24 offsets average
+Nvt_pdiode1_a vt_pdiode vt_pdiode vt_pdiode1mid VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode1_b vt_pdiode1mid vt_pdiode vt_pdiode1low VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode1_c vt_pdiode1low vt_pdiode VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode2_a vt_pdiode vt_pdiode vt_pdiode2mid VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode2_b vt_pdiode2mid vt_pdiode vt_pdiode2low VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode2_c vt_pdiode2low vt_pdiode VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode3_a vt_pdiode vt_pdiode vt_pdiode3mid VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode3_b vt_pdiode3mid vt_pdiode vt_pdiode3low VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode3_c vt_pdiode3low vt_pdiode VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode4_a vt_pdiode vt_pdiode vt_pdiode4mid VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode4_b vt_pdiode4mid vt_pdiode vt_pdiode4low VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode4_c vt_pdiode4low vt_pdiode VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode5_a vt_pdiode vt_pdiode vt_pdiode5mid VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode5_b vt_pdiode5mid vt_pdiode vt_pdiode5low VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode5_c vt_pdiode5low vt_pdiode VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode6_a vt_pdiode vt_pdiode vt_pdiode6mid VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode6_b vt_pdiode6mid vt_pdiode vt_pdiode6low VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode6_c vt_pdiode6low vt_pdiode VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode7_a vt_pdiode vt_pdiode vt_pdiode7mid VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode7_b vt_pdiode7mid vt_pdiode vt_pdiode7low VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_pdiode7_c vt_pdiode7low vt_pdiode VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_mirror0_a vt_gate vt_pdiode vt_mirror0mid VDD pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_mirror0_b vt_mirror0mid vt_pdiode vt_mirror0low VDD pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_mirror0_c vt_mirror0low vt_pdiode VDD VDD pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_mirror1_a vt_gate vt_pdiode vt_mirror1mid VDD pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_mirror1_b vt_mirror1mid vt_pdiode vt_mirror1low VDD pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_mirror1_c vt_mirror1low vt_pdiode VDD VDD pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy0_a vt_ndiode vt_pdiode vt_copy0mid VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy0_b vt_copy0mid vt_pdiode vt_copy0low VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy0_c vt_copy0low vt_pdiode VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy1_a vt_ndiode vt_pdiode vt_copy1mid VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy1_b vt_copy1mid vt_pdiode vt_copy1low VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy1_c vt_copy1low vt_pdiode VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy2_a vt_ndiode vt_pdiode vt_copy2mid VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy2_b vt_copy2mid vt_pdiode vt_copy2low VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy2_c vt_copy2low vt_pdiode VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy3_a vt_ndiode vt_pdiode vt_copy3mid VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy3_b vt_copy3mid vt_pdiode vt_copy3low VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy3_c vt_copy3low vt_pdiode VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy4_a vt_ndiode vt_pdiode vt_copy4mid VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy4_b vt_copy4mid vt_pdiode vt_copy4low VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy4_c vt_copy4low vt_pdiode VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy5_a vt_ndiode vt_pdiode vt_copy5mid VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy5_b vt_copy5mid vt_pdiode vt_copy5low VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy5_c vt_copy5low vt_pdiode VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy6_a vt_ndiode vt_pdiode vt_copy6mid VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy6_b vt_copy6mid vt_pdiode vt_copy6low VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy6_c vt_copy6low vt_pdiode VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy7_a vt_ndiode vt_pdiode vt_copy7mid VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy7_b vt_copy7mid vt_pdiode vt_copy7low VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
+Nvt_copy7_c vt_copy7low vt_pdiode VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_pdiode0
 Nvt_ndiode0_a vt_ndiode vt_ndiode vt_ndiode0mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ three high, a quarter of the sink
 Nvt_ndiode0_b vt_ndiode0mid vt_ndiode vt_ndiode0low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ three high, a quarter of the sink
 Nvt_ndiode0_c vt_ndiode0low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ three high, a quarter of the sink
 Nvt_ndiode1_a vt_ndiode vt_ndiode vt_ndiode1mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_ndiode0
 Nvt_ndiode1_b vt_ndiode1mid vt_ndiode vt_ndiode1low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_ndiode0
 Nvt_ndiode1_c vt_ndiode1low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_ndiode0
-Nvt_ndiode2_a vt_ndiode vt_ndiode vt_ndiode2mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_ndiode0
-Nvt_ndiode2_b vt_ndiode2mid vt_ndiode vt_ndiode2low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_ndiode0
-Nvt_ndiode2_c vt_ndiode2low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_ndiode0
-Nvt_ndiode3_a vt_ndiode vt_ndiode vt_ndiode3mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_ndiode0
-Nvt_ndiode3_b vt_ndiode3mid vt_ndiode vt_ndiode3low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_ndiode0
-Nvt_ndiode3_c vt_ndiode3low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvt_ndiode0
 
 * start-up, pulls the mirror on while vt_ndiode is low
 Nvt_kick vt_pdiode vt_start VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ off once the reference runs
@@ -133,30 +124,6 @@ Nvbp_sink6_c vbp_sink6low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mis
 Nvbp_sink7_a vbp_copy vt_ndiode vbp_sink7mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
 Nvbp_sink7_b vbp_sink7mid vt_ndiode vbp_sink7low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
 Nvbp_sink7_c vbp_sink7low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
-Nvbp_sink8_a vbp_copy vt_ndiode vbp_sink8mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
-Nvbp_sink8_b vbp_sink8mid vt_ndiode vbp_sink8low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
-Nvbp_sink8_c vbp_sink8low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
-Nvbp_sink9_a vbp_copy vt_ndiode vbp_sink9mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
-Nvbp_sink9_b vbp_sink9mid vt_ndiode vbp_sink9low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
-Nvbp_sink9_c vbp_sink9low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
-Nvbp_sink10_a vbp_copy vt_ndiode vbp_sink10mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
-Nvbp_sink10_b vbp_sink10mid vt_ndiode vbp_sink10low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
-Nvbp_sink10_c vbp_sink10low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
-Nvbp_sink11_a vbp_copy vt_ndiode vbp_sink11mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
-Nvbp_sink11_b vbp_sink11mid vt_ndiode vbp_sink11low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
-Nvbp_sink11_c vbp_sink11low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
-Nvbp_sink12_a vbp_copy vt_ndiode vbp_sink12mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
-Nvbp_sink12_b vbp_sink12mid vt_ndiode vbp_sink12low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
-Nvbp_sink12_c vbp_sink12low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
-Nvbp_sink13_a vbp_copy vt_ndiode vbp_sink13mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
-Nvbp_sink13_b vbp_sink13mid vt_ndiode vbp_sink13low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
-Nvbp_sink13_c vbp_sink13low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
-Nvbp_sink14_a vbp_copy vt_ndiode vbp_sink14mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
-Nvbp_sink14_b vbp_sink14mid vt_ndiode vbp_sink14low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
-Nvbp_sink14_c vbp_sink14low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
-Nvbp_sink15_a vbp_copy vt_ndiode vbp_sink15mid VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
-Nvbp_sink15_b vbp_sink15mid vt_ndiode vbp_sink15low VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
-Nvbp_sink15_c vbp_sink15low vt_ndiode VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nvbp_sink0
 
 * noise filter
 * the loads' gate leakage, under 1 na at 125 c, drops less than 0.1 mV on the resistor
@@ -184,6 +151,10 @@ Cw_vt_pdiode4mid vt_pdiode4mid 0 {cwire}
 Cw_vt_pdiode4low vt_pdiode4low 0 {cwire}
 Cw_vt_pdiode5mid vt_pdiode5mid 0 {cwire}
 Cw_vt_pdiode5low vt_pdiode5low 0 {cwire}
+Cw_vt_pdiode6mid vt_pdiode6mid 0 {cwire}
+Cw_vt_pdiode6low vt_pdiode6low 0 {cwire}
+Cw_vt_pdiode7mid vt_pdiode7mid 0 {cwire}
+Cw_vt_pdiode7low vt_pdiode7low 0 {cwire}
 Cw_vt_copy0mid vt_copy0mid 0 {cwire}
 Cw_vt_copy0low vt_copy0low 0 {cwire}
 Cw_vt_copy1mid vt_copy1mid 0 {cwire}
@@ -196,26 +167,18 @@ Cw_vt_copy4mid vt_copy4mid 0 {cwire}
 Cw_vt_copy4low vt_copy4low 0 {cwire}
 Cw_vt_copy5mid vt_copy5mid 0 {cwire}
 Cw_vt_copy5low vt_copy5low 0 {cwire}
+Cw_vt_copy6mid vt_copy6mid 0 {cwire}
+Cw_vt_copy6low vt_copy6low 0 {cwire}
+Cw_vt_copy7mid vt_copy7mid 0 {cwire}
+Cw_vt_copy7low vt_copy7low 0 {cwire}
 Cw_vt_ndiode0mid vt_ndiode0mid 0 {cwire}
 Cw_vt_ndiode0low vt_ndiode0low 0 {cwire}
 Cw_vt_ndiode1mid vt_ndiode1mid 0 {cwire}
 Cw_vt_ndiode1low vt_ndiode1low 0 {cwire}
-Cw_vt_ndiode2mid vt_ndiode2mid 0 {cwire}
-Cw_vt_ndiode2low vt_ndiode2low 0 {cwire}
-Cw_vt_ndiode3mid vt_ndiode3mid 0 {cwire}
-Cw_vt_ndiode3low vt_ndiode3low 0 {cwire}
 Cw_vt_mirror0mid vt_mirror0mid 0 {cwire}
 Cw_vt_mirror0low vt_mirror0low 0 {cwire}
 Cw_vt_mirror1mid vt_mirror1mid 0 {cwire}
 Cw_vt_mirror1low vt_mirror1low 0 {cwire}
-Cw_vt_mirror2mid vt_mirror2mid 0 {cwire}
-Cw_vt_mirror2low vt_mirror2low 0 {cwire}
-Cw_vt_mirror3mid vt_mirror3mid 0 {cwire}
-Cw_vt_mirror3low vt_mirror3low 0 {cwire}
-Cw_vt_mirror4mid vt_mirror4mid 0 {cwire}
-Cw_vt_mirror4low vt_mirror4low 0 {cwire}
-Cw_vt_mirror5mid vt_mirror5mid 0 {cwire}
-Cw_vt_mirror5low vt_mirror5low 0 {cwire}
 Cw_vbp_sink0mid vbp_sink0mid 0 {cwire}
 Cw_vbp_sink0low vbp_sink0low 0 {cwire}
 Cw_vbp_sink1mid vbp_sink1mid 0 {cwire}
@@ -232,22 +195,6 @@ Cw_vbp_sink6mid vbp_sink6mid 0 {cwire}
 Cw_vbp_sink6low vbp_sink6low 0 {cwire}
 Cw_vbp_sink7mid vbp_sink7mid 0 {cwire}
 Cw_vbp_sink7low vbp_sink7low 0 {cwire}
-Cw_vbp_sink8mid vbp_sink8mid 0 {cwire}
-Cw_vbp_sink8low vbp_sink8low 0 {cwire}
-Cw_vbp_sink9mid vbp_sink9mid 0 {cwire}
-Cw_vbp_sink9low vbp_sink9low 0 {cwire}
-Cw_vbp_sink10mid vbp_sink10mid 0 {cwire}
-Cw_vbp_sink10low vbp_sink10low 0 {cwire}
-Cw_vbp_sink11mid vbp_sink11mid 0 {cwire}
-Cw_vbp_sink11low vbp_sink11low 0 {cwire}
-Cw_vbp_sink12mid vbp_sink12mid 0 {cwire}
-Cw_vbp_sink12low vbp_sink12low 0 {cwire}
-Cw_vbp_sink13mid vbp_sink13mid 0 {cwire}
-Cw_vbp_sink13low vbp_sink13low 0 {cwire}
-Cw_vbp_sink14mid vbp_sink14mid 0 {cwire}
-Cw_vbp_sink14low vbp_sink14low 0 {cwire}
-Cw_vbp_sink15mid vbp_sink15mid 0 {cwire}
-Cw_vbp_sink15low vbp_sink15low 0 {cwire}
 
 * reference voltage, 0.3 vdd
 Rref_top VDD vref {70k*rscale} $ vref = 0.3 vdd

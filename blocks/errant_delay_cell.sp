@@ -16,20 +16,20 @@ Nctl_n OUTN VCTRL VDD VDD pmos_slvt l=20n nfin=10 delvtrand={mismatch*agauss(0,s
 
 * band bank, band bit high adds capacitance
 * the fixed part sets the fastest band, because the stage alone would run near 40 GHz
-Cfix_p OUTP VSS {30f*cscale} $ fixed part of the bank, recentred from the corner tables
-Cb0_p OUTP SW0_P {10f*cscale} $ band bit 0, binary weight
-Cb1_p OUTP SW1_P {20f*cscale} $ band bit 1, binary weight
-Cb2_p OUTP SW2_P {40f*cscale} $ band bit 2, binary weight
-Cb3_p OUTP SW3_P {80f*cscale} $ band bit 3, binary weight
+Cfix_p OUTP VSS {50f*cscale} $ fixed part of the bank, recentred from the corner tables
+Cb0_p OUTP SW0_P {12f*cscale} $ band bit 0, binary weight
+Cb1_p OUTP SW1_P {24f*cscale} $ band bit 1, binary weight
+Cb2_p OUTP SW2_P {48f*cscale} $ band bit 2, binary weight
+Cb3_p OUTP SW3_P {96f*cscale} $ band bit 3, binary weight
 Nsw0_p SW0_P BAND0 VSS VSS nmos_rvt l=20n nfin=24 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ low resistance, the switches' loss cut the loop gain in the middle bands
 Nsw1_p SW1_P BAND1 VSS VSS nmos_rvt l=20n nfin=48 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ fins follow the weight
 Nsw2_p SW2_P BAND2 VSS VSS nmos_rvt l=20n nfin=96 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ fins follow the weight
 Nsw3_p SW3_P BAND3 VSS VSS nmos_rvt l=20n nfin=192 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ fins follow the weight
-Cfix_n OUTN VSS {30f*cscale} $ fixed part of the bank, recentred from the corner tables
-Cb0_n OUTN SW0_N {10f*cscale} $ band bit 0, binary weight
-Cb1_n OUTN SW1_N {20f*cscale} $ band bit 1, binary weight
-Cb2_n OUTN SW2_N {40f*cscale} $ band bit 2, binary weight
-Cb3_n OUTN SW3_N {80f*cscale} $ band bit 3, binary weight
+Cfix_n OUTN VSS {50f*cscale} $ fixed part of the bank, recentred from the corner tables
+Cb0_n OUTN SW0_N {12f*cscale} $ band bit 0, binary weight
+Cb1_n OUTN SW1_N {24f*cscale} $ band bit 1, binary weight
+Cb2_n OUTN SW2_N {48f*cscale} $ band bit 2, binary weight
+Cb3_n OUTN SW3_N {96f*cscale} $ band bit 3, binary weight
 Nsw0_n SW0_N BAND0 VSS VSS nmos_rvt l=20n nfin=24 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nsw0_p
 Nsw1_n SW1_N BAND1 VSS VSS nmos_rvt l=20n nfin=48 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nsw1_p
 Nsw2_n SW2_N BAND2 VSS VSS nmos_rvt l=20n nfin=96 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nsw2_p

@@ -20,7 +20,7 @@ REPLICA_DECK = spice.ROOT / "benches" / "ring_replica.sp"
 PARENTS = (spice.ROOT / "blocks" / "errant_vco.sp",)
 
 # ring frequency bounds that set step and stop time before anything is measured. band 0 runs from
-# 5.3 GHz (ss, 125 C) to 11.8 GHz (ff, -40 C) at the low end of the window
+# 7.3 GHz (ss, -40 C, 0.665 V) to 13.1 GHz (ff, 125 C, 0.735 V) at the low end of the window
 FIRST_BAND_GHZ = (14.0, 4.0)
 ANY_BAND_GHZ = (16.0, 0.8)
 

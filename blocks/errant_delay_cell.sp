@@ -11,7 +11,7 @@ Nfix_n OUTN VBP VDD VDD pmos_lvt l=20n nfin=72 delvtrand={mismatch*agauss(0,sigm
 Ndio_n OUTN OUTN VDD VDD pmos_lvt l=20n nfin=72 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as ndio_p
 
 * control pair
-Nctl_p OUTP VCTRL VDD VDD pmos_slvt l=20n nfin=10 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ slvt for a straight tuning curve, near 30% span a band
+Nctl_p OUTP VCTRL VDD VDD pmos_slvt l=20n nfin=10 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ slvt for a straight tuning curve, 15 to 45% span a band over the corners
 Nctl_n OUTN VCTRL VDD VDD pmos_slvt l=20n nfin=10 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nctl_p
 
 * band bank, band bit high adds capacitance

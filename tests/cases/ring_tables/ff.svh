@@ -1,23 +1,23 @@
-// ring bench, signoff sim at corner ff, commit a9f2c11
+// ring bench, signoff sim at corner ff, commit c60b000
 // generated from ff_ring_table.json by tests/cases/ring_tables/convert.py
 ring_vdd = 0.735;
 ring_points = 3;
 ring_vctrl[0] = 0.15;
 ring_vctrl[1] = 0.3175;
 ring_vctrl[2] = 0.485;
-ring_ghz[0] = 11.74602; ring_ghz[1] = 10.32756; ring_ghz[2] = 9.148322;
-ring_ghz[8] = 10.70759; ring_ghz[9] = 9.311259; ring_ghz[10] = 8.169766;
-ring_ghz[16] = 9.601844; ring_ghz[17] = 8.262483; ring_ghz[18] = 7.199417;
-ring_ghz[24] = 8.53874; ring_ghz[25] = 7.29761; ring_ghz[26] = 6.336411;
-ring_ghz[32] = 7.532711; ring_ghz[33] = 6.421117; ring_ghz[34] = 5.574114;
-ring_ghz[40] = 6.694338; ring_ghz[41] = 5.707151; ring_ghz[42] = 4.961147;
-ring_ghz[48] = 5.976479; ring_ghz[49] = 5.104514; ring_ghz[50] = 4.447846;
-ring_ghz[56] = 5.387453; ring_ghz[57] = 4.612336; ring_ghz[58] = 4.028818;
-ring_ghz[64] = 4.874732; ring_ghz[65] = 4.184916; ring_ghz[66] = 3.665296;
-ring_ghz[72] = 4.463248; ring_ghz[73] = 3.840631; ring_ghz[74] = 3.371442;
-ring_ghz[80] = 4.108876; ring_ghz[81] = 3.543645; ring_ghz[82] = 3.117324;
-ring_ghz[88] = 3.809322; ring_ghz[89] = 3.291712; ring_ghz[90] = 2.901016;
-ring_ghz[96] = 3.54332; ring_ghz[97] = 3.067457; ring_ghz[98] = 2.708297;
-ring_ghz[104] = 3.317458; ring_ghz[105] = 2.876306; ring_ghz[106] = 2.543421;
-ring_ghz[112] = 3.116074; ring_ghz[113] = 2.705577; ring_ghz[114] = 2.395806;
-ring_ghz[120] = 2.939793; ring_ghz[121] = 2.555689; ring_ghz[122] = 2.265971;
+ring_ghz[0] = 9.213406; ring_ghz[1] = 7.549979; ring_ghz[2] = 6.375095;
+ring_ghz[8] = 8.029433; ring_ghz[9] = 6.591654; ring_ghz[10] = 5.553088;
+ring_ghz[16] = 7.074878; ring_ghz[17] = 5.802362; ring_ghz[18] = 4.885365;
+ring_ghz[24] = 6.374205; ring_ghz[25] = 5.215042; ring_ghz[26] = 4.361571;
+ring_ghz[32] = 5.723836; ring_ghz[33] = 4.684675; ring_ghz[34] = 3.939443;
+ring_ghz[40] = 5.22427; ring_ghz[41] = 4.275167; ring_ghz[42] = 3.594601;
+ring_ghz[48] = 4.797541; ring_ghz[49] = 3.924339; ring_ghz[50] = 3.299568;
+ring_ghz[56] = 4.443072; ring_ghz[57] = 3.633668; ring_ghz[58] = 3.055348;
+ring_ghz[64] = 4.111325; ring_ghz[65] = 3.362396; ring_ghz[66] = 2.827798;
+ring_ghz[72] = 3.870708; ring_ghz[73] = 3.161755; ring_ghz[74] = 2.655316;
+ring_ghz[80] = 3.631416; ring_ghz[81] = 2.966197; ring_ghz[82] = 2.490846;
+ring_ghz[88] = 3.425345; ring_ghz[89] = 2.797774; ring_ghz[90] = 2.349265;
+ring_ghz[96] = 3.230928; ring_ghz[97] = 2.639073; ring_ghz[98] = 2.215904;
+ring_ghz[104] = 3.066473; ring_ghz[105] = 2.504709; ring_ghz[106] = 2.103063;
+ring_ghz[112] = 2.913761; ring_ghz[113] = 2.379966; ring_ghz[114] = 1.998218;
+ring_ghz[120] = 2.779119; ring_ghz[121] = 2.270014; ring_ghz[122] = 1.905844;

@@ -40,12 +40,16 @@ loop-settling:
 ring:
 	signoff sim $(CONFIG) ring --corner $(CORNER)
 
-# output duty over 200 mismatch seeds at tt, ss and ff, one corner after the other, for the recorded sigma
-# and worst case, outside CI. Every corner runs even when one fails, and the target then fails
+# output duty over 200 mismatch seeds at tt, ss and ff, the corners side by side (six processes), for the
+# recorded sigma and worst case, outside CI. Every corner runs even when one fails, and the target then fails
 duty-200:
-	status=0; for corner in tt ss ff; do \
-		ERRANT_DUTY_SEEDS=200 signoff sim $(CONFIG) duty --corner $$corner --out build/duty-200/$$corner || status=1; \
-	done; exit $$status
+	mkdir -p build/duty-200
+	for corner in tt ss ff; do \
+		( ERRANT_DUTY_SEEDS=200 signoff sim $(CONFIG) duty --corner $$corner --out build/duty-200/$$corner \
+		> build/duty-200/$$corner.txt 2>&1 || echo "duty-200 failed at $$corner" >> build/duty-200/$$corner.txt ) & \
+	done; wait
+	grep -h "^duty\|^seeds\|^cpu_s\|failed" build/duty-200/*.txt build/duty-200/*/spec/duty/*/command.log
+	! grep -q "duty-200 failed" build/duty-200/*.txt
 
 # any bench at any corner: make bench BENCH=ring CORNER=ss
 bench:

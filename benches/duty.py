@@ -30,6 +30,7 @@ OFFSET_V = 0.017
 # its settling. A band switch that opens keeps the charge of that instant, uneven between the two sides of a
 # stage and microseconds from leaking away, so its node gets its stage output's swing about zero instead
 STEP = 6e-12
+served = {"tstep": STEP}
 PROBE_START = 0.15e-9
 PROBE_STOP = 0.75e-9
 SETTLE = 1.2e-9
@@ -308,8 +309,12 @@ class Case:
             start = SETTLE if not point.carry else SETTLE / 2
             stop = start + WINDOW
         (folder / "initial.inc").write_text("\n".join(initial) + "\n")
-        params = dict(self.params, tstep=STEP, tstart=start, tstop=stop)
+        params = dict(self.params, tstep=served["tstep"], tstart=start, tstop=stop)
+        before = ring.served["tstep"]
         ring.run_deck(DECK, self.here, self.found, params, name)
+        # a step that collapsed once collapses again at this corner, so later runs start from the half step
+        if ring.served["tstep"] < before:
+            served["tstep"] = min(served["tstep"], ring.served["tstep"])
 
         time_points, columns = read_saved(folder / "duty.txt")
         missing = [node for node in SAVED if node not in columns]

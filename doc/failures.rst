@@ -72,6 +72,49 @@ Ring deck with the divider cell
    and stops the run. Gear reads 0.25% below trap on band 2 at tt. Source stepping alone still failed once
    at ss, -40 °C and 0.735 V (band 8), so a failed operating point is run again with ten gmin steps first.
 
+Ring stopped at low VCTRL and by a common-mode latch
+   The ring's small-signal loop gain at the balanced point was 0.31 at ss with passives at 0.85, band 5,
+   VCTRL = 0.15 V and 125 °C, because the 72-fin LVT pair had 5.3 mS against 2.7 mS of load and 1.2 mS of
+   band-switch loss. The tail ran in triode (Vds 0.13 to 0.15 V), so four inverting common-mode stages made a
+   positive loop of up to 22 over the box, and at a low-VBP seed at ff the ring held a static state from
+   alternating outputs. The ring start bench stopped 2, 29 and 1 of 30 seeds at tt, ss and ff on that ring.
+   The input pair is now SLVT with 192 fins, the tail RVT with 160 fins and held in saturation, and the band
+   switches have four times the fins. The smallest loop gain over every band, both VCTRL ends, the VBP seed
+   extremes and the box is then at least 13.6, the common-mode gain at most 0.16, and no seed stops.
+
+Replica amplifier without gain
+   The replica amplifier's pair and tail gates both sat on VBP, so VBN could not rise much above VBP plus one
+   gate drive, and its loop gain was 1.35 at ss with a 27 mV miss of VBP. The amplifier now has an NMOS pair
+   on a tail current of its own from a resistor. A single-device pair gave 22 to 27 dB at 125 °C, a
+   three-high pair with a two-high mirror 34 to 39 dB at the corners. A PMOS pair beside it, tried for the
+   high-VBP corners, loaded VBN through its mirror and gave 11 to 31 dB.
+
+Gain at ff and 125 °C
+   With a 96-fin SLVT input pair the loop gain was 2.0 to 2.9 at ff, 125 °C, passives 0.85, band 5 and
+   VCTRL = 0 V. The 192-fin pair gives 12 or more there.
+
+VBP spread over seeds
+   The 2-fin diode copy on a Vgs/R current gave a 30-seed VBP sigma of 17 to 24 mV. Splitting the copy and its
+   sink alone still left 8 to 12 mV, because the reference's sense device (4.5 mV) and PMOS diode stack (4.0 mV)
+   dominated. With every device of the VBP path split into parallel lines, each drawing its own offset, the
+   sigma is 6 to 9 mV.
+
+VBP reference short of headroom
+   Reference stacks of 1-fin lines left the follower's drain 6 mV above its source at ss, -40 °C and 0.665 V,
+   so VBP moved 0.24 mV a mV of VDD and the pushing reached 9.3 MHz/mV (tt) at -40 °C and 0.665 V. Stacks
+   of 2-fin lines in parallel brought VBP's slope to 0.09 mV a mV at most.
+
+Copy in weak inversion
+   An 8 to 32-fin copy narrowed the spread of VBP with the passives but let VDD - VBP fall by 90 mV from -40
+   to 125 °C.
+
+Band span smaller than the band step
+   With the new core and a 30 fF bank with 16 fF steps, a band at ss and 125 °C spanned a ratio of 1.15 against
+   a step of 1.2 to 1.27, so N = 16 fell between bands (-9.3%). With 10 fF steps, ff at 125 °C missed N = 10,
+   because the new ring speeds up with temperature. A 50 fF bank with 12 fF steps met the band margin (13.67%
+   at ss), but its steps at the fast end (1.12 to 1.16 at ss) still exceeded a band's span between the trim
+   voltages (about 1.14), so the gain trim failed calibration at ss for N = 16 in the model bench.
+
 Detector
 --------
 
@@ -765,3 +808,63 @@ Planted driver fault too weak
    A driver PMOS with as many fins as its NMOS (6 in place of 9) gave 47.70% systematic duty at tt and a lowest
    seed of 44.86% at ss, 0.14 points under the limit (duty bench on the patched copy). The planted fault is
    now the driver's fin counts swapped (NMOS 9, PMOS 6), which gave 45.5% systematic at tt.
+
+Swapped driver fins caught at one corner only
+   With the driver's fin counts swapped the systematic duty at tt was 45.5%, which passes ``duty_low``, and only
+   the seed spread reached 44.1%. The planted fault is now the driver PMOS copied at a third of its fins (3 in
+   place of 9), whose systematic duty is 40.59, 34.51 and 43.77% at tt, ss and ff on the ring of commit
+   51bbbb3 (duty bench on the patched copy).
+
+Duty bench over its CPU share
+   A probe, a settling run and a 2 ps measuring run for each of 30 seeds took 10 CPU minutes a corner. The
+   bench now carries each seed's runs on from the probe's end state, reads three periods at a 6 ps step (against
+   2 ps at tt: 49.95 against 50.02% systematic, sigma 0.858 against 0.837) and, once a step has collapsed at a
+   corner, starts the later runs at the half step, because at ff nearly every 6 ps run collapsed and ran twice.
+   Five seeds as instances in one deck cost 1.4 times as much a ring as five decks, so a seed stays one deck.
+
+Band switch charge after a band change
+   A band switch that opens keeps the charge of that instant, unequal between the two sides of a stage, and
+   a carried run then took about 1.5 ns to stop moving the duty. The switch node of an opened bit now starts
+   at its stage output's swing about zero, as a cold start leaves it.
+
+Duty drift read from alternating periods
+   At a 6 ps step one period's duty alternates by up to 0.13 points and the divider cell adds a pattern of three
+   periods, so a drift check between neighbouring periods failed settled runs. The check compares the first
+   two and the last two of four periods.
+
+Faulted clock short of the rails
+   Under the planted driver fault at ss, CLKOUT reaches only 87% of VDD, and the bench's rail check at a tenth
+   of VDD stopped it with no figure. The duty bench reads any clock that passes a fifth and four fifths of VDD.
+   The rail-to-rail check at a tenth of VDD is the ring start bench's, on every seed.
+
+Ring start and ring margin benches
+----------------------------------
+
+Latch state reached only from alternating outputs
+   From a symmetric start the old ring at ff, seed 9, ran. Started with the outputs of stages 1 and 3 at VDD
+   and those of stages 2 and 4 at 0 V, it held 0.68/0.70, 0.41/0.39, 0.68/0.63 and 0.41/0.36 V with no swing
+   (band 14, 0.485 V, VBP 0.289 V). The ring start bench starts every case from that state.
+
+No operating point at -40 °C in the ring start deck
+   The operating point at -40 °C failed with a singular matrix at the loads held at VDD. The bench runs there
+   with a 1 nS shunt on every node and adds gmin steps where that still fails.
+
+Step collapse at the band inverters
+   At a voltage tolerance of 1 µV the step collapsed at the input node of the band MSB's kit inverter. The ring
+   start deck uses 10 µV.
+
+Ring start bench over its CPU share
+   Each of the 120 cases of a corner simulates the whole bias generator for 1.6 to 3.1 ns, and the ring core's
+   VBP path grew from 63 to about 170 device lines in all, so the bench took 470 to 530 CPU seconds a corner on
+   a loaded machine against 240. Four rings in one deck cost 5.7 times one ring, because the step follows every
+   ring's edges.
+
+Balanced point from the closed ring
+   At ff, -40 °C and 0.665 V the closed ring's operating point on the old ring was the latched common-mode state
+   (outputs 0.41 to 0.545 V), so the ring margin bench biases stage 1 from a copy of one delay cell fed back to
+   itself, crossed as in the ring, instead.
+
+Band inputs through kit inverters in the margin bench
+   With the band bits driven by kit inverters every band change sent the operating point into gmin stepping
+   (about 50 times the Newton steps, 24 s a run), so the ring margin bench holds them with DC sources and
+   drives only EN through an inverter.

@@ -4,7 +4,7 @@ Nrtail RTAIL VBN VSS VSS nmos_rvt l=20n nfin=80 delvtrand={mismatch*agauss(0,sig
 Nrin REP VDD RTAIL VSS nmos_slvt l=20n nfin=96 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ half of nin_p
 Nrfix REP VBP VDD VDD pmos_lvt l=20n nfin=36 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ half of nfix_p
 Nrdio REP REP VDD VDD pmos_lvt l=20n nfin=36 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ half of ndio_p
-Nrctl REP VCTRL VDD VDD pmos_slvt l=20n nfin=5 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ half of nctl_p
+Nrctl REP VCTRL VDD VDD pmos_slvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ half of nctl_p
 
 * amplifier tail current
 * the tail runs from a resistor current of its own, so its headroom does not hang on vbp

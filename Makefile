@@ -67,7 +67,8 @@ plots:
 pump-mismatch:
 	signoff sim $(CONFIG) pump --corner $(CORNER)
 
-# each block's shortest bench once at the crossings of the specification's ranges, outside CI, one run at a time
+# each block's shortest bench once at the crossings of the specification's ranges, outside CI, the four crossings
+# side by side and the benches of one crossing one after the other
 CROSSING_BENCHES ?= forcing divider ring ring_start pump duty
 crossing_slow_cold := --corner ss --at temp=-40 --at vdd=0.665
 crossing_fast_hot := --corner ff --at temp=125 --at vdd=0.665
@@ -76,9 +77,9 @@ crossing_fast_passives := --corner ff --at rscale=1.15 --at cscale=1.15
 
 crossings:
 	mkdir -p build/crossings
-	$(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,slow_cold fast_hot slow_passives fast_passives,\
-		signoff sim $(CONFIG) $(bench) $(crossing_$(crossing)) --out build/crossings/$(bench)_$(crossing) \
-		> build/crossings/$(bench)_$(crossing).txt 2>&1;))
+	$(foreach crossing,slow_cold fast_hot slow_passives fast_passives,\
+		( $(foreach bench,$(CROSSING_BENCHES),signoff sim $(CONFIG) $(bench) $(crossing_$(crossing)) \
+		--out build/crossings/$(bench)_$(crossing) > build/crossings/$(bench)_$(crossing).txt 2>&1;) ) &) wait
 	grep -hv "^Not a sign-off" build/crossings/*.txt | tee build/crossings/summary.log
 
 # the model bench with a cold start held 20 us past lock at N = 19, counting the falls of LOCK (DR-5)

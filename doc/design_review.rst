@@ -81,7 +81,7 @@ which carries the fix, or the check that covers it, does not exist yet, and the 
      - High
      - After the trim, 16N must lie between the two counts by a tenth of their difference and neither
        may be zero, or CAL_FAIL is set with the loop held at VMID.
-     - Logic bench cases (CI): the ring scaled by 0.65 and by 1.4 and a ring that stops at VCALHI each
+     - Logic bench cases (CI): the ring scaled by 0.55 and by 1.4 and a ring that stops at VCALHI each
        end with CAL_FAIL, LOCK low, FORCE high and VCTRL at VMID.
    * - DR-8
      - A forcing path of several kΩ leaves VCTRL 68 to 203 mV short in the first band window, so ICODE

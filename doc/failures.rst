@@ -470,6 +470,13 @@ Forcing switch left at VCALHI for a cycle
    The gain trim returned VSEL to 00 one cycle after the sequencer entered the failure state, so the logic bench
    saw VCTRL forced to VCALHI with CAL_FAIL set. The trim now returns VSEL to VMID once its second count is in.
 
+Slow-ring case reached lock with the wider bands
+   The logic bench's case of a ring too slow in every band scaled the tt ring by 0.65 at N = 19. With the ring
+   core's wider bands, band 0 at VCALLO reached 4.87 GHz at that scale, so the case's own premise check failed
+   and the sequencer locked where the case expected the failure state (8 failed checks, with the write of N in
+   the failure state, which starts from the same ring). Both now scale the ring by 0.55, for which the premise
+   holds on the tt table of the present ring.
+
 Forcing path and divider speed
 ------------------------------
 

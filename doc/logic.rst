@@ -443,7 +443,7 @@ Cases can also stop or drop REF, or drive FB from a schedule at a set offset and
        no counted band nearer 64 by more than one count. Both trim counts within 1.5 of the table. ICODE
        equal to the formula on the counts read, and within 0.75 + 2 ICODE / (difference - 2) of
        K N / difference from the table. N, FORCE, VSEL, RSTB and STATUS in lock
-   * - Ring × 0.65 on tt at N = 19, ring × 1.4 on ff at N = 10, ring stopped above the VMID-VCALHI midpoint
+   * - Ring × 0.55 on tt at N = 19, ring × 1.4 on ff at N = 10, ring stopped above the VMID-VCALHI midpoint
      - Every band on the same side of N (checked first), then CAL_FAIL with LOCK low, FORCE high, VSEL 00,
        RSTB low, for 2 µs. COUNT_HI of 0 for the stopped ring
    * - REF stopped for 1 µs in lock

@@ -519,7 +519,7 @@ module errant_ctrl_tb;
         localparam int SECOND = 12;
         begin_case($sformatf("write of N in state %0d", state));
         use_table("tt");
-        power_up(state == FAIL ? 0.65 : 1.0);
+        power_up(state == FAIL ? 0.55 : 1.0);
         if (state == OFF) begin
             apb_write(CTRL, 32'h0);
             repeat (4) @(posedge ref_clk);
@@ -740,7 +740,7 @@ module errant_ctrl_tb;
         if (pick()) calibration_case("ff", 14);
         if (pick()) calibration_case("ff", 19);
 
-        if (pick()) every_band_case("tt", 19, 0.65, 1'b1);
+        if (pick()) every_band_case("tt", 19, 0.55, 1'b1);
         if (pick()) every_band_case("ff", 10, 1.4, 1'b0);
         if (pick()) stopped_ring_case();
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Three reviews are kept here. The plan was reviewed before design work by reviewers who had no part in it.
+Four reviews are kept here. The plan was reviewed before design work by reviewers who had no part in it.
 They read the specification and the plan in three passes (ordinary operation, limits and mode changes,
 budgets), worked concrete cases through on paper and ran no circuit, and reported only faults that they could
 show (DR-1 to DR-12). A second reading of the plan and the specification added R2-1 to R2-3. The first closed
@@ -295,6 +295,97 @@ which carries the fix, or the check that covers it, does not exist yet, and the 
      - Each deck is a committed file under ``benches/`` with a title line, presets in ``.param`` lines
        and the drivers from ``benches/drivers.inc``. Python writes only fitted tables and presets.
      - Reading the benches.
+
+Review of the doubled loads
+---------------------------
+
+The fourth review read the netlists of the ring, replica, bias, pump, detector, buffer and divider, the benches,
+the sign-off configurations, the pending list and the logic at the doubled wire load, and confirmed each finding
+with short single-block runs (loop gains of the broken ring by AC injection, short ring transients, bias
+power-up ramps and seeds) and a profile of the settling run at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - The ring's small-signal loop gain at the balanced point is 0.31 at ss with passives at 0.85, band 5,
+       VCTRL = 0.15 V and 125 °C, and 0.97 at nominal ss with VBP 41 mV low. The pump can drive VCTRL below
+       the window, and a ring that stops at the fast end latches the loop.
+     - High
+     - SLVT input pair of 192 fins, RVT tail of 160 fins, band switches of four times the fins, and the
+       replica scaled with the cell. The control pair has 16 fins and the bank 50 fF fixed with 13 fF steps,
+       recentred so that every N lies inside the band that the search picks with 15% of the calibration span
+       to spare.
+     - The ring margin bench's ``ring_loop_gain`` (at least 4 in every band at VCTRL = 0 V and the window's
+       top, VBP at its seed extremes, over the supply, temperature and passive box): at least 9.7, 12.5 and
+       7.5 at tt, ss and ff (``signoff sim`` of commit bd878f7). The ring start bench's locked row
+       ``ring_start``: no seed of 30 stops at tt, ss or ff (same runs). ``make crossings``.
+   * - R4-2
+     - The tail runs in triode, so four inverting common-mode stages make a positive loop of 0.72 at tt and 4.7
+       at a low-VBP seed at ff, where the ring holds a static state from alternating outputs.
+     - High
+     - The tail wide and RVT, so it stays in saturation (tail node 0.14 to 0.41 V) over the VBN range.
+     - ``ring_common_mode_gain`` (at most 0.5): at most 0.36 over every corner and box point (``signoff
+       sim`` of commit bd878f7). ``ring_start`` from alternating outputs, which held the old ring at seed 9 at
+       ff. ``make duty-200`` at tt, ss and ff.
+   * - R4-3
+     - The replica amplifier's pair and tail gates sit on VBP, so its loop gain is 1.35 at ss and its output
+       misses VBP by 27 mV.
+     - High
+     - An NMOS pair, three high, with a two-high PMOS mirror, on a tail current from a resistor of its own.
+     - ``replica_gain`` (at least 30 dB) and ``replica_miss`` (at most 5 mV): 34 to 40 dB and 1.0 to 3.4 mV at
+       the corners, but 24.2 dB and 7.05 mV at tt and 14.49 dB and 22.23 mV at ff at 125 °C, 0.735 V and
+       resistors at 1.15, where VBP reaches 0.45 V and the pair runs out of headroom (``signoff sim`` of commit
+       bd878f7). Unmet there, in ``signoff/pending``.
+   * - R4-4
+     - VBP is open loop: 0.205 to 0.407 V over corners and passives, with a 30-seed sigma of 21.7 mV at ff.
+     - High
+     - Every device of the VBP path split into parallel lines, each drawing its own offset.
+     - ``vbp_sigma`` (at most 10 mV): at most 8.76 mV over every corner and box point (``signoff sim`` of commit
+       bd878f7). VDD - VBP spans 0.28 to 0.43 V over the corners, the box and both passive spreads, wider than
+       the 0.33 to 0.40 V window, because the copy's current still follows the resistor and VBP's gate drive
+       falls when hot. Unmet, in ``signoff/pending``.
+   * - R4-5
+     - The lock rows are not measured in CI, and not at the doubled loads.
+     - High
+     - Not addressed yet.
+     - ``signoff/pending`` (the lock rows, ``cpu/loop_bench``).
+   * - R4-6
+     - CI runs one of two sign-off configurations.
+     - Medium
+     - One configuration, ``signoff/errant.toml``, at the doubled loads of the one locked limits file.
+       ``make check`` runs ``signoff run`` on every configuration in ``signoff/``, and ``make wire-single``
+       gives the figures at 0.15 fF.
+     - ``.ci/run`` and ``tests/test_signoff_config.py``.
+   * - R4-7
+     - The worst seed is ranked by a term of 0.3 ps.
+     - Medium
+     - Not addressed yet.
+     - ``signoff/pending``.
+   * - R4-8
+     - The detector and pump never run at the crossings.
+     - Medium
+     - ``make crossings`` runs the ring start, pump and duty benches beside the forcing, divider and ring
+       benches.
+     - ``make crossings`` (README, Crossings).
+   * - R4-9
+     - The planted driver fault gives 45.5% systematic duty at tt, which passes ``duty_low``.
+     - Medium
+     - The planted fault is the driver PMOS copied at a third of its fins.
+     - Its systematic duty under the fault is 40.59, 34.51 and 43.77% at tt, ss and ff (duty bench on the
+       patched copy, ring of commit 51bbbb3), and ``signoff run`` catches it at every corner (CI).
+   * - R4-10 to R4-14
+     - Trim counts off by two, a loop that never locks retries for ever, REF_LOST blind outside lock, CI's CPU
+       with the lock in it, and an output voter node that moves a third of the pump.
+     - Medium to high
+     - Not addressed yet.
+     - ``signoff/pending``.
 
 The CI run is the ``.ci/run`` of commit 8be2249 on a clean clone with an empty HOME on an 8-core
 machine, which printed the same figures as the ``.ci/run`` of commit 0ac06e9 for the rows that both ran;

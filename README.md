@@ -188,9 +188,9 @@ sets `mismatch=1`.
 | `errant_cp` | UP2..0 UPB2..0 DN2..0 DNB2..0 ICODE5..0 IREF EN VCTRL VDD VSS | 242 | current steering, 2.5 µA a code unit, eight-high sink stacks, sources slaved to the sinks by an amplifier that holds the dummy node at VCTRL (eight-high input stacks, an output that integrates on 6 pF), a select gate on each bit's VCTRL side so an unused bit's switches stay at the dummy node, degenerated PMOS mirror |
 | `errant_filter` | VCTRL VZ VDD | R1, C1, C2 | 4 kΩ, 25 pF and 1 pF, both capacitors to VDD |
 | `errant_calswitch` | VCTRL VZ VMID VCALLO VCALHI VSEL1 VSEL0 FORCE VDD VSS | 22 | 192-fin tap mux and RVT force switches on VCTRL and VZ, at most 341 Ω from the ladder at mid-rail |
-| `errant_bias` | EN FORCE IREF VBP VMID VCALLO VCALHI VDD VSS | 63 | IREF = 0.3 VDD / R from twin eight-high PMOS stacks under one gate drive, one into R and one to the pump; VBP from a diode copy of the ring's fixed load on a Vgs/R current, filtered by 100 kΩ and 20 pF to VDD with a bypass while EN is low (EN must be low through reset); a 600 Ω ladder on only while FORCE is high |
-| `errant_delay_cell` | INP INN OUTP OUTN VBN VBP VCTRL BAND3..0 VDD VSS | 17 | NMOS pair and tail, a VBP load pair beside the VCTRL pair, binary band capacitors |
-| `errant_replica_bias` | VCTRL EN VBN VBP VDD VSS | 15 | half-size replica and a 32-fin amplifier pair setting VBN, pole above 4 GHz |
+| `errant_bias` | EN FORCE IREF VBP VMID VCALLO VCALHI VDD VSS | 140 | IREF = 0.3 VDD / R from twin eight-high PMOS stacks under one gate drive, one into R and one to the pump; VBP from a diode copy of the ring's fixed load on a Vgs/R current, every device of that path split into parallel lines so their offsets average, filtered by 100 kΩ and 20 pF to VDD with a bypass while EN is low (EN must be low through reset); a 600 Ω ladder on only while FORCE is high |
+| `errant_delay_cell` | INP INN OUTP OUTN VBN VBP VCTRL BAND3..0 VDD VSS | 17 | 192-fin SLVT pair on a 160-fin RVT tail held in saturation, a VBP load pair beside a 16-fin VCTRL pair, a 50 fF fixed capacitor and 13 fF binary band capacitors behind wide switches |
+| `errant_replica_bias` | VCTRL EN VBN VBP VDD VSS | 23 | half-size replica and an amplifier (NMOS pair three high, PMOS mirror two high, a tail current from a resistor of its own) setting VBN, pole above 2 GHz |
 | `errant_vco` | VCTRL BAND3..0 EN VBP OUTP OUTN VDD VSS | parent | four delay cells and the replica |
 | `errant_buffer` | INP INN OUT VDD VSS | 14 | AC-coupled self-biased inverters merged by a weak cross pair |
 | `errant_div23`, `errant_divext` | CKIN MODIN P CKOUT MODOUT VDD VSS; MODIN EXTEND MODOUT VDD VSS | 30, 6 | TSPC 2/3 cell, all RVT, and the range-extension gate |
@@ -207,12 +207,11 @@ The tests and the whole sign-off run:
 
     make check
 
-`make check` runs the unit tests of the measurement code (pytest) and then `signoff run
-signoff/errant.wire2.toml`, the sign-off at the doubled wire load of 0.3 fF, which runs every bench at tt, ss
-and ff and the ring over the supply and temperature box. `signoff/errant.toml` is the same project at the
-single wire load of 0.15 fF. signoff's lock check holds each configuration to the locked limits file of its own
-name and refuses to include both files in one, so the two configurations share `signoff/errant.project.toml`
-(benches, cells, project rows and planted faults) and each includes one limits file. `.ci/run` installs what it needs, prints `signoff/pending`, runs `make check` and prints its wall and CPU
+`make check` runs the unit tests of the measurement code (pytest) and then `signoff run` on every
+configuration in `signoff/`. There is one, `signoff/errant.toml`, the sign-off at the doubled wire load of 0.3 fF
+of the locked limits file `signoff/errant.limits.toml`, with the benches, cells, project rows and planted faults
+of `signoff/errant.project.toml`. It runs every bench at tt, ss and ff, the ring over the supply and temperature
+box and the ring margin bench over that box and both passive spreads. `.ci/run` installs what it needs, prints `signoff/pending`, runs `make check` and prints its wall and CPU
 time and the CPU time that each bench printed. `signoff` is the project's sign-off tool and must be on the
 PATH, with ngspice 45, OpenVAF, Verilator, Icarus Verilog, Yosys and the ASAP7 PDK under `$PDK_ROOT`. The last
 line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
@@ -229,9 +228,10 @@ Other targets run outside CI:
 | `make loop-settling CORNER=tt` | the loop bench with the settling run and the model comparison at the worst seed |
 | `make loop-full CORNER=tt` | the loop bench with both |
 | `make full-loop CORNER=tt` | the whole loop on transistors from a preset corrected by free runs, with the 400 ps step, 100 reference cycles, no mismatch |
-| `make duty-200` | the duty bench over 200 seeds at tt |
+| `make duty-200` | the duty bench over 200 seeds at tt, ss and ff |
 | `make lock-losses CORNER=tt` | the model bench with the loop held 20 µs past lock, counting the falls of LOCK |
-| `make crossings` | the forcing, divider and ring benches at the crossings |
+| `make crossings` | the forcing, divider, ring, ring start, pump and duty benches at the crossings |
+| `make wire-single` | every bench at every corner at the single wire load of 0.15 fF, collected into `doc/wire_load/figures_0p15.csv` for the wire-load report |
 | `make plots` | the tuning-curve plot from the last ring run and the lock-transient plot from the last `make loop-settling` at tt |
 
 ## Layout

@@ -113,7 +113,20 @@ Band span smaller than the band step
    a step of 1.2 to 1.27, so N = 16 fell between bands (-9.3%). With 10 fF steps, ff at 125 °C missed N = 10,
    because the new ring speeds up with temperature. A 50 fF bank with 12 fF steps met the band margin (13.67%
    at ss), but its steps at the fast end (1.12 to 1.16 at ss) still exceeded a band's span between the trim
-   voltages (about 1.14), so the gain trim failed calibration at ss for N = 16 in the model bench.
+   voltages (about 1.14), so the gain trim failed calibration at ss for N = 16 in the model bench. The control
+   pair now has 16 fins in place of 10, which widens every band at ss and 125 °C, and the band steps are 13 fF,
+   so band 15 still reaches 2.5 GHz at ff, 125 °C and 0.735 V. Every N then lies inside the band that the
+   search picks with at least 15.1% of the calibration span to spare (ss, N = 17), and no N fails calibration
+   in the model bench. A sweep over every target frequency finds 12.9% at 4.23 GHz at ss, between two N. A
+   60 fF fixed capacitor lost N = 19 at ss, -40 °C and 0.665 V, and a 24-fin pair, with 24.5% to spare, raised
+   Kvco at ff, where ICODE already sits at 8 to 10.
+
+VBP copy from the reference's own diode
+   Making the reference's PMOS diode the load copy (eight 1-fin lines, 21 device lines for the VBP path in all)
+   gave a VBP sigma of 4.3 to 5.1 mV and VDD - VBP of 0.325 to 0.432 V in the bias operating points, but the
+   ring bench's operating point failed at ff and -40 °C with VBP's copy node at no value, and the larger gate
+   drive when hot made band 15 15% faster at ff, 125 °C and 0.735 V, so N = 10 lost its band. It was not kept,
+   and the replica's headroom at a high VBP stands unmet in ``signoff/pending``.
 
 Detector
 --------

@@ -61,10 +61,10 @@ minutes and 180 CPU minutes that CI must fit (`cpu/ci_total` in `signoff/pending
 | Logic bench failures, cases | 0 of 37 | | | 0 | logic bench (Icarus) |
 | Unknown outputs after reset | 0 | | | 0 | logic bench (Icarus) |
 
-`make duty-200` of commit 655dc77 (tt, doubled wire load) ended non-zero: the rings of seeds 43 and 162 stop in
-bands 3 to 5 at the lock point and seed 47's ring gave one edge. The 197 other seeds, read from the bench's
-printed line for each seed, gave a duty sigma of 0.81% and a worst case of 48.17% (seed 78) and 52.21%
-(seed 63), at 4.66 to 4.84 GHz.
+`make duty-200` of commit 343c558 (200 seeds at each corner, doubled wire load) stopped no ring. It read a duty
+of 47.01 to 52.05% at tt (sigma 0.78%), 46.62 to 52.38% at ss (sigma 0.92%) and 47.33 to 51.86% at ff (sigma
+0.70%), with seed 2 the lowest at every corner and seeds 32, 32 and 46 the highest, and no seed off the
+4.75 GHz target.
 
 The lock, transistor-cycle, spur, power and model-agreement rows are not measured in CI. The transistor
 cycles and the settling run at the worst seed run under `make loop-cycles` and `make loop-settling`, outside
@@ -155,25 +155,28 @@ side by side, and so do the cold starts and the noise budget, in three processes
 
 The calibration and lock logic is in `rtl/` and described in `doc/logic.rst` (ports, registers, the
 calibration sequence and its timing). The logic bench (`benches/logic.py`) runs an Icarus self-checking bench
-closed around a cycle model of the ring and divider, on the tt, ss and ff ring tables in `tests/cases/`, and
+closed around a cycle model of the ring and divider, on the tt, ss and ff ring tables in `tests/cases/` (from the
+ring bench of commit bd878f7), and
 an Icarus reset test. A planted count-window fault (`tests/faults/logic_count_window_rising.patch`) must
 make the bench fail.
 
 ## Crossings
 
-`make crossings` runs the forcing, divider and ring benches once at the slow-cold crossing (ss, -40 °C,
-0.665 V), the fast-hot crossing at low supply (ff, 125 °C, 0.665 V) and with the passives against the
-transistors (ss with 0.85 and ff with 1.15). It was run once on commit c3a2389:
+`make crossings` runs the forcing, divider, ring, ring start, pump and duty benches once at the slow-cold
+crossing (ss, -40 °C, 0.665 V), the fast-hot crossing at low supply (ff, 125 °C, 0.665 V) and with the passives
+against the transistors (ss with 0.85 and ff with 1.15). It was run once on commit 343c558:
 
-| Crossing | Ring band margin, worst (%) | Pushing, worst (MHz/mV) | Kvco, highest (GHz/V) | Forcing error (mV), path (Ω) | Divider over fastest band |
-|---|---|---|---|---|---|
-| ss, -40 °C, 0.665 V | 21.72 | 2.38 | 4.62 | 0.73, 377 | ≥ 1.94 |
-| ff, 125 °C, 0.665 V | 33.39 | 2.15 | 4.38 | 0.0004, 232 | ≥ 1.94 |
-| ss, passives 0.85 | fails at 25 and 125 °C (band 5 does not oscillate at VCTRL = 0.15 V); 28.43 at -40 °C | 10.2 (-40 °C, 0.665 V) | 6.04 | 0.014, 296 | 1.56 |
-| ff, passives 1.15 | 28.79 | 7.67 (125 °C, 0.735 V) | 6.47 | 0.043, 254 | ≥ 1.94 |
+| Crossing | Ring band margin, worst (%) | Pushing, worst (MHz/mV) | Kvco, highest (GHz/V) | Ring start, stopped seeds | Forcing error (mV), path (Ω) | Divider over fastest band | Static offset, nominal / worst seed (ps) | Duty, lowest / highest (%) |
+|---|---|---|---|---|---|---|---|---|
+| ss, -40 °C, 0.665 V | 29.55 | 4.07 | 7.04 | 0 | 0.73, 377 | 1.94 | no figure: the pump bench's net charge had not settled | 46.98 / 52.37 |
+| ff, 125 °C, 0.665 V | 37.89 | 0.36 | 5.62 | 0 | 0.0004, 232 | 1.46 | +1.07 / +5.24 | 46.76 / 52.07 |
+| ss, passives 0.85 | 30.15 | 9.80 (-40 °C, 0.665 V) | 6.21 | 0 | 0.014, 296 | 1.25 | +2.13 / +6.53 | 46.75 / 52.26 |
+| ff, passives 1.15 | 34.11 | 0.82 | 11.36 (-40 °C, 0.665 V) | 0 | 0.043, 254 | 1.94 | -0.82 / -3.49 | 47.19 / 51.73 |
 
-The ring's figures are over the supply and temperature box at the passives crossings. What fails there is
-listed in `signoff/pending`.
+The ring's figures are over the supply and temperature box at the passives crossings. The ring oscillates in
+every band at the slow-passive crossing, where the ring before the present core stopped in band 5 at VCTRL =
+0.15 V. What fails at the crossings (pushing and Kvco when cold, the pump at slow-cold) is listed in
+`signoff/pending`.
 
 ## Blocks
 

@@ -22,44 +22,54 @@ the detector wrongly nor slip a cycle.
 Every figure below is from the schematic (hand-written netlists of ASAP7 devices, with the estimated wire
 load on every local net) or from the behavioural model, as its run says; nothing is extracted. The sign-off is
 at the doubled wire load of 0.3 fF, which stands in for layout, and unless a row names another run, the
-figures are from the `.ci/run` of commit 655dc77 on a clean clone with an empty HOME on an 8-core machine.
-`doc/wire_load.rst` gives every row at 0.15 fF and at 0.3 fF, the margins, and the causes of the large moves.
-The limits are the specification's, except the rows marked "project", which `signoff/errant.project.toml`
-adds.
+figures are from the `.ci/run` of commit 6ad11c3 on a clean clone with an empty HOME on an 8-core machine with
+nothing else running. The limits are the specification's, except the rows marked "project", which
+`signoff/errant.project.toml` adds, and "plan", which are the architecture's budgets.
 
-The final `.ci/run`, of commit 655dc77, ended SIGNOFF OPEN with every failure on the pending list, exit 0,
-309 tests passed. The logic and pump faults were caught; the duty fault could catch nothing, because
-`duty_low` has no figure at ff without it (pending). It took 38.1 minutes of wall time and 201.7 CPU minutes
-(duty 67.3 with the planted fault's reruns, model 57.3, loop 32.2, ring 29.6, the rest 15.4), over the 30
-minutes and 180 CPU minutes that CI must fit (`cpu/ci_total` in `signoff/pending`). Two whole-loop runs of
-`make full-loop` shared the machine during it.
+That `.ci/run` ended SIGNOFF OPEN with every failure on the pending list, exit 0, 392 tests passed, and the
+logic, pump and duty faults each caught at every corner they rerun. It took 18.1 minutes of wall time
+(`make check`) and 107.0 CPU minutes printed by the benches: model 31.9 with the pump fault's reruns, duty 23.2
+with the driver fault's reruns, ring 15.3, ring start 14.4, loop 12.0, ring margin 4.0, pump 3.3, divider 2.3,
+forcing 0.4 and logic 0.2.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Band margin, worst N (%) | 26.21 | 18.71 | 34.42 | ≥ 10 | ring bench |
-| Band margin over -40 and 125 °C, 0.665 and 0.735 V (%) | 18.14 | 18.71 | 30.91 | ≥ 10 | ring bench, 4 combinations a corner |
-| Supply pushing, worst of the box (MHz/mV) | 2.44 | 2.25 | 2.12 | ≤ 3 (project) | ring bench |
-| Kvco at the lock points (GHz/V) | 1.89 to 4.32 | 1.58 to 3.01 | 2.17 to 4.42 | 1.5 to 5 (plan) | ring bench; 5.32 at tt, -40 °C, 0.665 V |
-| Replica-bias pole (MHz) | 4081 | 4081 | 6366 | ≥ 200 (plan) | ring bench |
+| Band margin, worst N (%) | 39.46 | 22.43 | 44.41 | ≥ 10 | ring bench |
+| Band margin over -40 and 125 °C, 0.665 and 0.735 V (%) | 33.53 | 22.43 | 28.23 | ≥ 10 | ring bench, 4 combinations a corner |
+| Supply pushing at the corner / worst of the box (MHz/mV) | 0.63 / 1.25 | 1.40 / 4.07 | 0.65 / 1.04 | ≤ 3 at the corner (project) | ring bench; 4.07 at ss, -40 °C, 0.665 V |
+| Kvco at the lock points (GHz/V) | 3.36 to 6.25 | 2.41 to 4.55 | 4.21 to 7.92 | 1.5 to 5 (plan) | ring bench; 8.65 at ff, -40 °C, 0.665 V |
+| Ring power at N = 19 (mW) | 3.14 | 2.59 | 4.30 | | ring bench |
+| Replica-bias pole (MHz) | 4547 | 3248 | 5895 | ≥ 200 (plan) | ring bench |
+| Ring loop gain at the -45° point, smallest over the box | 9.72 | 12.50 | 7.54 | ≥ 4 (project) | ring margin bench, 16 bands, VCTRL 0 V and the window's top, VBP at its seed extremes, 16 supply, temperature and passive points a corner |
+| Ring common-mode loop gain, largest over the box | 0.113 | 0.361 | 0.169 | ≤ 0.5 (project) | ring margin bench |
+| Replica loop gain, smallest over the box (dB) | 24.2 | 28.25 | 14.49 | ≥ 30 (project) | ring margin bench; unmet at 125 °C, 0.735 V, resistors 1.15 (pending) |
+| Replica miss of VBP, largest over the box (mV) | 7.05 | 3.37 | 22.23 | ≤ 5 (project) | ring margin bench; unmet at the same points (pending) |
+| VBP sigma over 30 seeds, largest over the box (mV) | 8.76 | 8.66 | 8.73 | ≤ 10 (project) | ring margin bench |
+| VDD - VBP over the box (V) | 0.313 to 0.402 | 0.350 to 0.432 | 0.282 to 0.377 | about 0.33 to 0.40 (plan) | ring margin bench, no mismatch |
+| Ring start, stopped seeds of 30 | 0 | 0 | 0 | 0 | ring start bench, 120 starts a corner |
 | Forcing error at a count window's start (mV) | 0.025 | 0.40 | 0.0001 | ≤ 2 (project) | forcing bench |
-| Divider's highest input over the fastest band | 1.75 | 1.82 | 1.60 | ≥ 1.2 (project) | divider bench |
-| Pump UP / DN current sigma, 30 seeds (%) | 6.06 / 6.07 | 5.37 / 5.38 | 6.97 / 6.98 | | pump bench, ICODE 16 |
-| Pump UP against DN sigma (%) | 0.15 | 0.24 | 0.14 | ≤ 3 (project) | pump bench |
+| Divider's highest input over the fastest band | 1.83 | 1.74 | 1.75 | ≥ 1.2 (project) | divider bench |
+| Pump UP / DN current sigma, 30 seeds (%) | 6.68 / 6.67 | 6.17 / 6.16 | 7.48 / 7.46 | | pump bench, ICODE 16 |
+| Pump UP against DN sigma (%) | 0.16 | 0.26 | 0.14 | ≤ 3 (project) | pump bench |
 | Static offset, no mismatch (ps) | +0.11 | +1.78 | -0.75 | ±12.5 (project) | pump bench, detector and pump |
-| Static offset at the extreme seeds (ps) | -3.11 | +5.73 | -3.28 | ±12.5 (project) | pump bench |
+| Static offset at the extreme seeds (ps) | -2.99 | +6.70 | -3.11 | ±12.5 (project) | pump bench |
 | Detector reset width (ps) | 97.4 | 113.2 | 85.5 | | pump bench |
-| Worst seed's zero-charge offset, gain runs (ps) | -8.57 (seed 16) | +9.15 (seed 29) | +2.11 (seed 29) | ±12.5 (project) | loop bench's gain runs |
-| Lock time, worst N (µs) | 3.320 | 3.316 | 3.316 | ≤ 4 | model bench, the Verilated logic from reset release |
-| Loop bandwidth, lowest (MHz) | 4.148 | 4.214 | 4.284 | ≥ 4 | model bench, lowest pump seed |
-| Loop bandwidth, highest (MHz) | 8.243 | 8.839 | 9.670 | ≤ 10 | model bench, highest pump seed |
-| Phase margin, lowest (°) | 60.24 | 59.98 | 55.39 | ≥ 50 | model bench |
-| Random jitter, 1 to 100 MHz at 4.75 GHz (ps rms) | 2.37 | 2.86 | 2.34 | ≤ 4 (stretch 3) | model bench, estimate from the ISF and .noise |
-| Output duty, lowest / highest of 30 seeds (%) | 48.57 / 51.82 | 48.53 / 52.67 | no figure | 45 to 55 | duty bench; at ff the ring of seed 17 stops |
-| Output duty without mismatch / sigma (%) | 50.01 / 0.85 | 50.08 / 1.04 | | | duty bench |
-| Output duty with 17 mV on one buffer input (%) | 50.34 | 50.45 | | | duty bench |
-| Seeds that no band brings to 4.75 GHz | 0 | 1 (seed 9) | | 0 (project) | duty bench |
+| Worst seed's zero-charge offset, gain runs (ps) | +4.29 (seed 25) | +5.22 (seed 25) | +0.76 (seed 25) | ±12.5 (project) | loop bench's gain runs |
+| Lock time, worst N (µs) | 3.328 | 3.360 | 3.312 | ≤ 4 | model bench, the Verilated logic from reset release |
+| Loop bandwidth, lowest (MHz) | 4.583 | 4.398 | 4.790 | ≥ 4 | model bench, lowest pump seed |
+| Loop bandwidth, highest (MHz) | 8.729 | 7.011 | 9.859 | ≤ 10 | model bench, highest pump seed |
+| Phase margin, lowest (°) | 61.17 | 62.46 | 57.03 | ≥ 50 | model bench |
+| Random jitter, 1 to 100 MHz at 4.75 GHz (ps rms) | 2.93 | 2.91 | 2.54 | ≤ 4 (stretch 3) | model bench, estimate from the ISF and .noise |
+| Output duty, lowest / highest of 30 seeds (%) | 47.01 / 51.98 | 46.62 / 52.28 | 47.33 / 51.64 | 45 to 55 | duty bench |
+| Output duty without mismatch / sigma (%) | 49.90 / 1.01 | 49.94 / 1.23 | 49.80 / 0.86 | | duty bench |
+| Output duty with 17 mV on one buffer input (%) | 50.16 | 50.30 | 50.10 | | duty bench |
+| Seeds that no band brings to 4.75 GHz | 0 | 0 | 0 | 0 (project) | duty bench |
 | Logic bench failures, cases | 0 of 37 | | | 0 | logic bench (Icarus) |
 | Unknown outputs after reset | 0 | | | 0 | logic bench (Icarus) |
+
+Under the planted driver fault (the driver PMOS at a third of its fins) the duty bench read a systematic duty
+of 43.68% and a lowest seed of 41.22% at ff (`signoff sim` of commit c6fbe0b on the patched copy), and 40.59 and
+34.51% systematic at tt and ss on the ring of commit 51bbbb3.
 
 `make duty-200` of commit 343c558 (200 seeds at each corner, doubled wire load) stopped no ring. It read a duty
 of 47.01 to 52.05% at tt (sigma 0.78%), 46.62 to 52.38% at ss (sigma 0.92%) and 47.33 to 51.86% at ff (sigma
@@ -77,13 +87,18 @@ noiseless run. The model cards have no noise section, so BSIM-CMG default flicke
 
 ## Plots
 
-`doc/tuning_curves.png` (the bands that hold an N over the VCTRL window, tt) is drawn by `sim/plots.py` from
-the tt ring bench of the `.ci/run` of commit 6512edc (at the single wire load of 0.15 fF), and `doc/phase_noise.png` (phase noise by source at tt)
-by `python3 model/noise.py --plot` from the noise budget of the tt model bench in the same run.
+`doc/tuning_curves.png` (the bands that hold an N over the VCTRL window, tt) is drawn by `tuning_curves` of
+`sim/plots.py` from the tt ring bench of the `.ci/run` of commit 6ad11c3, and `doc/phase_noise.png` (phase noise
+by source at tt) by `python3 model/noise.py --plot` from the noise budget of the tt model bench in the same run.
 `doc/lock_transient.png` (settling run against the model at tt, seed 16) is drawn by `sim/plots.py`
-(`lock_transient`) from the `loop.json` of `make loop-settling CORNER=tt` of commit c8be45a.
+(`lock_transient`) from the `loop.json` of `make loop-settling CORNER=tt` of commit c8be45a, on the ring core
+before its redesign in commit bd878f7.
 
 ## Closed loop
+
+The figures of `make loop-cycles`, `make loop-settling`, `make full-loop` and `make supply-step` in this
+section are of the ring core before its redesign in commit bd878f7. None of these targets has been run on the
+present core, whose loop bench in CI gives the ring fit, the seed ranking and the gain runs of the Results.
 
 The loop bench starts the loop at N = 19 from a preset band, pump code and control voltage, at the worst of
 30 mismatch seeds, and uses the specification's two-run method. Each figure names its run:

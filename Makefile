@@ -5,6 +5,7 @@ CONFIGS := $(filter-out %.limits.toml %.project.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 WIRE_SINGLE_BENCHES ?= ring ring_margin ring_start duty pump divider forcing model loop
+WIRE_SINGLE_JOBS ?= 2
 
 .PHONY: wire-single test check loop full-loop loop-full loop-cycles loop-settling lock-losses ring bench plots clean crossings pump-mismatch supply-step duty-200
 
@@ -95,11 +96,12 @@ supply-step:
 
 
 # every bench at every corner, its rows' supply, temperature and passive points too, at the single wire load of
-# 0.15 fF, for the wire-load report, outside CI. Two runs at a time; a run that fails is listed, not stopped on
+# 0.15 fF, for the wire-load report, outside CI. WIRE_SINGLE_JOBS runs at a time; a run that fails is listed,
+# not stopped on
 wire-single:
 	rm -rf build/wire-single && mkdir -p build/wire-single
 	for corner in tt ss ff; do for bench in $(WIRE_SINGLE_BENCHES); do echo $$bench $$corner; done; done \
-		| xargs -P 2 -n 2 sh -c 'signoff sim $(CONFIG) $$0 --corner $$1 --at cwire=1.5e-16 \
+		| xargs -P $(WIRE_SINGLE_JOBS) -n 2 sh -c 'signoff sim $(CONFIG) $$0 --corner $$1 --at cwire=1.5e-16 \
 		--out build/wire-single/$$0_$$1 > build/wire-single/$$0_$$1.txt 2>&1 || echo "failed: $$0 at $$1"' \
 		| tee build/wire-single/failed.log
 	$(PYTHON) sim/wire_table.py collect signoff/errant.limits.toml,signoff/errant.project.toml \

@@ -102,7 +102,7 @@ wire-single:
 	rm -rf build/wire-single && mkdir -p build/wire-single
 	for corner in tt ss ff; do for bench in $(WIRE_SINGLE_BENCHES); do echo $$bench $$corner; done; done \
 		| xargs -P $(WIRE_SINGLE_JOBS) -n 2 sh -c 'signoff sim $(CONFIG) $$0 --corner $$1 --at cwire=1.5e-16 \
-		--out build/wire-single/$$0_$$1 > build/wire-single/$$0_$$1.txt 2>&1 || echo "failed: $$0 at $$1"' \
+		--out build/wire-single/$$0_$$1 > build/wire-single/$$0_$$1.txt 2>&1 || echo "non-zero exit (a missed or unmeasured row, or a failed run): $$0 at $$1"' \
 		| tee build/wire-single/failed.log
 	$(PYTHON) sim/wire_table.py collect signoff/errant.limits.toml,signoff/errant.project.toml \
 		doc/wire_load/figures_0p15.csv "make wire-single of commit $$(git rev-parse --short HEAD)" build/wire-single/*/

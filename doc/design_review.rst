@@ -299,6 +299,8 @@ which carries the fix, or the check that covers it, does not exist yet, and the 
 Review of the doubled loads
 ---------------------------
 
+A run named "CI" in this table is the ``.ci/run`` of commit 6ad11c3.
+
 The fourth review read the netlists of the ring, replica, bias, pump, detector, buffer and divider, the benches,
 the sign-off configurations, the pending list and the logic at the doubled wire load, and confirmed each finding
 with short single-block runs (loop gains of the broken ring by AC injection, short ring transients, bias
@@ -323,16 +325,15 @@ power-up ramps and seeds) and a profile of the settling run at tt.
        recentred so that every N lies inside the band that the search picks with 15% of the calibration span
        to spare.
      - The ring margin bench's ``ring_loop_gain`` (at least 4 in every band at VCTRL = 0 V and the window's
-       top, VBP at its seed extremes, over the supply, temperature and passive box): at least 9.7, 12.5 and
-       7.5 at tt, ss and ff (``signoff sim`` of commit bd878f7). The ring start bench's locked row
-       ``ring_start``: no seed of 30 stops at tt, ss or ff (same runs). ``make crossings``.
+       top, VBP at its seed extremes, over the supply, temperature and passive box): at least 9.72, 12.50 and
+       7.54 at tt, ss and ff (CI). The ring start bench's locked row ``ring_start``: no seed of 30 stops at
+       tt, ss or ff (CI), nor at any crossing (``make crossings``).
    * - R4-2
      - The tail runs in triode, so four inverting common-mode stages make a positive loop of 0.72 at tt and 4.7
        at a low-VBP seed at ff, where the ring holds a static state from alternating outputs.
      - High
      - The tail wide and RVT, so it stays in saturation (tail node 0.14 to 0.41 V) over the VBN range.
-     - ``ring_common_mode_gain`` (at most 0.5): at most 0.36 over every corner and box point (``signoff
-       sim`` of commit bd878f7). ``ring_start`` from alternating outputs, which held the old ring at seed 9 at
+     - ``ring_common_mode_gain`` (at most 0.5): at most 0.361 over every corner and box point (CI). ``ring_start`` from alternating outputs, which held the old ring at seed 9 at
        ff. ``make duty-200`` at tt, ss and ff.
    * - R4-3
      - The replica amplifier's pair and tail gates sit on VBP, so its loop gain is 1.35 at ss and its output
@@ -341,14 +342,13 @@ power-up ramps and seeds) and a profile of the settling run at tt.
      - An NMOS pair, three high, with a two-high PMOS mirror, on a tail current from a resistor of its own.
      - ``replica_gain`` (at least 30 dB) and ``replica_miss`` (at most 5 mV): 34 to 40 dB and 1.0 to 3.4 mV at
        the corners, but 24.2 dB and 7.05 mV at tt and 14.49 dB and 22.23 mV at ff at 125 °C, 0.735 V and
-       resistors at 1.15, where VBP reaches 0.45 V and the pair runs out of headroom (``signoff sim`` of commit
-       bd878f7). Unmet there, in ``signoff/pending``.
+       resistors at 1.15, where VBP reaches 0.45 V and the pair runs out of headroom (CI). Unmet there, in
+       ``signoff/pending``.
    * - R4-4
      - VBP is open loop: 0.205 to 0.407 V over corners and passives, with a 30-seed sigma of 21.7 mV at ff.
      - High
      - Every device of the VBP path split into parallel lines, each drawing its own offset.
-     - ``vbp_sigma`` (at most 10 mV): at most 8.76 mV over every corner and box point (``signoff sim`` of commit
-       bd878f7). VDD - VBP spans 0.28 to 0.43 V over the corners, the box and both passive spreads, wider than
+     - ``vbp_sigma`` (at most 10 mV): at most 8.76 mV over every corner and box point (CI). VDD - VBP spans 0.28 to 0.43 V over the corners, the box and both passive spreads, wider than
        the 0.33 to 0.40 V window, because the copy's current still follows the resistor and VBP's gate drive
        falls when hot. Unmet, in ``signoff/pending``.
    * - R4-5

@@ -857,6 +857,12 @@ Faulted clock short of the rails
    of VDD stopped it with no figure. The duty bench reads any clock that passes a fifth and four fifths of VDD.
    The rail-to-rail check at a tenth of VDD is the ring start bench's, on every seed.
 
+Step collapse at a driver in the duty bench at 0.15 fF
+   In ``make wire-single`` of commit e2e4856 the duty bench at ff and 0.15 fF stopped: seed 19's probe run
+   collapsed the step 30 ps into the run at the kit inverter that drives the first 2/3 cell's modulus input, at
+   6 ps and again at the half step, and one more case failed. The same bench at 0.3 fF in the ``.ci/run`` of
+   commit 6ad11c3 ran every case. It is not repaired yet.
+
 Ring start and ring margin benches
 ----------------------------------
 

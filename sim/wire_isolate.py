@@ -4,7 +4,7 @@
   wire_isolate.py BENCH CORNER FILE [FILE ...]
 
 The tracked tree is copied to build/wire-isolate/NAME/tree, where every {cwire} of the named files becomes
-{2*cwire}, and the bench runs there under signoff/errant.toml, at the single wire load, with its output in build/wire-isolate/NAME/run. The
+{2*cwire}, and the bench runs there under signoff/errant.toml at the single wire load of 0.15 fF, with its output in build/wire-isolate/NAME/run. The
 figures that the bench prints follow.
 """
 
@@ -15,6 +15,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+SINGLE = 1.5e-16
 
 
 def doubled(text):
@@ -48,7 +49,8 @@ def main(argv):
             target.write_text(doubled(target.read_text()))
         except ValueError as error:
             raise SystemExit(f"wire_isolate: {path}: {error}") from None
-    command = ["signoff", "sim", "signoff/errant.toml", bench, "--corner", corner, "--out", str(base / "run")]
+    command = ["signoff", "sim", "signoff/errant.toml", bench, "--corner", corner, "--at", f"cwire={SINGLE}",
+               "--out", str(base / "run")]
     result = subprocess.run(command, cwd=tree)
     log = base / "run" / "spec" / bench / corner / "command.log"
     if not log.exists():

@@ -24,7 +24,8 @@ load on every local net) or from the behavioural model, as its run says; nothing
 at the doubled wire load of 0.3 fF, which stands in for layout, and unless a row names another run, the
 figures are from the `.ci/run` of commit 6ad11c3 on a clean clone with an empty HOME on an 8-core machine with
 nothing else running. The limits are the specification's, except the rows marked "project", which
-`signoff/errant.project.toml` adds, and "plan", which are the architecture's budgets.
+`signoff/errant.project.toml` adds, and "plan", which are the architecture's budgets. `doc/wire_load.rst` gives
+every row at 0.15 fF (`make wire-single` of commit e2e4856) and at 0.3 fF, with the margins and the moves.
 
 That `.ci/run` ended SIGNOFF OPEN with every failure on the pending list, exit 0, 392 tests passed, and the
 logic, pump and duty faults each caught at every corner they rerun. It took 18.1 minutes of wall time

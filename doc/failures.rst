@@ -797,7 +797,8 @@ Configuration at the doubled loads
    that includes both files is refused because both set ``cwire``. A lock item cannot stand in the pending
    list. The doubled loads therefore have their own configuration, ``signoff/errant.wire2.toml``, which
    includes the locked file of its name and passes the lock check, and both configurations share
-   ``signoff/errant.project.toml``.
+   ``signoff/errant.project.toml``. Once the locked limits file itself moved to the doubled loads, that second
+   configuration was removed, and ``signoff/errant.toml`` is the one configuration.
 
 Whole loop from the fitted preset
    In ``make full-loop`` of commit 9373171 at the doubled loads, the transistor ring ran 1.71% (tt) and 1.35%

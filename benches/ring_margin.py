@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 import math
-import resource
 import sys
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -32,10 +30,6 @@ POINTS = 4
 # the nets that the deck's sources drive, kept out of the nodeset because the run moves them
 DRIVEN = ("vdd", "vctrl_low", "vctrl_high", "vbp_low", "vbp_high", "band3", "band2", "band1", "band0")
 
-
-def cpu_seconds():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return time.process_time() + children.ru_utime + children.ru_stime
 
 
 def bias_spread(found, folder):
@@ -136,7 +130,7 @@ def main():
     print(f"vbp_min_v = {low:.4f}")
     print(f"vbp_max_v = {high:.4f}")
     print(f"vbp_sigma_mv = {sigma * 1e3:.2f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 import os
 import re
-import resource
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -50,10 +48,6 @@ TOP_FROM_VMID = 1.25
 MAX_STEP = 5e-12
 STEPS_PER_PERIOD = 40
 
-
-def cpu_seconds():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return time.process_time() + children.ru_utime + children.ru_stime
 
 
 def run_case(found, folder, params, name, nodes=""):
@@ -190,7 +184,7 @@ def main():
             print(f"# seed {seed}, band {band}, VCTRL {vctrl:.3f} V: {found_fault}")
     for (seed, (band, vctrl)), error in failures.items():
         print(f"# failed: seed {seed}, band {band}, VCTRL {vctrl:.3f} V: {error}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     if failures:
         raise spice.SimulationError(f"{len(failures)} of {len(futures)} runs failed")
 

@@ -2,7 +2,9 @@
 
 import os
 import re
+import resource
 import subprocess
+import time
 from pathlib import Path
 
 import numpy
@@ -20,6 +22,12 @@ FATAL = re.compile(
 
 class SimulationError(RuntimeError):
     pass
+
+
+def cpu_seconds():
+    """CPU time of this process and of the simulators it has waited for."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime
 
 
 def kit_models():

@@ -33,9 +33,19 @@ STEP = 6e-12
 served = {"tstep": STEP}
 PROBE_START = 0.15e-9
 PROBE_STOP = 0.75e-9
-SETTLE = 1.2e-9
-SETTLES = 2
 AIMS = 3
+
+# the duty read after a carried start falls toward its final value with a time constant of 0.45 to 0.6 ns
+# (seed 2 at tt and ss, seed 1 at ff). After 0.8 ns it reads within 0.03 points of the reading after 1.2 ns,
+# and the drift check catches a case that is still moving
+SETTLE = 0.8e-9
+SETTLES = 2
+
+# the step is capped at a fraction of CLKOUT's 20-80% edge in a nominal run at the lock point, so it follows
+# the corner's edge rate rather than the corner at which a step first collapsed (11 ps at ff, 16 ps at tt,
+# 24 ps at ss)
+EDGE_FRACTION = 0.28
+EDGE_LOW, EDGE_HIGH = 0.2, 0.8
 
 # the divider's first cell gives the duty a pattern that repeats every three periods, and the step one that
 # alternates, so the duty is read over three periods and the drift between the first and the last two of four.
@@ -59,14 +69,20 @@ STAGE_OUTPUTS = {1: ("xring.xvco.p1", "xring.xvco.n1"), 2: ("xring.xvco.p2", "xr
                  3: ("xring.xvco.p3", "xring.xvco.n3"), 4: ("outp", "outn")}
 SAVED = ("clkout", *[node for pair in STAGE_OUTPUTS.values() for node in pair])
 
-# nodes held by sources, which an earlier run's state must not pin
+# nodes held by sources, which an earlier run's state must not pin. Only a nodeset reaches them, so the
+# operating point under the .ic lines converges in a few Newton steps rather than by source stepping
 SOURCE_NODES = re.compile(r"^(vdd|(.*\.)?(vctrl|band\d)|(.*\.)?xband\..*)$")
+FORCED_NODES = re.compile(r"^(vdd|(.*\.)?vctrl)$")
+
+# the band bits' drivers are copies of the EN (high) and FORCE (low) drivers, so a bit that flips takes its
+# guess from the driver at its new level
+BAND_BITS = {3: "xring.xband.xhigh.x1.", 2: "xring.xband.xhigh.x0.", 1: "xring.xband.xlow.x1.", 0: "xring.xband.xlow.x0."}
+LEVEL_DRIVERS = {1: ("xen.", "en"), 0: ("xforce.", "force")}
 
 # a cold start takes every node from the nominal DC point as a nodeset, so the bias settles in its designed
-# state, except the buffers' first stages, which set the coupling nodes and solve freely. Newton fails on the
-# buffers of some seeds from any start, so their second stages are held there through the operating point
+# state and the operating point needs no source stepping. Newton fails on the buffers of some seeds from any
+# start, so their second stages are held there through the operating point
 HELD_NODES = re.compile(r"^xring\.(xclkout|xclkdiv)\.mid_[pn]$")
-FREE_NODES = re.compile(r"^xring\.(xclkout|xclkdiv)\.(gate|stage)_[pn]$")
 
 
 def cpu_seconds():
@@ -222,10 +238,29 @@ def last_period_means(time_points, diff, columns):
             for name, value in columns.items()}
 
 
+def driver_guess(state, new_band):
+    """Node voltages of the band drivers at new_band, taken from the level driver at each bit's new level."""
+    guess = {}
+    for bit, prefix in BAND_BITS.items():
+        level = new_band >> bit & 1
+        if f"xring.band{bit}" not in state or "vdd" not in state:
+            raise spice.SimulationError(f"the state holds no xring.band{bit} or vdd")
+        if level == (state[f"xring.band{bit}"] > state["vdd"] / 2):
+            continue
+        source, output = LEVEL_DRIVERS[level]
+        inner = {node[len(prefix):]: node for node in state if node.startswith(prefix)}
+        missing = [name for name in inner if source + name not in state]
+        if not inner or missing or output not in state:
+            raise spice.SimulationError(f"the state holds no {source}{missing[0] if missing else output} for band bit {bit}")
+        guess.update({node: state[source + name] for name, node in inner.items()})
+        guess[f"xring.band{bit}"] = state[output]
+    return guess
+
+
 def carried_state(state, means, old_band, new_band):
     """.ic lines that carry on from a run's end state at another band: every node as it ended, except the
     switch nodes of the band capacitors that the new band opens, which get their stage output's swing about
-    zero."""
+    zero. Nodes held by sources get .nodeset lines at their new values."""
     values = dict(state)
     opened = [bit for bit in range(4) if old_band >> bit & 1 and not new_band >> bit & 1]
     for stage, outputs in STAGE_OUTPUTS.items():
@@ -235,7 +270,33 @@ def carried_state(state, means, old_band, new_band):
                 if node not in values:
                     raise spice.SimulationError(f"the state holds no {node}")
                 values[node] = values[output] - means[output]
-    return [f".ic v({node}) = {value:.9g}" for node, value in values.items() if not SOURCE_NODES.match(node)]
+    values.update(driver_guess(state, new_band))
+    return [f"{'.nodeset' if SOURCE_NODES.match(node) else '.ic'} v({node}) = {value:.9g}"
+            for node, value in values.items() if not FORCED_NODES.match(node)]
+
+
+def cold_state(nominal, band):
+    """Lines that start a cold run at band from the nominal DC point: .ic on the buffers' second stages and a
+    .nodeset on every other node that no source forces."""
+    values = dict(nominal)
+    values.update(driver_guess(nominal, band))
+    return [f"{'.ic' if HELD_NODES.match(node) else '.nodeset'} v({node}) = {value:.9g}"
+            for node, value in values.items() if not FORCED_NODES.match(node)]
+
+
+def edge_times(time_points, clock, vdd):
+    """20-80% times in s of the last rising and the last falling edge of clock, between fractions of vdd."""
+    low, high = EDGE_LOW * vdd, EDGE_HIGH * vdd
+    rising_low, rising_high = measure.crossings(time_points, clock, low), measure.crossings(time_points, clock, high)
+    falling_high = measure.crossings(time_points, clock, high, rising=False)
+    falling_low = measure.crossings(time_points, clock, low, rising=False)
+    if not rising_high.size or not falling_low.size:
+        raise measure.MeasureError("the clock has no whole rising and falling edge")
+    starts = rising_low[rising_low < rising_high[-1]]
+    ends = falling_high[falling_high < falling_low[-1]]
+    if not starts.size or not ends.size:
+        raise measure.MeasureError("the clock has no whole rising and falling edge")
+    return float(rising_high[-1] - starts[-1]), float(falling_low[-1] - ends[-1])
 
 
 class Stopped(spice.SimulationError):
@@ -278,15 +339,13 @@ class Case:
         self.params = {"mismatch": mismatch}
         self.cells = offset_cells(Path(found["netlist"]).read_text()) if offset else ""
         self.kind = "duty_ring_offset" if offset else "duty_ring"
-        nominal = read_state(nodes.read_text())
-        if sum(1 for node in nominal if HELD_NODES.match(node)) != 4:
+        self.nominal = read_state(nodes.read_text())
+        if sum(1 for node in self.nominal if HELD_NODES.match(node)) != 4:
             raise spice.SimulationError(f"{nodes} does not hold the buffers' four second-stage nodes")
-        self.cold = [f"{'.ic' if HELD_NODES.match(node) else '.nodeset'} v({node}) = {value:.9g}"
-                     for node, value in nominal.items() if not SOURCE_NODES.match(node) and not FREE_NODES.match(node)]
         self.runs = 0
         self.state = self.means = self.band = None
 
-    def run(self, point):
+    def run(self, point, tstep=None):
         """One run at point, cold for a probe and otherwise carried on from the last run; returns the Reading."""
         self.runs += 1
         name = f"run{self.runs}_band{point.band:02d}"
@@ -300,7 +359,7 @@ class Case:
             f"{self.cells}Xring VDD EN FORCE MODIN PROGRAM CLKOUT OUTP OUTN {self.kind} band={point.band} "
             f"vctrl={point.vctrl:.6f} kick={kick:g}\n.save " + " ".join(f"v({node})" for node in SAVED) + "\n")
         if point.probe:
-            initial = self.cold
+            initial = cold_state(self.nominal, point.band)
             start, stop = PROBE_START, PROBE_STOP
         else:
             if self.state is None:
@@ -309,7 +368,7 @@ class Case:
             start = SETTLE if not point.carry else SETTLE / 2
             stop = start + WINDOW
         (folder / "initial.inc").write_text("\n".join(initial) + "\n")
-        params = dict(self.params, tstep=served["tstep"], tstart=start, tstop=stop)
+        params = dict(self.params, tstep=tstep or served["tstep"], tstart=start, tstop=stop)
         before = ring.served["tstep"]
         ring.run_deck(DECK, self.here, self.found, params, name)
         # a step that collapsed once collapses again at this corner, so later runs start from the half step
@@ -320,6 +379,7 @@ class Case:
         missing = [node for node in SAVED if node not in columns]
         if missing:
             raise spice.SimulationError(f"{folder / 'duty.txt'} holds no {missing[0]}")
+        self.clock = time_points, columns["clkout"]
         if not (folder / "state.ic").exists():
             raise spice.SimulationError(f"{folder / 'state.ic'} was not written")
         self.state = read_state((folder / "state.ic").read_text())
@@ -460,6 +520,14 @@ def nominal_nodes(found, folder, band, vctrl):
     return here / "state.ic"
 
 
+def edge_step(found, folder, bands, nodes):
+    """The step for every case at this corner from CLKOUT's edges in a nominal cold run at the lock point."""
+    case = Case(found, folder, "edges", nodes, 0)
+    case.run(Point(bands.band, bands.vctrl, probe=True), STEP / 2)
+    rise, fall = edge_times(*case.clock, found["vdd"])
+    return rise, fall, min(STEP, EDGE_FRACTION * min(rise, fall))
+
+
 def main():
     found = spice.corner()
     folder = found["dir"] / "duty"
@@ -469,6 +537,8 @@ def main():
     print(f"# ring bench lock point of N = {DIVIDE}: band {bands.band}, VCTRL {bands.vctrl:.4f} V, "
           f"Kvco {bands.kvco:.2f} GHz/V", flush=True)
     nodes = nominal_nodes(found, folder, bands.band, bands.vctrl)
+    rise, fall, served["tstep"] = edge_step(found, folder, bands, nodes)
+    print(f"# CLKOUT edges {rise * 1e12:.1f} and {fall * 1e12:.1f} ps, step {served['tstep'] * 1e12:.2f} ps", flush=True)
 
     # two ngspice processes at a time, a folder a case. Every case runs to its end, so a failed seed does not
     # hide how the others fare, and any failure fails the bench after they are listed

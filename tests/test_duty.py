@@ -97,8 +97,14 @@ def test_read_state_reads_every_node():
 
 
 def state_of_ring(band):
-    """A state with every switch node at zero and the stage outputs at known values."""
-    state = {"vdd": 0.7, "xring.vctrl": 0.3, "xring.band2": 0.7, "xring.xband.xlow.x0.source": 0.0}
+    """A state with every switch node at zero, the stage outputs at known values and the band drivers at band."""
+    state = {"vdd": 0.7, "xring.vctrl": 0.3, "en": 0.69, "force": 0.01, "xen.source": 0.0, "xen.xdriver.input": 0.002,
+             "xforce.source": 0.7, "xforce.xdriver.input": 0.698}
+    for bit, prefix in bench.BAND_BITS.items():
+        level = band >> bit & 1
+        state[f"xring.band{bit}"] = 0.68 if level else 0.02
+        state[prefix + "source"] = 0.0 if level else 0.7
+        state[prefix + "xdriver.input"] = 0.001 if level else 0.699
     for stage, outputs in bench.STAGE_OUTPUTS.items():
         for side, output in zip("pn", outputs):
             state[output] = 0.5 + (0.1 if side == "p" else -0.1) + stage / 100
@@ -108,34 +114,96 @@ def state_of_ring(band):
     return state, means
 
 
-def parse(lines):
-    return {line.split("(")[1].split(")")[0]: float(line.split("=")[1]) for line in lines}
+def parse(lines, kind=".ic"):
+    return {line.split("(")[1].split(")")[0]: float(line.split("=")[1]) for line in lines if line.split()[0] == kind}
 
 
 def test_carried_state_opens_only_the_switches_that_the_new_band_opens():
-    state, means = state_of_ring(4)
-    carried = parse(bench.carried_state(state, means, 0b0101, 0b0011))
+    state, means = state_of_ring(0b0101)
+    lines = bench.carried_state(state, means, 0b0101, 0b0011)
+    carried = parse(lines)
     for stage, (positive, negative) in bench.STAGE_OUTPUTS.items():
         assert carried[f"xring.xvco.xstage{stage}.sw2_p"] == pytest.approx(0.1 + stage / 100)
         assert carried[f"xring.xvco.xstage{stage}.sw2_n"] == pytest.approx(-0.1 + stage / 100)
         for bit in (0, 1, 3):
             assert carried[f"xring.xvco.xstage{stage}.sw{bit}_p"] == 0.0
         assert carried[positive] == state[positive]
-    # nodes that sources hold are left to them
+    # nodes that sources hold are left to them, and get a guess at the new band only
     assert not {"vdd", "xring.vctrl", "xring.band2", "xring.xband.xlow.x0.source"} & set(carried)
+    guessed = parse(lines, ".nodeset")
+    assert not {"vdd", "xring.vctrl"} & set(guessed)
+    assert len(guessed) + len(carried) + 2 == len(state)
+    assert [guessed[f"xring.band{bit}"] for bit in (3, 2, 1, 0)] == [0.02, 0.01, 0.69, 0.68]
+    assert guessed["xring.xband.xlow.x1.xdriver.input"] == state["xen.xdriver.input"]
+    assert guessed["xring.xband.xhigh.x0.xdriver.input"] == state["xforce.xdriver.input"]
+    assert guessed["xring.xband.xlow.x0.xdriver.input"] == 0.001
 
 
 def test_carried_state_at_the_same_band_is_the_state():
-    state, means = state_of_ring(4)
-    carried = parse(bench.carried_state(state, means, 6, 6))
-    assert carried == pytest.approx({node: value for node, value in state.items() if not bench.SOURCE_NODES.match(node)})
+    state, means = state_of_ring(6)
+    lines = bench.carried_state(state, means, 6, 6)
+    assert parse(lines) == pytest.approx({node: value for node, value in state.items() if not bench.SOURCE_NODES.match(node)})
+    assert parse(lines, ".nodeset") == pytest.approx(
+        {node: value for node, value in state.items() if bench.SOURCE_NODES.match(node) and node not in ("vdd", "xring.vctrl")})
 
 
 def test_carried_state_needs_the_switch_nodes():
-    state, means = state_of_ring(4)
+    state, means = state_of_ring(0b0010)
     del state["xring.xvco.xstage3.sw1_n"]
     with pytest.raises(spice.SimulationError):
         bench.carried_state(state, means, 0b0010, 0b0000)
+
+
+@pytest.mark.parametrize("missing", ["xen.xdriver.input", "en", "xring.band1"])
+def test_driver_guess_needs_the_level_drivers(missing):
+    state, _ = state_of_ring(0b0100)
+    del state[missing]
+    with pytest.raises(spice.SimulationError):
+        bench.driver_guess(state, 0b0110)
+    # a bit that does not flip needs no level driver, but every band node must be there
+    if missing != "xring.band1":
+        assert bench.driver_guess(state, 0b0100) == {}
+
+
+def test_cold_state_holds_the_second_stages_and_guesses_the_rest():
+    state, _ = state_of_ring(0b0100)
+    state.update({"xring.xclkout.mid_p": 0.31, "xring.xclkout.gate_p": 0.32})
+    lines = bench.cold_state(state, 0b0101)
+    assert parse(lines) == {"xring.xclkout.mid_p": 0.31}
+    guessed = parse(lines, ".nodeset")
+    assert guessed["xring.xclkout.gate_p"] == 0.32
+    assert guessed["xring.band0"] == 0.69 and guessed["xring.band2"] == 0.68
+    assert not {"vdd", "xring.vctrl"} & set(guessed)
+
+
+def clock_wave(rise, fall, period=PERIOD, stop=3e-9, step=0.2e-12, vdd=0.7):
+    """A trapezoid clock with rail-to-rail edges of the given 0-100% times."""
+    time = numpy.arange(0, stop, step)
+    phase = numpy.mod(time, period)
+    high = period / 2
+    value = numpy.clip(numpy.minimum(phase / rise, (high + fall - phase) / fall), 0.0, 1.0)
+    return time, vdd * value
+
+
+@pytest.mark.parametrize("rise, fall", [(10e-12, 20e-12), (20e-12, 10e-12)])
+def test_edge_times_of_a_known_clock(rise, fall):
+    time, clock = clock_wave(rise, fall)
+    measured = bench.edge_times(time, clock, 0.7)
+    assert measured == pytest.approx((0.6 * rise, 0.6 * fall), rel=0.02)
+
+
+@pytest.mark.parametrize("cut", [numpy.full(100, 0.35), "rise only", "short"])
+def test_edge_times_needs_whole_edges(cut):
+    time, clock = clock_wave(10e-12, 20e-12)
+    if isinstance(cut, str):
+        keep = time < (0.6 * PERIOD if cut == "short" else 0.2 * PERIOD)
+        if cut == "short":
+            keep &= time > 0.3 * PERIOD
+        time, clock = time[keep], clock[keep]
+    else:
+        time, clock = time[:100], cut
+    with pytest.raises(measure.MeasureError):
+        bench.edge_times(time, clock, 0.7)
 
 
 def test_check_swing_passes_a_running_ring_and_stops_a_dying_one():

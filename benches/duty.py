@@ -41,10 +41,10 @@ AIMS = 3
 SETTLE = 0.8e-9
 SETTLES = 2
 
-# the step is capped at a fraction of CLKOUT's 20-80% edge in a nominal run at the lock point, so it follows
-# the corner's edge rate rather than the corner at which a step first collapsed (11 ps at ff, 16 ps at tt,
-# 24 ps at ss)
-EDGE_FRACTION = 0.28
+# the step follows CLKOUT's faster 20-80% edge in a nominal run at the lock point (11 ps at ff, 15 ps at tt,
+# 22 ps at ss), so it no longer depends on which case first collapsed a step. The duty needs 3 ps on edges
+# under 20 ps: at tt a 4.2 ps step moved single seeds by up to 0.1 point against 3 ps
+EDGE_SLOW = 20e-12
 EDGE_LOW, EDGE_HIGH = 0.2, 0.8
 
 # the divider's first cell gives the duty a pattern that repeats every three periods, and the step one that
@@ -525,7 +525,7 @@ def edge_step(found, folder, bands, nodes):
     case = Case(found, folder, "edges", nodes, 0)
     case.run(Point(bands.band, bands.vctrl, probe=True), STEP / 2)
     rise, fall = edge_times(*case.clock, found["vdd"])
-    return rise, fall, min(STEP, EDGE_FRACTION * min(rise, fall))
+    return rise, fall, STEP if min(rise, fall) >= EDGE_SLOW else STEP / 2
 
 
 def main():

@@ -368,12 +368,10 @@ class Case:
             start = SETTLE if not point.carry else SETTLE / 2
             stop = start + WINDOW
         (folder / "initial.inc").write_text("\n".join(initial) + "\n")
+        # a run whose step collapses is run again at the half step, and the next run is back at the corner's
+        # step. A collapse at 3 ps is rare and lands on one instant of one case (a divider clock edge)
         params = dict(self.params, tstep=tstep or served["tstep"], tstart=start, tstop=stop)
-        before = ring.served["tstep"]
         ring.run_deck(DECK, self.here, self.found, params, name)
-        # a step that collapsed once collapses again at this corner, so later runs start from the half step
-        if ring.served["tstep"] < before:
-            served["tstep"] = min(served["tstep"], ring.served["tstep"])
 
         time_points, columns = read_saved(folder / "duty.txt")
         missing = [node for node in SAVED if node not in columns]

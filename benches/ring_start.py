@@ -48,6 +48,10 @@ TOP_FROM_VMID = 1.25
 MAX_STEP = 5e-12
 STEPS_PER_PERIOD = 40
 
+# a run pauses to judge its last two cycles first after two of the slow periods that set its stop time, and
+# then every third of one, so it ends within about a third of a period of its last judged edge
+FIRST_PAUSE = 2.0
+PAUSES_PER_PERIOD = 3
 
 
 def run_case(found, folder, params, name, nodes=""):
@@ -135,13 +139,20 @@ def case_run(found, folder, seed, band, vctrl, period, nodes):
     fault, or None for a steady clock."""
     params = {"band": band, "vctrl": vctrl, "mismatch": 1, "kick": 0, "kick_at": 1.0,
               "tstep": min(MAX_STEP, period / STEPS_PER_PERIOD),
-              "tstop": START + (ring_start.CYCLES + 1) * period}
+              "tstop": START + (ring_start.CYCLES + 1) * period,
+              "pause_first": FIRST_PAUSE * period, "pause_step": period / PAUSES_PER_PERIOD,
+              "rail": ring_start.RAIL_FRACTION, "spread": ring_start.PERIOD_SPREAD,
+              "swing": ring_start.RING_SWING, "fade": ring_start.FADE}
     name = f"seed{seed:02d}_band{band:02d}_{vctrl * 1000:.0f}mv"
     here = ring.prepare(Path(folder) / name)
     header = here / "header.spice"
     header.write_text(pump.seeded_header(found, seed))
-    times, clock, diff = run_case(dict(found, header=header), folder, params, name, nodes)
-    return ring_start.fault(times, clock, diff, found["vdd"])
+    seeded = dict(found, header=header)
+
+    def run(early):
+        return run_case(seeded, folder, dict(params, early=int(early)), name if early else f"{name}_full", nodes)
+
+    return ring_start.start_fault(run, found["vdd"], params["tstop"])
 
 
 def main():

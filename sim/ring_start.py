@@ -67,6 +67,20 @@ def fault(time, clock, diff, vdd, cycles=CYCLES):
     return None
 
 
+def start_fault(run, vdd, tstop):
+    """The fault of one start, or None, from run(early), which returns time, CLKOUT and the ring's output.
+
+    With early set the deck ends the run at the first pair of cycles that it judges steady. Where a run so
+    cut short still holds a fault here, the deck and this judgement disagree, and the case is run again to
+    its stop time."""
+    time, clock, diff = run(True)
+    found = fault(time, clock, diff, vdd)
+    if found is not None and time[-1] < tstop * (1 - 1e-9):
+        time, clock, diff = run(False)
+        found = fault(time, clock, diff, vdd)
+    return found
+
+
 def stopped_seeds(faults):
     """Seeds with any failing case, from a map of (seed, case) to the fault or None."""
     return sorted({seed for (seed, _), found in faults.items() if found is not None})

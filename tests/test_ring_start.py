@@ -175,3 +175,47 @@ def test_next_bands_find_the_band_of_a_straight_period_line():
         expected = min(FREQUENCIES, key=lambda band: abs(FREQUENCIES[band] - target))
         assert ring_start.band_choice(measured, target) == expected
         assert len(measured) <= 4
+
+
+STOP = TIME[-1]
+
+
+def runs_of(waveforms):
+    """A stand-in for the deck: the waveforms of the early run and of the full run, and the calls made."""
+    calls = []
+
+    def run(early):
+        calls.append(early)
+        return waveforms[early]
+
+    return run, calls
+
+
+def test_a_ring_held_stopped_to_the_stop_time_counts_once_run():
+    # VBN held low: no edge at CLKOUT and no ring swing up to the stop time
+    still = (TIME, numpy.full_like(TIME, VDD), numpy.zeros_like(TIME))
+    run, calls = runs_of({True: still})
+    found = ring_start.start_fault(run, VDD, STOP)
+    assert found is not None and "0 rising" in found
+    assert calls == [True]
+    assert ring_start.stopped_seeds({(1, "slow low"): found, (2, "slow low"): None}) == [1]
+
+
+def test_a_run_cut_short_at_a_steady_pair_passes_without_a_rerun():
+    diff = ring()
+    short = TIME < 1.2e-9
+    run, calls = runs_of({True: (TIME[short], clock(diff)[short], diff[short])})
+    assert ring_start.start_fault(run, VDD, STOP) is None
+    assert calls == [True]
+
+
+def test_a_run_cut_short_with_a_fault_is_judged_on_the_full_run():
+    short = TIME < 1.2e-9
+    faded = ring(decay=2e-9)
+    steady = ring()
+    for full, fails in ((faded, True), (steady, False)):
+        run, calls = runs_of({True: (TIME[short], clock(faded)[short], faded[short]),
+                              False: (TIME, clock(full), full)})
+        found = ring_start.start_fault(run, VDD, STOP)
+        assert (found is not None) == fails
+        assert calls == [True, False]

@@ -43,9 +43,11 @@ TOP_SLOW = 1.6
 TOP_FROM_VMID = 1.25
 
 # at 8 ps the step collapsed in about one run in five at tt, and at 6 ps in most runs at ff. A collapsed run
-# is run again at half the step. The halved step does not cap later runs, because at ff one early collapse
-# then doubled the cost of the other runs, which pass at 5 ps
+# is run again at 0.8 and then at half the step. The four runs that collapsed at 5 ps at ff passed at 4 ps,
+# which costs less than half the step. A smaller step does not cap later runs, because at ff one early
+# collapse then doubled the cost of the other runs, which pass at 5 ps
 MAX_STEP = 5e-12
+RETRY_STEPS = (0.8, 0.5)
 STEPS_PER_PERIOD = 40
 
 # a run pauses to judge its last two cycles first after two of the slow periods that set its stop time, and
@@ -59,13 +61,14 @@ def run_case(found, folder, params, name, nodes=""):
     ring's differential output.
 
     A failed operating point is run again with a shunt on every node and then with gmin steps as well, and
-    a time step too small once at half the step."""
+    a time step too small at the smaller steps of RETRY_STEPS in turn."""
     here = ring.prepare(Path(folder) / name)
     includes = [found["header"], found["netlist"], *ring.PARENTS]
     (here / "corner.inc").write_text("".join(f'.include "{Path(path).resolve()}"\n' for path in includes))
     (here / "nodes.inc").write_text(nodes)
     params = dict(params, op_retry=int(found["temp"] < 0))
-    halved = False
+    first_step = params["tstep"]
+    retries = list(RETRY_STEPS)
     while True:
         (here / "preset.inc").write_text("".join(f".param {key}={value:.9g}\n" for key, value in params.items()))
         (here / "start.txt").unlink(missing_ok=True)
@@ -80,9 +83,8 @@ def run_case(found, folder, params, name, nodes=""):
             message = str(error).lower()
             if "op failed" in message and params["op_retry"] < 2:
                 params["op_retry"] += 1
-            elif "timestep too small" in message and "op failed" not in message and not halved:
-                params["tstep"] /= 2
-                halved = True
+            elif "timestep too small" in message and "op failed" not in message and retries:
+                params["tstep"] = first_step * retries.pop(0)
             else:
                 raise spice.SimulationError(f"{name}: {error}") from None
 

@@ -51,7 +51,8 @@ RETRY_STEPS = (0.8, 0.5)
 STEPS_PER_PERIOD = 40
 
 # a run pauses to judge its last two cycles first after two of the slow periods that set its stop time, and
-# then every third of one, so it ends within about a third of a period of its last judged edge
+# then every third of one. A pause costs about a dozen time points (ff), and a pause every sixth of a period
+# cost 9% more CPU at ff than it saved in simulated time
 FIRST_PAUSE = 2.0
 PAUSES_PER_PERIOD = 3
 

@@ -51,8 +51,8 @@ RETRY_STEPS = (0.8, 0.5)
 STEPS_PER_PERIOD = 40
 
 # a run pauses to judge its last two cycles first after two of the slow periods that set its stop time, and
-# then every third of one. A pause costs about a dozen time points (ff), and a pause every sixth of a period
-# cost 9% more CPU at ff than it saved in simulated time
+# then every third of one. A pause costs about as much as four time points (16 ms at ff), so a run that
+# pauses every sixth of a period saves no CPU over one that pauses every third
 FIRST_PAUSE = 2.0
 PAUSES_PER_PERIOD = 3
 

@@ -52,9 +52,12 @@ STEPS_PER_PERIOD = 40
 
 # a run pauses to judge its last two cycles first after two of the slow periods that set its stop time, and
 # then every third of one. A pause costs about as much as four time points (16 ms at ff), so a run that
-# pauses every sixth of a period saves no CPU over one that pauses every third
+# pauses every sixth of a period saves no CPU over one that pauses every third. The last two cycles must pass
+# at two pauses in a row, so a pair that passes once while the ring still moves does not end the run. Holding
+# the pass over one more whole period cost 259 against 207 CPU s at ff
 FIRST_PAUSE = 2.0
 PAUSES_PER_PERIOD = 3
+HOLD_PAUSES = 2
 
 
 def run_case(found, folder, params, name, nodes=""):
@@ -143,7 +146,7 @@ def case_run(found, folder, seed, band, vctrl, period, nodes):
     params = {"band": band, "vctrl": vctrl, "mismatch": 1, "kick": 0, "kick_at": 1.0,
               "tstep": min(MAX_STEP, period / STEPS_PER_PERIOD),
               "tstop": START + (ring_start.CYCLES + 1) * period,
-              "pause_first": FIRST_PAUSE * period, "pause_step": period / PAUSES_PER_PERIOD,
+              "pause_first": FIRST_PAUSE * period, "pause_step": period / PAUSES_PER_PERIOD, "hold": HOLD_PAUSES,
               "rail": ring_start.RAIL_FRACTION, "spread": ring_start.PERIOD_SPREAD,
               "swing": ring_start.RING_SWING, "fade": ring_start.FADE}
     name = f"seed{seed:02d}_band{band:02d}_{vctrl * 1000:.0f}mv"

@@ -6,7 +6,7 @@ errant ring start at EN rising from alternating stage outputs, the ring with bot
 * presets, then the values that this run sets
 .param band=0 vctrl=0 mismatch=1 kick=0
 .param release=11p kick_at=0.3n tstep=5p tstop=2n op_retry=0
-.param early=0 pause_first=1n pause_step=0.1n rail=0.1 spread=0.05 swing=0.2 fade=0.05
+.param early=0 pause_first=1n pause_step=0.1n hold=1 rail=0.1 spread=0.05 swing=0.2 fade=0.05
 .include preset.inc
 * a nominal operating point as .nodeset lines, written by the bench, or nothing
 .include nodes.inc
@@ -16,6 +16,7 @@ errant ring start at EN rising from alternating stage outputs, the ring with bot
 .csparam early={early}
 .csparam pause_first={pause_first}
 .csparam pause_step={pause_step}
+.csparam hold={hold}
 .csparam level={vdd/2}
 .csparam rail_low={rail*vdd}
 .csparam rail_high={(1-rail)*vdd}
@@ -81,8 +82,8 @@ if $&op_retry > 1
 end
 
 * with early set, the run pauses at pause_first and then every pause_step, and at each pause the last two
-* cycles are judged as the bench judges them. the run ends at the first pause at which they pass, and a ring
-* that never passes runs to tstop. the pauses come at set times, because a pause on a CLKOUT edge made the
+* cycles are judged as the bench judges them. the run ends once they have passed at hold pauses in a row, and
+* a ring that never does runs to tstop. the pauses come at set times, because a pause on a CLKOUT edge made the
 * step collapse in about half the runs at ff
 if $&early > 0
   stop when time > $&pause_first
@@ -90,8 +91,9 @@ end
 tran $&tstep $&tstop 0 $&tstep
 if $&early > 0
   let pause = pause_first
-  let steady = 0
-  dowhile (time[length(time) - 1] lt tstop - tstep / 2) and (steady eq 0)
+  let passes = 0
+  dowhile (time[length(time) - 1] lt tstop - tstep / 2) and (passes lt $&hold)
+    let steady = 0
     * the last three rising crossings of VDD/2, each marked by the index of the point before it
     let points = length(time)
     let above = v(clkout) gt $&level
@@ -122,8 +124,14 @@ if $&early > 0
       let steady = rails and even and swings
     end
 
-    * a run that the step collapse aborted makes no progress on resume, so it ends here and its log fails it
     if steady eq 0
+      let passes = 0
+    else
+      let passes = passes + 1
+    end
+
+    * a run that the step collapse aborted makes no progress on resume, so it ends here and its log fails it
+    if passes lt $&hold
       let pause = pause + pause_step
       delete all
       stop when time > $&pause

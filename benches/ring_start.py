@@ -43,11 +43,21 @@ TOP_SLOW = 1.6
 TOP_FROM_VMID = 1.25
 
 # at 8 ps the step collapsed in about one run in five at tt, and at 6 ps in most runs at ff. A collapsed run
-# is run again at half the step. The halved step does not cap later runs, because at ff one early collapse
-# then doubled the cost of the other runs, which pass at 5 ps
+# is run again at 0.8 and then at half the step. The four runs that collapsed at 5 ps at ff passed at 4 ps,
+# which costs less than half the step. A smaller step does not cap later runs, because at ff one early
+# collapse then doubled the cost of the other runs, which pass at 5 ps
 MAX_STEP = 5e-12
+RETRY_STEPS = (0.8, 0.5)
 STEPS_PER_PERIOD = 40
 
+# a run pauses to judge its last two cycles first after two of the slow periods that set its stop time, and
+# then every third of one. A pause costs about as much as four time points (16 ms at ff), so a run that
+# pauses every sixth of a period saves no CPU over one that pauses every third. The last two cycles must pass
+# at two pauses in a row, so a pair that passes once while the ring still moves does not end the run. Holding
+# the pass over one more whole period cost 259 against 207 CPU s at ff
+FIRST_PAUSE = 2.0
+PAUSES_PER_PERIOD = 3
+HOLD_PAUSES = 2
 
 
 def run_case(found, folder, params, name, nodes=""):
@@ -55,13 +65,14 @@ def run_case(found, folder, params, name, nodes=""):
     ring's differential output.
 
     A failed operating point is run again with a shunt on every node and then with gmin steps as well, and
-    a time step too small once at half the step."""
+    a time step too small at the smaller steps of RETRY_STEPS in turn."""
     here = ring.prepare(Path(folder) / name)
     includes = [found["header"], found["netlist"], *ring.PARENTS]
     (here / "corner.inc").write_text("".join(f'.include "{Path(path).resolve()}"\n' for path in includes))
     (here / "nodes.inc").write_text(nodes)
     params = dict(params, op_retry=int(found["temp"] < 0))
-    halved = False
+    first_step = params["tstep"]
+    retries = list(RETRY_STEPS)
     while True:
         (here / "preset.inc").write_text("".join(f".param {key}={value:.9g}\n" for key, value in params.items()))
         (here / "start.txt").unlink(missing_ok=True)
@@ -76,9 +87,8 @@ def run_case(found, folder, params, name, nodes=""):
             message = str(error).lower()
             if "op failed" in message and params["op_retry"] < 2:
                 params["op_retry"] += 1
-            elif "timestep too small" in message and "op failed" not in message and not halved:
-                params["tstep"] /= 2
-                halved = True
+            elif "timestep too small" in message and "op failed" not in message and retries:
+                params["tstep"] = first_step * retries.pop(0)
             else:
                 raise spice.SimulationError(f"{name}: {error}") from None
 
@@ -135,13 +145,20 @@ def case_run(found, folder, seed, band, vctrl, period, nodes):
     fault, or None for a steady clock."""
     params = {"band": band, "vctrl": vctrl, "mismatch": 1, "kick": 0, "kick_at": 1.0,
               "tstep": min(MAX_STEP, period / STEPS_PER_PERIOD),
-              "tstop": START + (ring_start.CYCLES + 1) * period}
+              "tstop": START + (ring_start.CYCLES + 1) * period,
+              "pause_first": FIRST_PAUSE * period, "pause_step": period / PAUSES_PER_PERIOD, "hold": HOLD_PAUSES,
+              "rail": ring_start.RAIL_FRACTION, "spread": ring_start.PERIOD_SPREAD,
+              "swing": ring_start.RING_SWING, "fade": ring_start.FADE}
     name = f"seed{seed:02d}_band{band:02d}_{vctrl * 1000:.0f}mv"
     here = ring.prepare(Path(folder) / name)
     header = here / "header.spice"
     header.write_text(pump.seeded_header(found, seed))
-    times, clock, diff = run_case(dict(found, header=header), folder, params, name, nodes)
-    return ring_start.fault(times, clock, diff, found["vdd"])
+    seeded = dict(found, header=header)
+
+    def run(early):
+        return run_case(seeded, folder, dict(params, early=int(early)), name if early else f"{name}_full", nodes)
+
+    return ring_start.start_fault(run, found["vdd"], params["tstop"])
 
 
 def main():

@@ -842,6 +842,22 @@ Duty bench over its CPU share
    2 ps at tt: 49.95 against 50.02% systematic, sigma 0.858 against 0.837) and, once a step has collapsed at a
    corner, starts the later runs at the half step, because at ff nearly every 6 ps run collapsed and ran twice.
    Five seeds as instances in one deck cost 1.4 times as much a ring as five decks, so a seed stays one deck.
+   That bench still took 258, 147 and 312 CPU s at tt, ss and ff, with operating points of 155 to 505 Newton
+   iterations under source stepping. Cold starts now take a nodeset on every node from the nominal DC point,
+   and carried runs keep ``.ic`` with nodesets on the nodes the sources hold, so every operating point
+   converges in 5 to 7 iterations. The settling is 0.8 ns, from the measured decay (a 0.45 to 0.6 ns time
+   constant), the step is 3 ps where CLKOUT's faster edge is under 20 ps and 6 ps elsewhere, and a collapse
+   halves the step of that run only. The bench then took 168, 108 and 211 CPU s, with each seed's duty within
+   0.05 points of the earlier run except three cases at tt that had run wholly at 6 ps (up to 0.13 points).
+   At ff about 44 CPU s go to the search for the band that holds 4.75 GHz.
+
+Step collapse at the single wire load
+   At 0.15 fF two duty cases at ff collapsed the step as the first CKDIV edge reached the first 2/3 cell, and
+   the log named the kit inverter that drives its modulus input. That node is only the first one in
+   ngspice's order to fail its test. With ideal sources on the modulus and program inputs in a scratch copy
+   the same run still collapsed at the same instant, and half the kick, slower kick edges, a ``vntol`` of 10
+   or 100 µV, an ``abstol`` of 1 nA and 1 fF more on the modulus input left the instant unchanged. Only the
+   run that collapses is now run again at the half step, and the bench gives a figure at ff at 0.15 fF.
 
 Band switch charge after a band change
    A band switch that opens keeps the charge of that instant, unequal between the two sides of a stage, and
@@ -884,7 +900,21 @@ Ring start bench over its CPU share
    Each of the 120 cases of a corner simulates the whole bias generator for 1.6 to 3.1 ns, and the ring core's
    VBP path grew from 63 to about 170 device lines in all, so the bench took 470 to 530 CPU seconds a corner on
    a loaded machine against 240. Four rings in one deck cost 5.7 times one ring, because the step follows every
-   ring's edges.
+   ring's edges. With fewer VBP device lines it still took 279, 259 and 326 CPU s at tt, ss and ff, 97% of
+   it in the transient and most of that after the criterion was already met, while the operating points took
+   under 1%. Each run now pauses after two of its slow periods and then every third of one, judges its last
+   two cycles as the bench does, and ends once they have passed at two pauses in a row. A run cut short that
+   the bench still finds faulty is run again to its stop time. The bench takes 175 to 207 CPU s a corner,
+   with all 120 outcomes at each corner as before.
+
+Step collapse on pausing at a clock edge
+   Pausing the ring start run on every CLKOUT crossing made the step collapse in about half the runs at ff
+   (432 CPU s for the corner), so the pauses come at set times.
+
+Ring start step above 5 ps
+   At a largest step of 10 or 15 ps the step collapsed in every ring start run tried, at the input of the kit
+   inverter that drives the band MSB, with ``vntol`` at 10 or 100 µV. The bench stays at 5 ps and runs a
+   collapsed case again at 4 ps, then 2.5 ps, which costs less than going straight to half the step.
 
 Balanced point from the closed ring
    At ff, -40 °C and 0.665 V the closed ring's operating point on the old ring was the latched common-mode state

@@ -15,23 +15,36 @@ Nabias_c abiasn abias VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0
 Nabias_n abiasn abiasn VSS VSS nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ sink diode
 Natail ATAIL abiasn VSS VSS nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ twice the reference, wide for headroom under the pair
 
-* amplifier, holds rep at vbp
-* the pair is three high and the mirror two high, for 30 dB of loop gain at 125 c
-Namp_rep_a AMIR REP amp_repmid VSS nmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ nmos pair, its gates sit near 0.3 v
+* first stage, holds rep at vbp
+* rep sits on the mirror's output side, so aout falls as rep rises and the second stage turns it back
+Namp_rep_a AOUT REP amp_repmid VSS nmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ nmos pair three high, wide for low flicker noise
 Namp_rep_b amp_repmid REP amp_replow VSS nmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as namp_rep_a
 Namp_rep_c amp_replow REP ATAIL VSS nmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as namp_rep_a
-Namp_ref_a VBN VBP amp_refmid VSS nmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ matches namp_rep_a
+Namp_ref_a AMIR VBP amp_refmid VSS nmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ matches namp_rep_a
 Namp_ref_b amp_refmid VBP amp_reflow VSS nmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ matches namp_rep_a
 Namp_ref_c amp_reflow VBP ATAIL VSS nmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ matches namp_rep_a
-Nmirror_in_a AMIR AMIR mirror_inmid VDD pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ mirror load
-Nmirror_in_b mirror_inmid AMIR VDD VDD pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ mirror load
-Nmirror_out_a VBN AMIR mirror_outmid VDD pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ matches nmirror_in_a
+Nmirror_in_a AMIR AMIR mirror_inmid VDD pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ mirror load, two high for gain
+Nmirror_in_b mirror_inmid AMIR VDD VDD pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as nmirror_in_a
+Nmirror_out_a AOUT AMIR mirror_outmid VDD pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ matches nmirror_in_a
 Nmirror_out_b mirror_outmid AMIR VDD VDD pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ matches nmirror_in_b
+
+* second stage onto vbn
+* vbn swings from 0.32 to 0.53 v over the box, free of the pair's common mode
+Ndrive_a VBN AOUT drive_mid VDD pmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ twice the mirror at twice its current, so aout sits at amir
+Ndrive_b drive_mid AOUT VDD VDD pmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as ndrive_a
+Nsink VBN abiasn VSS VSS nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ twice the reference, the gm of ndrive sets the second pole
+
+* compensation
+* the resistor must stay above 1/gm of ndrive when hot, or the zero moves into the right half plane, and
+* below about 3k when cold, where the gain above the zero holds the crossing past 5 ghz
+Cmiller AOUT miller_mid {200f*cscale} $ miller capacitor, 60 degrees at the hot and cold ends of the box
+Rmiller miller_mid VBN {2.7k*rscale} $ zero resistor, three times 1/gm of ndrive when cold
 
 * enable, low pulls vbn down and stops the ring
 Nen_p ENB EN VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ static inverter
 Nen_n ENB EN VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ static inverter
 Noff VBN ENB VSS VSS nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ holds vbn low
+Naout_off AOUT EN VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ holds ndrive off while the bias is gone
 
 * wire load
 Cw_rtail RTAIL 0 {cwire}
@@ -45,6 +58,9 @@ Cw_amp_replow amp_replow 0 {cwire}
 Cw_amp_refmid amp_refmid 0 {cwire}
 Cw_amp_reflow amp_reflow 0 {cwire}
 Cw_amir AMIR 0 {cwire}
+Cw_aout AOUT 0 {cwire}
+Cw_drive_mid drive_mid 0 {cwire}
+Cw_miller_mid miller_mid 0 {cwire}
 Cw_mirror_inmid mirror_inmid 0 {cwire}
 Cw_mirror_outmid mirror_outmid 0 {cwire}
 Cw_enb ENB 0 {cwire}

@@ -13,7 +13,7 @@ Rabias abias abiasr {10k*rscale} $ amplifier current
 Nabias_en abiasr EN VSS VSS nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ no bias current while disabled
 Nabias_c abiasn abias VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ copies the diode current
 Nabias_n abiasn abiasn VSS VSS nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ sink diode
-Natail ATAIL abiasn VSS VSS nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ twice the reference, wide for headroom under the pair
+Natail ATAIL abiasn VSS VSS nmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ two and a half times the reference, the pair's gm keeps the noise on vbn down
 
 * start-up boost
 * vbn can move no faster than the tail current charges the miller capacitor, which took 1.1 ns to settle
@@ -37,15 +37,15 @@ Nmirror_out_b mirror_outmid AMIR VDD VDD pmos_slvt l=20n nfin=16 delvtrand={mism
 
 * second stage onto vbn
 * vbn swings from 0.32 to 0.53 v over the box, free of the pair's common mode
-Ndrive_a VBN AOUT drive_mid VDD pmos_slvt l=20n nfin=64 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ four times the mirror at four times its current, so aout sits at amir
+Ndrive_a VBN AOUT drive_mid VDD pmos_slvt l=20n nfin=64 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ four times the mirror at about four times its current, so aout sits near amir
 Ndrive_b drive_mid AOUT drive_top VDD pmos_slvt l=20n nfin=64 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ as ndrive_a
 Nsink VBN abiasn VSS VSS nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ four times the reference, the gm of ndrive sets the second pole
 
 * compensation
 * rmiller must stay above 1/gm of ndrive at 125 c, or the zero moves into the right half plane. a larger
 * value lifts the gain above the zero at -40 c and 0.735 v, where the phase margin then falls below 60 degrees
-Cmiller AOUT miller_mid {100f*cscale} $ 60 degrees or more over the box with the second pole at vbn
-Rmiller miller_mid VBN {1.7k*rscale} $ zero resistor
+Cmiller AOUT miller_mid {120f*cscale} $ 60 degrees or more over the box with the second pole at vbn
+Rmiller miller_mid VBN {1.5k*rscale} $ zero resistor
 
 * enable, low pulls vbn down and stops the ring
 * aout is held low and ndrive cut from vdd, so the miller capacitor starts near its working charge

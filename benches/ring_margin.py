@@ -10,6 +10,7 @@ from sim import ring_margin as margin  # noqa: E402
 
 BIAS_DECK = spice.ROOT / "benches" / "ring_margin_bias.sp"
 RING_DECK = spice.ROOT / "benches" / "ring_margin.sp"
+REPLICA_DECK = spice.ROOT / "benches" / "ring_margin_replica.sp"
 SEED_FIRST = 1
 SEED_COUNT = 30
 
@@ -95,6 +96,22 @@ def ring_cases(found, folder, vbps, vctrls):
     return cases
 
 
+def replica_cases(found, folder, vbps, vctrls):
+    """Phase margin and unity-gain frequency of the replica loop at every VBP and VCTRL."""
+    replica = margin.open_replica(Path(found["netlist"]).read_text())
+    params = {"vbp_low": vbps[0], "vbp_high": vbps[1], "vctrl_low": vctrls[0], "vctrl_high": vctrls[1]}
+    text = margin.run(REPLICA_DECK, folder / "replica", found, params, files={"replica_open.inc": replica})
+    if margin.echoed(text, "sweep", 1) != [[POINTS]]:
+        raise spice.SimulationError("the replica sweep did not finish")
+    names = [f"replica{point}" for point in range(POINTS)]
+    (frequency, vectors), = margin.read_sweeps(folder / "replica" / "replica_ac.txt", names, 1)
+    cases = []
+    for point, (vbp, vctrl) in enumerate((vbp, vctrl) for vbp in vbps for vctrl in vctrls):
+        degrees, unity = margin.phase_margin(frequency, vectors[f"replica{point}"])
+        cases.append({"vbp": vbp, "vctrl": vctrl, "replica_pm": degrees, "unity_ghz": unity * 1e-9})
+    return cases
+
+
 def describe(case):
     return f"band {case['band']}, VCTRL {case['vctrl']:.3f} V, VBP {case['vbp']:.4f} V"
 
@@ -113,6 +130,8 @@ def main():
     vctrls = (VCTRL_FLOOR, round(vdd - ring.WINDOW_HEADROOM, 6))
     cases = ring_cases(found, folder, (round(low, 6), round(high, 6)), vctrls)
 
+    stability = margin.worst(replica_cases(found, folder, (round(low, 6), round(high, 6)), vctrls), "replica_pm")
+
     loop = margin.worst(cases, "loop_gain")
     common = margin.worst(cases, "cm_gain", largest=True)
     replica = margin.worst(cases, "replica_db")
@@ -121,10 +140,13 @@ def main():
     print(f"# highest common-mode loop gain at {describe(common)}, {common['cm_ghz']:.3g} GHz")
     print(f"# lowest replica loop gain at VCTRL {replica['vctrl']:.3f} V, VBP {replica['vbp']:.4f} V, VBN {replica['vbn']:.4f} V")
     print(f"# largest replica miss at VCTRL {miss['vctrl']:.3f} V, VBP {miss['vbp']:.4f} V")
+    print(f"# lowest replica phase margin at VCTRL {stability['vctrl']:.3f} V, VBP {stability['vbp']:.4f} V, "
+          f"unity gain at {stability['unity_ghz']:.3g} GHz")
     print(f"loop_gain_min = {loop['loop_gain']:.3f}")
     print(f"cm_gain_max = {common['cm_gain']:.3f}")
     print(f"replica_gain_min_db = {replica['replica_db']:.2f}")
     print(f"replica_miss_max_mv = {miss['miss_mv']:.2f}")
+    print(f"replica_pm_min_deg = {stability['replica_pm']:.1f}")
     print(f"vbp_v = {nominal:.4f}")
     print(f"vdd_minus_vbp_v = {vdd - nominal:.4f}")
     print(f"vbp_min_v = {low:.4f}")

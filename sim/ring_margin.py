@@ -39,7 +39,7 @@ def number(value):
     return f"{value:.9g}" if isinstance(value, float) else str(value)
 
 
-OUTPUTS = ("results.txt", "ring_ac.txt", "nodes.ic")
+OUTPUTS = ("results.txt", "ring_ac.txt", "replica_ac.txt", "nodes.ic")
 
 
 def run(deck, folder, found, params, nodeset="", files=None):
@@ -218,6 +218,29 @@ def stage_point(frequency, loop, stages=STAGES, lag=STAGE_LAG):
     picked = slice(first, first + min(3, len(logs)))
     fit = numpy.polyfit(logs[picked], numpy.log(numpy.abs(loop[picked])), min(2, len(logs) - 1))
     return math.exp(point), math.exp(numpy.polyval(fit, point))
+
+
+def phase_margin(frequency, loop):
+    """Phase margin in degrees and unity-gain frequency of a loop gain that is positive at low frequency.
+
+    The phase is unwrapped from the lowest frequency, where it must lie within START_PHASE_LIMIT of zero and
+    the magnitude above one, and the first fall through unity is interpolated in log frequency and log
+    magnitude. A loop that never falls to unity in the sweep raises."""
+    frequency, loop = _sweep(frequency, loop)
+    phase = numpy.degrees(numpy.unwrap(numpy.angle(loop)))
+    if abs(phase[0]) > START_PHASE_LIMIT:
+        raise measure.MeasureError(f"phase {phase[0]:.1f} degrees at the lowest frequency: the loop has the wrong sign")
+    magnitude = numpy.log(numpy.abs(loop))
+    if magnitude[0] <= 0:
+        raise measure.MeasureError("the loop gain is below one at the lowest frequency")
+    below = numpy.nonzero(magnitude <= 0)[0]
+    if below.size == 0:
+        raise measure.MeasureError("the loop gain does not fall to one in the sweep")
+    index = int(below[0])
+    share = magnitude[index - 1] / (magnitude[index - 1] - magnitude[index])
+    logs = numpy.log(frequency)
+    unity = math.exp(logs[index - 1] + share * (logs[index] - logs[index - 1]))
+    return 180.0 + phase[index - 1] + share * (phase[index] - phase[index - 1]), unity
 
 
 def peak(frequency, loop):

@@ -56,6 +56,55 @@ def test_a_garbled_sweep_raises():
         margin.stage_point(FREQUENCY[:5], single_pole(2.0, 3e9, 4))
 
 
+REPLICA_SWEEP = numpy.logspace(2, 11, 181)
+
+
+def two_pole(gain, first, second, frequency=REPLICA_SWEEP):
+    return gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+
+def two_pole_margin(gain, first, second):
+    """Unity-gain frequency and phase margin of two_pole, from the quadratic in the squared frequency."""
+    a, b, c = 1 / (first * second) ** 2, 1 / first ** 2 + 1 / second ** 2, 1 - gain ** 2
+    unity = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return unity, 180 - math.degrees(math.atan(unity / first) + math.atan(unity / second))
+
+
+@pytest.mark.parametrize("gain, first, second", [(1000.0, 1e3, 1e6), (300.0, 2e4, 1e7), (5000.0, 1e3, 2e6)])
+def test_replica_phase_margin_of_two_poles(gain, first, second):
+    unity, wanted = two_pole_margin(gain, first, second)
+    degrees, found = margin.phase_margin(REPLICA_SWEEP, two_pole(gain, first, second))
+    assert found == pytest.approx(unity, rel=0.02)
+    assert degrees == pytest.approx(wanted, abs=1.0)
+
+
+def test_replica_phase_margin_falls_as_the_second_pole_nears():
+    wide, _ = margin.phase_margin(REPLICA_SWEEP, two_pole(1000.0, 1e3, 4e6))
+    near, _ = margin.phase_margin(REPLICA_SWEEP, two_pole(1000.0, 1e3, 5e5))
+    assert wide > 70 > 40 > near
+
+
+def test_replica_loop_of_the_wrong_sign_raises():
+    with pytest.raises(measure.MeasureError, match="wrong sign"):
+        margin.phase_margin(REPLICA_SWEEP, -two_pole(1000.0, 1e3, 1e6))
+
+
+def test_replica_loop_that_stays_above_or_below_one_raises():
+    with pytest.raises(measure.MeasureError, match="does not fall"):
+        margin.phase_margin(REPLICA_SWEEP[:60], two_pole(1000.0, 1e3, 1e6, REPLICA_SWEEP[:60]))
+    with pytest.raises(measure.MeasureError, match="below one"):
+        margin.phase_margin(REPLICA_SWEEP, two_pole(0.5, 1e3, 1e6))
+
+
+def test_garbled_replica_sweep_raises():
+    loop = two_pole(1000.0, 1e3, 1e6)
+    loop[50] = numpy.inf
+    with pytest.raises(measure.MeasureError):
+        margin.phase_margin(REPLICA_SWEEP, loop)
+    with pytest.raises(measure.MeasureError):
+        margin.phase_margin(REPLICA_SWEEP[::-1], two_pole(1000.0, 1e3, 1e6))
+
+
 def test_common_mode_peak_is_the_largest_magnitude():
     flat = 0.3 / (1 + 1j * FREQUENCY / 2e9)
     assert margin.peak(FREQUENCY, flat) == (pytest.approx(0.3, rel=1e-4), FREQUENCY[0])

@@ -125,8 +125,47 @@ VBP copy from the reference's own diode
    Making the reference's PMOS diode the load copy (eight 1-fin lines, 21 device lines for the VBP path in all)
    gave a VBP sigma of 4.3 to 5.1 mV and VDD - VBP of 0.325 to 0.432 V in the bias operating points, but the
    ring bench's operating point failed at ff and -40 °C with VBP's copy node at no value, and the larger gate
-   drive when hot made band 15 15% faster at ff, 125 °C and 0.735 V, so N = 10 lost its band. It was not kept,
-   and the replica's headroom at a high VBP stands unmet in ``signoff/pending``.
+   drive when hot made band 15 15% faster at ff, 125 °C and 0.735 V, so N = 10 lost its band. It was not kept.
+
+Replica pair out of headroom when hot
+   With the three-high NMOS pair driving VBN directly, the replica's loop gain fell to 24.2 dB at tt and
+   14.49 dB at ff at 125 °C, 0.735 V and resistors at 1.15, with misses of 7.05 and 22.23 mV, because a weak
+   load then needs a low VBN while VBP, the pair's input, sits near 0.45 V, and the pair whose drain was VBN
+   left saturation. A PMOS pair fails the other way, cold with VBP near 0.23 V and VBN high. The amplifier now
+   has two stages: the pair into a PMOS mirror, whose output drives a PMOS common-source stage onto VBN with an
+   NMOS sink, so the pair's drains sit one gate drive below VDD whatever VBN needs. The ring margin bench then
+   reads 47 to 67 dB and at most 1.38 mV over every corner and box point.
+
+Miller amplifier slow to start
+   With a 200 fF Miller capacitor charged by a 40 µA tail and the first stage's output held at VDD while
+   disabled, VBN fell below 0 V when EN rose and then crept for several nanoseconds, and the ring start bench
+   stopped four seeds at tt. The first stage's output is now held low and the second stage cut from VDD while
+   disabled, the capacitor is 120 fF with a second stage at four times the reference, and a 20 fF capacitor
+   from EN into a 25 kΩ resistor adds tail current for under a nanosecond after EN rises. Without that boost
+   one seed at ss still had a 7% period spread.
+
+Zero resistor caught between hot and cold
+   With a 40 µA second stage and 100 fF, a 4 kΩ zero resistor gave 29° of phase margin at ff, -40 °C, 0.735 V
+   and resistors at 1.15, where the gain above the zero stayed over one to 9 GHz, and 2.5 kΩ gave 47.5° at
+   ss, 125 °C, 0.665 V and passives at 0.85, where it nears 1/gm of the second stage. At four times the
+   reference the second stage's 1/gm falls, and 1.5 kΩ holds 62° or more over the box.
+
+Single-stage amplifier with both pair currents mirrored
+   A symmetrical single stage, each pair current mirrored onto VBN, kept 73 to 95° of phase margin but gave
+   24 to 27 dB at ss, 125 °C, 0.665 V and resistors at 0.85, where the output PMOS stack has 0.17 V below VDD.
+   It was not kept.
+
+Mirror degeneration for noise
+   3 kΩ in the mirror's sources cut VBN's noise by 5% but put the mirror's diode 60 mV below its output, and
+   the miss reached 5.83 mV at ff, 125 °C, 0.735 V and resistors at 1.15. An LVT second stage to rebalance it
+   raised the ring's common-mode gain to 0.707 at ff and -40 °C, and a 24-fin second stage cut the phase
+   margin to 41°. The tail at 2.5 times the reference lowers the noise instead.
+
+Replica phase margin read without the load
+   The ring margin bench breaks the replica loop at VBN and leaves the tails' gates on the sense side, so the
+   amplifier side of the break carried no load and a phase margin read there was wrong, though the gain at
+   100 Hz is not. A second deck of the bench puts a copy of the tail gates, five self-balanced delay cells, on
+   the amplifier side and reads the phase margin at unity gain.
 
 Detector
 --------

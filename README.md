@@ -209,7 +209,7 @@ sets `mismatch=1`.
 | `errant_calswitch` | VCTRL VZ VMID VCALLO VCALHI VSEL1 VSEL0 FORCE VDD VSS | 22 | 192-fin tap mux and RVT force switches on VCTRL and VZ, at most 341 Ω from the ladder at mid-rail |
 | `errant_bias` | EN FORCE IREF VBP VMID VCALLO VCALHI VDD VSS | 140 | IREF = 0.3 VDD / R from twin eight-high PMOS stacks under one gate drive, one into R and one to the pump; VBP from a diode copy of the ring's fixed load on a Vgs/R current, every device of that path split into parallel lines so their offsets average, filtered by 100 kΩ and 20 pF to VDD with a bypass while EN is low (EN must be low through reset); a 600 Ω ladder on only while FORCE is high |
 | `errant_delay_cell` | INP INN OUTP OUTN VBN VBP VCTRL BAND3..0 VDD VSS | 17 | 192-fin SLVT pair on a 160-fin RVT tail held in saturation, a VBP load pair beside a 16-fin VCTRL pair, a 50 fF fixed capacitor and 13 fF binary band capacitors behind wide switches |
-| `errant_replica_bias` | VCTRL EN VBN VBP VDD VSS | 23 | half-size replica and an amplifier (NMOS pair three high, PMOS mirror two high, a tail current from a resistor of its own) setting VBN, pole above 2 GHz |
+| `errant_replica_bias` | VCTRL EN VBN VBP VDD VSS | 29 | half-size replica and a two-stage amplifier setting VBN (NMOS pair three high into a PMOS mirror, a PMOS common-source stage onto VBN, Miller capacitor with a zero resistor, a tail current from a resistor of its own and a tail boost from the EN edge) |
 | `errant_vco` | VCTRL BAND3..0 EN VBP OUTP OUTN VDD VSS | parent | four delay cells and the replica |
 | `errant_buffer` | INP INN OUT VDD VSS | 14 | AC-coupled self-biased inverters merged by a weak cross pair |
 | `errant_div23`, `errant_divext` | CKIN MODIN P CKOUT MODOUT VDD VSS; MODIN EXTEND MODOUT VDD VSS | 30, 6 | TSPC 2/3 cell, all RVT, and the range-extension gate |

@@ -5,6 +5,8 @@ module errant_band_search (
     input  logic       run,
     input  logic       window_done,
     input  logic [9:0] window_count,
+    input  logic       slower,
+    input  logic       faster,
 
     output logic       measure,
     output logic [3:0] band,
@@ -51,6 +53,12 @@ module errant_band_search (
             if (!run) begin
                 step     <= IDLE;
                 finished <= 1'b0;
+
+                // the gain trim moves to a neighbouring band once
+                if (slower)
+                    band <= band + 4'd1;
+                else if (faster)
+                    band <= band - 4'd1;
             end else
                 case (step)
                     IDLE: begin

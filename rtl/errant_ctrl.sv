@@ -54,6 +54,11 @@ module errant_ctrl (
     logic        trim_measure;
     logic        trim_finished;
     logic        trim_pass;
+    logic        trim_retry;
+    logic        trim_slower;
+    logic        trim_faster;
+    logic        may_slow;
+    logic        may_fast;
     logic [1:0]  trim_vsel;
     logic [5:0]  trim_icode;
     logic [9:0]  count_lo;
@@ -81,6 +86,10 @@ module errant_ctrl (
     assign band  = band_override  ? band_set  : search_band;
     assign icode = icode_override ? icode_set : trim_icode;
     assign vsel  = trim_vsel;
+
+    // an overridden band is the one to use, so the trim never steps it
+    assign may_slow = !band_override && search_band != 4'd15;
+    assign may_fast = !band_override && search_band != 4'd0;
 
     errant_apb apb (
         .ref_clk         (ref_clk),
@@ -144,6 +153,8 @@ module errant_ctrl (
         .run             (run_search),
         .window_done     (window_done),
         .window_count    (window_count),
+        .slower          (trim_slower),
+        .faster          (trim_faster),
         .measure         (search_measure),
         .band            (search_band),
         .finished        (search_finished)
@@ -157,7 +168,12 @@ module errant_ctrl (
         .trim_k          (trim_k),
         .window_done     (window_done),
         .window_count    (window_count),
+        .may_slow        (may_slow),
+        .may_fast        (may_fast),
         .measure         (trim_measure),
+        .retry           (trim_retry),
+        .slower          (trim_slower),
+        .faster          (trim_faster),
         .vsel            (trim_vsel),
         .count_lo        (count_lo),
         .count_hi        (count_hi),
@@ -173,7 +189,7 @@ module errant_ctrl (
         .fb_rst_n        (fb_rst_n),
         .windows_on      (windows_on),
         .measure         (search_measure | trim_measure),
-        .long_window     (run_trim),
+        .long_window     (run_trim && !trim_retry),
         .watch           (watch),
         .clear_ref_lost  (clear_ref_lost),
         .window_done     (window_done),

@@ -7,8 +7,13 @@ module errant_gain_trim (
     input  logic [11:0] trim_k,
     input  logic        window_done,
     input  logic [9:0]  window_count,
+    input  logic        may_slow,
+    input  logic        may_fast,
 
     output logic        measure,
+    output logic        retry,
+    output logic        slower,
+    output logic        faster,
     output logic [1:0]  vsel,
     output logic [9:0]  count_lo,
     output logic [9:0]  count_hi,
@@ -23,6 +28,7 @@ module errant_gain_trim (
 
     // 96 ns after each forcing step, 2.5% of the step with the 26 ns forcing path
     localparam logic [5:0] SETTLE_CYCLES = 6'd24;
+    localparam logic [5:0] BAND_CYCLES   = 6'd3;
 
     localparam logic [3:0] IDLE      = 4'd0;
     localparam logic [3:0] SETTLE_LO = 4'd1;
@@ -42,7 +48,12 @@ module errant_gain_trim (
     logic signed [15:0] difference;
     logic signed [15:0] below;
     logic signed [15:0] above;
+    logic               counted;
+    logic               near_slow;
+    logic               near_fast;
     logic               in_range;
+    logic               step_band;
+    logic [9:0]         scaled;
 
     logic [16:0] numerator;
     logic [12:0] denominator;
@@ -56,8 +67,16 @@ module errant_gain_trim (
     assign difference = 16'(signed'({1'b0, count_lo})) - 16'(signed'({1'b0, count_hi}));
     assign below      = 16'(signed'({1'b0, target}))   - 16'(signed'({1'b0, count_hi}));
     assign above      = 16'(signed'({1'b0, count_lo})) - 16'(signed'({1'b0, target}));
-    assign in_range   = count_lo != 10'd0 && count_hi != 10'd0 && difference > 16'sd0 &&
-                        10 * below >= difference && 10 * above >= difference;
+    assign counted    = count_lo != 10'd0 && count_hi != 10'd0 && difference > 16'sd0;
+    assign near_slow  = 10 * below < difference;
+    assign near_fast  = 10 * above < difference;
+    assign in_range   = counted && !near_slow && !near_fast;
+
+    // one more trim in the neighbouring band towards 16N, never past band 0 or 15
+    assign step_band  = !retry && counted && (near_slow && may_slow || near_fast && may_fast);
+
+    // the second trim counts over half the window, so its counts are doubled
+    assign scaled = !retry ? window_count : window_count[9] ? 10'h3ff : {window_count[8:0], 1'b0};
 
     // K N / (count_lo - count_hi) with K in sixteenths and one fractional bit kept before rounding
     assign numerator   = 17'(trim_k) * 17'(divide);
@@ -71,6 +90,9 @@ module errant_gain_trim (
             timer     <= 6'd0;
             iteration <= 5'd0;
             measure   <= 1'b0;
+            retry     <= 1'b0;
+            slower    <= 1'b0;
+            faster    <= 1'b0;
             vsel      <= VSEL_MID;
             count_lo  <= 10'd0;
             count_hi  <= 10'd0;
@@ -81,9 +103,12 @@ module errant_gain_trim (
             finished  <= 1'b0;
         end else begin
             measure <= 1'b0;
+            slower  <= 1'b0;
+            faster  <= 1'b0;
             if (!run) begin
                 step     <= IDLE;
                 vsel     <= VSEL_MID;
+                retry    <= 1'b0;
                 finished <= 1'b0;
             end else
                 case (step)
@@ -101,10 +126,14 @@ module errant_gain_trim (
                             timer <= timer - 6'd1;
                     COUNT_LO:
                         if (window_done) begin
-                            count_lo <= window_count;
-                            vsel     <= VSEL_HI;
-                            timer    <= SETTLE_CYCLES - 6'd1;
-                            step     <= SETTLE_HI;
+                            count_lo <= scaled;
+                            if (retry)
+                                step <= CHECK;
+                            else begin
+                                vsel  <= VSEL_HI;
+                                timer <= SETTLE_CYCLES - 6'd1;
+                                step  <= SETTLE_HI;
+                            end
                         end
                     SETTLE_HI:
                         if (timer == 6'd0) begin
@@ -114,17 +143,30 @@ module errant_gain_trim (
                             timer <= timer - 6'd1;
                     COUNT_HI:
                         if (window_done) begin
-                            count_hi <= window_count;
-                            step     <= CHECK;
+                            count_hi <= scaled;
+                            if (retry) begin
+                                vsel  <= VSEL_LO;
+                                timer <= SETTLE_CYCLES - 6'd1;
+                                step  <= SETTLE_LO;
+                            end else
+                                step <= CHECK;
                         end
-                    CHECK: begin
-                        vsel      <= VSEL_MID;
-                        pass      <= in_range;
-                        quotient  <= numerator;
-                        remainder <= 13'd0;
-                        iteration <= 5'd16;
-                        step      <= DIVIDE;
-                    end
+                    CHECK:
+                        if (step_band) begin
+                            // VCTRL is still at VCALHI, so the second trim counts there first
+                            retry  <= 1'b1;
+                            slower <= near_slow;
+                            faster <= !near_slow;
+                            timer  <= BAND_CYCLES - 6'd1;
+                            step   <= SETTLE_HI;
+                        end else begin
+                            vsel      <= VSEL_MID;
+                            pass      <= in_range;
+                            quotient  <= numerator;
+                            remainder <= 13'd0;
+                            iteration <= 5'd16;
+                            step      <= DIVIDE;
+                        end
                     DIVIDE: begin
                         // restoring division, one quotient bit a cycle
                         if (shifted >= {1'b0, denominator}) begin

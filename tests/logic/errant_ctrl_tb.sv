@@ -103,6 +103,12 @@ module errant_ctrl_tb;
     integer search_divide;
     integer previous_state;
     integer state_at_write;
+    integer trim_first;
+    integer trim_band;
+    integer trim_steps;
+
+    // band the trim is expected to have moved to, against the one the search chose
+    integer expected_step = 0;
 
     always @(posedge lock) lock_rose = $realtime;
     always @(negedge lock) lock_fell = $realtime;
@@ -117,6 +123,14 @@ module errant_ctrl_tb;
             tried_band[trials]  = band;
             tried_count[trials] = dut.lock_detect.window_count;
             trials = trials + 1;
+        end
+        if (dut.state == TRIM && previous_state != TRIM && trim_first < 0) begin
+            trim_first = band;
+            trim_band  = band;
+        end
+        if (dut.state == TRIM && band != trim_band) begin
+            trim_steps = trim_steps + 1;
+            trim_band  = band;
         end
         previous_state = dut.state;
     end
@@ -192,6 +206,8 @@ module errant_ctrl_tb;
         trials        = 0;
         search_starts = 0;
         search_divide = -1;
+        trim_first    = -1;
+        trim_steps    = 0;
     endtask
 
     task automatic power_up(input real scale);
@@ -251,6 +267,21 @@ module errant_ctrl_tb;
         return model.ring_at(b, v) * 64.0;
     endfunction
 
+    // where 16N sits in a band's trim span, 0 at VCALHI and 1 at VCALLO
+    function automatic real span_position(input int b, input int divide);
+        return (16.0 * divide - trim_count(b, vcalhi())) / (trim_count(b, vcallo()) - trim_count(b, vcalhi()));
+    endfunction
+
+    function automatic int nearest_band(input int divide);
+        int b;
+        int found;
+        found = 0;
+        for (b = 1; b < 16; b++)
+            if (magnitude(band_count(b, divide) - 64.0) < magnitude(band_count(found, divide) - 64.0))
+                found = b;
+        return found;
+    endfunction
+
     function automatic int trim_code(input int lo, input int hi, input int divide, input int k);
         int quotient;
         int rounded;
@@ -281,7 +312,9 @@ module errant_ctrl_tb;
         real tolerance;
         real nearest;
         real lock_time;
+        real slack;
         bit  was_tried;
+        int  searched;
         int  i;
 
         check(lock === 1'b1, "no lock");
@@ -309,19 +342,22 @@ module errant_ctrl_tb;
         check(model.ring_at(band, vcalhi()) < target && target < model.ring_at(band, vcallo()),
               $sformatf("band %0d does not hold %0.2f GHz", band, target));
 
-        // it was counted, and no counted band came nearer 64
+        // the search's band was counted, and no counted band came nearer 64
+        searched = band - expected_step;
+        check(trim_first == searched && trim_steps == (expected_step != 0),
+              $sformatf("trim started in band %0d and stepped %0d times", trim_first, trim_steps));
         was_tried = 1'b0;
         nearest   = 1.0e9;
         for (i = 0; i < trials; i++) begin
-            if (tried_band[i] == band)
+            if (tried_band[i] == searched)
                 was_tried = 1'b1;
             if (magnitude(band_count(tried_band[i], divide) - 64.0) < nearest)
                 nearest = magnitude(band_count(tried_band[i], divide) - 64.0);
         end
-        check(was_tried, $sformatf("band %0d never counted", band));
-        check(magnitude(band_count(band, divide) - 64.0) <= nearest + 1.0,
-              $sformatf("band %0d is %0.2f counts from 64, a counted band %0.2f", band,
-                        magnitude(band_count(band, divide) - 64.0), nearest));
+        check(was_tried, $sformatf("band %0d never counted", searched));
+        check(magnitude(band_count(searched, divide) - 64.0) <= nearest + 1.0,
+              $sformatf("band %0d is %0.2f counts from 64, a counted band %0.2f", searched,
+                        magnitude(band_count(searched, divide) - 64.0), nearest));
 
         // trim counts and the code
         read_register(COUNT_LO, lo);
@@ -331,12 +367,14 @@ module errant_ctrl_tb;
         if (lo > hi)
             $display("  16N sits at %0.2f of the span from COUNT_HI %0d to COUNT_LO %0d (at least 0.10 and at most 0.90)",
                      (16.0 * divide - hi) / (lo - hi), hi, lo);
-        check(magnitude(lo - ideal_lo) <= 1.5, $sformatf("COUNT_LO %0d against %0.2f", lo, ideal_lo));
-        check(magnitude(hi - ideal_hi) <= 1.5, $sformatf("COUNT_HI %0d against %0.2f", hi, ideal_hi));
+        // the second trim counts over half the window, so each count may be two off
+        slack = expected_step != 0 ? 4.0 : 2.0;
+        check(magnitude(lo - ideal_lo) <= 0.75 * slack, $sformatf("COUNT_LO %0d against %0.2f", lo, ideal_lo));
+        check(magnitude(hi - ideal_hi) <= 0.75 * slack, $sformatf("COUNT_HI %0d against %0.2f", hi, ideal_hi));
         check(icode == trim_code(lo, hi, divide, int'(k * 16.0)),
               $sformatf("icode %0d, counts give %0d", icode, trim_code(lo, hi, divide, int'(k * 16.0))));
         exact     = k * divide / (ideal_lo - ideal_hi);
-        tolerance = 0.75 + 2.0 * exact / (ideal_lo - ideal_hi - 2.0);
+        tolerance = 0.75 + slack * exact / (ideal_lo - ideal_hi - slack);
         check(magnitude(icode - clamp_code(exact)) <= tolerance,
               $sformatf("icode %0d, loop equation %0.2f", icode, exact));
         check(icode >= 8 && icode <= 63, "icode outside 8..63");
@@ -575,6 +613,79 @@ module errant_ctrl_tb;
         check_locked(14, K_RESET);
     endtask
 
+    // band 9 reads nearest 64 at N = 14, but 16N sits 4% of its trim span from one end, and the
+    // neighbouring band towards 16N holds it at about 70%
+    task automatic tie_case(input bit slow_end);
+        int next;
+        begin_case($sformatf("tie at N = 14, band 9 near its %s end", slow_end ? "slow" : "fast"));
+        if (slow_end)
+            model.load_bent(0.7, 3.92142, 1.09107, 3.0, 1.0);
+        else
+            model.load_bent(0.7, 3.70592, 1.08808, 1.0, 3.0);
+        next = slow_end ? 10 : 8;
+        $display("  band 9 at %0.3f of its span, band %0d at %0.3f", span_position(9, 14), next,
+                 span_position(next, 14));
+        check(nearest_band(14) == 9 && (slow_end ? span_position(9, 14) < 0.1 : span_position(9, 14) > 0.9) &&
+              span_position(next, 14) > 0.2 && span_position(next, 14) < 0.8, "the table is not such a tie");
+        power_up(1.0);
+        apb_write(DIVIDE, 14);
+        clear_watch();
+        started = $realtime;
+        wait_outcome(8.0 * US);
+        check(band == next, $sformatf("band %0d in use, band %0d holds N", band, next));
+        expected_step = next - 9;
+        check_locked(14, K_RESET);
+        expected_step = 0;
+    endtask
+
+    // the failure state with the band the trim ended in
+    task automatic check_failed_in(input int expected_band, input int expected_steps, input string why);
+        logic [31:0] status;
+        check(band == expected_band && trim_steps == expected_steps,
+              $sformatf("band %0d after %0d steps in the trim, not band %0d after %0d", band, trim_steps,
+                        expected_band, expected_steps));
+        read_register(STATUS, status);
+        check(status[7:4] == expected_band, $sformatf("STATUS band %0d", status[7:4]));
+        check_failed(why);
+    endtask
+
+    // band 9 fails at its slow end, and band 10 at its fast end
+    task automatic second_miss_case();
+        begin_case("tie at N = 14, band 9 near its slow end and band 10 near its fast end");
+        model.load_bent(0.7, 4.06965, 1.13232, 3.0, 1.0);
+        $display("  band 9 at %0.3f of its span, band 10 at %0.3f", span_position(9, 14), span_position(10, 14));
+        check(nearest_band(14) == 9 && span_position(9, 14) < 0.1 && span_position(10, 14) > 0.9,
+              "the table does not miss in both bands");
+        power_up(1.0);
+        apb_write(DIVIDE, 14);
+        clear_watch();
+        wait_outcome(8.0 * US);
+        check(trim_first == 9, $sformatf("trim started in band %0d", trim_first));
+        check_failed_in(10, 1, "second trim missed");
+    endtask
+
+    // 16N sits 5% of the span from the fast end of band 0, or from the slow end of band 15
+    task automatic end_band_case(input bit slowest);
+        int last;
+        last = slowest ? 15 : 0;
+        begin_case($sformatf("band %0d too %s, N = %0d", last, slowest ? "fast" : "slow", slowest ? 10 : 19));
+        if (slowest)
+            model.load_linear(0.7, 4.8029, 1.08, 3.0);
+        else
+            model.load_linear(0.7, 2.4029, 1.08, 3.0);
+        $display("  band %0d at %0.3f of its span", last, span_position(last, slowest ? 10 : 19));
+        check(nearest_band(slowest ? 10 : 19) == last &&
+              (slowest ? span_position(last, 10) > 0.0 && span_position(last, 10) < 0.1
+                       : span_position(last, 19) > 0.9 && span_position(last, 19) < 1.0),
+              "the table does not end near the last band's end");
+        power_up(1.0);
+        if (slowest)
+            apb_write(DIVIDE, 10);
+        clear_watch();
+        wait_outcome(8.0 * US);
+        check_failed_in(last, 0, "no band beyond the last");
+    endtask
+
     // straight-line ring of a given gain: the code must follow the loop equation
     task automatic gain_case(input real kvco, input int divide);
         real exact;
@@ -764,6 +875,12 @@ module errant_ctrl_tb;
 
         if (pick()) near_band_case(-1);
         if (pick()) near_band_case(1);
+
+        if (pick()) tie_case(1'b1);
+        if (pick()) tie_case(1'b0);
+        if (pick()) second_miss_case();
+        if (pick()) end_band_case(1'b0);
+        if (pick()) end_band_case(1'b1);
 
         if (pick()) gain_case(1.5, 10);
         if (pick()) gain_case(1.5, 19);

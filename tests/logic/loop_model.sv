@@ -76,6 +76,12 @@ module loop_model (
 
     // bands a fixed ratio apart, straight lines of one slope, centred on band 8 at VMID
     task automatic load_linear(input real vdd, input real band8_ghz, input real step, input real kvco_ghz_per_v);
+        load_bent(vdd, band8_ghz, step, kvco_ghz_per_v, kvco_ghz_per_v);
+    endtask
+
+    // the same with one slope below VMID and another above it
+    task automatic load_bent(input real vdd, input real band8_ghz, input real step, input real fast_slope,
+                             input real slow_slope);
         integer b;
         ring_vdd      = vdd;
         ring_points   = 3;
@@ -83,9 +89,9 @@ module loop_model (
         ring_vctrl[1] = VMID_RATIO * vdd;
         ring_vctrl[2] = vdd - 0.25;
         for (b = 0; b < 16; b++) begin
-            ring_ghz[b*MAX_POINTS]     = band8_ghz * step ** (8 - b) + kvco_ghz_per_v * (ring_vctrl[1] - ring_vctrl[0]);
+            ring_ghz[b*MAX_POINTS]     = band8_ghz * step ** (8 - b) + fast_slope * (ring_vctrl[1] - ring_vctrl[0]);
             ring_ghz[b*MAX_POINTS + 1] = band8_ghz * step ** (8 - b);
-            ring_ghz[b*MAX_POINTS + 2] = band8_ghz * step ** (8 - b) - kvco_ghz_per_v * (ring_vctrl[2] - ring_vctrl[1]);
+            ring_ghz[b*MAX_POINTS + 2] = band8_ghz * step ** (8 - b) - slow_slope * (ring_vctrl[2] - ring_vctrl[1]);
         end
     endtask
 

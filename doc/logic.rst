@@ -21,9 +21,10 @@ that gain, and releases the loop. LOCK is set after a 64-cycle window with an ex
      - Calibration states, the start and release waits, the latched N, and the registered controls to
        ``errant_top``
    * - ``errant_band_search``
-     - Binary search of BAND, keeping the counted band nearest 64
+     - Binary search of BAND, keeping the counted band nearest 64, and the one step the trim may ask for
    * - ``errant_gain_trim``
-     - Settling waits and counts at VCALLO and VCALHI, the range check, and a sequential divider for ICODE
+     - Settling waits and counts at VCALLO and VCALHI, the range check, the second trim in a neighbouring
+       band, and a sequential divider for ICODE
    * - ``errant_lock_detect``
      - The count window across the two clocks, the lock decision, and the FB-clocked watchdog
    * - ``errant_apb``
@@ -172,15 +173,15 @@ in the access phase, and reads have no side effects.
      - COUNT_LO
      - RO
      - 0
-     - [9:0] FB count of the last trim window at VCALLO
+     - [9:0] FB count of the last trim window at VCALLO, doubled after a second trim
    * - 0x1C
      - COUNT_HI
      - RO
      - 0
-     - [9:0] FB count of the last trim window at VCALHI
+     - [9:0] FB count of the last trim window at VCALHI, doubled after a second trim
 
 N must be 10 to 19 for the product. Other values are stored and used, and a value whose target count
-16N falls outside the trim counts ends in the failure state.
+16N falls outside the trim counts of the band found and of its neighbour ends in the failure state.
 
 Calibration sequence
 --------------------
@@ -236,7 +237,7 @@ cycles of 4 ns, measured in the logic bench with the tt ring table at N = 19 unl
      - 01, 10
      - 0
      - 8
-     - 338 (1.35 µs)
+     - 338 (1.35 µs), 507 (2.03 µs) with a second trim
      - both counts are in and ICODE is computed
    * - 4
      - RELEASE
@@ -279,12 +280,17 @@ From calibration start to LOCK the bench measures 3.03 to 3.05 µs when the firs
 reads 64, and 3.28 to 3.30 µs when the loop model needs a second window, on the tt, ss and ff ring tables
 at N = 10, 14 and 19. The ss table at N = 19 needs five band windows and locks after 3.36 µs. Five band
 windows and two lock windows together would take about 3.61 µs, against the specification's 4 µs.
+The tie cases, whose second trim follows four band windows, lock after 3.96 to 3.98 µs with two lock
+windows. A tie at an N that also needs five band windows and two lock windows would take about 4.27 µs,
+over the specification's limit. In the model bench at ss (commit 47947b7), N = 17 moves from band 1 to
+band 2 in the second trim and locks 3.740 µs after reset release, the slowest N of the three corners.
 
 A write of DIVIDE or of CTRL with START set returns the sequencer to START from any state but OFF, and
 N is latched again on entry to START. The band search and the trim therefore always run with the N that
 the loop will use, and the START wait lets VCTRL settle at VMID before the first band window. A loss of
 lock also returns to START. Clearing CTRL.EN sends the sequencer to OFF from any state. With BAND_OVR set
-at the end of START the band search is skipped, and with ICODE_OVR set the trim and its check are skipped.
+at the end of START the band search is skipped and the trim never steps the band, because BAND_SET is then the
+band to use. With ICODE_OVR set the trim and its check are skipped.
 
 Count window
 ------------
@@ -327,6 +333,15 @@ counts by at least a tenth of their difference::
    10 (16N - COUNT_HI) >= COUNT_LO - COUNT_HI
    10 (COUNT_LO - 16N) >= COUNT_LO - COUNT_HI
 
+When N × 250 MHz falls nearly midway between two bands at VMID, either band can leave less than a tenth
+of its span on the near side of 16N. If the check fails with both counts non-zero and COUNT_LO above
+COUNT_HI, the band is moved one step towards 16N and trimmed once more. With 16N near or below COUNT_HI
+the band is too fast, so BAND + 1 is taken, and with 16N near or above COUNT_LO it is BAND - 1. The band is
+never stepped past 0 or 15. The second trim counts first at VCALHI, where VCTRL already is, 3 REF cycles
+after the band change, then at VCALLO after the usual wait. Its windows are 64 REF cycles long and its
+counts are doubled, so the check and the code below apply unchanged. This keeps the added time to 169 REF
+cycles (0.68 µs) at the cost of twice the count quantisation. The second check is final.
+
 The code is computed in 17 cycles by a restoring divider as
 
 .. math::
@@ -367,10 +382,11 @@ because FB may run far from REF during calibration, where a heartbeat sampled by
 Failure state
 -------------
 
-The trim check sends the sequencer to FAIL when the band found cannot hold N (every band too slow or too
-fast) or when either count is zero (a ring that stops at VCALHI). In FAIL, CAL_FAIL is set, FORCE is high
-with VSEL at 00 so VCTRL stays at VMID, RSTB holds the detector in reset, and LOCK stays low. BAND and
-ICODE keep the values found, and COUNT_LO and COUNT_HI show the counts that failed. The state is left only
+The trim check sends the sequencer to FAIL when either count is zero (a ring that stops at VCALHI), when
+the band found misses N and has no neighbour towards 16N (every band too slow or too fast), or when the
+second trim misses as well. In FAIL, CAL_FAIL is set, FORCE is high with VSEL at 00 so VCTRL stays at VMID,
+RSTB holds the detector in reset, and LOCK stays low. BAND and ICODE keep the values of the last trim, and
+COUNT_LO and COUNT_HI show the counts that failed. The state is left only
 by a write of DIVIDE or START, by clearing EN, or by reset.
 
 Clock crossings
@@ -461,6 +477,14 @@ Cases can also stop or drop REF, or drive FB from a schedule at a set offset and
      - The band search runs once more, with the new N and band 8 first, and the loop locks at the new N
    * - A band at 64 - 1 and 64 + 1 counts with 8% between bands
      - That band is kept
+   * - Ties at N = 14 on rings of 3 and 1 GHz/V either side of VMID, band 9 nearest 64 with 16N at 0.04 of
+       its span from the slow end, or at 0.04 from the fast end with the slopes swapped
+     - The search's band was counted and nearest 64, then one step in TRIM to band 10 or 8, and the
+       calibration checks with each count within 3 of the table
+   * - The slow-end tie with band 10 also missing, 16N at 0.023 of its span from the fast end
+     - CAL_FAIL as above after one step, in band 10, with STATUS showing band 10
+   * - Straight-line rings with 16N at 0.95 of band 0's span at N = 19, and at 0.05 of band 15's at N = 10
+     - CAL_FAIL as above, in the same band with no step
    * - Straight-line rings of 1.5 and 5 GHz/V at N = 10 and 19
      - ICODE against K N / (Kvco · 0.32 VDD · 64 ns), and lock
    * - APB
@@ -485,13 +509,13 @@ resets it again, and counts the outputs that were ever X or Z.
      - 0
      - 0
    * - ``cases``
-     - 37
+     - 42
      -
    * - ``unknown_outputs``
      - 0
      - 0
    * - ``cpu_s``
-     - 22
+     - 7.6
      -
 
 The same run printed these times, each from the event to the fall of LOCK (or the rise of REF_LOST):
@@ -504,13 +528,13 @@ The same run printed these times, each from the event to the fall of LOCK (or th
      - Measured
      - Limit
    * - REF stopped, LOCK low
-     - 14.0 ns
+     - 14.3 ns
      - 50 ns
    * - REF stopped, REF_LOST set
-     - 38.2 ns
+     - 39.0 ns
      -
    * - One REF pulse deleted
-     - 13.5 ns
+     - 13.7 ns
      - 512 ns (two windows)
    * - One FB edge dropped
      - 12.0 ns
@@ -519,7 +543,10 @@ The same run printed these times, each from the event to the fall of LOCK (or th
      - 141.8 ns
      - 512 ns
    * - Reset release to LOCK, worst of the calibration cases
-     - 3.356 µs
+     - 3.344 µs
+     - 4 µs
+   * - Reset release to LOCK, worst of the tie cases
+     - 3.976 µs
      - 4 µs
 
 At 1.5 GHz/V the trim difference is about 21.5 counts, and each count is an integer, so the difference can
@@ -527,7 +554,7 @@ be off by up to two counts and ICODE by up to 9%. The full bench run gave 54 aga
 largest code error of the bench, where the plan allows ±5% for the Kvco estimate.
 
 The planted fault ``tests/faults/logic_count_window_rising.patch`` moves the window phase to the rising
-REF edge. With it the bench reports 37 failures, most of them a loss of lock soon after lock.
+REF edge. With it the bench reports 38 failures, most of them a loss of lock soon after lock.
 
-Yosys (``read_slang``, ``synth -top errant_ctrl``) maps the design to 1848 generic cells with 258
+Yosys (``read_slang``, ``synth -top errant_ctrl``) maps the design to 1944 generic cells with 277
 flip-flops and no latches, and ``verilator --lint-only -Wall`` reports nothing.

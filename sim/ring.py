@@ -303,7 +303,13 @@ def search_table(vctrls, folder=None, found=None, divides=DIVIDES, reference=REF
     slowest = [(top * 1.02, top / 1.6)]
     for band in range(BANDS):
         if not table:
-            bottom = band_frequencies(band, vctrls[-1:], folder, found, slowest, f"band{band:02d}_slowest")[0]
+            # at ff, -40 C and passives at 1.15 band 0 spans 1.87 over the window, so a run that falls out of
+            # the bounds is run again under bounds of that ratio squared
+            try:
+                bottom = band_frequencies(band, vctrls[-1:], folder, found, slowest, f"band{band:02d}_slowest")[0]
+            except spice.SimulationError:
+                wide = [(slowest[0][0], slowest[0][0] / 1.02 / 1.6 ** 2)]
+                bottom = band_frequencies(band, vctrls[-1:], folder, found, wide, f"band{band:02d}_slowest_wide")[0]
             if bottom > high_target:
                 too_fast[band] = bottom
                 slowest = [(bottom * 1.02, bottom / 1.15)]

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sim import ring  # noqa: E402
+from sim import ring, spice  # noqa: E402
 
 VCTRLS = [0.15, 0.30, 0.45]
 
@@ -242,6 +242,25 @@ def test_search_gives_the_margin_of_the_full_table(monkeypatch, top):
             assert min(full[band]) > 4.75 or max(full[band]) < 2.5
     for band, bottom in too_fast.items():
         assert bottom == pytest.approx(min(full[band])) and bottom > 4.75
+
+
+def test_search_runs_a_slowest_point_beyond_its_bounds_again_under_wider_ones(monkeypatch):
+    # band 0 spans more than 1.6 over the window, as at ff, -40 C and passives at 1.15
+    ring_model = synthetic_ring(7.2, slope=1.4)
+    calls = []
+
+    def bounded(band, vctrls, folder=None, found=None, bounds=None, name=None):
+        values = ring_model(band, vctrls)
+        calls.append(name)
+        if bounds and any(value < slow for value, (_, slow) in zip(values, bounds)):
+            raise spice.SimulationError(f"band {band}: ran past its plateau")
+        return values
+
+    monkeypatch.setattr(ring, "band_frequencies", bounded)
+    table, _ = ring.search_table(VCTRLS, found={"vdd": 0.7})
+    assert "band00_slowest" in calls and "band00_slowest_wide" in calls
+    full = {band: ring_model(band, VCTRLS) for band in range(ring.BANDS)}
+    assert ring.band_margin(table, VCTRLS) == pytest.approx(ring.band_margin(full, VCTRLS))
 
 
 def test_search_measures_every_band_when_an_n_has_none(monkeypatch):

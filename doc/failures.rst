@@ -529,6 +529,14 @@ Slow-ring case reached lock with the wider bands
    the failure state, which starts from the same ring). Both now scale the ring by 0.55, for which the premise
    holds on the tt table of the present ring.
 
+Calibration failed at a band tie
+   With the two-stage replica the ss ring moved by under 1%, and N = 17 then fell nearly midway between bands 1
+   and 2 at VMID. The model's fit of band 1 put 16N within a tenth of its slow end, so the trim ended in
+   CAL_FAIL and the model bench had no lock time at ss. Moving the bank only moves such a tie to another N or
+   corner. When the first trim fails with both counts nonzero, the gain trim now steps the band once towards
+   16N and trims again with 64-cycle windows and doubled counts, and N = 17 locks in band 2 after 3.740 µs
+   (model bench of commit 47947b7).
+
 Forcing path and divider speed
 ------------------------------
 

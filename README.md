@@ -72,9 +72,9 @@ Under the planted driver fault (the driver PMOS at a third of its fins) the duty
 of 43.68% and a lowest seed of 41.22% at ff (`signoff sim` of commit c6fbe0b on the patched copy), and 40.59 and
 34.51% systematic at tt and ss on the ring of commit 51bbbb3.
 
-`make duty-200` of commit 343c558 (200 seeds at each corner, doubled wire load) stopped no ring. It read a duty
-of 47.01 to 52.05% at tt (sigma 0.78%), 46.62 to 52.38% at ss (sigma 0.92%) and 47.33 to 51.86% at ff (sigma
-0.70%), with seed 2 the lowest at every corner and seeds 32, 32 and 46 the highest, and no seed off the
+`make duty-200` of commit a24d7b5 (200 seeds at each corner, doubled wire load) stopped no ring. It read a duty
+of 47.52 to 51.64% at tt (sigma 0.76%), 47.05 to 52.16% at ss (sigma 0.90%) and 47.73 to 51.43% at ff (sigma
+0.71%), with seed 6 the lowest at every corner and seeds 79, 79 and 81 the highest, and no seed off the
 4.75 GHz target.
 
 The lock, transistor-cycle, spur, power and model-agreement rows are not measured in CI. The transistor
@@ -180,14 +180,16 @@ make the bench fail.
 
 `make crossings` runs the forcing, divider, ring, ring start, pump and duty benches once at the slow-cold
 crossing (ss, -40 °C, 0.665 V), the fast-hot crossing at low supply (ff, 125 °C, 0.665 V) and with the passives
-against the transistors (ss with 0.85 and ff with 1.15). It was run once on commit 343c558:
+against the transistors (ss with 0.85 and ff with 1.15). It was run once on commit ca1c6f1, and its ring and
+duty benches at the fast-passive crossing again on commit a24d7b5, after the ring search learned to widen its
+bounds for band 0's slowest point there (a span of 1.87 over the window at -40 °C):
 
 | Crossing | Ring band margin, worst (%) | Pushing, worst (MHz/mV) | Kvco, highest (GHz/V) | Ring start, stopped seeds | Forcing error (mV), path (Ω) | Divider over fastest band | Static offset, nominal / worst seed (ps) | Duty, lowest / highest (%) |
 |---|---|---|---|---|---|---|---|---|
-| ss, -40 °C, 0.665 V | 29.55 | 4.07 | 7.04 | 0 | 0.73, 377 | 1.94 | no figure: the pump bench's net charge had not settled | 46.98 / 52.37 |
-| ff, 125 °C, 0.665 V | 37.89 | 0.36 | 5.62 | 0 | 0.0004, 232 | 1.46 | +1.07 / +5.24 | 46.76 / 52.07 |
-| ss, passives 0.85 | 30.15 | 9.80 (-40 °C, 0.665 V) | 6.21 | 0 | 0.014, 296 | 1.25 | +2.13 / +6.53 | 46.75 / 52.26 |
-| ff, passives 1.15 | 34.11 | 0.82 | 11.36 (-40 °C, 0.665 V) | 0 | 0.043, 254 | 1.94 | -0.82 / -3.49 | 47.19 / 51.73 |
+| ss, -40 °C, 0.665 V | 28.90 | 4.02 | 7.01 | 0 | 0.73, 377 | 1.94 | no figure: the pump bench's net charge had not settled | 47.16 / 51.70 |
+| ff, 125 °C, 0.665 V | 38.27 | 0.22 | 5.66 | 0 | 0.0004, 232 | 1.46 | +1.07 / +5.24 | 47.21 / 51.58 |
+| ss, passives 0.85 | 30.90 | 10.00 (-40 °C, 0.665 V) | 5.70 | 0 | 0.014, 296 | 1.25 | +2.13 / +6.53 | 47.17 / 51.81 |
+| ff, passives 1.15 | 33.39 | 0.66 | 11.02 (-40 °C, 0.665 V) | 0 | 0.043, 254 | 1.94 | -0.82 / -3.49 | 47.48 / 51.34 |
 
 The ring's figures are over the supply and temperature box at the passives crossings. The ring oscillates in
 every band at the slow-passive crossing, where the ring before the present core stopped in band 5 at VCTRL =

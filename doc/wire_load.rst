@@ -7,10 +7,12 @@ the locked limits file at 0.3 fF and is the one sign-off configuration. ``make w
 at every corner with ``--at cwire=1.5e-16`` and collects the figures at 0.15 fF into
 ``doc/wire_load/figures_0p15.csv``.
 
-The margins table is of the present ring core: its 0.15 fF column is from ``make wire-single`` of commit e2e4856
-and its 0.3 fF column from the ``.ci/run`` of commit 6ad11c3, with the same circuits. The causes, the whole-loop
-runs and the duty section further down are of the ring core before its redesign (commit c8be45a at 0.15 fF and
-655dc77 at 0.3 fF). The present core's large moves and their causes follow the table of margins.
+The margins table is of the redesigned ring core with its one-stage replica amplifier: its 0.15 fF column is
+from ``make wire-single`` of commit e2e4856 and its 0.3 fF column from the ``.ci/run`` of commit 6ad11c3, with
+the same circuits. The two-stage replica amplifier of commit 3b84292 came later and has not been run at
+0.15 fF. The large moves on the redesigned core and their causes follow the table of margins. The causes, the
+whole-loop runs and the duty section further down are of the ring core before its redesign (commit c8be45a at
+0.15 fF and 655dc77 at 0.3 fF).
 
 Every figure here is from the schematic (hand-written netlists of ASAP7 devices with the estimated wire
 loads), except the rows that the model bench prints (bandwidth, phase margin, lock time, jitter), which are
@@ -35,7 +37,7 @@ same bench at ff and 0.15 fF with only ``errant_buffer`` doubled (``sim/wire_iso
 gives 47.34%, so the buffer's own nets make the whole move, as at tt and ss.
 The logic bench has no corner and no wire load, so ``make wire-single`` does not run it.
 
-Moves over a tenth of the margin on the present core, with the runs that isolate them, are listed below. Each run is one bench
+Moves over a tenth of the margin on that core, with the runs that isolate them, are listed below. Each run is one bench
 at one corner at 0.15 fF with only the named netlists' wire loads doubled (``python3 sim/wire_isolate.py BENCH
 CORNER FILE ...`` on commit eee255e, the same circuits), set against the two columns of the table.
 

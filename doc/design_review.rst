@@ -299,7 +299,7 @@ which carries the fix, or the check that covers it, does not exist yet, and the 
 Review of the doubled loads
 ---------------------------
 
-A run named "CI" in this table is the ``.ci/run`` of commit 6ad11c3.
+A run named "CI" in this table is the ``.ci/run`` of commit 89ec4c1.
 
 The fourth review read the netlists of the ring, replica, bias, pump, detector, buffer and divider, the benches,
 the sign-off configurations, the pending list and the logic at the doubled wire load, and confirmed each finding
@@ -325,25 +325,28 @@ power-up ramps and seeds) and a profile of the settling run at tt.
        recentred so that every N lies inside the band that the search picks with 15% of the calibration span
        to spare.
      - The ring margin bench's ``ring_loop_gain`` (at least 4 in every band at VCTRL = 0 V and the window's
-       top, VBP at its seed extremes, over the supply, temperature and passive box): at least 9.72, 12.50 and
-       7.54 at tt, ss and ff (CI). The ring start bench's locked row ``ring_start``: no seed of 30 stops at
+       top, VBP at its seed extremes, over the supply, temperature and passive box): at least 9.41, 12.56 and
+       6.72 at tt, ss and ff (CI). The ring start bench's locked row ``ring_start``: no seed of 30 stops at
        tt, ss or ff (CI), nor at any crossing (``make crossings``).
    * - R4-2
      - The tail runs in triode, so four inverting common-mode stages make a positive loop of 0.72 at tt and 4.7
        at a low-VBP seed at ff, where the ring holds a static state from alternating outputs.
      - High
      - The tail wide and RVT, so it stays in saturation (tail node 0.14 to 0.41 V) over the VBN range.
-     - ``ring_common_mode_gain`` (at most 0.5): at most 0.361 over every corner and box point (CI). ``ring_start`` from alternating outputs, which held the old ring at seed 9 at
+     - ``ring_common_mode_gain`` (at most 0.5): at most 0.376 over every corner and box point (CI). ``ring_start`` from alternating outputs, which held the old ring at seed 9 at
        ff. ``make duty-200`` at tt, ss and ff.
    * - R4-3
      - The replica amplifier's pair and tail gates sit on VBP, so its loop gain is 1.35 at ss and its output
        misses VBP by 27 mV.
      - High
-     - An NMOS pair, three high, with a two-high PMOS mirror, on a tail current from a resistor of its own.
-     - ``replica_gain`` (at least 30 dB) and ``replica_miss`` (at most 5 mV): 34 to 40 dB and 1.0 to 3.4 mV at
-       the corners, but 24.2 dB and 7.05 mV at tt and 14.49 dB and 22.23 mV at ff at 125 °C, 0.735 V and
-       resistors at 1.15, where VBP reaches 0.45 V and the pair runs out of headroom (CI). Unmet there, in
-       ``signoff/pending``.
+     - A two-stage amplifier: an NMOS pair, three high, on a tail current from a resistor of its own, into a
+       PMOS mirror whose output drives a PMOS common-source stage onto VBN, with a Miller capacitor and zero
+       resistor. VBN is then free of VBP, which the one-stage amplifier's pair could not follow when hot with
+       VBP near 0.45 V.
+     - ``replica_gain`` (at least 30 dB), ``replica_miss`` (at most 5 mV) and ``replica_phase_margin`` (at least
+       60°) over every corner and box point: at least 51.53, 47.35 and 54.08 dB, at most 0.81, 1.38 and 0.68 mV,
+       and at least 66.4, 62.3 and 71.9° at tt, ss and ff (CI). The ring start bench's ``ring_start`` reads no
+       stopped seed on it (CI).
    * - R4-4
      - VBP is open loop: 0.205 to 0.407 V over corners and passives, with a 30-seed sigma of 21.7 mV at ff.
      - High
@@ -373,13 +376,13 @@ power-up ramps and seeds) and a profile of the settling run at tt.
      - Medium
      - ``make crossings`` runs the ring start, pump and duty benches beside the forcing, divider and ring
        benches.
-     - ``make crossings`` (README, Crossings).
+     - ``make crossings`` of commit ca1c6f1 (README, Crossings).
    * - R4-9
      - The planted driver fault gives 45.5% systematic duty at tt, which passes ``duty_low``.
      - Medium
      - The planted fault is the driver PMOS copied at a third of its fins.
-     - Its systematic duty under the fault is 40.59, 34.51 and 43.77% at tt, ss and ff (duty bench on the
-       patched copy, ring of commit 51bbbb3), and ``signoff run`` catches it at every corner (CI).
+     - Its systematic duty under the fault is 40.70, 34.41 and 43.68% at tt, ss and ff, and ``signoff run``
+       catches it at every corner (CI).
    * - R4-10 to R4-14
      - Trim counts off by two, a loop that never locks retries for ever, REF_LOST blind outside lock, CI's CPU
        with the lock in it, and an output voter node that moves a third of the pump.

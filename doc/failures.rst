@@ -895,16 +895,9 @@ Duty bench over its CPU share
    converges in 5 to 7 iterations. The settling is 0.8 ns, from the measured decay (a 0.45 to 0.6 ns time
    constant), the step is 3 ps where CLKOUT's faster edge is under 20 ps and 6 ps elsewhere, and a collapse
    halves the step of that run only. The bench then took 168, 108 and 211 CPU s, with each seed's duty within
-   0.05 points of the earlier run except three cases at tt that had run wholly at 6 ps (up to 0.13 points).
-   At ff about 44 CPU s go to the search for the band that holds 4.75 GHz.
-
-Step collapse at the single wire load
-   At 0.15 fF two duty cases at ff collapsed the step as the first CKDIV edge reached the first 2/3 cell, and
-   the log named the kit inverter that drives its modulus input. That node is only the first one in
-   ngspice's order to fail its test. With ideal sources on the modulus and program inputs in a scratch copy
-   the same run still collapsed at the same instant, and half the kick, slower kick edges, a ``vntol`` of 10
-   or 100 µV, an ``abstol`` of 1 nA and 1 fF more on the modulus input left the instant unchanged. Only the
-   run that collapses is now run again at the half step, and the bench gives a figure at ff at 0.15 fF.
+   0.05 points of the earlier run except three cases at tt that had run wholly at 6 ps (up to 0.13 points), and
+   193, 108 and 209 CPU s on the two-stage replica in the ``.ci/run`` of commit 89ec4c1, still over 180 at tt
+   and ff. At ff about 44 CPU s go to the search for the band that holds 4.75 GHz.
 
 Band switch charge after a band change
    A band switch that opens keeps the charge of that instant, unequal between the two sides of a stage, and
@@ -925,7 +918,12 @@ Step collapse at a driver in the duty bench at 0.15 fF
    In ``make wire-single`` of commit e2e4856 the duty bench at ff and 0.15 fF stopped: seed 19's probe run
    collapsed the step 30 ps into the run at the kit inverter that drives the first 2/3 cell's modulus input, at
    6 ps and again at the half step, and one more case failed. The same bench at 0.3 fF in the ``.ci/run`` of
-   commit 6ad11c3 ran every case. It is not repaired yet.
+   commit 6ad11c3 ran every case. The inverter is only the first node in ngspice's order to fail its test: with
+   ideal sources on the modulus and program inputs in a scratch copy the run still collapsed at the same
+   instant, as the first CKDIV edge reached the first 2/3 cell, and half the kick, slower kick edges, a
+   ``vntol`` of 10 or 100 µV, an ``abstol`` of 1 nA and 1 fF more on the modulus input left the instant
+   unchanged. Only the run that collapses is now run again at the half step, and the bench of commit d8dc753
+   gives a figure at ff and 0.15 fF.
 
 Ring start and ring margin benches
 ----------------------------------
@@ -951,8 +949,9 @@ Ring start bench over its CPU share
    it in the transient and most of that after the criterion was already met, while the operating points took
    under 1%. Each run now pauses after two of its slow periods and then every third of one, judges its last
    two cycles as the bench does, and ends once they have passed at two pauses in a row. A run cut short that
-   the bench still finds faulty is run again to its stop time. The bench takes 175 to 207 CPU s a corner,
-   with all 120 outcomes at each corner as before.
+   the bench still finds faulty is run again to its stop time. The bench took 175 to 207 CPU s a corner with
+   all 120 outcomes at each corner as before, and 211, 222 and 214 CPU s on the two-stage replica in the
+   ``.ci/run`` of commit 89ec4c1.
 
 Step collapse on pausing at a clock edge
    Pausing the ring start run on every CLKOUT crossing made the step collapse in about half the runs at ff

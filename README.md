@@ -22,29 +22,30 @@ the detector wrongly nor slip a cycle.
 Every figure below is from the schematic (hand-written netlists of ASAP7 devices, with the estimated wire
 load on every local net) or from the behavioural model, as its run says; nothing is extracted. The sign-off is
 at the doubled wire load of 0.3 fF, which stands in for layout, and unless a row names another run, the
-figures are from the `.ci/run` of commit 6ad11c3 on a clean clone with an empty HOME on an 8-core machine with
+figures are from the `.ci/run` of commit 89ec4c1 on a clean clone with an empty HOME on an 8-core machine with
 nothing else running. The limits are the specification's, except the rows marked "project", which
 `signoff/errant.project.toml` adds, and "plan", which are the architecture's budgets. `doc/wire_load.rst` gives
 every row at 0.15 fF (`make wire-single` of commit e2e4856) and at 0.3 fF, with the margins and the moves.
 
-That `.ci/run` ended SIGNOFF OPEN with every failure on the pending list, exit 0, 392 tests passed, and the
-logic, pump and duty faults each caught at every corner they rerun. It took 18.1 minutes of wall time
-(`make check`) and 107.0 CPU minutes printed by the benches: model 31.9 with the pump fault's reruns, duty 23.2
-with the driver fault's reruns, ring 15.3, ring start 14.4, loop 12.0, ring margin 4.0, pump 3.3, divider 2.3,
-forcing 0.4 and logic 0.2.
+That `.ci/run` ended SIGNOFF OPEN with every failure on the pending list, exit 0, 413 tests passed, and the
+logic, pump and duty faults each caught at every corner they rerun. It took 17.5 minutes of wall time
+(`make check`) and 100.3 CPU minutes printed by the benches: model 33.5 with the pump fault's reruns, duty 17.1
+with the driver fault's reruns, ring 16.1, loop 11.9, ring start 10.8, ring margin 4.6, pump 3.2, divider 2.4,
+forcing 0.5 and logic 0.3.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Band margin, worst N (%) | 39.46 | 22.43 | 44.41 | ≥ 10 | ring bench |
-| Band margin over -40 and 125 °C, 0.665 and 0.735 V (%) | 33.53 | 22.43 | 28.23 | ≥ 10 | ring bench, 4 combinations a corner |
-| Supply pushing at the corner / worst of the box (MHz/mV) | 0.63 / 1.25 | 1.40 / 4.07 | 0.65 / 1.04 | ≤ 3 at the corner (project) | ring bench; 4.07 at ss, -40 °C, 0.665 V |
-| Kvco at the lock points (GHz/V) | 3.36 to 6.25 | 2.41 to 4.55 | 4.21 to 7.92 | 1.5 to 5 (plan) | ring bench; 8.65 at ff, -40 °C, 0.665 V |
-| Ring power at N = 19 (mW) | 3.14 | 2.59 | 4.30 | | ring bench |
-| Replica-bias pole (MHz) | 4547 | 3248 | 5895 | ≥ 200 (plan) | ring bench |
-| Ring loop gain at the -45° point, smallest over the box | 9.72 | 12.50 | 7.54 | ≥ 4 (project) | ring margin bench, 16 bands, VCTRL 0 V and the window's top, VBP at its seed extremes, 16 supply, temperature and passive points a corner |
-| Ring common-mode loop gain, largest over the box | 0.113 | 0.361 | 0.169 | ≤ 0.5 (project) | ring margin bench |
-| Replica loop gain, smallest over the box (dB) | 24.2 | 28.25 | 14.49 | ≥ 30 (project) | ring margin bench; unmet at 125 °C, 0.735 V, resistors 1.15 (pending) |
-| Replica miss of VBP, largest over the box (mV) | 7.05 | 3.37 | 22.23 | ≤ 5 (project) | ring margin bench; unmet at the same points (pending) |
+| Band margin, worst N (%) | 38.54 | 23.33 | 44.47 | ≥ 10 | ring bench |
+| Band margin over -40 and 125 °C, 0.665 and 0.735 V (%) | 33.39 | 23.33 | 29.68 | ≥ 10 | ring bench, 4 combinations a corner |
+| Supply pushing at the corner / worst of the box (MHz/mV) | 0.54 / 1.18 | 1.35 / 4.02 | 0.46 / 0.89 | ≤ 3 at the corner (project) | ring bench; 4.02 at ss, -40 °C, 0.665 V |
+| Kvco at the lock points (GHz/V) | 3.33 to 6.17 | 2.37 to 4.30 | 4.20 to 7.89 | 1.5 to 5 (plan) | ring bench; 8.48 at ff, -40 °C, 0.665 V |
+| Ring power at N = 19 (mW) | 3.20 | 2.63 | 4.40 | | ring bench |
+| Replica-bias pole (MHz) | 1460 | 644 | 4081 | ≥ 200 (plan) | ring bench, replica stepped with the stages held; overshoot 0.3, 0.9 and 0% |
+| Ring loop gain at the -45° point, smallest over the box | 9.41 | 12.56 | 6.72 | ≥ 4 (project) | ring margin bench, 16 bands, VCTRL 0 V and the window's top, VBP at its seed extremes, 16 supply, temperature and passive points a corner |
+| Ring common-mode loop gain, largest over the box | 0.134 | 0.376 | 0.127 | ≤ 0.5 (project) | ring margin bench |
+| Replica loop gain, smallest over the box (dB) | 51.53 | 47.35 | 54.08 | ≥ 30 (project) | ring margin bench |
+| Replica loop phase margin, smallest over the box (°) | 66.4 | 62.3 | 71.9 | ≥ 60 (project) | ring margin bench, a copy of the tail gates on the amplifier side of the break |
+| Replica miss of VBP, largest over the box (mV) | 0.81 | 1.38 | 0.68 | ≤ 5 (project) | ring margin bench |
 | VBP sigma over 30 seeds, largest over the box (mV) | 8.76 | 8.66 | 8.73 | ≤ 10 (project) | ring margin bench |
 | VDD - VBP over the box (V) | 0.313 to 0.402 | 0.350 to 0.432 | 0.282 to 0.377 | about 0.33 to 0.40 (plan) | ring margin bench, no mismatch |
 | Ring start, stopped seeds of 30 | 0 | 0 | 0 | 0 | ring start bench, 120 starts a corner |
@@ -55,22 +56,22 @@ forcing 0.4 and logic 0.2.
 | Static offset, no mismatch (ps) | +0.11 | +1.78 | -0.75 | ±12.5 (project) | pump bench, detector and pump |
 | Static offset at the extreme seeds (ps) | -2.99 | +6.70 | -3.11 | ±12.5 (project) | pump bench |
 | Detector reset width (ps) | 97.4 | 113.2 | 85.5 | | pump bench |
-| Worst seed's zero-charge offset, gain runs (ps) | +4.29 (seed 25) | +5.22 (seed 25) | +0.76 (seed 25) | ±12.5 (project) | loop bench's gain runs |
-| Lock time, worst N (µs) | 3.328 | 3.360 | 3.312 | ≤ 4 | model bench, the Verilated logic from reset release |
-| Loop bandwidth, lowest (MHz) | 4.583 | 4.398 | 4.790 | ≥ 4 | model bench, lowest pump seed |
-| Loop bandwidth, highest (MHz) | 8.729 | 7.011 | 9.859 | ≤ 10 | model bench, highest pump seed |
-| Phase margin, lowest (°) | 61.17 | 62.46 | 57.03 | ≥ 50 | model bench |
-| Random jitter, 1 to 100 MHz at 4.75 GHz (ps rms) | 2.93 | 2.91 | 2.54 | ≤ 4 (stretch 3) | model bench, estimate from the ISF and .noise |
-| Output duty, lowest / highest of 30 seeds (%) | 47.01 / 51.98 | 46.62 / 52.28 | 47.33 / 51.64 | 45 to 55 | duty bench |
-| Output duty without mismatch / sigma (%) | 49.90 / 1.01 | 49.94 / 1.23 | 49.80 / 0.86 | | duty bench |
-| Output duty with 17 mV on one buffer input (%) | 50.16 | 50.30 | 50.10 | | duty bench |
+| Worst seed's zero-charge offset, gain runs (ps) | +4.40 (seed 25) | +5.29 (seed 25) | +0.80 (seed 25) | ±12.5 (project) | loop bench's gain runs |
+| Lock time, worst N (µs) | 3.320 | 3.740 | 3.320 | ≤ 4 | model bench, the Verilated logic from reset release; at ss N = 17 after a second trim in band 2 |
+| Loop bandwidth, lowest (MHz) | 4.183 | 4.200 | 4.783 | ≥ 4 | model bench, lowest pump seed |
+| Loop bandwidth, highest (MHz) | 8.648 | 7.183 | 9.835 | ≤ 10 | model bench, highest pump seed |
+| Phase margin, lowest (°) | 60.22 | 61.75 | 56.99 | ≥ 50 | model bench |
+| Random jitter, 1 to 100 MHz at 4.75 GHz (ps rms) | 2.67 | 2.92 | 2.53 | ≤ 4 (stretch 3) | model bench, estimate from the ISF and .noise |
+| Output duty, lowest / highest of 30 seeds (%) | 47.52 / 51.36 | 47.05 / 51.74 | 47.73 / 51.35 | 45 to 55 | duty bench |
+| Output duty without mismatch / sigma (%) | 49.92 / 0.87 | 49.95 / 1.04 | 49.82 / 0.80 | | duty bench |
+| Output duty with 17 mV on one buffer input (%) | 50.24 | 50.29 | 50.12 | | duty bench |
 | Seeds that no band brings to 4.75 GHz | 0 | 0 | 0 | 0 (project) | duty bench |
-| Logic bench failures, cases | 0 of 37 | | | 0 | logic bench (Icarus) |
+| Logic bench failures, cases | 0 of 42 | | | 0 | logic bench (Icarus) |
 | Unknown outputs after reset | 0 | | | 0 | logic bench (Icarus) |
 
 Under the planted driver fault (the driver PMOS at a third of its fins) the duty bench read a systematic duty
-of 43.68% and a lowest seed of 41.22% at ff (`signoff sim` of commit c6fbe0b on the patched copy), and 40.59 and
-34.51% systematic at tt and ss on the ring of commit 51bbbb3.
+of 40.70, 34.41 and 43.68% and a lowest seed of 38.44, 31.58 and 41.70% at tt, ss and ff (the fault's reruns in
+the same `.ci/run`).
 
 `make duty-200` of commit a24d7b5 (200 seeds at each corner, doubled wire load) stopped no ring. It read a duty
 of 47.52 to 51.64% at tt (sigma 0.76%), 47.05 to 52.16% at ss (sigma 0.90%) and 47.73 to 51.43% at ff (sigma
@@ -89,7 +90,7 @@ noiseless run. The model cards have no noise section, so BSIM-CMG default flicke
 ## Plots
 
 `doc/tuning_curves.png` (the bands that hold an N over the VCTRL window, tt) is drawn by `tuning_curves` of
-`sim/plots.py` from the tt ring bench of the `.ci/run` of commit 6ad11c3, and `doc/phase_noise.png` (phase noise
+`sim/plots.py` from the tt ring bench of the `.ci/run` of commit 89ec4c1, and `doc/phase_noise.png` (phase noise
 by source at tt) by `python3 model/noise.py --plot` from the noise budget of the tt model bench in the same run.
 `doc/lock_transient.png` (settling run against the model at tt, seed 16) is drawn by `sim/plots.py`
 (`lock_transient`) from the `loop.json` of `make loop-settling CORNER=tt` of commit c8be45a, on the ring core

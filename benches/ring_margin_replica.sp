@@ -31,6 +31,16 @@ Xcopy4 COPY4_A COPY4_B COPY4_B COPY4_A VBN_DRIVE VBP VCTRL 0 0 0 0 VDD 0 errant_
 Xcopy5 COPY5_A COPY5_B COPY5_B COPY5_A VBN_DRIVE VBP VCTRL 0 0 0 0 VDD 0 errant_delay_cell
 
 Cw_vbn VBN 0 {cwire}
+Cw_copy1_a COPY1_A 0 {cwire}
+Cw_copy1_b COPY1_B 0 {cwire}
+Cw_copy2_a COPY2_A 0 {cwire}
+Cw_copy2_b COPY2_B 0 {cwire}
+Cw_copy3_a COPY3_A 0 {cwire}
+Cw_copy3_b COPY3_B 0 {cwire}
+Cw_copy4_a COPY4_A 0 {cwire}
+Cw_copy4_b COPY4_B 0 {cwire}
+Cw_copy5_a COPY5_A 0 {cwire}
+Cw_copy5_b COPY5_B 0 {cwire}
 Cw_vbn_drive VBN_DRIVE 0 {cwire}
 .ends bench_replica_point
 

@@ -147,6 +147,26 @@ def lock_error(edge_offsets, cycles=32):
     return float(numpy.max(numpy.abs(edge_offsets[-cycles:])))
 
 
+def settled_cycle(edge_offsets, earliest, slope_limit=0.05e-12, agree=1e-12, cycles=32):
+    """The first count of offsets at which the run has settled, or None.
+
+    At a count n the last cycles offsets must drift by less than slope_limit a cycle, and their mean must agree
+    within agree with the mean of the cycles before them, so a ring caught on a peak, whose slope is small there,
+    does not pass. n must also reach earliest, a count set past the model's own settling time."""
+    edge_offsets = numpy.asarray(edge_offsets, dtype=float)
+    if edge_offsets.ndim != 1 or not numpy.all(numpy.isfinite(edge_offsets)):
+        raise MeasureError("the offsets must be one finite sequence")
+    if not earliest >= 0 or not slope_limit > 0 or not agree > 0:
+        raise MeasureError("earliest must not be negative, and both limits must be positive")
+    for count in range(max(int(math.ceil(earliest)), 2 * cycles), edge_offsets.size + 1):
+        window = edge_offsets[count - cycles:count]
+        before = edge_offsets[count - 2 * cycles:count - cycles]
+        slope = numpy.polyfit(numpy.arange(cycles), window, 1)[0]
+        if abs(slope) < slope_limit and abs(numpy.mean(window) - numpy.mean(before)) < agree:
+            return count
+    return None
+
+
 def step_response(times, edge_offsets, step_time):
     """The offsets from the step on, with the settled value taken off, signed so that the step is positive."""
     times = numpy.asarray(times, dtype=float)

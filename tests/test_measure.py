@@ -273,3 +273,42 @@ def test_extremes_refuse_missing_or_garbled_values():
         measure.extremes([1, 2], [50.0])
     with pytest.raises(measure.MeasureError):
         measure.extremes([1, 2], [50.0, float("nan")])
+
+
+def _ring_on_tail(count=250):
+    cycles = numpy.arange(count)
+    return -30e-12 * numpy.exp(-cycles / 60) + 12e-12 * numpy.exp(-cycles / 90) * numpy.sin(2 * numpy.pi * cycles / 40)
+
+
+def test_settled_cycle_rejects_a_ring_caught_at_its_peak():
+    offsets = _ring_on_tail()
+    # the slope of the last 32 alone passes at cycle 69, on a peak, with the tail still 10 ps from the next window
+    assert abs(measure.tail_slope(offsets[:69])) < 0.05e-12
+    found = measure.settled_cycle(offsets, 0)
+    assert found == 206
+    assert abs(numpy.mean(offsets[found - 32:found]) - numpy.mean(offsets[found - 64:found - 32])) < 1e-12
+
+
+def test_settled_cycle_waits_for_the_earliest_count_and_the_sign_does_not_matter():
+    offsets = numpy.full(120, 3e-12)
+    assert measure.settled_cycle(offsets, 0) == 64
+    assert measure.settled_cycle(offsets, 90) == 90
+    assert measure.settled_cycle(-_ring_on_tail(), 0) == 206
+    assert measure.settled_cycle(offsets, 121) is None
+
+
+def test_settled_cycle_sees_a_step_between_the_windows_either_way():
+    offsets = numpy.concatenate([numpy.zeros(40), numpy.full(40, 2e-12)])
+    assert measure.settled_cycle(offsets, 0) is None
+    assert measure.settled_cycle(offsets[::-1].copy(), 0) is None
+    # the window before holds 15 of the old cycles at 89, where its mean comes within 1 ps
+    assert measure.settled_cycle(numpy.concatenate([offsets, numpy.full(64, 2e-12)]), 0) == 89
+
+
+def test_settled_cycle_refuses_garbled_offsets():
+    with pytest.raises(measure.MeasureError):
+        measure.settled_cycle([1e-12, float("nan")] * 40, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_cycle(numpy.zeros((2, 40)), 0)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_cycle(numpy.zeros(80), -1)

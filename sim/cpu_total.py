@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Sum of the cpu_s figures that the benches printed in one sign-off run folder.
 
-A run that printed none (a failed run) is listed and left out of the sum.
+A run that printed none (a crash, or a bench that does not print its CPU) is listed and fails the sum, so the
+sum never leaves a run out silently. The sum is printed against CI's budget of 180 CPU minutes.
 
 Usage: python3 sim/cpu_total.py RUN_FOLDER
 """
@@ -11,6 +12,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+BUDGET_MIN = 180
 FIGURE = re.compile(r"(?m)^\s*cpu_s\s*=\s*([0-9.eE+-]+)\s*$")
 
 
@@ -45,10 +47,12 @@ def main():
         return 1
     for bench in sorted(totals):
         print(f"{bench:12s} {runs[bench]:3d} runs {totals[bench] / 60:7.1f} CPU min")
+    total = sum(totals.values()) / 60
+    print(f"cpu_total_min = {total:.1f}")
+    print(f"budget: {BUDGET_MIN} CPU minutes, {'within' if total <= BUDGET_MIN else 'over'}")
     for log in silent:
-        print(f"no cpu_s printed, not counted: {log}")
-    print(f"cpu_total_min = {sum(totals.values()) / 60:.1f}")
-    return 0
+        print(f"cpu total: no cpu_s printed, so the sum is incomplete: {log}", file=sys.stderr)
+    return 1 if silent else 0
 
 
 if __name__ == "__main__":

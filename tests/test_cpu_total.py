@@ -36,3 +36,20 @@ def test_garbled_figure_is_not_read(tmp_path):
 def test_empty_folder_fails(tmp_path):
     with pytest.raises(ValueError):
         cpu_total.bench_seconds(tmp_path)
+
+
+def test_a_run_without_its_cpu_fails_the_sum(tmp_path, capsys, monkeypatch):
+    write_log(tmp_path, "ring", "tt", "cpu_s = 60\n")
+    write_log(tmp_path, "pump", "ss", "pump bench failed\n")
+    monkeypatch.setattr("sys.argv", ["cpu_total.py", str(tmp_path)])
+    assert cpu_total.main() == 1
+    assert "pump/ss" in capsys.readouterr().err
+
+
+def test_a_whole_sum_passes_and_names_the_budget(tmp_path, capsys, monkeypatch):
+    write_log(tmp_path, "ring", "tt", "cpu_s = 600\n")
+    write_log(tmp_path, "pump", "tt", "cpu_s = 11400\n")
+    monkeypatch.setattr("sys.argv", ["cpu_total.py", str(tmp_path)])
+    assert cpu_total.main() == 0
+    out = capsys.readouterr().out
+    assert "cpu_total_min = 200.0" in out and "over" in out

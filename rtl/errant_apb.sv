@@ -15,6 +15,7 @@ module errant_apb (
 
     input  logic        lock,
     input  logic        cal_fail,
+    input  logic        lock_fail,
     input  logic        ref_lost,
     input  logic [3:0]  band,
     input  logic [5:0]  icode,
@@ -104,7 +105,7 @@ module errant_apb (
                 BAND_SET:  prdata = {28'd0, band_set};
                 ICODE_SET: prdata = {26'd0, icode_set};
                 TRIM_K:    prdata = {20'd0, trim_k};
-                STATUS:    prdata = {13'd0, state, 2'd0, icode, band, 1'b0, ref_lost, cal_fail, lock};
+                STATUS:    prdata = {13'd0, state, 2'd0, icode, band, lock_fail, ref_lost, cal_fail, lock};
                 COUNT_LO:  prdata = {22'd0, count_lo};
                 COUNT_HI:  prdata = {22'd0, count_hi};
                 default:   prdata = 32'd0;

@@ -70,6 +70,9 @@ module errant_ctrl (
     logic        lost_lock;
     logic        lock_status;
     logic        ref_lost_status;
+    logic        ref_lost_seen;
+    logic        ref_returned;
+    logic        lock_fail;
 
     // reset release on each clock
     always_ff @(posedge ref_clk or negedge rst_n)
@@ -82,6 +85,13 @@ module errant_ctrl (
 
     assign ref_rst_n = ref_reset_sync[1];
     assign fb_rst_n  = fb_reset_sync[1];
+
+    // a new REF_LOST reaches the REF side only once REF runs again, and calibration then starts over
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) ref_lost_seen <= 1'b0;
+        else            ref_lost_seen <= ref_lost_status;
+
+    assign ref_returned = ref_lost_status && !ref_lost_seen;
 
     assign band  = band_override  ? band_set  : search_band;
     assign icode = icode_override ? icode_set : trim_icode;
@@ -104,6 +114,7 @@ module errant_ctrl (
         .pslverr         (pslverr),
         .lock            (lock_status),
         .cal_fail        (cal_fail),
+        .lock_fail       (lock_fail),
         .ref_lost        (ref_lost_status),
         .band            (band),
         .icode           (icode),
@@ -134,6 +145,7 @@ module errant_ctrl (
         .trim_pass       (trim_pass),
         .locked          (locked),
         .lost_lock       (lost_lock),
+        .ref_returned    (ref_returned),
         .state           (state),
         .run_search      (run_search),
         .run_trim        (run_trim),
@@ -144,7 +156,8 @@ module errant_ctrl (
         .enable          (enable),
         .force_vctrl     (force_vctrl),
         .pfd_rst_n       (pfd_rst_n),
-        .cal_fail        (cal_fail)
+        .cal_fail        (cal_fail),
+        .lock_fail       (lock_fail)
     );
 
     errant_band_search band_search (
@@ -191,6 +204,7 @@ module errant_ctrl (
         .measure         (search_measure | trim_measure),
         .long_window     (run_trim && !trim_retry),
         .watch           (watch),
+        .enable          (enable),
         .clear_ref_lost  (clear_ref_lost),
         .window_done     (window_done),
         .window_count    (window_count),

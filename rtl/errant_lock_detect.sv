@@ -8,6 +8,7 @@ module errant_lock_detect (
     input  logic       measure,
     input  logic       long_window,
     input  logic       watch,
+    input  logic       enable,
     input  logic       clear_ref_lost,
 
     output logic       window_done,
@@ -27,8 +28,9 @@ module errant_lock_detect (
     localparam logic [4:0] ACK_CYCLES   = 5'd31;
     localparam logic [3:0] GIVE_UP      = 4'd15;
 
-    // two FB edges pass in the synchroniser, so six quiet edges make eight FB cycles without REF
-    localparam logic [3:0] QUIET_LIMIT  = 4'd5;
+    // the synchroniser and the first compare take three FB edges, so five quiet edges make eight
+    // FB edges after the last REF edge
+    localparam logic [3:0] QUIET_LIMIT  = 4'd4;
 
     // REF side of the count window
     logic       phase_request;
@@ -58,12 +60,16 @@ module errant_lock_detect (
     logic [9:0] count_odd;
 
     // lock and watchdog
-    logic       beat;
-    logic       beat_meta;
+    logic [2:0] ref_cycles;
+    logic [2:0] cycles_meta;
+    logic [2:0] cycles_fb;
+    logic [2:0] cycles_seen;
     logic       beat_fb;
     logic       beat_seen;
     logic       armed_meta;
     logic       armed;
+    logic       enable_meta;
+    logic       enable_fb;
     logic [3:0] quiet;
     logic       beat_missed;
     logic       clear_toggle;
@@ -71,6 +77,12 @@ module errant_lock_detect (
     logic [1:0] missed_sync;
     logic [1:0] ref_lost_sync;
     logic [3:0] misses;
+
+    function automatic logic [2:0] gray_step(input logic [2:0] gray);
+        logic [2:0] binary;
+        binary = {gray[2], gray[2] ^ gray[1], gray[2] ^ gray[1] ^ gray[0]} + 3'd1;
+        return binary ^ (binary >> 1);
+    endfunction
 
     assign opening  = windows_on && (measure || (watch && !watch_seen));
     assign boundary = opening || (windows_on && window_open && window_timer == 8'd0);
@@ -194,10 +206,14 @@ module errant_lock_detect (
                     misses <= misses + 4'd1;
         end
 
-    // reference heartbeat
+    // REF cycle count in Gray code, so a sample on FB is always one of two neighbouring counts
     always_ff @(negedge ref_clk or negedge ref_rst_n)
-        if (!ref_rst_n) beat <= 1'b0;
-        else            beat <= !beat;
+        if (!ref_rst_n) ref_cycles <= 3'd0;
+        else            ref_cycles <= gray_step(ref_cycles);
+
+    // the count's parity toggles on every REF cycle and serves as the heartbeat
+    assign beat_fb   = ^cycles_fb;
+    assign beat_seen = ^cycles_seen;
 
     always_ff @(posedge ref_clk or negedge ref_rst_n)
         if (!ref_rst_n) begin
@@ -210,36 +226,45 @@ module errant_lock_detect (
             ref_lost_sync <= {ref_lost_sync[0], ref_lost};
         end
 
-    // watchdog on FB, armed while locked
+    // watchdogs on FB, the heartbeat armed while locked and the REF count while EN is high
     always_ff @(posedge fb_clk or negedge fb_rst_n)
         if (!fb_rst_n) begin
-            beat_meta   <= 1'b0;
-            beat_fb     <= 1'b0;
-            beat_seen   <= 1'b0;
+            cycles_meta <= 3'd0;
+            cycles_fb   <= 3'd0;
+            cycles_seen <= 3'd0;
             armed_meta  <= 1'b0;
             armed       <= 1'b0;
+            enable_meta <= 1'b0;
+            enable_fb   <= 1'b0;
             quiet       <= 4'd0;
             beat_missed <= 1'b0;
             clear_fb    <= 3'd0;
             ref_lost    <= 1'b0;
         end else begin
-            beat_meta  <= beat;
-            beat_fb    <= beat_meta;
-            beat_seen  <= beat_fb;
-            armed_meta <= locked;
-            armed      <= armed_meta;
-            clear_fb   <= {clear_fb[1:0], clear_toggle};
-            if (beat_fb != beat_seen)
+            cycles_meta <= ref_cycles;
+            cycles_fb   <= cycles_meta;
+            cycles_seen <= cycles_fb;
+            armed_meta  <= locked;
+            armed       <= armed_meta;
+            enable_meta <= enable;
+            enable_fb   <= enable_meta;
+            clear_fb    <= {clear_fb[1:0], clear_toggle};
+
+            // an FB edge that sees the same count had no REF edge since the last one. FB at REF/2
+            // sees the count two further on, which a single heartbeat bit would alias to no change.
+            if (!enable_fb || cycles_fb != cycles_seen)
                 quiet <= 4'd0;
             else if (quiet != 4'hf)
                 quiet <= quiet + 4'd1;
+
             // in lock every FB edge sees one heartbeat change. A quiet edge is a missing or extra
             // REF edge or a phase move of half a period, which the count misses if the loop slips back.
             if (!armed)
                 beat_missed <= 1'b0;
             else if (beat_fb == beat_seen)
                 beat_missed <= 1'b1;
-            if (armed && beat_fb == beat_seen && quiet >= QUIET_LIMIT)
+
+            if (enable_fb && cycles_fb == cycles_seen && quiet >= QUIET_LIMIT)
                 ref_lost <= 1'b1;
             else if (clear_fb[2] != clear_fb[1])
                 ref_lost <= 1'b0;

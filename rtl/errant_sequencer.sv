@@ -13,6 +13,7 @@ module errant_sequencer (
     input  logic       trim_pass,
     input  logic       locked,
     input  logic       lost_lock,
+    input  logic       ref_returned,
 
     output logic [2:0] state,
     output logic [4:0] divide_latched,
@@ -25,7 +26,8 @@ module errant_sequencer (
     output logic       enable,
     output logic       force_vctrl,
     output logic       pfd_rst_n,
-    output logic       cal_fail
+    output logic       cal_fail,
+    output logic       lock_fail
 );
 
     localparam logic [2:0] OFF     = 3'd0;
@@ -41,18 +43,22 @@ module errant_sequencer (
     localparam logic [5:0] START_CYCLES   = 6'd38;
     localparam logic [5:0] RELEASE_CYCLES = 6'd16;
     localparam logic [4:0] TRIM_DIVIDE    = 5'd8;
+    localparam logic [1:0] LAST_ATTEMPT   = 2'd2;
 
     logic [2:0] next_state;
     logic [5:0] timer;
     logic       timer_done;
+    logic       calibrating;
+    logic [1:0] attempts;
 
-    assign timer_done = timer == 6'd0;
+    assign timer_done  = timer == 6'd0;
+    assign calibrating = state != OFF && state != FAIL;
 
     always_comb begin
         next_state = state;
         if (!ctrl_enable)
             next_state = OFF;
-        else if (state == OFF || restart)
+        else if (state == OFF || restart || (ref_returned && calibrating))
             next_state = START;
         else
             case (state)
@@ -70,7 +76,7 @@ module errant_sequencer (
                         next_state = ACQUIRE;
                 ACQUIRE:
                     if (lost_lock)
-                        next_state = START;
+                        next_state = attempts == LAST_ATTEMPT ? FAIL : START;
                     else if (locked)
                         next_state = LOCKED;
                 LOCKED:
@@ -97,6 +103,15 @@ module errant_sequencer (
                 timer <= timer - 6'd1;
         end
 
+    // acquisitions given up since the last write of N or START, or the last lock
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n)
+            attempts <= 2'd0;
+        else if (state == OFF || restart || state == LOCKED)
+            attempts <= 2'd0;
+        else if (state == ACQUIRE && lost_lock && attempts != LAST_ATTEMPT)
+            attempts <= attempts + 2'd1;
+
     // registered, so the analog side sees no decode glitch
     always_ff @(posedge ref_clk or negedge ref_rst_n)
         if (!ref_rst_n) begin
@@ -109,6 +124,7 @@ module errant_sequencer (
             force_vctrl <= 1'b1;
             pfd_rst_n   <= 1'b0;
             cal_fail    <= 1'b0;
+            lock_fail   <= 1'b0;
         end else begin
             run_search  <= next_state == SEARCH;
             run_trim    <= next_state == TRIM;
@@ -119,6 +135,7 @@ module errant_sequencer (
             force_vctrl <= !(next_state == ACQUIRE || next_state == LOCKED);
             pfd_rst_n   <= next_state == ACQUIRE || next_state == LOCKED;
             cal_fail    <= next_state == FAIL;
+            lock_fail   <= next_state == FAIL && (state == ACQUIRE || lock_fail);
             if (next_state == TRIM)
                 div_n <= TRIM_DIVIDE;
             else if (next_state == START && (state != START || restart))

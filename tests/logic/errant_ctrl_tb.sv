@@ -106,15 +106,30 @@ module errant_ctrl_tb;
     integer trim_first;
     integer trim_band;
     integer trim_steps;
+    integer acquisitions;
 
     // band the trim is expected to have moved to, against the one the search chose
     integer expected_step = 0;
 
+    // STATUS cause bit expected with CAL_FAIL, set only after acquisitions without lock
+    bit     expected_cause = 1'b0;
+
+    // FB edges since the last falling REF edge, where the REF count moves
+    integer fb_edges = 0;
+    integer fb_edges_at_lost = -1;
+
     always @(posedge lock) lock_rose = $realtime;
     always @(negedge lock) lock_fell = $realtime;
-    always @(posedge ref_lost) ref_lost_rose = $realtime;
+    always @(posedge ref_lost) begin
+        ref_lost_rose    = $realtime;
+        fb_edges_at_lost = fb_edges;
+    end
+    always @(negedge ref_clk) fb_edges = 0;
+    always @(posedge fb_clk) fb_edges = fb_edges + 1;
 
     always @(posedge ref_clk) begin
+        if (dut.state == ACQUIRE && previous_state != ACQUIRE)
+            acquisitions = acquisitions + 1;
         if (dut.state == SEARCH && previous_state != SEARCH) begin
             search_starts     = search_starts + 1;
             search_divide     = div_n;
@@ -208,6 +223,8 @@ module errant_ctrl_tb;
         search_divide = -1;
         trim_first    = -1;
         trim_steps    = 0;
+        acquisitions  = 0;
+        ref_lost_rose = -1.0;
     endtask
 
     task automatic power_up(input real scale);
@@ -392,6 +409,7 @@ module errant_ctrl_tb;
         check(pfd_rst_n === 1'b0, "detector not held in reset");
         read_register(STATUS, status);
         check(status[1] && !status[0] && status[18:16] == FAIL, $sformatf("STATUS 0x%08h", status));
+        check(status[3] == expected_cause, $sformatf("STATUS cause bit %b", status[3]));
         #(2.0 * US);
         check(cal_fail === 1'b1 && lock === 1'b0 && dut.state == FAIL, "failure state left");
     endtask
@@ -462,7 +480,8 @@ module errant_ctrl_tb;
                  (lock_fell - model.ref_stopped_at) / NS, (ref_lost_rose - model.ref_stopped_at) / NS);
         check(lock === 1'b0 && lock_fell >= model.ref_stopped_at && lock_fell - model.ref_stopped_at <= 50.0 * NS,
               $sformatf("LOCK fell %0.1f ns after REF stopped", (lock_fell - model.ref_stopped_at) / NS));
-        check(ref_lost === 1'b1, "REF_LOST not set");
+        check(ref_lost === 1'b1 && fb_edges_at_lost == 8, $sformatf("REF_LOST %b, rose on FB edge %0d after the last REF edge",
+              ref_lost, fb_edges_at_lost));
         returned = model.ref_stopped_at + 1.0 * US;
         #(returned + 100.0 * NS - $realtime);
         read_register(STATUS, status);
@@ -829,6 +848,137 @@ module errant_ctrl_tb;
         check($realtime - released <= 17.0 * WINDOW, "restart later than 16 windows");
     endtask
 
+    // the loop never locks once released, so the third acquisition given up ends in the failure state
+    task automatic never_lock_case();
+        logic [31:0] status;
+        begin_case("no lock in three acquisitions, band 4 and pump code 0 through the overrides, N = 14");
+        use_table("tt");
+        power_up(1.0);
+        apb_write(BAND_SET, 4);
+        apb_write(ICODE_SET, 0);
+        apb_write(CTRL, 32'hd);
+        apb_write(DIVIDE, 14);
+        clear_watch();
+        started = $realtime;
+        wait_outcome(40.0 * US);
+        $display("  CAL_FAIL %0.2f us after the write, after %0d acquisitions and %0d band searches",
+                 ($realtime - started) / US, acquisitions, search_starts);
+        check(cal_fail === 1'b1 && dut.state == FAIL, "no CAL_FAIL after acquisitions without lock");
+        check(acquisitions == 3 && search_starts == 0, $sformatf("%0d acquisitions and %0d band searches",
+              acquisitions, search_starts));
+        expected_cause = 1'b1;
+        check_failed("three acquisitions without lock");
+        expected_cause = 1'b0;
+
+        // START clears the count, so the next attempt is released and given up again
+        clear_watch();
+        apb_write(CTRL, 32'hf);
+        wait_state(ACQUIRE, 4.0 * US);
+        read_register(STATUS, status);
+        check(dut.state == ACQUIRE && !status[3] && !status[1], $sformatf("STATUS 0x%08h after START", status));
+        wait_state(START, 6.0 * US);
+        check(dut.state == START && cal_fail === 1'b0, "first acquisition after START ended in the failure state");
+    endtask
+
+    // REF stops for 1 us in the given state, before any lock
+    task automatic reference_stop_in_case(input int state);
+        logic [31:0] status;
+        real delay;
+        begin_case($sformatf("REF stopped for 1 us in state %0d, tt ring, N = 14", state));
+        use_table("tt");
+        power_up(1.0);
+        apb_write(DIVIDE, 14);
+        clear_watch();
+        wait_state(state, 8.0 * US);
+        check(dut.state == state, "state never reached");
+        repeat (20) @(posedge ref_clk);
+        model.hold_reference(1.0 * US);
+        while (model.ref_stopped_at < 0.0)
+            #(NS);
+        #(500.0 * NS);
+        delay = ref_lost_rose - model.ref_stopped_at;
+        $display("  REF_LOST rose %0.1f ns after REF stopped, on the FB edge %0d after the last REF edge",
+                 delay / NS, fb_edges_at_lost);
+        check(ref_lost === 1'b1 && ref_lost_rose >= model.ref_stopped_at && fb_edges_at_lost == 8,
+              $sformatf("REF_LOST %b, rose on FB edge %0d", ref_lost, fb_edges_at_lost));
+        check(enable === 1'b1 && lock === 1'b0 && cal_fail === 1'b0, "EN low, LOCK or CAL_FAIL set with REF stopped");
+        #(model.ref_stopped_at + 1.0 * US - $realtime);
+        clear_watch();
+        started = $realtime;
+        #(100.0 * NS);
+        read_register(STATUS, status);
+        check(status[2], $sformatf("STATUS 0x%08h after REF returned", status));
+        apb_write(STATUS, 32'h4);
+        wait_outcome(6.0 * US);
+        check(search_starts == 1, $sformatf("%0d band searches after REF returned", search_starts));
+        check_locked(14, K_RESET);
+        check(ref_lost === 1'b0, "REF_LOST set again");
+    endtask
+
+    // FB runs at a fixed ratio to REF from reset release, through the search and the trim
+    task automatic fb_ratio_case(input real ratio);
+        real released;
+        int  visits;
+        begin_case($sformatf("FB at %0.2f x REF through calibration", ratio));
+        use_table("tt");
+        power_up(1.0);
+        model.start_direct(0.0, 4000.0 / ratio);
+        released = $realtime;
+        visits = 0;
+        while ($realtime < released + 4.0 * US) begin
+            @(posedge ref_clk);
+            if (dut.state == SEARCH || dut.state == TRIM)
+                visits = visits + 1;
+        end
+        check(visits > 0 && enable === 1'b1, "no band search or trim ran");
+        check(ref_lost === 1'b0 && ref_lost_rose < released, $sformatf("REF_LOST rose %0.1f ns after release",
+              (ref_lost_rose - released) / NS));
+        model.stop_direct();
+    endtask
+
+    // trim windows whose start falls at every eighth of an FB period, counts of known fraction
+    task automatic trim_phase_case();
+        localparam real EXACT_LO = 236.4;
+        localparam real EXACT_HI = 210.7;
+        int  step;
+        int  lo_seen [0:1];
+        int  hi_seen [0:1];
+        int  lo;
+        int  hi;
+        real period_lo;
+        real period_hi;
+        begin_case("FB phase swept at the trim window start, N = 14");
+        period_lo = 128.0 * 4000.0 / EXACT_LO;
+        period_hi = 128.0 * 4000.0 / EXACT_HI;
+        lo_seen = '{0, 0};
+        hi_seen = '{0, 0};
+        for (step = 0; step < 16; step++) begin
+            use_table("tt");
+            power_up(1.0);
+            model.start_direct_trim(step * period_lo / 16.0, period_lo, period_hi);
+            apb_write(DIVIDE, 14);
+            apb_write(CTRL, 32'h5);
+            wait_state(RELEASE, 4.0 * US);
+            lo = dut.count_lo;
+            hi = dut.count_hi;
+            check(dut.state == RELEASE, $sformatf("trim did not pass at step %0d, counts %0d and %0d", step, lo, hi));
+            check(lo == $floor(EXACT_LO) || lo == $ceil(EXACT_LO), $sformatf("COUNT_LO %0d at step %0d", lo, step));
+            check(hi == $floor(EXACT_HI) || hi == $ceil(EXACT_HI), $sformatf("COUNT_HI %0d at step %0d", hi, step));
+            if (lo == $floor(EXACT_LO)) lo_seen[0]++;
+            if (lo == $ceil(EXACT_LO))  lo_seen[1]++;
+            if (hi == $floor(EXACT_HI)) hi_seen[0]++;
+            if (hi == $ceil(EXACT_HI))  hi_seen[1]++;
+            wait_state(ACQUIRE, 200.0 * NS);
+            check(icode == trim_code(lo, hi, 14, int'(K_RESET * 16.0)),
+                  $sformatf("icode %0d from counts %0d and %0d", icode, lo, hi));
+            model.stop_direct();
+        end
+        $display("  COUNT_LO %0d floor and %0d ceiling, COUNT_HI %0d and %0d", lo_seen[0], lo_seen[1],
+                 hi_seen[0], hi_seen[1]);
+        check(lo_seen[0] > 0 && lo_seen[1] > 0 && hi_seen[0] > 0 && hi_seen[1] > 0,
+              "the sweep did not reach both the floor and the ceiling of each count");
+    endtask
+
     initial begin
         rst_n   = 1'b0;
         psel    = 1'b0;
@@ -890,6 +1040,14 @@ module errant_ctrl_tb;
         if (pick()) register_case();
         if (pick()) override_case();
         if (pick()) no_lock_case();
+        if (pick()) never_lock_case();
+
+        if (pick()) reference_stop_in_case(SEARCH);
+        if (pick()) reference_stop_in_case(TRIM);
+        if (pick()) reference_stop_in_case(ACQUIRE);
+        if (pick()) fb_ratio_case(0.5);
+        if (pick()) fb_ratio_case(3.0);
+        if (pick()) trim_phase_case();
 
         $display("worst_lock_time_us = %0.3f", worst_lock_time / US);
         $display("failures = %0d", failures);

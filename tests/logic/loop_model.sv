@@ -49,6 +49,9 @@ module loop_model (
     // FB straight from a schedule in place of the ring
     bit     direct;
     real    direct_period;
+    real    direct_period_lo;
+    real    direct_period_hi;
+    bit     direct_by_vsel;
     real    direct_rise;
     real    direct_fall;
     integer direct_drop;
@@ -133,6 +136,7 @@ module loop_model (
         ref_step       = 0.0;
         ref_stopped_at = -1.0;
         direct         = 1'b0;
+        direct_by_vsel = 1'b0;
         direct_drop    = 0;
         vctrl          = 0.0;
         pfd            = 0;
@@ -164,6 +168,14 @@ module loop_model (
         direct        = 1'b1;
     endtask
 
+    // the same with the period following VSEL, as a ring would at VCALLO and VCALHI
+    task automatic start_direct_trim(input real offset, input real period_lo, input real period_hi);
+        direct_period_lo = period_lo;
+        direct_period_hi = period_hi;
+        direct_by_vsel   = 1'b1;
+        start_direct(offset, period_lo);
+    endtask
+
     task automatic shift_direct(input real offset);
         direct_rise = direct_rise + offset;
     endtask
@@ -173,9 +185,10 @@ module loop_model (
     endtask
 
     task automatic stop_direct();
-        direct       = 1'b0;
-        ring_phase   = 0.0;
-        fb_threshold = fb_clk ? fb_divide / 2.0 : fb_divide;
+        direct         = 1'b0;
+        direct_by_vsel = 1'b0;
+        ring_phase     = 0.0;
+        fb_threshold   = fb_clk ? fb_divide / 2.0 : fb_divide;
     endtask
 
     // one event loop makes both clocks, so their order does not depend on the simulator
@@ -256,6 +269,8 @@ module loop_model (
                     direct_fall = direct_rise + direct_period / 2.0;
                     fb_edge();
                 end
+                if (direct_by_vsel)
+                    direct_period = vsel == 2'b10 ? direct_period_hi : direct_period_lo;
                 direct_rise = direct_rise + direct_period;
             end
 

@@ -5,6 +5,7 @@ import os
 import resource
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -23,6 +24,7 @@ SUPPLY_STEP = 0.01
 SUPPLY_MAX_STEP = 4e-12
 WORKERS = int(os.environ.get("ERRANT_MODEL_WORKERS", "3"))
 LOCK_WINDOW = 20e-6
+LIMITS = ROOT / "signoff" / "errant.limits.toml"
 
 
 def cpu_seconds():
@@ -46,12 +48,13 @@ def pump_current(weights, code, vctrls, vctrl):
 
 
 def loop_figures(design, sixteenths, cold=True):
-    """Crossover and phase margin for every N, every band that holds it and the nominal and extreme pump, with the
-    code that the gain trim gives at TRIM_K = sixteenths; in the band of the model's own cold start, its code.
+    """Crossover and phase margin for every N, every band that holds it, every pair of trim counts that the
+    window's phase can give (each count's floor and ceiling) and the nominal and extreme pump, with the code that
+    the gain trim gives at TRIM_K = sixteenths. In the band of the model's own cold start its code is taken too.
 
     design holds the corner's fitted ring table, pump weights, extreme seed ratios, filter and replica pole, as
-    the bench writes it to design.json. Without cold, every band takes the trim's code. Returns the figures and
-    the largest code difference from the cold start."""
+    the bench writes it to design.json. Without cold, every band takes only the trim's codes. Returns the figures
+    and the cold start's largest code difference from the nearest code of the count pairs."""
     table = {int(band): curve for band, curve in design["table"].items()}
     vctrls, vdd, taps = design["vctrls"], design["vdd"], design["taps"]
     low_ratio, high_ratio = design["ratios"]
@@ -64,19 +67,32 @@ def loop_figures(design, sixteenths, cold=True):
             if not min(curve) <= target <= max(curve):
                 continue
             vctrl, slope = ring.lock_point(curve, vctrls, target)
-            count_low = equations.trim_count(frequency(curve, vctrls, taps[0] * vdd))
-            count_high = equations.trim_count(frequency(curve, vctrls, taps[2] * vdd))
-            code = equations.trim_code(sixteenths, divide, count_low, count_high)
+            pairs = equations.trim_pairs(frequency(curve, vctrls, taps[0] * vdd), frequency(curve, vctrls, taps[2] * vdd))
+            codes = {pair: equations.trim_code(sixteenths, divide, *pair) for pair in pairs}
             if cold and band == cold_band:
-                disagreement = max(disagreement, abs(code - cold_code))
-                code = cold_code
-            nominal = pump_current(design["weights"], code, vctrls, vctrl)
-            for name, icp in (("nominal", nominal), ("lowest seed", nominal * low_ratio), ("highest seed", nominal * high_ratio)):
-                gain = equations.Loop(icp=icp, kvco=-slope * 1e9, divide=divide, r1=r1, c1=c1, c2=c2,
-                                      replica_tau=design["replica_tau"])
-                hertz = equations.crossover(gain)
-                figures.append((hertz, equations.phase_margin(gain, hertz), divide, band, code, name))
+                disagreement = max(disagreement, min(abs(code - cold_code) for code in codes.values()))
+                codes["cold start"] = cold_code
+            for counts, code in codes.items():
+                nominal = pump_current(design["weights"], code, vctrls, vctrl)
+                for name, icp in (("nominal", nominal), ("lowest seed", nominal * low_ratio),
+                                  ("highest seed", nominal * high_ratio)):
+                    gain = equations.Loop(icp=icp, kvco=-slope * 1e9, divide=divide, r1=r1, c1=c1, c2=c2,
+                                          replica_tau=design["replica_tau"])
+                    hertz = equations.crossover(gain)
+                    figures.append((hertz, equations.phase_margin(gain, hertz), divide, band, code, name, counts))
     return figures, disagreement
+
+
+def limits(path=LIMITS):
+    """The bandwidth rows' limits in Hz and the phase margin row's in degrees."""
+    rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text())["spec"]}
+    return rows["bandwidth_low"]["min"] * 1e6, rows["bandwidth_high"]["max"] * 1e6, rows["phase_margin"]["min"]
+
+
+def margins(low_hertz, high_hertz, path=LIMITS):
+    """Margin left in percent at each end, lowest bandwidth over its limit and highest under its own."""
+    low_limit, high_limit, _ = limits(path)
+    return 100 * (low_hertz / low_limit - 1), 100 * (1 - high_hertz / high_limit)
 
 
 def main():
@@ -150,11 +166,14 @@ def main():
               "cold": {str(divide): [result["band"], result["icode"]] for divide, result in cold.items()}}
     (folder / "design.json").write_text(json.dumps(design, default=lambda value: value.tolist()))
     figures, disagreement = loop_figures(design, sixteenths)
-    low = min(figures)
-    high = max(figures)
+    low = min(figures, key=lambda row: row[0])
+    high = max(figures, key=lambda row: row[0])
     margin = min(figures, key=lambda row: row[1])
     for label, row in (("lowest bandwidth", low), ("highest bandwidth", high), ("lowest phase margin", margin)):
-        print(f"# {label}: N = {row[2]}, band {row[3]}, ICODE {row[4]}, {row[5]} pump: {row[0] / 1e6:.2f} MHz, {row[1]:.1f} deg")
+        counts = "the cold start's code" if row[6] == "cold start" else f"counts {row[6][0]} and {row[6][1]}"
+        print(f"# {label}: N = {row[2]}, band {row[3]}, {counts}, ICODE {row[4]}, {row[5]} pump: "
+              f"{row[0] / 1e6:.2f} MHz, {row[1]:.1f} deg")
+    low_margin, high_margin = margins(low[0], high[0])
 
     # supply step in lock at N = 19, a make target: its run can stall at a REF edge with the time step
     # collapsed (seen at ff), where it would hold the bench until signoff's time limit
@@ -186,6 +205,8 @@ def main():
     print(f"bandwidth_min_mhz = {low[0] / 1e6:.3f}")
     print(f"bandwidth_max_mhz = {high[0] / 1e6:.3f}")
     print(f"phase_margin_min_deg = {margin[1]:.2f}")
+    print(f"bandwidth_low_margin_pct = {low_margin:.2f}")
+    print(f"bandwidth_high_margin_pct = {high_margin:.2f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

@@ -74,6 +74,18 @@ def trim_count(hertz):
     return math.floor(hertz * TRIM_CYCLES / (TRIM_DIVIDE * REFERENCE_HZ))
 
 
+def trim_counts(hertz):
+    """The two counts a trim window can read, its floor and its ceiling, as the window's start falls on FB."""
+    count = trim_count(hertz)
+    exact = hertz * TRIM_CYCLES / (TRIM_DIVIDE * REFERENCE_HZ)
+    return (count,) if exact == count else (count, count + 1)
+
+
+def trim_pairs(low_hertz, high_hertz):
+    """Every pair of counts at VCALLO and VCALHI that the trim can read."""
+    return [(low, high) for low in trim_counts(low_hertz) for high in trim_counts(high_hertz)]
+
+
 def trim_code(sixteenths, divide, count_low, count_high):
     """ICODE = round(K N / difference) with K in sixteenths and one fractional bit before rounding, clamped to 8..63."""
     difference = count_low - count_high

@@ -43,9 +43,10 @@ module errant_apb (
     localparam logic [5:0] COUNT_LO  = 6'h06;
     localparam logic [5:0] COUNT_HI  = 6'h07;
 
-    // 59.75 with four fractional bits, which centres the bandwidth spread of the model over N, band,
-    // the pump's extreme seeds and the corners inside 4 to 10 MHz at the doubled wire loads
-    localparam logic [11:0] TRIM_K_RESET = 12'd956;
+    // 59.125 with four fractional bits, which centres the bandwidth spread of the model over N, band, the
+    // floor and ceiling of each trim count, the pump's extreme seeds and the corners inside 4 to 10 MHz at
+    // the doubled wire loads
+    localparam logic [11:0] TRIM_K_RESET = 12'd946;
 
     logic [5:0] word;
     logic       mapped;

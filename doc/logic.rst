@@ -4,7 +4,7 @@ Calibration and lock logic
 ``errant_ctrl`` starts the loop, picks the ring's band, trims the pump current and flags lock. It is
 synthesisable SystemVerilog in ``rtl/``, one module a file, with an asynchronous active-low reset that is
 released synchronously inside. Everything runs on REF, which is also the APB clock, except the two feedback
-counters and the watchdog, which run on FB. At reset release the logic enables the bias and the ring with
+counters and the watchdogs, which run on FB. At reset release the logic enables the bias and the ring with
 VCTRL forced to VMID and the detector held in reset, searches for the band whose FB count is nearest the
 reference, counts FB at VCALLO and VCALHI with the divider at 8 to measure the ring's gain, sets ICODE from
 that gain, and releases the loop. LOCK is set after a 64-cycle window with an exact FB count.
@@ -26,7 +26,7 @@ that gain, and releases the loop. LOCK is set after a 64-cycle window with an ex
      - Settling waits and counts at VCALLO and VCALHI, the range check, the second trim in a neighbouring
        band, and a sequential divider for ICODE
    * - ``errant_lock_detect``
-     - The count window across the two clocks, the lock decision, and the FB-clocked watchdog
+     - The count window across the two clocks, the lock decision, and the FB-clocked watchdogs
    * - ``errant_apb``
      - APB slave and registers
 
@@ -48,7 +48,7 @@ Ports
    * - ``fb_clk``
      - in
      - 1
-     - FB from the divider. Clocks the feedback counters and the watchdog
+     - FB from the divider. Clocks the feedback counters and the watchdogs
    * - ``rst_n``
      - in
      - 1
@@ -116,7 +116,7 @@ Ports
    * - ``ref_lost``
      - out
      - 1
-     - REF_LOST, sticky, from an FB-clocked flip-flop
+     - REF_LOST, sticky, from an FB-clocked flip-flop. Set in any state while EN is high
 
 Every output comes from a flip-flop or from a multiplexer of flip-flops, except ``prdata`` and
 ``pslverr``, which decode the APB inputs, and ``lock``, which is the REF-side lock flag gated by the
@@ -161,14 +161,14 @@ in the access phase, and reads have no side effects.
    * - 0x10
      - TRIM_K
      - RW
-     - 956
-     - [11:0] the trim constant K in sixteenths (956 is 59.75)
+     - 946
+     - [11:0] the trim constant K in sixteenths (946 is 59.125)
    * - 0x14
      - STATUS
      - RO, W1C
      - 0
-     - bit 0 LOCK, bit 1 CAL_FAIL, bit 2 REF_LOST (write 1 to clear), [7:4] band in use, [13:8] ICODE in
-       use, [18:16] sequencer state
+     - bit 0 LOCK, bit 1 CAL_FAIL, bit 2 REF_LOST (write 1 to clear), bit 3 LOCK_FAIL, [7:4] band in use,
+       [13:8] ICODE in use, [18:16] sequencer state
    * - 0x18
      - COUNT_LO
      - RO
@@ -182,6 +182,8 @@ in the access phase, and reads have no side effects.
 
 N must be 10 to 19 for the product. Other values are stored and used, and a value whose target count
 16N falls outside the trim counts of the band found and of its neighbour ends in the failure state.
+LOCK_FAIL is set together with CAL_FAIL when the failure state was entered because three acquisitions in
+a row gave up without lock. It reads 0 after a trim failure and clears when the failure state is left.
 
 Calibration sequence
 --------------------
@@ -256,7 +258,8 @@ cycles of 4 ns, measured in the logic bench with the tt ring table at N = 19 unl
      - 1
      - latched
      - 71 or more
-     - a window reads exactly 64 (LOCK), or 16 windows pass without lock (restart)
+     - a window reads exactly 64 (LOCK), or 16 windows pass without lock (restart, or FAIL on the third
+       time in a row)
    * - 6
      - LOCKED
      - 1
@@ -288,7 +291,12 @@ band 2 in the second trim and locks 3.740 µs after reset release, the slowest N
 A write of DIVIDE or of CTRL with START set returns the sequencer to START from any state but OFF, and
 N is latched again on entry to START. The band search and the trim therefore always run with the N that
 the loop will use, and the START wait lets VCTRL settle at VMID before the first band window. A loss of
-lock also returns to START. Clearing CTRL.EN sends the sequencer to OFF from any state. With BAND_OVR set
+lock in LOCKED also returns to START. An acquisition that gives up after 16 windows returns to START as
+well, unless it is the third one in a row, which enters FAIL with LOCK_FAIL set. The count of acquisitions
+given up is cleared by a write of DIVIDE or START, by OFF and by reaching LOCKED. A new REF_LOST, seen on
+the REF side once REF runs again, returns every state but OFF and FAIL to START, because a window open
+while REF stopped has counted FB over the whole stop. Clearing CTRL.EN sends the sequencer to OFF from any
+state. With BAND_OVR set
 at the end of START the band search is skipped and the trim never steps the band, because BAND_SET is then the
 band to use. With ICODE_OVR set the trim and its check are skipped.
 
@@ -352,32 +360,55 @@ The code is computed in 17 cycles by a restoring divider as
 so q carries one fractional bit and ICODE is K N / (COUNT_LO - COUNT_HI) rounded half up and clamped to
 8..63. A zero or negative difference gives 63. ICODE is updated whether the trim passes or not. With
 VCALHI - VCALLO = 0.32 VDD, R1 = 4 kΩ and 2.5 µA a code unit, K = 56.8 would put the crossover at 6.3 MHz
-at any VDD. The reset value is 59.75, because the chord against the local slope and the pump's seeds spread
-the bandwidth unevenly about the nominal. With the tables that the model bench fits at tt, ss and ff at the
-doubled wire loads, the model's equations keep every N, band and extreme pump seed inside 4 to 10 MHz for K
-from 57.5 to 61.44 (``model/trim_range.py`` on the ``design.json`` of each corner), and 59.75 is the middle
-of 59.56 to 60.0, over which the extremes are 4.148 and 9.670 MHz, the most even margins to both limits.
+at any VDD. The reset value is 59.125, because the chord against the local slope and the pump's seeds
+spread the bandwidth unevenly about the nominal.
+
+Each trim count is the floor or the ceiling of the exact FB count, depending on where the window's start
+falls between FB edges, so the difference can be up to two counts from its exact value. The model bench
+therefore takes its bandwidth and phase-margin figures over the four floor and ceiling pairs of the two
+counts in every band that holds an N. With the tables that it fits at tt, ss and ff at the doubled wire
+loads (``design.json`` of each corner), the model's equations keep every N, band, count pair and extreme
+pump seed inside 4 to 10 MHz for TRIM_K from 941 to 953 sixteenths (``model/trim_range.py``). The reset
+value 946 gives the most even margins over that range, with extremes of 4.183 MHz (tt, N = 19, band 1,
+ICODE 11) and 9.835 MHz (ff, N = 19, band 7, ICODE 12), which leave 4.57% and 1.65% to the limits.
+
+Both extremes are set by the ICODE step, which is 8 to 9% of the current at codes 11 and 12, more than the
+count term. With exact counts the best TRIM_K leaves 4.57% and 2.16%. A reciprocal count of REF cycles over
+16N FB edges in the same window resolves one part in 128, which is coarser than the 160 to 304 FB edges of
+the present count, and leaves no margin at the low end. Trim windows of 256 cycles would remove the count
+term but add 1.02 µs to the lock time. The count is therefore kept, and the term is budgeted as two counts
+in the model's figures.
 
 Lock detector and watchdog
 --------------------------
 
 When the loop is released, windows of 64 REF cycles run back to back. LOCK is set by the first window
 that reads exactly 64. Once locked, any window that reads anything else clears LOCK and restarts
-calibration. If 16 windows pass without lock, calibration restarts as well.
+calibration. If 16 windows pass without lock, the acquisition gives up (see the calibration sequence).
 
-A heartbeat flip-flop toggles on every falling REF edge and is synchronised on FB. While LOCK is set, each
-FB edge sees exactly one heartbeat change. The watchdog, armed by LOCK through two FB flip-flops, clears
-the ``lock`` output at the first FB edge that sees no change, which only a missing or extra REF edge or a
-phase move of half a period can cause. This catches a deleted REF pulse that the detector has answered by
-slipping FB back a cycle within the same window, which the count alone would miss. After eight FB cycles
-without a REF edge (six quiet edges after the two in the synchroniser) the watchdog also sets the sticky
-REF_LOST flip-flop. With REF stopped, LOCK therefore falls at the first quiet edge and REF_LOST follows six
-FB edges later. The REF side sees the watchdog's flag through two
-flip-flops and restarts calibration once REF runs again.
+A 3-bit Gray-coded count of REF cycles advances on every falling REF edge and is sampled on FB through two
+flip-flops. Gray code changes one bit a cycle, so a sample taken during a change reads one of the two
+neighbouring counts and never a third value. Its parity toggles on every REF cycle and serves as the
+heartbeat of the lock watchdog.
+
+The lock watchdog is armed by LOCK through two FB flip-flops. While LOCK is set, each FB edge sees exactly
+one heartbeat change, and the watchdog clears the ``lock`` output at the first FB edge that sees none. Only
+a missing or extra REF edge or a phase move of half a period can cause that. This catches a deleted REF
+pulse that the detector has answered by slipping FB back a cycle within the same window, which the count
+alone would miss.
+
+The REF watchdog is armed by EN through two FB flip-flops, so it runs in every state while EN is high. It
+sets the sticky REF_LOST flip-flop on the eighth FB edge after the last REF edge, which is the fifth edge in
+a row to sample an unchanged count once the synchroniser and the first compare have passed. It compares
+the whole count and not the heartbeat, because FB at REF/2 sees the count move by two, which would leave the
+heartbeat unchanged. FB at 3 × REF sees at most two unchanged samples in a row. FB from REF/2 to just under
+5 × REF therefore raises no alarm, and below REF/2 the count aliases only near REF/8. With REF stopped in lock, LOCK falls at the
+first quiet edge and REF_LOST follows at the eighth. The REF side sees REF_LOST through two flip-flops and
+restarts calibration once REF runs again.
 
 A write of 1 to STATUS bit 2 toggles a REF flip-flop that is synchronised on FB and clears REF_LOST. The
-clear needs FB edges, so it takes effect only while FB runs. The watchdog is armed only while locked,
-because FB may run far from REF during calibration, where a heartbeat sampled by FB can alias.
+clear needs FB edges, so it takes effect only while FB runs. A restart follows only a rise of REF_LOST, so
+software must clear it to see a later stop.
 
 Failure state
 -------------
@@ -386,8 +417,9 @@ The trim check sends the sequencer to FAIL when either count is zero (a ring tha
 the band found misses N and has no neighbour towards 16N (every band too slow or too fast), or when the
 second trim misses as well. In FAIL, CAL_FAIL is set, FORCE is high with VSEL at 00 so VCTRL stays at VMID,
 RSTB holds the detector in reset, and LOCK stays low. BAND and ICODE keep the values of the last trim, and
-COUNT_LO and COUNT_HI show the counts that failed. The state is left only
-by a write of DIVIDE or START, by clearing EN, or by reset.
+COUNT_LO and COUNT_HI show the counts that failed. The third acquisition in a row that gives up without
+lock also enters FAIL, with LOCK_FAIL set in STATUS. The state is left only by a write of DIVIDE or START,
+by clearing EN, or by reset.
 
 Clock crossings
 ---------------
@@ -412,14 +444,14 @@ Clock crossings
      - FB
      - REF
      - held still by the phase handshake before it is read
-   * - heartbeat
+   * - REF cycle count (3 bits)
      - REF (falling)
      - FB
-     - two flip-flops, one bit
-   * - LOCK (arming)
+     - Gray code through two flip-flops
+   * - LOCK, EN (arming)
      - REF
      - FB
-     - two flip-flops
+     - two flip-flops each
    * - watchdog flag, REF_LOST
      - FB
      - REF
@@ -433,20 +465,21 @@ Clock crossings
      - REF, FB
      - asynchronous assertion, two flip-flops for release on each clock
 
-The feedback count is the only multi-bit crossing. Its paths to the REF side, and every path into the
-first flip-flop of a synchroniser, are not timed between REF and FB, and the flow's constraints must
+The feedback count and the Gray-coded REF count are the only multi-bit crossings. The paths of the
+feedback count to the REF side, and every path into the first flip-flop of a synchroniser, are not timed between REF and FB, and the flow's constraints must
 declare them so.
 
 Verification
 ------------
 
 ``benches/logic.py`` compiles the RTL with two Icarus testbenches in ``tests/logic/`` and runs them
-(``signoff sim signoff/errant.toml logic --corner tt``). The first closes the loop around a cycle model of
+(``signoff sim signoff/errant.toml logic``). The first closes the loop around a cycle model of
 the ring, divider, detector, pump and filter. The ring runs at the frequency of the ring bench's table
 (``tests/cases/ring_tables/``, written by ``convert.py`` there) for the band and VCTRL. While forced, VCTRL
 settles to 0.43, 0.27 or 0.59 of VDD with a 26 ns time constant. Once released, a three-state detector
 drives a pump of ICODE × 2.5 µA into R1 = 4 kΩ and C1 = 25 pF. FB is a rising edge every N ring cycles.
-Cases can also stop or drop REF, or drive FB from a schedule at a set offset and period.
+Cases can also stop or drop REF, or drive FB from a schedule at a set offset and period, or at one
+period for VCALLO and another for VCALHI.
 
 .. list-table::
    :header-rows: 1
@@ -463,8 +496,17 @@ Cases can also stop or drop REF, or drive FB from a schedule at a set offset and
      - Every band on the same side of N (checked first), then CAL_FAIL with LOCK low, FORCE high, VSEL 00,
        RSTB low, for 2 µs. COUNT_HI of 0 for the stopped ring
    * - REF stopped for 1 µs in lock
-     - LOCK low within 50 ns, REF_LOST set, STATUS shows it after REF returns, a write of 1 clears it, and
-       the loop locks again
+     - LOCK low within 50 ns, REF_LOST set on the eighth FB edge after the last REF edge, STATUS shows it
+       after REF returns, a write of 1 clears it, and the loop locks again
+   * - REF stopped for 1 µs in SEARCH, TRIM and ACQUIRE at N = 14
+     - REF_LOST set on the eighth FB edge after the last REF edge, with EN high and LOCK and CAL_FAIL low.
+       After REF returns STATUS shows REF_LOST, calibration restarts once, and the calibration checks hold
+   * - FB at REF/2 and at 3 × REF from reset release, through START, SEARCH, TRIM and FAIL for 4 µs
+     - REF_LOST never set
+   * - FB at 236.4 and 210.7 edges a trim window for VCALLO and VCALHI, BAND_OVR set, N = 14, with the
+       schedule's start moved by sixteenths of an FB period
+     - Each count is the floor or the ceiling of its exact value, both occur for each count, and ICODE
+       equals the formula on the counts read
    * - One REF pulse deleted in lock
      - LOCK low within two windows, REF_LOST clear
    * - FB at -2, -1, 0, +1 and +2 ps from REF, 20 windows each
@@ -494,6 +536,10 @@ Cases can also stop or drop REF, or drive FB from a schedule at a set offset and
      - Neither search nor trim runs with both set, the trim alone runs with BAND_OVR
    * - Pump code 0 through the overrides
      - LOCK never set, and calibration restarts within 17 windows of the release
+   * - Pump code 0 and band 4 through the overrides, N = 14
+     - FAIL after exactly three acquisitions, with STATUS LOCK_FAIL and the failure state's checks. After
+       START, STATUS reads LOCK_FAIL and CAL_FAIL clear and the next acquisition that gives up returns to
+       START
 
 The second testbench resets ``errant_ctrl`` with random inputs and random clock edges, releases reset and
 resets it again, and counts the outputs that were ever X or Z.
@@ -509,13 +555,13 @@ resets it again, and counts the outputs that were ever X or Z.
      - 0
      - 0
    * - ``cases``
-     - 42
+     - 49
      -
    * - ``unknown_outputs``
      - 0
      - 0
    * - ``cpu_s``
-     - 7.6
+     - 9.6
      -
 
 The same run printed these times, each from the event to the fall of LOCK (or the rise of REF_LOST):
@@ -524,14 +570,20 @@ The same run printed these times, each from the event to the fall of LOCK (or th
    :header-rows: 1
    :widths: 50 25 25
 
-   * - Event in lock
+   * - Event
      - Measured
      - Limit
-   * - REF stopped, LOCK low
+   * - REF stopped in lock, LOCK low
      - 14.3 ns
      - 50 ns
-   * - REF stopped, REF_LOST set
-     - 39.0 ns
+   * - REF stopped in lock, REF_LOST set
+     - 34.0 ns
+     -
+   * - REF stopped in SEARCH, TRIM and ACQUIRE, REF_LOST set
+     - 38.5, 12.3 and 35.1 ns
+     -
+   * - Release to CAL_FAIL with pump code 0 (three acquisitions)
+     - 13.04 µs
      -
    * - One REF pulse deleted
      - 13.7 ns
@@ -550,11 +602,33 @@ The same run printed these times, each from the event to the fall of LOCK (or th
      - 4 µs
 
 At 1.5 GHz/V the trim difference is about 21.5 counts, and each count is an integer, so the difference can
-be off by up to two counts and ICODE by up to 9%. The full bench run gave 54 against 50.2 at N = 19, the
-largest code error of the bench, where the plan allows ±5% for the Kvco estimate.
+be off by up to two counts and ICODE by up to 9%. The full bench run gave 56 against 52.2 at N = 19, the
+largest code error of the bench.
+
+The newer cases were run on the RTL before the attempt limit and the REF watchdog, and on single-line
+mutants of the present RTL, and each fails as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Case
+     - Fails on
+   * - Pump code 0 and band 4, three acquisitions
+     - the earlier RTL (ten acquisitions in 40 µs, no CAL_FAIL), a limit of four, a LOCK_FAIL that is never set
+   * - REF stopped in SEARCH, TRIM and ACQUIRE
+     - the earlier RTL, the REF watchdog armed by LOCK. SEARCH and TRIM also fail without the restart on REF_LOST
+   * - FB at REF/2
+     - REF_LOST from the heartbeat in place of the whole count
+   * - FB at 3 × REF
+     - a limit of two quiet edges in place of five
+   * - FB phase swept at the trim window start
+     - feedback counters that restart at 0 in place of 1
 
 The planted fault ``tests/faults/logic_count_window_rising.patch`` moves the window phase to the rising
-REF edge. With it the bench reports 38 failures, most of them a loss of lock soon after lock.
+REF edge. With it the bench reports 39 failures, most of them a loss of lock soon after lock.
 
-Yosys (``read_slang``, ``synth -top errant_ctrl``) maps the design to 1944 generic cells with 277
-flip-flops and no latches, and ``verilator --lint-only -Wall`` reports nothing.
+Yosys (``read_slang``, ``synth -top errant_ctrl``) maps the design to 1997 generic cells with 291
+flip-flops and no latches, and ``verilator --lint-only -Wall`` reports nothing. The watchdogs added 14
+flip-flops to the 277 of the earlier RTL: the Gray count and its synchroniser in place of the heartbeat's,
+the EN synchroniser, the REF_LOST edge detector, the attempt count and LOCK_FAIL.

@@ -617,7 +617,7 @@ mutants of the present RTL, and each fails as below.
    * - Pump code 0 and band 4, three acquisitions
      - the earlier RTL (ten acquisitions in 40 µs, no CAL_FAIL), a limit of four, a LOCK_FAIL that is never set
    * - REF stopped in SEARCH, TRIM and ACQUIRE
-     - the earlier RTL, the REF watchdog armed by LOCK. SEARCH and TRIM also fail without the restart on REF_LOST
+     - the earlier RTL, the REF watchdog armed by LOCK, no restart on REF_LOST, a limit of six quiet edges
    * - FB at REF/2
      - REF_LOST from the heartbeat in place of the whole count
    * - FB at 3 × REF

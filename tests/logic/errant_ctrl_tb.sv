@@ -349,6 +349,7 @@ module errant_ctrl_tb;
         check(div_n == divide, $sformatf("N = %0d in lock", div_n));
         check(force_vctrl === 1'b0 && pfd_rst_n === 1'b1 && vsel == 2'b00 && enable === 1'b1,
               "loop not released in lock");
+        check(ref_lost === 1'b0 && ref_lost_rose < 0.0, "REF_LOST set during calibration");
 
         read_register(STATUS, status);
         check(status[0] && !status[1] && status[18:16] == LOCKED, $sformatf("STATUS 0x%08h", status));

@@ -285,8 +285,9 @@ at N = 10, 14 and 19. The ss table at N = 19 needs five band windows and locks a
 windows and two lock windows together would take about 3.61 µs, against the specification's 4 µs.
 The tie cases, whose second trim follows four band windows, lock after 3.96 to 3.98 µs with two lock
 windows. A tie at an N that also needs five band windows and two lock windows would take about 4.27 µs,
-over the specification's limit. In the model bench at ss (commit 47947b7), N = 17 moves from band 1 to
-band 2 in the second trim and locks 3.740 µs after reset release, the slowest N of the three corners.
+over the specification's limit. In the model bench with TRIM_K 946 at ss, N = 17 moves from band 1 to
+band 2 in the second trim and locks 3.740 µs after reset release, the slowest N of the three corners
+(3.32 µs at tt and at ff).
 
 A write of DIVIDE or of CTRL with START set returns the sequencer to START from any state but OFF, and
 N is latched again on entry to START. The band search and the trim therefore always run with the N that
@@ -372,12 +373,50 @@ pump seed inside 4 to 10 MHz for TRIM_K from 941 to 953 sixteenths (``model/trim
 value 946 gives the most even margins over that range, with extremes of 4.183 MHz (tt, N = 19, band 1,
 ICODE 11) and 9.835 MHz (ff, N = 19, band 7, ICODE 12), which leave 4.57% and 1.65% to the limits.
 
-Both extremes are set by the ICODE step, which is 8 to 9% of the current at codes 11 and 12, more than the
-count term. With exact counts the best TRIM_K leaves 4.57% and 2.16%. A reciprocal count of REF cycles over
-16N FB edges in the same window resolves one part in 128, which is coarser than the 160 to 304 FB edges of
-the present count, and leaves no margin at the low end. Trim windows of 256 cycles would remove the count
-term but add 1.02 µs to the lock time. The count is therefore kept, and the term is budgeted as two counts
-in the model's figures.
+The count term is not what limits these margins. With exact counts and a code that is not rounded, the
+loop equations still spread the bandwidth by 2.357 to 1 over N, band, corner and pump seed, which leaves at
+most 2.9% at each end, and without the pump's seed spread the ratio is 1.807. Rounding ICODE (8 to 9% a step
+at codes 11 and 12) and the count pairs each move an extreme by one code. With exact counts the best TRIM_K
+leaves 4.57% and 2.16%, against 4.57% and 1.65% with the pairs. A reciprocal count of REF cycles over 16N FB
+edges in the same window resolves one part in 128, which is coarser than the 160 to 304 FB edges of the
+present count, and leaves no margin at the low end. Trim windows of 256 cycles would remove the count term
+but add 1.02 µs to the lock time. The count is therefore kept, and the term is budgeted as two counts in the
+model's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 15 15 15 15 15
+
+   * - Model
+     - Lowest (MHz)
+     - Highest (MHz)
+     - Margin to 4 MHz
+     - Margin to 10 MHz
+     - Phase margin
+     - Lock time
+   * - tt
+     - 4.183
+     - 9.092
+     - 4.57%
+     - 9.08%
+     - 60.22°
+     - 3.32 µs
+   * - ss
+     - 4.200
+     - 7.499
+     - 4.99%
+     - 25.01%
+     - 61.34°
+     - 3.74 µs
+   * - ff
+     - 4.783
+     - 9.835
+     - 19.57%
+     - 1.65%
+     - 56.99°
+     - 3.32 µs
+
+The figures are from ``signoff sim signoff/errant.toml model`` at each corner with TRIM_K 946.
 
 Lock detector and watchdog
 --------------------------

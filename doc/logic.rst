@@ -376,7 +376,7 @@ ICODE 11) and 9.835 MHz (ff, N = 19, band 7, ICODE 12), which leave 4.57% and 1.
 The count term is not what limits these margins. With exact counts and a code that is not rounded, the
 loop equations still spread the bandwidth by 2.357 to 1 over N, band, corner and pump seed, which leaves at
 most 2.9% at each end, and without the pump's seed spread the ratio is 1.807. Rounding ICODE (8 to 9% a step
-at codes 11 and 12) and the count pairs each move an extreme by one code. With exact counts the best TRIM_K
+at codes 11 and 12) and the count pairs move the extremes by up to one code. With exact counts the best TRIM_K
 leaves 4.57% and 2.16%, against 4.57% and 1.65% with the pairs. A reciprocal count of REF cycles over 16N FB
 edges in the same window resolves one part in 128, which is coarser than the 160 to 304 FB edges of the
 present count, and leaves no margin at the low end. Trim windows of 256 cycles would remove the count term

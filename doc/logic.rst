@@ -600,7 +600,7 @@ resets it again, and counts the outputs that were ever X or Z.
      - 0
      - 0
    * - ``cpu_s``
-     - 9.6
+     - 10.2
      -
 
 The same run printed these times, each from the event to the fall of LOCK (or the rise of REF_LOST):

@@ -15,6 +15,7 @@ module errant_apb (
 
     input  logic        lock,
     input  logic        cal_fail,
+    input  logic        lock_fail,
     input  logic        ref_lost,
     input  logic [3:0]  band,
     input  logic [5:0]  icode,
@@ -42,9 +43,10 @@ module errant_apb (
     localparam logic [5:0] COUNT_LO  = 6'h06;
     localparam logic [5:0] COUNT_HI  = 6'h07;
 
-    // 59.75 with four fractional bits, which centres the bandwidth spread of the model over N, band,
-    // the pump's extreme seeds and the corners inside 4 to 10 MHz at the doubled wire loads
-    localparam logic [11:0] TRIM_K_RESET = 12'd956;
+    // 59.125 with four fractional bits, which centres the bandwidth spread of the model over N, band, the
+    // floor and ceiling of each trim count, the pump's extreme seeds and the corners inside 4 to 10 MHz at
+    // the doubled wire loads
+    localparam logic [11:0] TRIM_K_RESET = 12'd946;
 
     logic [5:0] word;
     logic       mapped;
@@ -104,7 +106,7 @@ module errant_apb (
                 BAND_SET:  prdata = {28'd0, band_set};
                 ICODE_SET: prdata = {26'd0, icode_set};
                 TRIM_K:    prdata = {20'd0, trim_k};
-                STATUS:    prdata = {13'd0, state, 2'd0, icode, band, 1'b0, ref_lost, cal_fail, lock};
+                STATUS:    prdata = {13'd0, state, 2'd0, icode, band, lock_fail, ref_lost, cal_fail, lock};
                 COUNT_LO:  prdata = {22'd0, count_lo};
                 COUNT_HI:  prdata = {22'd0, count_hi};
                 default:   prdata = 32'd0;

@@ -98,48 +98,45 @@ Xdn2 FB reset2 dn_q2 VDD VSS errant_pfd_flop
 Xup3 REF reset3 up_q3 VDD VSS errant_pfd_flop
 Xdn3 FB reset3 dn_q3 VDD VSS errant_pfd_flop
 
-* output voters, each drives a third of the pump switches
-Xup_vote2 up_q1 up_q2 up_q3 up_vote_b2 VDD VSS errant_pfd_vote nfins=1 pfins=3
-Xup_vote1 up_q1 up_q2 up_q3 up_vote_b1 VDD VSS errant_pfd_vote nfins=1 pfins=3
-Xup_vote0 up_q1 up_q2 up_q3 up_vote_b0 VDD VSS errant_pfd_vote nfins=1 pfins=3
-Xdn_vote2 dn_q1 dn_q2 dn_q3 dn_vote_b2 VDD VSS errant_pfd_vote nfins=1 pfins=3
-Xdn_vote1 dn_q1 dn_q2 dn_q3 dn_vote_b1 VDD VSS errant_pfd_vote nfins=1 pfins=3
-Xdn_vote0 dn_q1 dn_q2 dn_q3 dn_vote_b0 VDD VSS errant_pfd_vote nfins=1 pfins=3
+* output voters
+* the inputs rotate between the voters, so each copy's q carries the same load
+Xup_vote2 up_q1 up_q2 up_q3 up_vote_b2 VDD VSS errant_pfd_vote nfins=3 pfins=4 $ more than one fin, it drives one input of each of three wide driver gates
+Xup_vote1 up_q2 up_q3 up_q1 up_vote_b1 VDD VSS errant_pfd_vote nfins=3 pfins=4 $ more than one fin, it drives one input of each of three wide driver gates
+Xup_vote0 up_q3 up_q1 up_q2 up_vote_b0 VDD VSS errant_pfd_vote nfins=3 pfins=4 $ more than one fin, it drives one input of each of three wide driver gates
+Xdn_vote2 dn_q1 dn_q2 dn_q3 dn_vote_b2 VDD VSS errant_pfd_vote nfins=3 pfins=4 $ more than one fin, it drives one input of each of three wide driver gates
+Xdn_vote1 dn_q2 dn_q3 dn_q1 dn_vote_b1 VDD VSS errant_pfd_vote nfins=3 pfins=4 $ more than one fin, it drives one input of each of three wide driver gates
+Xdn_vote0 dn_q3 dn_q1 dn_q2 dn_vote_b0 VDD VSS errant_pfd_vote nfins=3 pfins=4 $ more than one fin, it drives one input of each of three wide driver gates
 
-* output drivers
+* output drivers, each drives a third of the pump switches
+* the first stage of each driver votes the three voter outputs again, so a hit on a voter output is outvoted
+* and only the driver nodes themselves remain, which the wide devices hold
 * the switch on vctrl must turn on first and off first on both sides, so a switch node that floats
 * while both switches are open settles into the dummy node and not into vctrl. dnb therefore comes
 * before dn, the reverse of up and upb
-NUP2_n UP2 up_vote_b2 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches and the complement inverter
-NUP2_p UP2 up_vote_b2 VDD VDD pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches and the complement inverter
-NUPB2_n UPB2 UP2 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches
-NUPB2_p UPB2 UP2 VDD VDD pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches
-NUP1_n UP1 up_vote_b1 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches and the complement inverter
-NUP1_p UP1 up_vote_b1 VDD VDD pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches and the complement inverter
-NUPB1_n UPB1 UP1 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches
-NUPB1_p UPB1 UP1 VDD VDD pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches
-NUP0_n UP0 up_vote_b0 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches and the complement inverter
-NUP0_p UP0 up_vote_b0 VDD VDD pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches and the complement inverter
-NUPB0_n UPB0 UP0 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches
-NUPB0_p UPB0 UP0 VDD VDD pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches
-Ndn_mid2_n dn_mid2 dn_vote_b2 VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ drives the complement inverter only
-Ndn_mid2_p dn_mid2 dn_vote_b2 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ drives the complement inverter only
-NDNB2_n DNB2 dn_mid2 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches and the inverter behind
-NDNB2_p DNB2 dn_mid2 VDD VDD pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches and the inverter behind
-NDN2_n DN2 DNB2 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches
-NDN2_p DN2 DNB2 VDD VDD pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches
-Ndn_mid1_n dn_mid1 dn_vote_b1 VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ drives the complement inverter only
-Ndn_mid1_p dn_mid1 dn_vote_b1 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ drives the complement inverter only
-NDNB1_n DNB1 dn_mid1 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches and the inverter behind
-NDNB1_p DNB1 dn_mid1 VDD VDD pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches and the inverter behind
-NDN1_n DN1 DNB1 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches
-NDN1_p DN1 DNB1 VDD VDD pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches
-Ndn_mid0_n dn_mid0 dn_vote_b0 VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ drives the complement inverter only
-Ndn_mid0_p dn_mid0 dn_vote_b0 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ drives the complement inverter only
-NDNB0_n DNB0 dn_mid0 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches and the inverter behind
-NDNB0_p DNB0 dn_mid0 VDD VDD pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches and the inverter behind
-NDN0_n DN0 DNB0 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches
-NDN0_p DN0 DNB0 VDD VDD pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches
+Xup_drive2 up_vote_b2 up_vote_b1 up_vote_b0 UP2 VDD VSS errant_pfd_vote nfins=8 pfins=16 $ a third of the switches and the complement inverter, 8 fins hold it against a 10 fC hit
+Xup_drive1 up_vote_b1 up_vote_b0 up_vote_b2 UP1 VDD VSS errant_pfd_vote nfins=8 pfins=16 $ a third of the switches and the complement inverter, 8 fins hold it against a 10 fC hit
+Xup_drive0 up_vote_b0 up_vote_b2 up_vote_b1 UP0 VDD VSS errant_pfd_vote nfins=8 pfins=16 $ a third of the switches and the complement inverter, 8 fins hold it against a 10 fC hit
+NUPB2_n UPB2 UP2 VSS VSS nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches, 8 fins hold it against a 10 fC hit
+NUPB2_p UPB2 UP2 VDD VDD pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches, 8 fins hold it against a 10 fC hit
+NUPB1_n UPB1 UP1 VSS VSS nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches, 8 fins hold it against a 10 fC hit
+NUPB1_p UPB1 UP1 VDD VDD pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches, 8 fins hold it against a 10 fC hit
+NUPB0_n UPB0 UP0 VSS VSS nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches, 8 fins hold it against a 10 fC hit
+NUPB0_p UPB0 UP0 VDD VDD pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches, 8 fins hold it against a 10 fC hit
+Xdn_drive2 dn_vote_b2 dn_vote_b1 dn_vote_b0 dn_mid2 VDD VSS errant_pfd_vote nfins=8 pfins=16 $ drives the complement inverter, 8 fins hold it against a 10 fC hit and load the voters as the up gates do
+Xdn_drive1 dn_vote_b1 dn_vote_b0 dn_vote_b2 dn_mid1 VDD VSS errant_pfd_vote nfins=8 pfins=16 $ drives the complement inverter, 8 fins hold it against a 10 fC hit and load the voters as the up gates do
+Xdn_drive0 dn_vote_b0 dn_vote_b2 dn_vote_b1 dn_mid0 VDD VSS errant_pfd_vote nfins=8 pfins=16 $ drives the complement inverter, 8 fins hold it against a 10 fC hit and load the voters as the up gates do
+NDNB2_n DNB2 dn_mid2 VSS VSS nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches and the inverter behind, 8 fins hold it against a 10 fC hit
+NDNB2_p DNB2 dn_mid2 VDD VDD pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches and the inverter behind, 8 fins hold it against a 10 fC hit
+NDN2_n DN2 DNB2 VSS VSS nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches, 8 fins hold it against a 10 fC hit
+NDN2_p DN2 DNB2 VDD VDD pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches, 8 fins hold it against a 10 fC hit
+NDNB1_n DNB1 dn_mid1 VSS VSS nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches and the inverter behind, 8 fins hold it against a 10 fC hit
+NDNB1_p DNB1 dn_mid1 VDD VDD pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches and the inverter behind, 8 fins hold it against a 10 fC hit
+NDN1_n DN1 DNB1 VSS VSS nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches, 8 fins hold it against a 10 fC hit
+NDN1_p DN1 DNB1 VDD VDD pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches, 8 fins hold it against a 10 fC hit
+NDNB0_n DNB0 dn_mid0 VSS VSS nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches and the inverter behind, 8 fins hold it against a 10 fC hit
+NDNB0_p DNB0 dn_mid0 VDD VDD pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches and the inverter behind, 8 fins hold it against a 10 fC hit
+NDN0_n DN0 DNB0 VSS VSS nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches, 8 fins hold it against a 10 fC hit
+NDN0_p DN0 DNB0 VDD VDD pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ a third of the switches, 8 fins hold it against a 10 fC hit
 
 * reset paths, one a copy
 Xreset_up1 up_q1 up_q2 up_q3 reset_up_b1 VDD VSS errant_pfd_vote nfins=1 pfins=1

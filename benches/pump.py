@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Pump currents over 30 fixed mismatch seeds, the nominal code table, and the static offset at one corner, with the
-mismatch off and at the seeds whose dummy node sits furthest above and below VCTRL."""
+mismatch off and at the seeds whose dummy node sits furthest above and below VCTRL, and the pump charge of a 10 fC
+hit on the detector's worst output node."""
 
 import resource
 import statistics
@@ -11,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sim import detector, measure, pump, spice  # noqa: E402
+from sim import detector, measure, pump, spice, upset  # noqa: E402
 
 SEEDS = range(1, 31)
 CODES = (16, 40)
@@ -21,6 +22,13 @@ LOCK_SEEDS = 2
 REFERENCE_PERIOD = 4e-9
 # the lock deck must find the idle run's dummy node this closely, or it drew other mismatch
 DUMMY_AGREE = 5e-3
+# the worst output node of each corner and the hit's delay after that node's first switch in the cycle,
+# from a sweep of every voter and driver node of one copy at many phases. the worst hit pulls a voter output
+# back just after it falls, while the other two are still falling and the driver gates outvote it slowly.
+# the run holds a cycle before the hit, the hit's cycle and the next, which on the hardened outputs holds
+# the rest of the hit's charge. the bench fails if that cycle still moves
+UPSET_HITS = {"tt": ("xpfd.up_vote_b2", 1e-12), "ss": ("xpfd.up_vote_b2", 1e-12), "ff": ("xpfd.dn_vote_b2", 1e-12)}
+UPSET_CYCLES = 3
 
 
 def cpu_seconds():
@@ -110,6 +118,15 @@ def main():
     print(f"seed_offset_max_ps = {seed_offsets[worst] * 1e12:.2f}")
     # a slope through the nominal run and the extreme seeds, so other mismatch blurs it
     print(f"offset_per_mv_ps = {slope * 1e12 * 1e-3:.3f}")
+
+    # a 10 fC hit on the worst output node, against the same run without it
+    if found["corner"] not in UPSET_HITS:
+        raise measure.MeasureError(f"no upset node is known for corner {found['corner']}")
+    node, delay = UPSET_HITS[found["corner"]]
+    moved, high, phase = upset.upset_run(found, folder / "upset", node, delay, UPSET_CYCLES, folder / "nodes" / "nodes.ic")
+    print(f"# {node} pulled {'low' if high else 'high'} {phase * 1e12:.1f} ps after the REF edge moved "
+          + ", ".join(f"{charge / upset.ICP * 1e12:+.2f}" for charge in moved) + " ps in its cycle and the next")
+    print(f"voter_upset_ps = {upset.upset_ps(moved) * 1e12:.2f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

@@ -19,11 +19,6 @@ ICP = 40e-6
 HIT_CYCLE = 1
 STEP = 40e-12
 
-VOTER_NODES = [f"xpfd.{side}_vote_b{copy}" for side in ("up", "dn") for copy in (2, 1, 0)]
-DRIVER_NODES = ([f"{name}{copy}" for name in ("up", "upb", "dn", "dnb") for copy in (2, 1, 0)]
-                + [f"xpfd.dn_mid{copy}" for copy in (2, 1, 0)])
-STORAGE_NODES = [f"xpfd.{name}" for name in ("up_q1", "dn_q1")] + [
-    f"xpfd.x{side}1.{node}" for side in ("up", "dn") for node in ("m", "mb", "qb")]
 NAMES = ["ref", "up", "dn", "current", "dummy"]
 
 
@@ -34,7 +29,7 @@ def hit_line(node, at, high, charge=CHARGE):
         raise ValueError(f"a hit needs a positive time and charge, not {at} and {charge}")
     peak = charge / (FALL - RISE)
     ends = f"{node} 0" if high else f"0 {node}"
-    # the decay starts a femtosecond after the rise, because ngspice moves a second delay that equals the first
+    # the decay starts a femtosecond after the rise, so the source never holds two equal delays
     return f"ihit {ends} exp(0 {peak:.6e} {at:.6e} {RISE:.3e} {at + 1e-15:.6e} {FALL:.3e})\n"
 
 
@@ -80,7 +75,7 @@ def run(found, folder, name, cycles, hit=None, nodes=(), icode=16, vctrl=None, i
         (folder / f"{name}.inc").write_text(control(0, icode, vctrl, cycles, f"{name}.txt", nodes, start, ic,
                                                     pace if pace is not None else (hit[1] if hit else None), cold))
         try:
-            log = spice.run(text, folder, name)
+            spice.run(text, folder, name)
             break
         except spice.SimulationError:
             if index == len(starts) - 1:

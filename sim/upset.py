@@ -77,8 +77,9 @@ def run(found, folder, name, cycles, hit=None, nodes=(), icode=16, vctrl=None, i
         try:
             spice.run(text, folder, name)
             break
-        except spice.SimulationError:
-            if index == len(starts) - 1:
+        except spice.SimulationError as error:
+            # only a failed operating point is worth a start from uic
+            if index == len(starts) - 1 or "op failed" not in str(error).lower():
                 raise
     return spice.read_columns(folder / f"{name}.txt", NAMES + list(nodes))
 

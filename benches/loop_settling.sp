@@ -83,6 +83,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 10p $&tstop 0 $&tmax uic
+rusage all
 wrdata settling.txt v(ref) v(fb) v(vctrl) v(vz) i(vsupply)
 quit
 .endc

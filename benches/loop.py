@@ -2,10 +2,9 @@
 """Closed loop at N = 19 at the worst mismatch seed, by the two-run method.
 
 In CI: the ring fit, the seed sweep and the gain runs, which give the worst seed, its pump gain and its
-zero-charge offset. Under make loop-cycles (ERRANT_LOOP_CYCLES) also free runs of the whole transistor loop
-and ten transistor cycles started in lock; under make loop-settling (ERRANT_LOOP_SETTLING) the settling run
-after a 400 ps reference phase step with the model proper from the same codes; under make loop-full
-(ERRANT_LOOP_FULL) both."""
+zero-charge offset, then the settling run after a 400 ps reference phase step, stopped once it has settled,
+with the model proper from the same codes. Under make loop-cycles (ERRANT_LOOP_CYCLES) and make loop-full
+(ERRANT_LOOP_FULL) also free runs of the whole transistor loop and ten transistor cycles started in lock."""
 
 import json
 import math
@@ -36,14 +35,20 @@ SEEDS = range(1, 31)
 RESET_WIDTH = 65e-12
 CANDIDATES = 3
 
-# settling run, long enough for the tail at every corner (at tt the last 32 offsets drift 0.066 ps a cycle
-# after 120 cycles and 0.037 after 130; at ss, seed 29, still 0.135 after 130, on a tail that falls by e in
-# about 33 cycles, so 180). A run paused and resumed in ngspice stalls 4 ps after the resume, so the run is
-# never extended, and a tail that still drifts at the end leaves the lock error unprinted
-SETTLING_CYCLES = 180
+# settling run, stopped once settled (measure.settled_cycle) past the model's own settling time, at most
+# SETTLING_CYCLES. At tt the last 32 offsets drift 0.066 ps a cycle after 120 cycles and 0.037 after 130; at
+# ss, seed 29, still 0.135 after 130, on a tail that falls by e in about 33 cycles. A run paused and resumed
+# in ngspice stalls 4 ps after the resume, so the run is one ngspice run that the bench kills
+SETTLING_CYCLES = 250
 # a stall inside a pacer window does not move with the step limit between windows, so the first retry
 # changes the pacer's sine instead, which moves every offset by up to 0.5 ps at tt
 SETTLING_STEPS = ({"tmax": 40e-12}, {"tmax": 40e-12, "pace": 20e-12}, {"tmax": 3e-12})
+# pacer windows, in the terms of loop_pacer.inc. The rising window holds full strength up to the reset
+# width plus RISE_REACH after the edge, which takes in the flip-flops' delay and the pump's switches; the
+# falling window from 25 ps before a falling edge to 45 ps after it
+RISE_CENTER = 100e-12
+RISE_REACH = 80e-12
+FALL_WINDOW = {"fall_center": 10e-12, "fall_lead": 54e-12, "fall_tail": 54e-12}
 SLOPE_LIMIT = 0.05e-12
 
 # the specification's lock limit. A worst seed whose gain runs already put the zero-charge offset beyond it
@@ -226,23 +231,60 @@ def edges(time, waves, name, vdd):
     return measure.crossings(time, waves[name], vdd / 2)
 
 
-def settling_run(found, folder, start, name, **extra):
-    """One settling run; returns its waves and the REF-interval offsets from reset release."""
+def pacer_windows(reset_width):
+    """Pacer window settings for a detector whose reset pulse is reset_width wide."""
+    if not 0 < reset_width < 300e-12:
+        raise measure.MeasureError(f"a reset width of {reset_width * 1e12:g} ps cannot size the pacer window")
+    return {"rise_tail": (reset_width + RISE_REACH - RISE_CENTER) / 0.65, **FALL_WINDOW}
+
+
+def settling_waves(vectors):
+    """The settling deck's saved vectors under the bench's names."""
+    names = {"ref": "v(ref)", "fb": "v(fb)", "vctrl": "v(vctrl)", "vz": "v(vz)", "supply": "i(vsupply)"}
+    missing = [saved for saved in names.values() if saved not in vectors]
+    if missing:
+        raise spice.SimulationError(f"the settling run saved no {', '.join(missing)}")
+    return {name: vectors[saved] for name, saved in names.items()}
+
+
+def settling_run(found, folder, start, name, stop=None, **extra):
+    """One settling run, stopped where stop(offsets) holds; returns its waves and the REF-interval offsets from
+    reset release."""
     params = loop.settling_params(start, **extra)
     table = loop.ring_table(start, found["vdd"])
-    _, step = loop.run_stepped("loop_settling.sp", folder / name, found, params, SETTLING_STEPS, seed=start.seed, table=table,
-                               initial=pump_start(found, folder, start))
-    time, waves = spice.read_columns(folder / name / "settling.txt", ["ref", "fb", "vctrl", "vz", "supply"])
-    _, offsets = measure.cycle_offsets(edges(time, waves, "ref", found["vdd"]), edges(time, waves, "fb", found["vdd"]),
-                                       start.release, loop.PERIOD, time[-1])
-    return time, waves, offsets, step
+    vdd = found["vdd"]
+
+    def offsets_of(time, waves):
+        return measure.cycle_offsets(edges(time, waves, "ref", vdd), edges(time, waves, "fb", vdd), start.release, loop.PERIOD,
+                                     time[-1])[1]
+
+    def stopping(time, vectors):
+        # no whole REF interval before the first edge
+        if time[-1] < start.first_edge + loop.PERIOD:
+            return False
+        return stop(offsets_of(time, settling_waves(vectors)))
+
+    (_, time, vectors, _), step = loop.run_stepped("loop_settling.sp", folder / name, found, params, SETTLING_STEPS,
+                                                   runner=loop.run_raw, stop=stopping if stop else None, seed=start.seed,
+                                                   table=table, initial=pump_start(found, folder, start))
+    waves = settling_waves(vectors)
+    return time, waves, offsets_of(time, waves), step
 
 
-def settle(found, folder, start):
-    """The settling run, and whether the last 32 offsets drift by less than the limit."""
-    time, waves, offsets, step = settling_run(found, folder, start, "settling")
-    slope = measure.tail_slope(offsets)
-    return (time, waves), offsets, step, slope, abs(slope) < SLOPE_LIMIT
+def earliest_count(settling, start):
+    """The count of offsets that reaches the first cycle after a settling time from the step."""
+    return int(math.ceil(start.step_cycle + settling / loop.PERIOD + 0.5 - 1e-9))
+
+
+def settle(found, folder, start, earliest, **extra):
+    """The settling run, stopped once settled past earliest cycles or at the run's own length.
+
+    Returns the waves, every whole cycle's offset and the settled count, None where the run never settled."""
+    def stop(offsets):
+        return offsets.size >= earliest and measure.settled_cycle(offsets, earliest) is not None
+
+    time, waves, offsets, step = settling_run(found, folder, start, "settling", stop=stop, **extra)
+    return (time, waves), offsets, step, measure.settled_cycle(offsets, earliest)
 
 
 def step_figures(offsets, start):
@@ -394,9 +436,9 @@ def supply_step(found, folder, start, offset, pushing_ghz_per_v):
     at = held.first_edge + (SUPPLY_CYCLE + 0.25) * loop.PERIOD
     table = loop.ring_table(held, found["vdd"], pushing_ghz_per_v)
     params = loop.settling_params(held, phase_preset=held.phase(offset), supply_step=SUPPLY_STEP, supply_time=at)
-    loop.run_stepped("loop_settling.sp", folder / "supply_step", found, params, SETTLING_STEPS, table=table,
-                     initial=pump_start(found, folder, held))
-    time, waves = spice.read_columns(folder / "supply_step" / "settling.txt", ["ref", "fb", "vctrl", "vz", "supply"])
+    (_, time, vectors, _), _ = loop.run_stepped("loop_settling.sp", folder / "supply_step", found, params, SETTLING_STEPS,
+                                                runner=loop.run_raw, table=table, initial=pump_start(found, folder, held))
+    waves = settling_waves(vectors)
     _, offsets = measure.cycle_offsets(edges(time, waves, "ref", found["vdd"]), edges(time, waves, "fb", found["vdd"]),
                                        held.release, loop.PERIOD, time[-1])
     before = float(numpy.mean(offsets[SUPPLY_CYCLE - 8:SUPPLY_CYCLE]))
@@ -644,26 +686,42 @@ def whole_main(found, folder):
     (folder / "whole_loop.json").write_text(json.dumps({"corner": found["corner"], "offsets": offsets.tolist()}))
 
 
-def settling_figures(found, folder, start, pump_gain, kvco):
-    """The settling run from the preset with the reference phase step, and the model proper from the same start."""
+def settling_figures(found, folder, start, pump_gain, kvco, reset_width):
+    """The model proper from the preset with the reference phase step, then the settling run from the same start.
+
+    The model runs the whole length first, because its settling time sets the earliest count at which the
+    settling run may count as settled. Every figure is taken over the cycles up to the settled count, or over
+    the whole run where it never settled, which then has no lock error."""
     start = replace(start, cycles=SETTLING_CYCLES)
-    _, offsets, settling_step, slope, tail_settled = settle(found, folder, start)
+    modelled, model_vctrl = model_offsets(found, folder, start, pump_gain)
+    model_whole = step_figures(modelled, start)
+    earliest = SETTLING_CYCLES if model_whole["settling"] is None else earliest_count(model_whole["settling"], start)
+    _, offsets, settling_step, count = settle(found, folder, start, earliest, **pacer_windows(reset_width))
+    run_cycles = len(offsets)
+    offsets = offsets[:count or run_cycles]
+    if len(modelled) < len(offsets):
+        raise measure.MeasureError(f"{len(modelled)} model cycles against {len(offsets)} in the settling run")
+    modelled = modelled[:len(offsets)]
     settled = step_figures(offsets, start)
-    modelled, model_vctrl = model_offsets(found, folder, replace(start, cycles=len(offsets)), pump_gain)
     model = step_figures(modelled, start)
+    slope = measure.tail_slope(offsets)
     figures = {
         "settling_cycles": len(offsets),
+        "settling_run_cycles": run_cycles,
+        "earliest_settled_cycles": earliest,
         "tail_slope_ps_per_cycle": (slope * 1e12, 4),
-        "tail_settled": int(tail_settled),
+        "tail_settled": int(count is not None),
         "static_offset_ps": (float(numpy.mean(offsets[-32:])) * 1e12, 2),
         "overshoot_pct": (settled["overshoot"], 2),
         "model_overshoot_pct": (model["overshoot"], 2),
         "overshoot_error_pct": (measure.percent_error(model["overshoot"], settled["overshoot"]), 2),
         "model_vctrl_v": (model_vctrl, 4),
         "settling_step_ps": (settling_step * 1e12, 3),
+        "pacer_rise_tail_ps": (pacer_windows(reset_width)["rise_tail"] * 1e12, 1),
     }
-    # an unsettled tail has no lock error, and a run still outside the band has no settling time
-    if tail_settled:
+    # an unsettled run has no lock error, and a run still outside the band has no settling time
+    if count is not None:
+        figures["settled_cycles"] = count
         figures["lock_error_ps"] = (measure.lock_error(offsets) * 1e12, 3)
     if settled["settling"] is not None:
         figures["settling_ns"] = (settled["settling"] * 1e9, 2)
@@ -729,8 +787,7 @@ def main():
         return
 
     # the free runs and transistor cycles take about 16 CPU minutes at tt and twice that at ff, where they need
-    # a 2 ps step, and the settling run 20 CPU seconds a reference cycle over 130 cycles, over the bench's share
-    # of CI, so they run under make loop-cycles, make loop-settling and make loop-full (both)
+    # a 2 ps step, over the bench's share of CI, so they run under make loop-cycles and make loop-full
     full = bool(os.environ.get("ERRANT_LOOP_FULL"))
     lines, record, counted, divisions = [], {}, True, []
     if full or os.environ.get("ERRANT_LOOP_CYCLES"):
@@ -752,13 +809,14 @@ def main():
         timer.lap("transistor_cycles")
     else:
         print("free runs and transistor cycles not run: they run under make loop-cycles and make loop-full", file=sys.stderr)
-    if full or os.environ.get("ERRANT_LOOP_SETTLING"):
-        settled, settled_record = settling_figures(found, folder, start, seed_gain, kvco)
-        figures.update(settled)
-        record.update(settled_record)
-        timer.lap("settling_run")
-    else:
-        print("settling run and model comparison not run: they run under make loop-settling and make loop-full", file=sys.stderr)
+
+    # the settling run and the model comparison, in CI at every corner
+    if not widths:
+        raise measure.MeasureError("no reset width was measured at this corner to size the pacer windows")
+    settled, settled_record = settling_figures(found, folder, start, seed_gain, kvco, max(widths.values()))
+    figures.update(settled)
+    record.update(settled_record)
+    timer.lap("settling_run")
 
     report(figures, timer)
     for line in lines:

@@ -11,10 +11,9 @@ errant settling run at N = 19, ring and divider behavioural
 * presets, then the values fitted at this corner
 .param icode=16 vctrl_preset=0.3 vz_preset=0.3 phase_preset=-0.5 mismatch=0
 .param period=4n first_edge=4n ref_step=400p step_cycle=4 cycles=100 tmax=3p supply_step=0 supply_time=1 pace=22p
+.param rise_tail=213.2p fall_center=20p fall_lead=92p fall_tail=92p
 .include preset.inc
 .param release={first_edge-period/2} tstop={first_edge+cycles*period}
-.csparam tstop={tstop}
-.csparam tmax={tmax}
 
 * a supply step of supply_step at supply_time, none by default
 Vsupply VDD 0 pwl(0 {vdd} {supply_time} {vdd} {supply_time+20p} {vdd+supply_step})
@@ -41,7 +40,8 @@ Xfeedback VCTRL FB VDD FBPHASE behavioural_feedback
 
 * short steps around the clock edges
 Brefphase REFPHASE 0 v=(time-(time<{first_edge+(step_cycle-0.5)*period} ? {first_edge} : {first_edge+ref_step}))/{period}
-Xpacer REFPHASE FBPHASE step_pacer sine={pace}
+Xpacer REFPHASE FBPHASE step_pacer sine={pace} period={period} rise_tail={rise_tail} fall_center={fall_center}
++ fall_lead={fall_lead} fall_tail={fall_tail}
 
 * wire loads
 Cw_ref REF 0 {cwire}
@@ -75,16 +75,10 @@ Cw_vcalhi VCALHI 0 {cwire}
 * swings, so by default the step is never shortened where the detector switches. At 1e-16 C it is: at ff a
 * gain run that stalled at the reset edge under a 20 ps limit ran through with it. KLU solves faster here
 * than the default solver, and the deck has no .noise
-.options method=gear chgtol=1e-16 klu
+.options method=gear chgtol=1e-16 klu acct
 
+* run in batch mode with a raw file, which ngspice writes as it goes, so the bench can stop the run once it
+* has settled
 .save v(ref) v(fb) v(vctrl) v(vz) i(vsupply)
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 10p $&tstop 0 $&tmax uic
-rusage all
-wrdata settling.txt v(ref) v(fb) v(vctrl) v(vz) i(vsupply)
-quit
-.endc
+.tran 10p {tstop} 0 {tmax} uic
 .end

@@ -99,11 +99,8 @@ def pump_conditions(nodes, prefix=""):
     return "".join(line.replace(".ic v(", f".ic v({prefix}", 1) + "\n" for line in lines)
 
 
-def run(deck, folder, found, params, seed=None, table=None, parents=(), initial=None, prefix=""):
-    """Run a committed deck from benches/ in its own run folder and return the log text.
-
-    The folder gets the start-up file, the corner's includes, the seed, the presets as .param lines and the
-    pump's starting node voltages from initial (an .ic file of a pump operating point), where given."""
+def _prepared(deck, folder, found, params, seed=None, table=None, parents=(), initial=None, prefix=""):
+    """The run folder with its start-up file, includes, seed, presets and pump nodes; the deck's path and its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "initial.inc").write_text(pump_conditions(initial, prefix) if initial else "* no pump operating point\n")
@@ -115,12 +112,24 @@ def run(deck, folder, found, params, seed=None, table=None, parents=(), initial=
     if table is not None:
         (folder / "ring_table.inc").write_text(table)
     source = BENCHES / deck
-    log = folder / f"{source.stem}.log"
+    return source, folder / f"{source.stem}.log"
+
+
+def _failures(text):
+    return [line.strip() for line in text.splitlines() if spice.FATAL.search(line)]
+
+
+def run(deck, folder, found, params, **options):
+    """Run a committed deck from benches/ in its own run folder and return the log text.
+
+    The folder gets the start-up file, the corner's includes, the seed, the presets as .param lines and the
+    pump's starting node voltages from initial (an .ic file of a pump operating point), where given."""
+    source, log = _prepared(deck, folder, found, params, **options)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(source)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT, env=environment)
+        done = subprocess.run(["ngspice", "-b", str(source)], cwd=log.parent, stdout=stream, stderr=subprocess.STDOUT, env=environment)
     text = log.read_text(errors="replace")
-    bad = [line.strip() for line in text.splitlines() if spice.FATAL.search(line)]
+    bad = _failures(text)
     if done.returncode != 0 or bad:
         raise spice.SimulationError(f"{log}: {bad[0] if bad else f'exit code {done.returncode}'}")
     if "ngspice-" not in text or " done" not in text:
@@ -128,16 +137,113 @@ def run(deck, folder, found, params, seed=None, table=None, parents=(), initial=
     return text
 
 
-def run_stepped(deck, folder, found, params, steps, **options):
+class RawError(spice.SimulationError):
+    pass
+
+
+def read_raw(path, finished=False):
+    """Time and every vector from the whole records of an ngspice binary raw file, which may still be growing.
+
+    While ngspice runs, the header reads "No. Points: 0" and a record may be cut short, so only whole records
+    are kept. A finished file must hold exactly the points that its header gives. Returns None for a file whose
+    header is not yet complete, which finished does not accept."""
+    path = Path(path)
+    if not path.exists():
+        raise RawError(f"{path} was not written")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        if finished or len(data) > 1 << 16:
+            raise RawError(f"{path}: no binary section")
+        return None
+    header = data[:marker].decode("ascii", errors="replace")
+    flags = re.search(r"(?m)^Flags:\s*(\S+)", header)
+    variables = re.search(r"(?m)^No\. Variables:\s*(\d+)\s*$", header)
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)\s*$", header)
+    listed = re.search(r"(?s)^Variables:\n(.*)\Z", header, re.M)
+    if not (flags and variables and points and listed) or flags.group(1) != "real":
+        raise RawError(f"{path}: not a real binary raw file header")
+    count = int(variables.group(1))
+    rows = [line.split() for line in listed.group(1).splitlines() if line.strip()]
+    if count < 2 or len(rows) != count or any(len(row) < 3 or row[0] != str(index) for index, row in enumerate(rows)):
+        raise RawError(f"{path}: {len(rows)} variables listed against {count} in the header")
+    names = [row[1].lower() for row in rows]
+    if names[0] != "time":
+        raise RawError(f"{path}: the first variable is {names[0]}, not time")
+    body = data[marker + len("Binary:\n"):]
+    whole = len(body) // (8 * count)
+    expected = int(points.group(1))
+    if expected:
+        if whole < expected:
+            raise RawError(f"{path}: {whole} whole records against the {expected} in its header")
+        whole = expected
+    elif finished:
+        raise RawError(f"{path}: the header gives no points, so the run did not finish")
+    table = numpy.frombuffer(body, dtype="<f8", count=whole * count).reshape(whole, count)
+    if whole and not numpy.all(numpy.isfinite(table)):
+        raise RawError(f"{path}: a value that is not finite")
+    if numpy.any(numpy.diff(table[:, 0]) <= 0):
+        raise RawError(f"{path}: time does not rise")
+    return table[:, 0].copy(), {name: table[:, index].copy() for index, name in enumerate(names) if index}
+
+
+def run_raw(deck, folder, found, params, stop=None, poll=5.0, **options):
+    """Run a deck without a .control block in batch mode, writing a binary raw file, and stop it once stop holds.
+
+    stop(time, vectors) is called on the whole records written so far, every poll seconds of wall time; once
+    it returns true ngspice is killed, and the partial record it was writing is dropped. The deck's own tstop
+    is the ceiling. A run that ends by itself must have written every point its header gives, and an abort in
+    the log raises either way. Returns the log text, time, the vectors by name and whether stop ended it.
+    The poll only sets how far past the stop ngspice gets, so what a bench takes from the run must not read
+    past the point at which stop held."""
+    source, log = _prepared(deck, folder, found, params, **options)
+    raw = log.with_suffix(".raw")
+    raw.unlink(missing_ok=True)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    stopped = False
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", "-r", raw.name, str(source)], cwd=log.parent, stdout=stream,
+                                   stderr=subprocess.STDOUT, env=environment)
+        try:
+            while process.poll() is None:
+                try:
+                    process.wait(timeout=poll)
+                    break
+                except subprocess.TimeoutExpired:
+                    pass
+                if stop is None or not raw.exists():
+                    continue
+                found_records = read_raw(raw)
+                if found_records is not None and found_records[0].size >= 2 and stop(*found_records):
+                    stopped = True
+                    break
+        finally:
+            if process.poll() is None:
+                process.kill()
+            process.wait()
+    text = log.read_text(errors="replace")
+    bad = _failures(text)
+    if bad or (not stopped and process.returncode != 0):
+        raise spice.SimulationError(f"{log}: {bad[0] if bad else f'exit code {process.returncode}'}")
+    if stopped:
+        return (text, *read_raw(raw), True)
+    if "No. of Data Rows" not in text:
+        raise spice.SimulationError(f"{log}: ngspice did not finish")
+    return (text, *read_raw(raw, finished=True), False)
+
+
+def run_stepped(deck, folder, found, params, steps, runner=None, **options):
     """Run at the first setting of steps that ngspice can finish; a "Timestep too small" abort tries the next.
 
     A setting is a step limit, or a dict of deck parameters that holds one (tmax). The detector's reset
     path can stall Newton at a REF edge, and where it does moves with the corner and with the exact run of
-    steps before it. Returns the log text and the step limit that served."""
+    steps before it. runner is run by default, or run_raw. Returns what the runner returns (run's log text)
+    and the step limit that served."""
+    runner = runner or run
     for index, step in enumerate(steps):
         settings = step if isinstance(step, dict) else {"tmax": step}
         try:
-            return run(deck, folder, found, dict(params, **settings), **options), settings["tmax"]
+            return runner(deck, folder, found, dict(params, **settings), **options), settings["tmax"]
         except spice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or index == len(steps) - 1:
                 raise

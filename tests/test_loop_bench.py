@@ -267,21 +267,93 @@ def tail(cycles, drift):
     return -12e-12 + drift * numpy.exp(-numpy.arange(cycles) / 17)
 
 
-def test_the_settling_run_is_run_once_and_reports_a_drifting_tail(monkeypatch):
-    runs = []
+def step_offsets(cycles, tau=8.0, static=-12e-12, step=400e-12, ring=0.0):
+    index = numpy.arange(cycles)
+    after = numpy.maximum(index - 4, 0)
+    return static + step * numpy.exp(-after / tau) * numpy.cos(ring * after) * (index >= 4)
 
-    def settling_run(found, folder, start, name, **extra):
-        runs.append(start.cycles)
-        return None, None, tail(start.cycles, 40e-12 * math.exp(start.cycles / 17)), 20e-12
+
+def test_the_settling_run_stops_at_the_settled_count_and_not_before_the_earliest(monkeypatch):
+    calls = []
+
+    def settling_run(found, folder, start, name, stop=None, **extra):
+        offsets = tail(200, 40e-12)
+        calls.append([count for count in range(1, 201) if stop(offsets[:count])])
+        return None, None, offsets, 40e-12
 
     monkeypatch.setattr(bench, "settling_run", settling_run)
-    _, offsets, _, slope, settled = bench.settle({}, None, loop.Start(cycles=130))
-    assert runs == [130] and len(offsets) == 130 and not settled and slope < -0.05e-12
+    _, offsets, _, count = bench.settle({}, None, loop.Start(cycles=250), earliest=70)
+    expected = measure.settled_cycle(tail(200, 40e-12), 70)
+    assert count == expected and calls[0][0] == expected and len(offsets) == 200
+    _, _, _, later = bench.settle({}, None, loop.Start(cycles=250), earliest=expected + 20)
+    assert later == expected + 20 and calls[1][0] == later
 
-    runs.clear()
-    monkeypatch.setattr(bench, "settling_run", lambda found, folder, start, name: (runs.append(1), None, None, tail(130, 1e-12), 20e-12)[1:])
-    _, _, _, slope, settled = bench.settle({}, None, loop.Start(cycles=130))
-    assert runs == [1] and settled and abs(slope) < 0.05e-12
+    # a tail still drifting at the end never settles
+    monkeypatch.setattr(bench, "settling_run", lambda found, folder, start, name, stop=None, **extra: (None, None, tail(130, 1e-9), 40e-12))
+    assert bench.settle({}, None, loop.Start(cycles=130), earliest=70)[3] is None
+
+
+def test_the_earliest_count_reaches_the_model_settling_cycle():
+    start = loop.Start(cycles=250)
+    modelled = step_offsets(250)
+    settling = bench.step_figures(modelled, start)["settling"]
+    # 400 ps decaying by e in 8 cycles enters the 20 ps band 24 cycles after the step, at index 28
+    assert settling == pytest.approx(24.5 * loop.PERIOD)
+    assert bench.earliest_count(settling, start) == 29
+    assert bench.earliest_count(settling, loop.Start(step_cycle=6)) == 31
+
+
+def settling_bench(monkeypatch, offsets, modelled):
+    monkeypatch.setattr(bench, "model_offsets", lambda found, folder, start, gain: (modelled[:start.cycles], 0.31))
+    seen = {}
+
+    def settle(found, folder, start, earliest, **extra):
+        seen.update(earliest=earliest, **extra)
+        return None, offsets, 40e-12, measure.settled_cycle(offsets, earliest)
+
+    monkeypatch.setattr(bench, "settle", settle)
+    return seen
+
+
+def test_the_lock_error_is_taken_at_the_settled_count(monkeypatch):
+    offsets = step_offsets(200, tau=10.0)
+    offsets[150:] += 30e-12
+    seen = settling_bench(monkeypatch, offsets, step_offsets(250))
+    figures, record = bench.settling_figures({}, None, loop.Start(), 30e-6, 4e9, 100e-12)
+    count = measure.settled_cycle(offsets, 29)
+    assert seen["earliest"] == 29 and seen["rise_tail"] == pytest.approx(80e-12 / 0.65)
+    assert figures["settled_cycles"] == count < 150 and figures["settling_run_cycles"] == 200
+    assert figures["lock_error_ps"][0] == pytest.approx(12.0, abs=0.05)
+    assert len(record["offsets_settling"]) == len(record["offsets_model"]) == count
+    assert figures["settling_error_pct"][0] == pytest.approx(abs(24.5 - 30.5) / 30.5 * 100, abs=0.01)
+
+
+def test_an_unsettled_run_prints_no_lock_error(monkeypatch):
+    offsets = step_offsets(250, tau=10.0) + numpy.linspace(0, 20e-12, 250)
+    settling_bench(monkeypatch, offsets, step_offsets(250))
+    figures, _ = bench.settling_figures({}, None, loop.Start(), 30e-6, 4e9, 100e-12)
+    assert figures["tail_settled"] == 0 and "lock_error_ps" not in figures and "settled_cycles" not in figures
+    assert figures["settling_cycles"] == 250
+
+
+def test_a_model_that_never_settles_holds_the_run_to_its_whole_length(monkeypatch):
+    seen = settling_bench(monkeypatch, step_offsets(250), step_offsets(250, tau=400.0, ring=2.0))
+    figures, _ = bench.settling_figures({}, None, loop.Start(), 30e-6, 4e9, 100e-12)
+    assert seen["earliest"] == bench.SETTLING_CYCLES and "model_settling_ns" not in figures and "settling_error_pct" not in figures
+
+
+def test_pacer_windows_follow_the_reset_width():
+    narrow, wide = bench.pacer_windows(85e-12), bench.pacer_windows(117e-12)
+    # full strength to 65% of the tail past the centre, which is the width plus the reach
+    assert bench.RISE_CENTER + 0.65 * narrow["rise_tail"] == pytest.approx(85e-12 + bench.RISE_REACH)
+    assert wide["rise_tail"] - narrow["rise_tail"] == pytest.approx(32e-12 / 0.65)
+    assert narrow["fall_lead"] == wide["fall_lead"] > 0
+
+
+@pytest.mark.parametrize("width", [0.0, -90e-12, float("nan"), 1e-9])
+def test_a_garbled_reset_width_fails(width):
+    with pytest.raises(measure.MeasureError):
+        bench.pacer_windows(width)
 
 
 def test_an_unsettled_step_has_no_settling_time():
@@ -483,7 +555,7 @@ def test_the_first_reference_edge_leads_an_fb_edge_with_its_predecessor_before_t
         bench.first_reference(numpy.array([0.2e-9, 2.5e-9, 4.45e-9]), 0.0)
 
 
-def test_in_ci_the_bench_stops_after_the_gain_runs(monkeypatch, tmp_path, capsys):
+def test_in_ci_the_bench_runs_the_settling_run_but_not_the_transistor_cycles(monkeypatch, tmp_path, capsys):
     start = loop.Start(band=4, icode=17, vctrl=0.2345, vco_volts=[0.15, 0.3, 0.45], vco_ghz=[5.1, 4.7, 4.3])
     monkeypatch.delenv("ERRANT_LOOP_FULL", raising=False)
     monkeypatch.delenv("ERRANT_LOOP_CYCLES", raising=False)
@@ -491,21 +563,27 @@ def test_in_ci_the_bench_stops_after_the_gain_runs(monkeypatch, tmp_path, capsys
     monkeypatch.delenv("ERRANT_SUPPLY_STEP", raising=False)
     monkeypatch.setattr(spice, "corner", lambda: {"dir": tmp_path, "vdd": 0.7, "corner": "tt"})
     monkeypatch.setattr(bench, "fitted_start", lambda found, folder: (start, 4.35e9))
-    monkeypatch.setattr(bench, "seed_sweep", lambda found, folder, start: (numpy.zeros(len(bench.SEEDS)), {16: 78.7e-12}))
+    monkeypatch.setattr(bench, "seed_sweep", lambda found, folder, start: (numpy.zeros(len(bench.SEEDS)), {16: 78.7e-12, 3: 91.2e-12}))
     monkeypatch.setattr(bench, "worst_by_gain", lambda seeds, spread, measure_seed: (16, 43.65e-6, -7.7e-12, -0.88e-12, [29, 16]))
 
     def never(*args, **kwargs):
         raise AssertionError("a transistor run in CI")
 
+    widths = []
+
+    def settling_figures(found, folder, start, pump_gain, kvco, reset_width):
+        widths.append(reset_width)
+        return {"lock_error_ps": (11.5, 3)}, {"offsets_settling": [1.0]}
+
     monkeypatch.setattr(bench, "lock_by_free_runs", never)
-    monkeypatch.setattr(bench, "settling_figures", never)
+    monkeypatch.setattr(bench, "settling_figures", settling_figures)
     bench.main()
     printed = capsys.readouterr()
     values = dict(line.split(" = ") for line in printed.out.splitlines() if " = " in line)
     assert values["worst_seed"] == "16" and values["seed_zero_charge_offset_ps"] == "-7.70"
-    assert values["seed_pump_gain_ua"] == "43.65" and "cpu_s" in values
-    assert "transistor_check" not in values and "lock_error_ps" not in values
-    assert "make loop-cycles" in printed.err and "make loop-settling" in printed.err
+    assert values["seed_pump_gain_ua"] == "43.65" and "cpu_s" in values and "settling_run_cpu_s" in values
+    assert "transistor_check" not in values and values["lock_error_ps"] == "11.500" and widths == [91.2e-12]
+    assert "make loop-cycles" in printed.err
 
 
 def test_the_loop_zero_offset_of_known_cycles():
@@ -518,3 +596,107 @@ def test_the_loop_zero_offset_of_known_cycles():
         bench.loop_zero_offset(charges[:2], offsets, GAIN)
     with pytest.raises(measure.MeasureError):
         bench.loop_zero_offset(charges, offsets, -GAIN)
+
+
+RC_DECK = """rc step for the raw file runner
+.param tstop=2u tmax=2n c=1p
+.include preset.inc
+V1 in 0 1
+R1 in out 1k
+C1 out 0 {c}
+.ic v(out)=0.5
+.options method=gear
+.save v(in) v(out)
+.tran 1n {tstop} 0 {tmax} uic
+.end
+"""
+
+
+def raw_deck(folder, text=RC_DECK):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("header.spice", "netlist.spice"):
+        (folder / name).write_text("* empty\n")
+    deck = folder / "rc.sp"
+    deck.write_text(text)
+    return deck, {"header": folder / "header.spice", "netlist": folder / "netlist.spice"}
+
+
+def test_a_deck_run_to_its_end_reads_back_from_its_raw_file(tmp_path):
+    deck, found = raw_deck(tmp_path)
+    text, time, vectors, stopped = loop.run_raw(deck, tmp_path / "run", found, {"c": 1e-10})
+    assert not stopped and "No. of Data Rows" in text
+    assert time[0] < 1e-9 and time[-1] == pytest.approx(2e-6) and set(vectors) == {"v(in)", "v(out)"}
+
+    # uic holds the .ic, and R C = 100 ns sets the rise
+    assert vectors["v(out)"][0] == pytest.approx(0.5, abs=1e-3)
+    assert numpy.interp(100e-9, time, vectors["v(out)"]) == pytest.approx(1 - 0.5 / math.e, abs=2e-3)
+
+
+def test_stop_kills_the_run_and_keeps_its_whole_records(tmp_path):
+    deck, found = raw_deck(tmp_path)
+    seen = []
+
+    def stop(time, vectors):
+        seen.append(time[-1])
+        return time[-1] > 1e-6
+
+    text, time, vectors, stopped = loop.run_raw(deck, tmp_path / "run", found, {"c": 1e-10, "tstop": 5e-3, "tmax": 1e-9}, stop=stop,
+                                                poll=0.05)
+    assert stopped and 1e-6 < time[-1] < 5e-3 and seen[-1] <= time[-1]
+    assert numpy.all(numpy.diff(time) > 0) and vectors["v(out)"].size == time.size
+    assert b"No. Points: 0" in (tmp_path / "run" / "rc.raw").read_bytes()[:400]
+
+
+def test_a_stalled_run_raises_whether_or_not_it_is_watched(tmp_path):
+    deck, found = raw_deck(tmp_path, RC_DECK.replace("V1 in 0 1", "V1 in 0 1\nB1 y 0 v=(time<1u ? 0 : (v(y)>0.5 ? 0 : 1))\nR2 y 0 1k"))
+    for stop in (None, lambda time, vectors: False):
+        with pytest.raises(spice.SimulationError, match="(?i)timestep too small"):
+            loop.run_raw(deck, tmp_path / "run", found, {"c": 1e-10}, stop=stop, poll=0.05)
+
+
+def raw_file(path, records, points=0, header=None):
+    names = ["time", "v(a)"]
+    lines = ["Title: known", "Date: none", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {points}", "Variables:"] + [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    text = header if header is not None else "\n".join(lines) + "\nBinary:\n"
+    path.write_bytes(text.encode() + numpy.asarray(records, dtype="<f8").tobytes())
+    return path
+
+
+def test_a_raw_file_keeps_whole_records_and_drops_the_one_cut_short(tmp_path):
+    path = raw_file(tmp_path / "a.raw", [0.0, 1.0, 1e-12, 2.0, 2e-12])
+    time, vectors = loop.read_raw(path)
+    assert time.tolist() == [0.0, 1e-12] and vectors["v(a)"].tolist() == [1.0, 2.0]
+    with pytest.raises(loop.RawError, match="did not finish"):
+        loop.read_raw(path, finished=True)
+
+    # a finished header that promises more records than the file holds
+    with pytest.raises(loop.RawError, match="whole records"):
+        loop.read_raw(raw_file(tmp_path / "b.raw", [0.0, 1.0, 1e-12, 2.0, 2e-12], points=3), finished=True)
+    time, _ = loop.read_raw(raw_file(tmp_path / "c.raw", [0.0, 1.0, 1e-12, 2.0], points=2), finished=True)
+    assert time.size == 2
+
+
+def test_a_raw_file_still_without_its_header_is_not_yet_read(tmp_path):
+    path = tmp_path / "d.raw"
+    path.write_text("Title: known\nNo. Variables: 2\n")
+    assert loop.read_raw(path) is None
+    with pytest.raises(loop.RawError):
+        loop.read_raw(path, finished=True)
+    with pytest.raises(loop.RawError):
+        loop.read_raw(tmp_path / "missing.raw")
+
+
+@pytest.mark.parametrize("change", [("Flags: real", "Flags: complex"), ("No. Variables: 2", "No. Variables: 3"),
+                                    ("No. Variables: 2", "No. Variables: two"), ("\t0\ttime", "\t0\tv(b)"),
+                                    ("\t1\tv(a)", "\t2\tv(a)")])
+def test_a_garbled_raw_header_fails(tmp_path, change):
+    good = raw_file(tmp_path / "e.raw", [0.0, 1.0]).read_bytes().decode(errors="replace").split("Binary:")[0]
+    path = raw_file(tmp_path / "f.raw", [0.0, 1.0, 1e-12, 2.0], header=good.replace(*change) + "Binary:\n")
+    with pytest.raises(loop.RawError):
+        loop.read_raw(path)
+
+
+def test_time_running_backwards_in_a_raw_file_fails(tmp_path):
+    with pytest.raises(loop.RawError, match="time"):
+        loop.read_raw(raw_file(tmp_path / "g.raw", [0.0, 1.0, 2e-12, 2.0, 1e-12, 3.0]))

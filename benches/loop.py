@@ -40,9 +40,12 @@ CANDIDATES = 3
 # ss, seed 29, still 0.135 after 130, on a tail that falls by e in about 33 cycles. A run paused and resumed
 # in ngspice stalls 4 ps after the resume, so the run is one ngspice run that the bench kills
 SETTLING_CYCLES = 250
-# a stall inside a pacer window does not move with the step limit between windows, so the first retry
-# changes the pacer's sine instead, which moves every offset by up to 0.5 ps at tt
-SETTLING_STEPS = ({"tmax": 40e-12}, {"tmax": 40e-12, "pace": 20e-12}, {"tmax": 3e-12})
+# the run takes a 44 ps pacer sine, a quarter fewer time points than 22 ps, with the offsets at tt within
+# 0.4 ps of it over the first 40 cycles. A stall inside a pacer window does not move with the step limit
+# between windows, so the retries take the 22 ps and then the 20 ps sine (up to 0.5 ps from 22 ps at tt)
+# before a 3 ps limit
+SETTLING_STEPS = ({"tmax": 40e-12, "pace": 44e-12}, {"tmax": 40e-12, "pace": 22e-12}, {"tmax": 40e-12, "pace": 20e-12},
+                  {"tmax": 3e-12})
 # pacer windows, in the terms of loop_pacer.inc. The rising window holds full strength up to the reset
 # width plus RISE_REACH after the edge, which takes in the flip-flops' delay and the pump's switches; the
 # falling window from 25 ps before a falling edge to 45 ps after it

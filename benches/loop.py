@@ -696,7 +696,9 @@ def settling_figures(found, folder, start, pump_gain, kvco, reset_width):
     settling run may count as settled. Every figure is taken over the cycles up to the settled count, or over
     the whole run where it never settled, which then has no lock error."""
     start = replace(start, cycles=SETTLING_CYCLES)
+    began = cpu_seconds()
     modelled, model_vctrl = model_offsets(found, folder, start, pump_gain)
+    model_cpu = cpu_seconds() - began
     model_whole = step_figures(modelled, start)
     earliest = SETTLING_CYCLES if model_whole["settling"] is None else earliest_count(model_whole["settling"], start)
     _, offsets, settling_step, count = settle(found, folder, start, earliest, **pacer_windows(reset_width))
@@ -721,6 +723,7 @@ def settling_figures(found, folder, start, pump_gain, kvco, reset_width):
         "model_vctrl_v": (model_vctrl, 4),
         "settling_step_ps": (settling_step * 1e12, 3),
         "pacer_rise_tail_ps": (pacer_windows(reset_width)["rise_tail"] * 1e12, 1),
+        "model_step_cpu_s": (model_cpu, 1),
     }
     # an unsettled run has no lock error, and a run still outside the band has no settling time
     if count is not None:

@@ -40,10 +40,10 @@ CANDIDATES = 3
 # ss, seed 29, still 0.135 after 130, on a tail that falls by e in about 33 cycles. A run paused and resumed
 # in ngspice stalls 4 ps after the resume, so the run is one ngspice run that the bench kills
 SETTLING_CYCLES = 250
-# the run takes a 44 ps pacer sine, a quarter fewer time points than 22 ps, with the offsets at tt within
-# 0.4 ps of it over the first 40 cycles. A stall inside a pacer window does not move with the step limit
-# between windows, so the retries take the 22 ps and then the 20 ps sine (up to 0.5 ps from 22 ps at tt)
-# before a 3 ps limit
+# the run takes a 44 ps pacer sine, about 300 time points a period against 400 with the 22 ps sine in the
+# same windows, and its offsets at tt stay within 0.4 ps of the 22 ps run over 153 cycles. A stall inside a
+# pacer window does not move with the step limit between windows, so the retries take the 22 ps and then
+# the 20 ps sine (up to 0.5 ps from 22 ps at tt) before a 3 ps limit
 SETTLING_STEPS = ({"tmax": 40e-12, "pace": 44e-12}, {"tmax": 40e-12, "pace": 22e-12}, {"tmax": 40e-12, "pace": 20e-12},
                   {"tmax": 3e-12})
 # pacer windows, in the terms of loop_pacer.inc. The rising window holds full strength up to the reset

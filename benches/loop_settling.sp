@@ -11,6 +11,7 @@ errant settling run at N = 19, ring and divider behavioural
 * presets, then the values fitted at this corner
 .param icode=16 vctrl_preset=0.3 vz_preset=0.3 phase_preset=-0.5 mismatch=0
 .param period=4n first_edge=4n ref_step=400p step_cycle=4 cycles=100 tmax=3p supply_step=0 supply_time=1 pace=22p
+* pacer windows as in loop_pacer.inc, which the bench narrows to the detector's reset width
 .param rise_tail=213.2p fall_center=20p fall_lead=92p fall_tail=92p
 .include preset.inc
 .param release={first_edge-period/2} tstop={first_edge+cycles*period}

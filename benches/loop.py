@@ -47,8 +47,9 @@ SETTLING_CYCLES = 250
 SETTLING_STEPS = ({"tmax": 40e-12, "pace": 44e-12}, {"tmax": 40e-12, "pace": 22e-12}, {"tmax": 40e-12, "pace": 20e-12},
                   {"tmax": 3e-12})
 # pacer windows, in the terms of loop_pacer.inc. The rising window holds full strength up to the reset
-# width plus RISE_REACH after the edge, which takes in the flip-flops' delay and the pump's switches; the
-# falling window from 25 ps before a falling edge to 45 ps after it
+# width plus RISE_REACH after the edge, which takes in the flip-flops' delay and the pump's switches, and the
+# falling window from 25 ps before a falling edge to 45 ps after it. A reach of 50 or 30 ps took as many time
+# points at tt, because the detector and pump hold the step short there by themselves
 RISE_CENTER = 100e-12
 RISE_REACH = 80e-12
 FALL_WINDOW = {"fall_center": 10e-12, "fall_lead": 54e-12, "fall_tail": 54e-12}

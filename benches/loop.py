@@ -5,7 +5,8 @@ In CI: the ring fit, the seed sweep and the gain runs, which give the worst seed
 zero-charge offset. Under make loop-cycles (ERRANT_LOOP_CYCLES) also free runs of the whole transistor loop
 and ten transistor cycles started in lock; under make loop-settling (ERRANT_LOOP_SETTLING) the settling run
 after a 400 ps reference phase step with the model proper from the same codes; under make loop-full
-(ERRANT_LOOP_FULL) both."""
+(ERRANT_LOOP_FULL) both. Under make seed-check (ERRANT_SEED_CHECK) gain runs at every seed instead, against
+the ranking by the short runs."""
 
 import json
 import math
@@ -33,8 +34,6 @@ SETTLE_BAND = 20e-12
 GAIN_OFFSET = 100e-12
 GAIN_STEPS = (20e-12, 3e-12, 1e-12)
 SEEDS = range(1, 31)
-RESET_WIDTH = 65e-12
-CANDIDATES = 3
 
 # settling run, long enough for the tail at every corner (at tt the last 32 offsets drift 0.066 ps a cycle
 # after 120 cycles and 0.037 after 130; at ss, seed 29, still 0.135 after 130, on a tail that falls by e in
@@ -113,51 +112,61 @@ def preset_band(found, folder, target_ghz):
     return best, window, curves[best]
 
 
-def predicted_offsets(nominal, currents, widths):
-    """Static offset at each seed: the nominal one, moved by the reset pulse times the pump's UP against DN error.
+def short_offsets(charges, currents):
+    """Static offset at each seed from its short run: the net charge at one aligned edge over the seed's pump current.
 
-    While both are on for the reset width w, UP (I_up) discharges VCTRL and DN (I_dn) charges it, so the
-    loop settles where the extra pulse cancels the net charge: an offset of w (I_dn - I_up) / I, FB late
-    positive. The spread is taken about its mean over the seeds, which stands for the nominal draw.
-    widths holds one width for each seed, or one for all."""
+    Net charge into VCTRL (DN) must be cancelled by UP, so the loop settles with FB late, a positive offset."""
+    charges = numpy.asarray(charges, dtype=float)
     up = numpy.asarray(currents.get("up", []), dtype=float)
     down = numpy.asarray(currents.get("dn", []), dtype=float)
-    widths = numpy.broadcast_to(numpy.asarray(widths, dtype=float), up.shape) if numpy.ndim(widths) == 0 else numpy.asarray(widths, dtype=float)
-    if not (up.size == down.size == widths.size) or up.size < 2:
-        raise measure.MeasureError("need one UP current, one DN current and one reset width for each seed")
-    if not (numpy.all(numpy.isfinite(up)) and numpy.all(numpy.isfinite(down)) and numpy.all(numpy.isfinite(widths))):
-        raise measure.MeasureError("a seed has a current or width that is not finite")
-    if numpy.any(up <= 0) or numpy.any(down <= 0) or numpy.any(widths <= 0):
-        raise measure.MeasureError("currents and reset widths must be positive magnitudes")
-    shift = widths * (down - up) / ((up + down) / 2)
-    return nominal + shift - numpy.mean(shift)
+    if not (charges.size == up.size == down.size) or charges.size < 2:
+        raise measure.MeasureError("need one charge, one UP current and one DN current for each seed")
+    if not (numpy.all(numpy.isfinite(charges)) and numpy.all(numpy.isfinite(up)) and numpy.all(numpy.isfinite(down))):
+        raise measure.MeasureError("a seed has a charge or current that is not finite")
+    if numpy.any(up <= 0) or numpy.any(down <= 0):
+        raise measure.MeasureError("pump currents must be positive magnitudes")
+    return charges / ((up + down) / 2)
 
 
-def worst_seed(seeds, predicted):
-    """The seed with the largest predicted static offset in magnitude, the lower seed on a tie."""
+def worst_seed(seeds, offsets):
+    """The seed with the largest offset in magnitude, the lower seed on a tie."""
     seeds = list(seeds)
-    predicted = numpy.asarray(predicted, dtype=float)
-    if len(seeds) != predicted.size or not seeds:
-        raise measure.MeasureError("one predicted offset for each seed")
-    return seeds[int(numpy.argmax(numpy.abs(predicted)))]
+    offsets = numpy.asarray(offsets, dtype=float)
+    if len(seeds) != offsets.size or not seeds:
+        raise measure.MeasureError("one offset for each seed")
+    return seeds[int(numpy.argmax(numpy.abs(offsets)))]
 
 
 def seed_sweep(found, folder, start):
-    """The predicted static offset of every seed about their mean, from the pump currents and the reset width.
+    """The short-run static offset and reset width of every seed at the start's code and VCTRL.
 
-    The reset width spreads far less than UP against DN, so the seeds are ranked with the design's reset width
-    and only the leading candidates get a transient run for their own width."""
+    The pump's idle operating point of each seed, which the gain runs start from, comes first."""
     from sim import detector, pump
 
     seeds = list(SEEDS)
     currents = pump.seed_currents(found, folder / "pump_seeds", seeds, start.icode, start.vctrl)
-    ranked = predicted_offsets(0.0, currents, RESET_WIDTH)
-    leading = sorted(numpy.argsort(-numpy.abs(ranked))[:CANDIDATES])
-    widths = detector.reset_widths(found, folder / "detector_seeds", [seeds[index] for index in leading], start.icode, start.vctrl)
-    measured = numpy.full(len(seeds), RESET_WIDTH)
-    measured[leading] = widths
-    candidates = [seeds[index] for index in leading]
-    return predicted_offsets(0.0, currents, measured), dict(zip(candidates, widths))
+    runs = detector.seed_runs(found, folder / "detector_seeds", seeds, start.icode, start.vctrl)
+    return short_offsets(runs["charge"], currents), dict(zip(seeds, runs["width"]))
+
+
+def ranking_check(seeds, short, gain):
+    """How the short runs rank the seed whose gain runs give the largest zero-charge offset.
+
+    Returns that seed, its rank by the short runs' magnitude (1 for the first, the lower seed first on a
+    tie) and the correlation of the two offsets over the seeds."""
+    seeds = list(seeds)
+    short = numpy.asarray(short, dtype=float)
+    gain = numpy.asarray(gain, dtype=float)
+    if not (len(seeds) == short.size == gain.size) or len(seeds) < 3:
+        raise measure.MeasureError("need three seeds or more, with one short-run and one gain-run offset each")
+    if not (numpy.all(numpy.isfinite(short)) and numpy.all(numpy.isfinite(gain))):
+        raise measure.MeasureError("offsets must be finite")
+    if numpy.ptp(short) == 0 or numpy.ptp(gain) == 0:
+        raise measure.MeasureError("the offsets of one kind are all equal, so they have no correlation")
+    worst = worst_seed(seeds, gain)
+    order = sorted(range(len(seeds)), key=lambda index: (-abs(short[index]), seeds[index]))
+    rank = [seeds[index] for index in order].index(worst) + 1
+    return worst, rank, float(numpy.corrcoef(short, gain)[0, 1])
 
 
 def pump_start(found, folder, start):
@@ -200,22 +209,23 @@ def gain_runs(found, folder, start, name):
     return loop.gain_fit(charges, GAIN_OFFSET)
 
 
-def worst_by_gain(seeds, spread, measure_seed):
+def worst_by_gain(seeds, short, measure_seed):
     """The worst seed from gain runs at one seed, or at two where the first leaves the choice open.
 
-    The seed with the largest spread is run first. Its zero-charge offset less its spread stands for the
-    offset that every seed shares, which predicts every seed's offset. Where that puts another seed ahead,
-    it is run too and the larger measured offset wins. measure_seed(seed) returns (gain, zero-charge offset).
-    Returns the seed, its gain and offset, the shared offset and the seeds that were run."""
+    The seed with the largest short-run offset is run first. Its zero-charge offset less its short-run offset
+    stands for the difference between the two decks, which every seed is taken to share. Where that
+    difference puts another seed ahead, it is run too and the larger measured offset wins.
+    measure_seed(seed) returns (gain, zero-charge offset). Returns the seed, its gain and offset, the
+    shared difference and the seeds that were run."""
     seeds = list(seeds)
-    spread = numpy.asarray(spread, dtype=float)
-    if len(seeds) != spread.size or not seeds or not numpy.all(numpy.isfinite(spread)):
-        raise measure.MeasureError("one finite spread for each seed")
-    first = worst_seed(seeds, spread)
+    short = numpy.asarray(short, dtype=float)
+    if len(seeds) != short.size or not seeds or not numpy.all(numpy.isfinite(short)):
+        raise measure.MeasureError("one finite short-run offset for each seed")
+    first = worst_seed(seeds, short)
     gain, offset = measure_seed(first)
-    shared = offset - spread[seeds.index(first)]
+    shared = offset - short[seeds.index(first)]
     runs = {first: (gain, offset)}
-    other = worst_seed(seeds, shared + spread)
+    other = worst_seed(seeds, shared + short)
     if other != first:
         runs[other] = measure_seed(other)
     seed = max(runs, key=lambda key: (abs(runs[key][1]), -key))
@@ -674,6 +684,40 @@ def settling_figures(found, folder, start, pump_gain, kvco):
     return figures, {"offsets_settling": offsets.tolist(), "offsets_model": modelled.tolist()}
 
 
+def seed_check(found, folder, start, kvco, short, widths, timer):
+    """make seed-check: gain runs at every seed, against the ranking by the short runs."""
+    seeds = list(SEEDS)
+    runs = {seed: gain_runs(found, folder, replace(start, seed=seed), f"gain_seed{seed}") for seed in seeds}
+    timer.lap("gain_runs")
+    offsets = numpy.array([runs[seed][1] for seed in seeds])
+    worst, rank, correlation = ranking_check(seeds, short, offsets)
+    chosen = worst_by_gain(seeds, short, lambda seed: runs[seed])
+    figures = {
+        "band": start.band,
+        "icode": start.icode,
+        "vctrl_preset_v": (start.vctrl, 4),
+        "kvco_ghz_per_v": (kvco / 1e9, 3),
+        "check_worst_seed": worst,
+        "check_worst_offset_ps": (float(offsets[seeds.index(worst)]) * 1e12, 2),
+        "check_worst_short_rank": rank,
+        "check_correlation": (correlation, 3),
+        "check_chosen_seed": chosen[0],
+        "check_chosen_offset_ps": (chosen[2] * 1e12, 2),
+        "check_chosen_gain_seeds": len(chosen[4]),
+        "check_difference_mean_ps": (float(numpy.mean(offsets - short)) * 1e12, 2),
+        "check_difference_sigma_ps": (float(numpy.std(offsets - short, ddof=1)) * 1e12, 2),
+    }
+    report(figures, timer)
+    for seed, value, offset in zip(seeds, short, offsets):
+        print(f"seed {seed}: short run {value * 1e12:+.2f} ps, gain runs {offset * 1e12:+.2f} ps, gain {runs[seed][0] * 1e6:.2f} uA,"
+              f" reset width {widths[seed] * 1e12:.2f} ps")
+    (folder / "seed_check.json").write_text(json.dumps({
+        "corner": found["corner"], "band": start.band, "icode": start.icode, "vctrl": start.vctrl, "seeds": seeds,
+        "short_offsets": short.tolist(), "gain_offsets": offsets.tolist(), "gains": [runs[seed][0] for seed in seeds],
+        "widths": [widths[seed] for seed in seeds],
+    }))
+
+
 def report(figures, timer):
     for name, seconds in timer.parts.items():
         figures[f"{name}_cpu_s"] = (seconds, 1)
@@ -698,13 +742,16 @@ def main():
     timer.lap("ring_fit")
 
     # the seed that puts the loop furthest from lock, with its detector and pump gain
-    spread, widths = seed_sweep(found, folder, start)
+    short, widths = seed_sweep(found, folder, start)
     timer.lap("seed_sweep")
+    if os.environ.get("ERRANT_SEED_CHECK"):
+        seed_check(found, folder, start, kvco, short, widths, timer)
+        return
     seed, seed_gain, seed_offset, shared_offset, gain_seeds = worst_by_gain(
-        SEEDS, spread, lambda seed: gain_runs(found, folder, replace(start, seed=seed), f"gain_seed{seed}"))
+        SEEDS, short, lambda seed: gain_runs(found, folder, replace(start, seed=seed), f"gain_seed{seed}"))
     start.seed = seed
-    predicted = shared_offset + spread
     timer.lap("gain_runs")
+    index = list(SEEDS).index(seed)
     figures = {
         "band": start.band,
         "icode": start.icode,
@@ -712,13 +759,15 @@ def main():
         "kvco_ghz_per_v": (kvco / 1e9, 3),
         "worst_seed": seed,
         "gain_seeds_run": len(gain_seeds),
+        "seed_short_offset_ps": (float(short[index]) * 1e12, 2),
+        "short_offset_sigma_ps": (float(numpy.std(short, ddof=1)) * 1e12, 2),
         "shared_offset_ps": (shared_offset * 1e12, 2),
-        "predicted_offset_ps": (float(predicted[list(SEEDS).index(seed)]) * 1e12, 2),
         "seed_pump_gain_ua": (seed_gain * 1e6, 2),
         "seed_zero_charge_offset_ps": (seed_offset * 1e12, 2),
+        "seed_reset_width_ps": (widths[seed] * 1e12, 2),
     }
-    if seed in widths:
-        figures["seed_reset_width_ps"] = (widths[seed] * 1e12, 2)
+    print(f"seed {seed} chosen: short-run offset {short[index] * 1e12:+.2f} ps, gain runs {seed_offset * 1e12:+.2f} ps"
+          f" (seeds run: {', '.join(str(run) for run in gain_seeds)})")
 
     # the transistor cycles cannot bring the loop inside the lock limit when the detector and pump alone hold
     # it outside
@@ -765,7 +814,7 @@ def main():
         print(line)
     (folder / "loop.json").write_text(json.dumps({
         "corner": found["corner"], "band": start.band, "icode": start.icode, "vctrl": start.vctrl, "window": start.vco_volts,
-        "curve": start.vco_ghz, "seed": seed, "predicted_offsets": predicted.tolist(), **record,
+        "curve": start.vco_ghz, "seed": seed, "short_offsets": short.tolist(), **record,
     }))
     if not counted:
         sys.exit(f"the transistor loop divided by {divisions} instead of {start.divide}")

@@ -148,9 +148,81 @@ def static_offset(charge, icp):
     return charge / icp
 
 
-def reset_widths(found, folder, seeds, icode=16, vctrl=None):
-    """Reset pulse width (UP and DN both high) at each seed, mismatch on, in seconds."""
-    vctrl = round(0.15 + (found["vdd"] - 0.4) / 2, 4) if vctrl is None else vctrl
-    pump.nodeset(found, Path(folder) / "nodes", icode, vctrl)
-    nodes = Path(folder) / "nodes" / "nodes.ic"
-    return [lock_figures(found, folder, seed, 1, icode, vctrl, f"lock{seed}", nodes)["width"] for seed in seeds]
+# one aligned edge a seed, from the operating point with the detector held in reset. The edge comes 100 ps
+# after the release, and the window closes 450 ps after it, by when the pump's tail current is under
+# 0.1 uA (tt). A step limit of 6 ps moved the charge by 10% and 8 ps stalled, so 4 ps
+SEED_FIRST = 0.2e-9
+SEED_BEFORE = 0.1e-9
+SEED_AFTER = 0.45e-9
+SEED_STEP = 4e-12
+# the reference edge falls well after the run ends
+SEED_PERIOD = 2e-9
+
+
+def seed_control(mismatch, icode, vctrl, output, nodeset=None, nodes_out=None, cold=False, stepping=False):
+    """One short run's parameters and control block. Without output it is the operating point alone."""
+    lines = [f".param mismatch={mismatch} icode={icode} vctrl_v={vctrl} period={SEED_PERIOD} first={SEED_FIRST}"]
+    lines += [".option rshunt=1e10"] if cold else []
+    lines += [".option gminsteps=0"] if stepping else []
+    lines += [f".include {nodeset}"] if nodeset else []
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    if output:
+        lines += [f"tran 10p {SEED_FIRST + SEED_AFTER:.6e} 0 {SEED_STEP:.3e}", f"wrdata {output} v(up2) v(dn2) i(vcontrol) v(xcp.dummy)"]
+    else:
+        lines += ["op"]
+    lines += [f"wrnodev {nodes_out}"] if nodes_out else []
+    lines += ["quit", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def _seed_run(found, folder, text, seed, mismatch, icode, vctrl, name, nodeset=None, nodes_out=None, output=True):
+    folder = Path(folder)
+    (folder / f"{name}_header.spice").write_text(pump.seeded_header(found, seed))
+    deck = text.replace(".include header.spice", f".include {name}_header.spice").replace(".include run.inc", f".include {name}.inc")
+    cold = found["temp"] < 0
+    # without a nodeset, source stepping alone is tried first where warm, as in the lock run
+    tries = [(nodeset, False)] if nodeset else []
+    tries += [(None, True), (None, False)] if not cold else [(None, False)]
+    for index, (start, stepping) in enumerate(tries):
+        (folder / f"{name}.inc").write_text(seed_control(mismatch, icode, vctrl, f"{name}.txt" if output else None, start, nodes_out,
+                                                         cold, stepping))
+        try:
+            return spice.run(deck, folder, name)
+        except spice.SimulationError:
+            if index == len(tries) - 1:
+                raise
+
+
+def seed_figures(time, waves, vdd):
+    """Net charge into VCTRL and reset width at the one aligned edge of a short run."""
+    begin, end = SEED_FIRST - SEED_BEFORE, SEED_FIRST + SEED_AFTER
+    if time[-1] < end * (1 - 1e-6):
+        raise measure.MeasureError(f"the short run ends at {time[-1]:.3e} s, before {end:.3e} s")
+    end = min(end, float(time[-1]))
+    return {"charge": net_charge(time, waves["current"], begin, end), "width": reset_width(time, waves["up"], waves["dn"], vdd, begin, end)}
+
+
+def seed_runs(found, folder, seeds, icode, vctrl):
+    """Net charge into VCTRL and reset width at one aligned edge for each seed, mismatch on: {"charge": [C], "width": [s]}.
+
+    A nominal operating point with the detector held in reset gives the nodeset that every seed's own
+    operating point starts from, which then takes a few Newton iterations."""
+    folder = Path(folder)
+    text = pump.prepare(found, folder, DECK)
+    _seed_run(found, folder, text, 1, 0, icode, vctrl, "nominal", nodes_out="nominal.ic", output=False)
+    written = folder / "nominal.ic"
+    if not written.exists():
+        raise spice.SimulationError(f"{written} was not written")
+    lines = [line.replace(".ic ", ".nodeset ", 1) for line in written.read_text().splitlines() if line.startswith(".ic ")]
+    if not lines:
+        raise spice.SimulationError(f"{written} holds no node voltage")
+    nodeset = folder / "nominal_nodeset.inc"
+    nodeset.write_text("\n".join(lines) + "\n")
+    found_figures = {"charge": [], "width": []}
+    for seed in seeds:
+        _seed_run(found, folder, text, seed, 1, icode, vctrl, f"seed{seed}", nodeset=nodeset.resolve())
+        time, waves = spice.read_columns(folder / f"seed{seed}.txt", NAMES)
+        figures = seed_figures(time, waves, found["vdd"])
+        for name in found_figures:
+            found_figures[name].append(figures[name])
+    return found_figures

@@ -105,3 +105,105 @@ def test_control_writes_the_dummy_node_and_steps_sources_only_when_asked():
     assert "wrdata lock.txt v(up2) v(dn2) i(vcontrol) v(xcp.dummy)" in plain
     assert detector.NAMES == ["up", "dn", "current", "dummy"]
     assert ".option gminsteps=0" in stepped and ".option gminsteps=0" not in plain
+
+
+def test_seed_control_runs_one_edge_from_the_operating_point():
+    lines = detector.seed_control(1, 11, 0.31, "seed3.txt", nodeset="nominal_nodeset.inc").splitlines()
+    run = next(line for line in lines if line.startswith("tran")).split()
+    assert float(run[2]) == pytest.approx(detector.SEED_FIRST + detector.SEED_AFTER) and float(run[4]) == pytest.approx(4e-12)
+    assert "uic" not in run and ".include nominal_nodeset.inc" in lines
+    assert ".param mismatch=1 icode=11 vctrl_v=0.31 period=2e-09 first=2e-10" in lines
+    operating = detector.seed_control(0, 11, 0.31, None, nodes_out="nominal.ic", cold=True).splitlines()
+    assert "op" in operating and "wrnodev nominal.ic" in operating and ".option rshunt=1e10" in operating
+    assert not any(line.startswith("tran") for line in operating)
+
+
+def seed_waves(charge_amps=40e-6, charge_width=10e-12, early=0.0):
+    time = numpy.linspace(0, detector.SEED_FIRST + detector.SEED_AFTER, 13001)
+    first = detector.SEED_FIRST
+    up, dn = pulse(time, first + 50e-12, first + 150e-12), pulse(time, first + 60e-12, first + 150e-12)
+    current = charge_amps * ((time >= first + 150e-12) & (time < first + 150e-12 + charge_width))
+    # a kick before the window opens is not counted
+    current = current + early * ((time >= 20e-12) & (time < 30e-12))
+    return time, {"up": up, "dn": dn, "current": current, "dummy": numpy.zeros_like(time)}
+
+
+def test_seed_figures_known_answer():
+    time, waves = seed_waves()
+    figures = detector.seed_figures(time, waves, VDD)
+    assert figures["charge"] == pytest.approx(0.4e-15, rel=2e-3)
+    assert figures["width"] == pytest.approx(90e-12, abs=0.2e-12)
+    time, waves = seed_waves(charge_amps=-40e-6, early=100e-6)
+    assert detector.seed_figures(time, waves, VDD)["charge"] == pytest.approx(-0.4e-15, rel=2e-3)
+
+
+def test_seed_figures_of_a_run_that_ended_early_fail():
+    time, waves = seed_waves()
+    kept = time < detector.SEED_FIRST + 0.3e-9
+    with pytest.raises(measure.MeasureError):
+        detector.seed_figures(time[kept], {name: wave[kept] for name, wave in waves.items()}, VDD)
+    waves["up"] = numpy.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        detector.seed_figures(time, waves, VDD)
+
+
+def fake_corner(tmp_path, temp=25.0):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.option seed=1\n.param vdd=0.7\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    return {"header": str(header), "netlist": str(netlist), "vdd": VDD, "temp": temp}
+
+
+def test_seed_runs_start_every_seed_from_the_nominal_operating_point(monkeypatch, tmp_path):
+    found = fake_corner(tmp_path)
+    monkeypatch.setattr(spice, "start_file", lambda: "set num_threads=1\n")
+    runs = []
+
+    def run(deck, folder, name):
+        control = (folder / f"{name}.inc").read_text()
+        runs.append((name, "nominal_nodeset.inc" in control, ".option gminsteps=0" in control))
+        if name == "nominal":
+            (folder / "nominal.ic").write_text("* op\n.ic v(xcp.dummy) = 0.31\n")
+            return "done"
+        # seed 2 fails from the nodeset and is run again with source stepping
+        if name == "seed2" and "nominal_nodeset.inc" in control:
+            raise spice.SimulationError("seed2.sp: doAnalyses: TRAN:  Timestep too small")
+        time, waves = seed_waves(charge_amps=40e-6 * int(name[4:]))
+        table = numpy.column_stack([time] + [waves[key] for key in detector.NAMES])
+        numpy.savetxt(folder / f"{name}.txt", table, header=" ".join(["time"] + detector.NAMES), comments="")
+        return "done"
+
+    monkeypatch.setattr(spice, "run", run)
+    figures = detector.seed_runs(found, tmp_path / "runs", [1, 2], 11, 0.31)
+    assert runs == [("nominal", False, True), ("seed1", True, False), ("seed2", True, False), ("seed2", False, True)]
+    assert figures["charge"] == pytest.approx([0.4e-15, 0.8e-15], rel=2e-3)
+    assert (tmp_path / "runs" / "nominal_nodeset.inc").read_text() == ".nodeset v(xcp.dummy) = 0.31\n"
+    assert ".option seed=2" in (tmp_path / "runs" / "seed2_header.spice").read_text()
+
+
+def test_seed_runs_fail_when_every_start_fails(monkeypatch, tmp_path):
+    found = fake_corner(tmp_path, temp=-40.0)
+    monkeypatch.setattr(spice, "start_file", lambda: "set num_threads=1\n")
+    names = []
+
+    def run(deck, folder, name):
+        names.append(name)
+        if name == "nominal":
+            (folder / "nominal.ic").write_text(".ic v(xcp.dummy) = 0.31\n")
+            return "done"
+        raise spice.SimulationError(f"{name}.sp: doAnalyses: TRAN:  Timestep too small")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        detector.seed_runs(found, tmp_path / "runs", [4], 11, 0.31)
+    # cold: the nodeset, then gmin stepping without it, never source stepping alone
+    assert names == ["nominal", "seed4", "seed4"]
+
+
+def test_seed_runs_without_a_written_operating_point_fail(monkeypatch, tmp_path):
+    found = fake_corner(tmp_path)
+    monkeypatch.setattr(spice, "start_file", lambda: "set num_threads=1\n")
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: "done")
+    with pytest.raises(spice.SimulationError):
+        detector.seed_runs(found, tmp_path / "runs", [1], 11, 0.31)

@@ -120,14 +120,12 @@ def fake_currents(up, down):
     return {"up": list(up), "dn": list(down)}
 
 
-def test_predicted_offset_follows_up_against_down():
-    currents = fake_currents([40e-6, 44e-6, 40e-6], [40e-6, 40e-6, 44e-6])
-    widths = [60e-12] * 3
-    predicted = bench.predicted_offsets(-18e-12, currents, widths)
-    spread = 60e-12 * 4e-6 / 42e-6
-    assert predicted[1] - predicted[0] == pytest.approx(-spread, rel=1e-6)
-    assert predicted[2] - predicted[1] == pytest.approx(2 * spread, rel=1e-6)
-    assert numpy.mean(predicted) == pytest.approx(-18e-12)
+def test_short_offset_is_the_charge_over_the_mean_pump_current():
+    offsets = bench.short_offsets([0.4e-15, -0.4e-15, 0.4e-15], fake_currents([40e-6, 40e-6, 20e-6], [40e-6, 40e-6, 20e-6]))
+    # net DN charge puts FB late; half the current doubles the offset
+    assert offsets == pytest.approx([10e-12, -10e-12, 20e-12])
+    # the mean of UP and DN, not either one
+    assert bench.short_offsets([0.4e-15, 0.0], fake_currents([30e-6, 40e-6], [50e-6, 40e-6]))[0] == pytest.approx(10e-12)
 
 
 def test_worst_seed_in_both_orders():
@@ -138,28 +136,76 @@ def test_worst_seed_in_both_orders():
     assert bench.worst_seed(seeds, [20e-12, -10e-12, 31e-12]) == 5
 
 
-def test_the_worst_seed_comes_from_fake_pump_and_detector_runs():
+@pytest.mark.parametrize("charges, currents", [
+    ([1e-16] * 3, fake_currents([40e-6] * 3, [40e-6] * 2)),
+    ([1e-16] * 2, fake_currents([40e-6] * 3, [40e-6] * 3)),
+    ([1e-16, float("nan"), 1e-16], fake_currents([40e-6] * 3, [40e-6] * 3)),
+    ([1e-16] * 3, fake_currents([40e-6, float("nan"), 40e-6], [40e-6] * 3)),
+    ([1e-16] * 3, fake_currents([40e-6, -40e-6, 40e-6], [40e-6] * 3)),
+    ([1e-16] * 3, fake_currents([40e-6, 0.0, 40e-6], [40e-6] * 3)),
+    ([1e-16] * 3, {"up": [40e-6] * 3}),
+    ([1e-16], fake_currents([40e-6], [40e-6])),
+])
+def test_seed_inputs_that_are_garbled_fail(charges, currents):
+    with pytest.raises(measure.MeasureError):
+        bench.short_offsets(charges, currents)
+
+
+def test_seed_sweep_ranks_by_the_short_runs(monkeypatch, tmp_path):
+    from sim import detector, pump
+
     up = [40e-6] * 30
     down = [40e-6] * 30
-    down[11] = 46e-6
-    up[20] = 47e-6
-    widths = [60e-12] * 30
-    predicted = bench.predicted_offsets(-18e-12, fake_currents(up, down), widths)
-    # a late FB moves the offset up, so the seed with UP strong pushes -18 ps further down
-    assert bench.worst_seed(bench.SEEDS, predicted) == 21
+    # seed 5 has the largest UP against DN, but seed 20 the largest net charge
+    up[4] = 46e-6
+    charges = [0.05e-15] * 30
+    charges[19], charges[9] = -0.3e-15, 0.2e-15
+    asked = []
+
+    def currents(found, folder, seeds, icode, vctrl):
+        return {"up": [up[seed - 1] for seed in seeds], "dn": [down[seed - 1] for seed in seeds]}
+
+    def runs(found, folder, seeds, icode, vctrl):
+        asked.append((list(seeds), icode, vctrl))
+        return {"charge": [charges[seed - 1] for seed in seeds], "width": [90e-12 + seed * 1e-12 for seed in seeds]}
+
+    monkeypatch.setattr(pump, "seed_currents", currents)
+    monkeypatch.setattr(detector, "seed_runs", runs)
+    start = loop.Start(icode=17, vctrl=0.29)
+    short, widths = bench.seed_sweep({}, tmp_path, start)
+    assert asked == [(list(bench.SEEDS), 17, 0.29)]
+    assert bench.worst_seed(bench.SEEDS, short) == 20
+    assert short[19] == pytest.approx(-7.5e-12) and short[9] == pytest.approx(5e-12)
+    assert short[4] == pytest.approx(0.05e-15 / 43e-6)
+    assert widths[20] == pytest.approx(110e-12) and len(widths) == 30
 
 
-@pytest.mark.parametrize("currents, widths", [
-    (fake_currents([40e-6] * 3, [40e-6] * 2), [60e-12] * 3),
-    (fake_currents([40e-6] * 3, [40e-6] * 3), [60e-12] * 2),
-    (fake_currents([40e-6, float("nan"), 40e-6], [40e-6] * 3), [60e-12] * 3),
-    (fake_currents([40e-6, -40e-6, 40e-6], [40e-6] * 3), [60e-12] * 3),
-    (fake_currents([40e-6] * 3, [40e-6] * 3), [60e-12, 0.0, 60e-12]),
-    ({"up": [40e-6] * 3}, [60e-12] * 3),
+def test_ranking_check_of_known_seeds_in_both_orders():
+    seeds = [1, 2, 3, 4]
+    short = numpy.array([1e-12, -4e-12, 3e-12, 2e-12])
+    # the gain runs put seed 3 worst, which the short runs rank second
+    gain = numpy.array([2e-12, -6e-12, 9e-12, 3e-12])
+    worst, rank, correlation = bench.ranking_check(seeds, short, gain)
+    assert (worst, rank) == (3, 2)
+    assert correlation == pytest.approx(numpy.corrcoef(short, gain)[0, 1])
+    assert bench.ranking_check(seeds[::-1], short[::-1], gain[::-1])[:2] == (3, 2)
+    # a perfect ranking, and one of the other sign
+    assert bench.ranking_check(seeds, short, 2 * short + 1e-12) == (2, 1, pytest.approx(1.0))
+    assert bench.ranking_check(seeds, short, -short)[2] == pytest.approx(-1.0)
+    # a tie in the short runs ranks the lower seed first
+    assert bench.ranking_check(seeds, [1e-12, 4e-12, -4e-12, 2e-12], [0, 1e-12, 5e-12, 0])[:2] == (3, 2)
+
+
+@pytest.mark.parametrize("short, gain", [
+    ([1e-12, 2e-12, 3e-12], [1e-12, 2e-12]),
+    ([1e-12, 2e-12], [1e-12, 2e-12]),
+    ([1e-12, float("nan"), 3e-12, 4e-12], [1e-12, 2e-12, 3e-12, 4e-12]),
+    ([1e-12, 2e-12, 3e-12, 4e-12], [2e-12] * 4),
+    ([], []),
 ])
-def test_seed_inputs_that_are_garbled_fail(currents, widths):
+def test_garbled_ranking_check_fails(short, gain):
     with pytest.raises(measure.MeasureError):
-        bench.predicted_offsets(-18e-12, currents, widths)
+        bench.ranking_check(range(1, len(short) + 1), short, gain)
 
 
 def test_gain_fit_of_a_known_line():
@@ -172,34 +218,6 @@ def test_gain_fit_of_a_known_line():
         loop.gain_fit({1: float("nan"), -1: 1e-15}, 100e-12)
 
 
-def test_seed_sweep_runs_the_widths_only_for_the_leading_seeds(monkeypatch, tmp_path):
-    from sim import detector, pump
-
-    up = [40e-6] * 30
-    down = [40e-6] * 30
-    up[4], down[9], up[19] = 46e-6, 45e-6, 44e-6
-    asked = []
-
-    def currents(found, folder, seeds, icode, vctrl):
-        return {"up": [up[seed - 1] for seed in seeds], "dn": [down[seed - 1] for seed in seeds]}
-
-    def widths(found, folder, seeds, icode, vctrl):
-        asked.extend(seeds)
-        # seed 20 has the widest reset pulse, which moves it ahead of seed 10
-        return [90e-12 if seed == 20 else 60e-12 for seed in seeds]
-
-    monkeypatch.setattr(pump, "seed_currents", currents)
-    monkeypatch.setattr(detector, "reset_widths", widths)
-    start = loop.Start(icode=17, vctrl=0.29)
-    spread, measured = bench.seed_sweep({}, tmp_path, start)
-    assert sorted(asked) == [5, 10, 20]
-    assert measured == {5: 60e-12, 10: 60e-12, 20: 90e-12}
-    # ranked 5, 10, 20 on the design width, but the measured widths put 20 first
-    assert bench.worst_seed(bench.SEEDS, spread) == 20
-    assert abs(spread[19]) > abs(spread[4]) > abs(spread[9])
-    assert numpy.mean(spread) == pytest.approx(0, abs=1e-18)
-
-
 def fake_gain(offsets):
     asked = []
 
@@ -210,37 +228,37 @@ def fake_gain(offsets):
 
 
 def test_one_seed_of_gain_runs_where_the_shared_offset_agrees():
-    spread = numpy.zeros(30)
-    spread[6], spread[11] = -20e-12, 15e-12
-    # seed 7 measures -30 ps, so the shared offset is -10 ps and seed 12 predicts only +5 ps
+    short = numpy.zeros(30)
+    short[6], short[11] = -20e-12, 15e-12
+    # seed 7 measures -30 ps, so the shared difference is -10 ps and seed 12 predicts only +5 ps
     asked, measure_seed = fake_gain({7: -30e-12})
-    seed, gain, offset, shared, run = bench.worst_by_gain(bench.SEEDS, spread, measure_seed)
+    seed, gain, offset, shared, run = bench.worst_by_gain(bench.SEEDS, short, measure_seed)
     assert (seed, asked, run) == (7, [7], [7])
     assert offset == pytest.approx(-30e-12) and shared == pytest.approx(-10e-12) and gain == 40e-6
 
 
 def test_a_shared_offset_of_the_other_sign_runs_the_other_seed_in_both_orders():
-    spread = numpy.zeros(30)
-    spread[6], spread[11] = -20e-12, 15e-12
+    short = numpy.zeros(30)
+    short[6], short[11] = -20e-12, 15e-12
     # seed 7 measures -5 ps, a shared +15 ps, which puts seed 12 at +30 ps
     asked, measure_seed = fake_gain({7: -5e-12, 12: 31e-12})
-    seed, _, offset, shared, _ = bench.worst_by_gain(bench.SEEDS, spread, measure_seed)
+    seed, _, offset, shared, _ = bench.worst_by_gain(bench.SEEDS, short, measure_seed)
     assert asked == [7, 12] and seed == 12 and offset == pytest.approx(31e-12) and shared == pytest.approx(15e-12)
 
     # the same with the signs swapped
     asked, measure_seed = fake_gain({7: 5e-12, 12: -31e-12})
-    seed, _, _, _, _ = bench.worst_by_gain(bench.SEEDS, -spread, measure_seed)
+    seed, _, _, _, _ = bench.worst_by_gain(bench.SEEDS, -short, measure_seed)
     assert asked == [7, 12] and seed == 12
 
     # the second seed measures less than the first, so the first is kept
     asked, measure_seed = fake_gain({7: -5e-12, 12: 3e-12})
-    assert bench.worst_by_gain(bench.SEEDS, spread, measure_seed)[0] == 7
+    assert bench.worst_by_gain(bench.SEEDS, short, measure_seed)[0] == 7
 
 
-@pytest.mark.parametrize("spread", [[1e-12] * 29, [float("nan")] + [0.0] * 29, []])
-def test_garbled_spread_fails(spread):
+@pytest.mark.parametrize("short", [[1e-12] * 29, [float("nan")] + [0.0] * 29, []])
+def test_garbled_short_offsets_fail(short):
     with pytest.raises(measure.MeasureError):
-        bench.worst_by_gain(bench.SEEDS, spread, lambda seed: (40e-6, 0.0))
+        bench.worst_by_gain(bench.SEEDS, short, lambda seed: (40e-6, 0.0))
 
 
 def test_free_run_steps_by_kvco_then_by_the_secant():
@@ -491,8 +509,11 @@ def test_in_ci_the_bench_stops_after_the_gain_runs(monkeypatch, tmp_path, capsys
     monkeypatch.delenv("ERRANT_SUPPLY_STEP", raising=False)
     monkeypatch.setattr(spice, "corner", lambda: {"dir": tmp_path, "vdd": 0.7, "corner": "tt"})
     monkeypatch.setattr(bench, "fitted_start", lambda found, folder: (start, 4.35e9))
-    monkeypatch.setattr(bench, "seed_sweep", lambda found, folder, start: (numpy.zeros(len(bench.SEEDS)), {16: 78.7e-12}))
-    monkeypatch.setattr(bench, "worst_by_gain", lambda seeds, spread, measure_seed: (16, 43.65e-6, -7.7e-12, -0.88e-12, [29, 16]))
+    monkeypatch.delenv("ERRANT_SEED_CHECK", raising=False)
+    short = numpy.zeros(len(bench.SEEDS))
+    short[15] = -6.82e-12
+    monkeypatch.setattr(bench, "seed_sweep", lambda found, folder, start: (short, {seed: 78.7e-12 for seed in bench.SEEDS}))
+    monkeypatch.setattr(bench, "worst_by_gain", lambda seeds, short, measure_seed: (16, 43.65e-6, -7.7e-12, -0.88e-12, [29, 16]))
 
     def never(*args, **kwargs):
         raise AssertionError("a transistor run in CI")
@@ -503,9 +524,40 @@ def test_in_ci_the_bench_stops_after_the_gain_runs(monkeypatch, tmp_path, capsys
     printed = capsys.readouterr()
     values = dict(line.split(" = ") for line in printed.out.splitlines() if " = " in line)
     assert values["worst_seed"] == "16" and values["seed_zero_charge_offset_ps"] == "-7.70"
+    assert values["seed_short_offset_ps"] == "-6.82" and values["seed_reset_width_ps"] == "78.70"
     assert values["seed_pump_gain_ua"] == "43.65" and "cpu_s" in values
     assert "transistor_check" not in values and "lock_error_ps" not in values
     assert "make loop-cycles" in printed.err and "make loop-settling" in printed.err
+
+
+def test_the_seed_check_runs_every_seed_and_ranks_the_worst(monkeypatch, tmp_path, capsys):
+    start = loop.Start(band=4, icode=17, vctrl=0.2345, vco_volts=[0.15, 0.3, 0.45], vco_ghz=[5.1, 4.7, 4.3])
+    monkeypatch.setenv("ERRANT_SEED_CHECK", "1")
+    monkeypatch.setattr(spice, "corner", lambda: {"dir": tmp_path, "vdd": 0.7, "corner": "tt"})
+    monkeypatch.setattr(bench, "fitted_start", lambda found, folder: (start, 4.35e9))
+    short = numpy.linspace(-3e-12, 3e-12, len(bench.SEEDS))
+    short[9] = 5e-12
+    monkeypatch.setattr(bench, "seed_sweep", lambda found, folder, start: (short, {seed: 90e-12 for seed in bench.SEEDS}))
+    asked = []
+
+    def gain_runs(found, folder, start, name):
+        asked.append(start.seed)
+        # the gain runs read 2 ps above the short runs, and seed 30 worst
+        return 40e-6, float(short[start.seed - 1]) + (6e-12 if start.seed == 30 else 2e-12)
+
+    monkeypatch.setattr(bench, "gain_runs", gain_runs)
+    bench.main()
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert sorted(asked[:30]) == list(bench.SEEDS)
+    assert values["check_worst_seed"] == "30" and values["check_worst_offset_ps"] == "9.00"
+    # seed 10 leads the short runs, then seed 1 (-3 ps) ties seed 30 (+3 ps) and goes first as the lower seed
+    assert values["check_worst_short_rank"] == "3"
+    # the bench's own choice stays at seed 10, which the check shows is 2 ps short of the worst
+    assert values["check_chosen_seed"] == "10" and values["check_chosen_gain_seeds"] == "1"
+    assert values["check_chosen_offset_ps"] == "7.00"
+    assert values["check_difference_mean_ps"] == f"{(2 + 4 / 30):.2f}"
+    assert "worst_seed" not in values and "cpu_s" in values
+    assert (tmp_path / "seed_check.json").exists()
 
 
 def test_the_loop_zero_offset_of_known_cycles():

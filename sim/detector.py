@@ -150,16 +150,17 @@ def static_offset(charge, icp):
 
 # one aligned edge a seed, from the operating point with the detector held in reset. The edge comes 100 ps
 # after the release, and the window closes 450 ps after it, by when the pump's tail current is under
-# 0.1 uA (tt). A step limit of 6 ps moved the charge by 10% and 8 ps stalled, so 4 ps
+# 0.1 uA (tt). A step limit of 6 ps moved the charge by 10% and 8 ps stalled, so 4 ps, and 2 ps when cold
+# or where 4 ps stalls, as in the lock run
 SEED_FIRST = 0.2e-9
 SEED_BEFORE = 0.1e-9
 SEED_AFTER = 0.45e-9
-SEED_STEP = 4e-12
+SEED_STEPS = (4e-12, 2e-12)
 # the reference edge falls well after the run ends
 SEED_PERIOD = 2e-9
 
 
-def seed_control(mismatch, icode, vctrl, output, nodeset=None, nodes_out=None, cold=False, stepping=False):
+def seed_control(mismatch, icode, vctrl, output, nodeset=None, nodes_out=None, cold=False, stepping=False, step=SEED_STEPS[0]):
     """One short run's parameters and control block. Without output it is the operating point alone."""
     lines = [f".param mismatch={mismatch} icode={icode} vctrl_v={vctrl} period={SEED_PERIOD} first={SEED_FIRST}"]
     lines += [".option rshunt=1e10"] if cold else []
@@ -167,7 +168,7 @@ def seed_control(mismatch, icode, vctrl, output, nodeset=None, nodes_out=None, c
     lines += [f".include {nodeset}"] if nodeset else []
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     if output:
-        lines += [f"tran 10p {SEED_FIRST + SEED_AFTER:.6e} 0 {SEED_STEP:.3e}", f"wrdata {output} v(up2) v(dn2) i(vcontrol) v(xcp.dummy)"]
+        lines += [f"tran 10p {SEED_FIRST + SEED_AFTER:.6e} 0 {step:.3e}", f"wrdata {output} v(up2) v(dn2) i(vcontrol) v(xcp.dummy)"]
     else:
         lines += ["op"]
     lines += [f"wrnodev {nodes_out}"] if nodes_out else []
@@ -180,12 +181,13 @@ def _seed_run(found, folder, text, seed, mismatch, icode, vctrl, name, nodeset=N
     (folder / f"{name}_header.spice").write_text(pump.seeded_header(found, seed))
     deck = text.replace(".include header.spice", f".include {name}_header.spice").replace(".include run.inc", f".include {name}.inc")
     cold = found["temp"] < 0
-    # without a nodeset, source stepping alone is tried first where warm, as in the lock run
-    tries = [(nodeset, False)] if nodeset else []
-    tries += [(None, True), (None, False)] if not cold else [(None, False)]
-    for index, (start, stepping) in enumerate(tries):
+    # from the nodeset first, then without it, where source stepping alone is tried first when warm
+    steps = SEED_STEPS[1:] if cold else SEED_STEPS
+    tries = [(nodeset, False, step) for step in steps] if nodeset else []
+    tries += [(None, False, steps[-1])] if cold else [(None, True, steps[-1]), (None, False, steps[-1])]
+    for index, (start, stepping, step) in enumerate(tries):
         (folder / f"{name}.inc").write_text(seed_control(mismatch, icode, vctrl, f"{name}.txt" if output else None, start, nodes_out,
-                                                         cold, stepping))
+                                                         cold, stepping, step))
         try:
             return spice.run(deck, folder, name)
         except spice.SimulationError:

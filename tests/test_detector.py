@@ -112,6 +112,8 @@ def test_seed_control_runs_one_edge_from_the_operating_point():
     run = next(line for line in lines if line.startswith("tran")).split()
     assert float(run[2]) == pytest.approx(detector.SEED_FIRST + detector.SEED_AFTER) and float(run[4]) == pytest.approx(4e-12)
     assert "uic" not in run and ".include nominal_nodeset.inc" in lines
+    cold = detector.seed_control(1, 11, 0.31, "seed3.txt", cold=True, step=2e-12).splitlines()
+    assert float(next(line for line in cold if line.startswith("tran")).split()[4]) == pytest.approx(2e-12)
     assert ".param mismatch=1 icode=11 vctrl_v=0.31 period=2e-09 first=2e-10" in lines
     operating = detector.seed_control(0, 11, 0.31, None, nodes_out="nominal.ic", cold=True).splitlines()
     assert "op" in operating and "wrnodev nominal.ic" in operating and ".option rshunt=1e10" in operating
@@ -162,11 +164,12 @@ def test_seed_runs_start_every_seed_from_the_nominal_operating_point(monkeypatch
 
     def run(deck, folder, name):
         control = (folder / f"{name}.inc").read_text()
-        runs.append((name, "nominal_nodeset.inc" in control, ".option gminsteps=0" in control))
+        step = " 2.000e-12" in control
+        runs.append((name, "nominal_nodeset.inc" in control, ".option gminsteps=0" in control, step))
         if name == "nominal":
             (folder / "nominal.ic").write_text("* op\n.ic v(xcp.dummy) = 0.31\n")
             return "done"
-        # seed 2 fails from the nodeset and is run again with source stepping
+        # seed 2 stalls from the nodeset at either step and is run again with source stepping
         if name == "seed2" and "nominal_nodeset.inc" in control:
             raise spice.SimulationError("seed2.sp: doAnalyses: TRAN:  Timestep too small")
         time, waves = seed_waves(charge_amps=40e-6 * int(name[4:]))
@@ -176,7 +179,8 @@ def test_seed_runs_start_every_seed_from_the_nominal_operating_point(monkeypatch
 
     monkeypatch.setattr(spice, "run", run)
     figures = detector.seed_runs(found, tmp_path / "runs", [1, 2], 11, 0.31)
-    assert runs == [("nominal", False, True), ("seed1", True, False), ("seed2", True, False), ("seed2", False, True)]
+    assert runs == [("nominal", False, True, False), ("seed1", True, False, False), ("seed2", True, False, False),
+                    ("seed2", True, False, True), ("seed2", False, True, True)]
     assert figures["charge"] == pytest.approx([0.4e-15, 0.8e-15], rel=2e-3)
     assert (tmp_path / "runs" / "nominal_nodeset.inc").read_text() == ".nodeset v(xcp.dummy) = 0.31\n"
     assert ".option seed=2" in (tmp_path / "runs" / "seed2_header.spice").read_text()
@@ -197,8 +201,9 @@ def test_seed_runs_fail_when_every_start_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(spice.SimulationError):
         detector.seed_runs(found, tmp_path / "runs", [4], 11, 0.31)
-    # cold: the nodeset, then gmin stepping without it, never source stepping alone
+    # cold: the nodeset, then gmin stepping without it, never source stepping alone, and only the 2 ps step
     assert names == ["nominal", "seed4", "seed4"]
+    assert " 2.000e-12" in (tmp_path / "runs" / "seed4.inc").read_text()
 
 
 def test_seed_runs_without_a_written_operating_point_fail(monkeypatch, tmp_path):

@@ -11,7 +11,9 @@ import json
 import math
 import os
 import resource
+import subprocess
 import sys
+import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
@@ -52,15 +54,22 @@ LOCK_LIMIT = 25e-12
 
 # transistor cycles: free runs for the frequency error, then ten cycles with REF a little ahead.
 # the ring runs at the ring bench's 50 steps a cycle, so that its frequency matches the fitted table. The
-# first run at the worst seed was 1.5% fast at tt, and the Kvco step left the second 0.7% slow, so the third
-# steps by the secant. A run within 0.1% drifts 4 ps a cycle
+# seed's ring can stand 4.5% from the fit (tt, seed 25) with a slope 14% steeper than the fitted Kvco, so
+# each run also reads its own slope, which the decay of the start's VCTRL kick spans. A run within 0.1%
+# drifts 4 ps a cycle
 FREE_RUN = 6e-9
 FREE_WINDOW = 4e-9
-FREE_RUNS = 3
+FREE_RUNS = 2
+# early and late spans of a free run for its own slope, and the least VCTRL change between them that it
+# is read from
+SLOPE_SPANS = ((1.5e-9, 3.5e-9), (4e-9, 6e-9))
+SLOPE_SWING = 1e-3
 BAND_STEPS = 2
 FREQUENCY_LIMIT = 0.001
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_STEPS = (4.2e-12, 2e-12)
+# the deck's pacer acts from this long before the release
+PACER_LEAD = 300e-12
 LEAD = 25e-12
 # the loop crosses its zero-charge offset near the tenth cycle, where 1.4 ps of error at tt read a ratio of
 # 2.16 on 0.07 fC of difference, so errors under 2 ps are held to a bound on the charge, not to a ratio
@@ -68,8 +77,12 @@ ERROR_FLOOR = 2e-12
 RELEASE_MARGIN = 100e-12
 FACTOR = 2.0
 
-# the specification's closed loop, run by make full-loop
-WHOLE_LOOP_CYCLES = 100
+# the specification's closed loop, run by make full-loop: at most this many reference cycles, ended once
+# settled, with the raw file read this often (wall seconds)
+WHOLE_LOOP_CYCLES = 250
+WHOLE_POLL = 5.0
+WHOLE_VECTORS = ("v(ref)", "v(fb)", "v(xtop.vctrl)", "v(xtop.vz)", "i(vsupply)", "v(clkout)", "v(xtop.outp)", "v(xtop.outn)",
+                 "v(xtop.ckdiv)")
 
 # supply step of the make target, run when ERRANT_SUPPLY_STEP is set
 SUPPLY_STEP = 10e-3
@@ -310,23 +323,39 @@ def corrections(charges, offsets, gain, zero_offset, factor=FACTOR, floor=ERROR_
     return passed, ratio
 
 
-def next_vctrl(history, target_hz, kvco):
-    """VCTRL for the next free run from the (VCTRL, ring Hz) pairs so far.
+def next_vctrl(vctrl, ring_hz, target_hz, slope):
+    """VCTRL for the next free run from the last run's mean VCTRL and ring Hz, by a slope in Hz/V.
 
-    The first step uses the fitted Kvco. Later steps use the secant of the last two runs, because the
-    transistor ring with its own draws can sit well away from the fit, where the fitted slope no longer holds.
-    The ring speeds up as VCTRL falls, so a secant that does not fall is not used."""
-    if not history or not kvco > 0:
-        raise measure.MeasureError("need one free run or more and a positive Kvco")
-    vctrl, ring_hz = history[-1]
-    slope = kvco
-    if len(history) >= 2:
-        earlier_vctrl, earlier_hz = history[-2]
-        if vctrl != earlier_vctrl:
-            secant = -(ring_hz - earlier_hz) / (vctrl - earlier_vctrl)
-            if secant > 0:
-                slope = secant
+    The ring speeds up as VCTRL falls, so the slope is given as a positive magnitude."""
+    if not slope > 0:
+        raise measure.MeasureError("need a positive slope")
     return vctrl + (ring_hz - target_hz) / slope
+
+
+def span_point(time, vctrl, clock_edges, begin, end):
+    """The ring Hz between the first and last clock edge inside begin to end, and the mean VCTRL over the same span."""
+    inside = clock_edges[(clock_edges >= begin) & (clock_edges <= end)]
+    if len(inside) < 4:
+        raise measure.MeasureError(f"{len(inside)} ring edges from {begin * 1e9:.2f} to {end * 1e9:.2f} ns, too few for a frequency")
+    return mean_over(time, vctrl, inside[0], inside[-1]), (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def own_slope(time, vctrl, clock_edges, spans=SLOPE_SPANS, swing=SLOPE_SWING):
+    """The ring's own slope in Hz/V, a positive magnitude, from an early and a late span of one free run.
+
+    VCTRL decays from the start's kick toward VZ through R1 over the run, so the two spans sit a few mV apart
+    on the ring's own curve. None where VCTRL moved by less than swing between them."""
+    (early_vctrl, early_hz), (late_vctrl, late_hz) = (span_point(time, vctrl, clock_edges, *span) for span in spans)
+    if abs(late_vctrl - early_vctrl) < swing:
+        return None
+    return -(late_hz - early_hz) / (late_vctrl - early_vctrl)
+
+
+def step_slope(own, fitted):
+    """The slope that the next free run steps by: the run's own, where it read one within a factor of 2 of the fitted one."""
+    if own is not None and fitted / 2 <= own <= 2 * fitted:
+        return own
+    return fitted
 
 
 def bias_point(found, folder, start):
@@ -339,10 +368,11 @@ def bias_point(found, folder, start):
 
 
 def free_run(found, folder, start, name="free"):
-    """The transistor loop with the detector held in reset: FB edges, the ring frequency, and the mean VCTRL it ran at.
+    """The transistor loop with the detector held in reset: FB edges, the ring frequency, the mean VCTRL it ran
+    at and the ring's own slope.
 
-    The deck starts from uic, and the kit's devices start with no charge, so VCTRL moves by some mV in the first
-    nanosecond and relaxes toward VZ through R1 afterwards (6.6 mV and 4 ns at tt). The frequency is read over
+    The deck starts from uic, and the kit's devices start with no charge, so VCTRL rises by some mV in the first
+    nanosecond and relaxes toward VZ through R1 afterwards (6 mV and 4 ns at tt). The frequency is read over
     the last REF period, and VCTRL is averaged over the same span, so the pair is a point of the ring's curve."""
     params = dict(divide=start.divide, band=start.band, icode=start.icode, vctrl_preset=start.vctrl, vz_preset=start.vz,
                   vbp_preset=bias_point(found, folder, start), first_edge=FREE_RUN, cycles=0, release=1.0,
@@ -352,12 +382,10 @@ def free_run(found, folder, start, name="free"):
     time, waves = spice.read_columns(folder / name / "transistor.txt", TRANSISTOR_NAMES)
     feedback = edges(time, waves, "fb", found["vdd"])
     clock_edges = measure.crossings(time, waves["outp"] - waves["outn"], 0.0)
-    clock_edges = clock_edges[clock_edges >= time[-1] - FREE_WINDOW]
     if len(feedback) < 2 or len(clock_edges) < 8:
         raise measure.MeasureError("the transistor ring and divider did not run in the free run")
-    ring_hz = (len(clock_edges) - 1) / (clock_edges[-1] - clock_edges[0])
-    vctrl = mean_over(time, waves["vctrl"], clock_edges[0], clock_edges[-1])
-    return feedback, ring_hz, step, vctrl
+    vctrl, ring_hz = span_point(time, waves["vctrl"], clock_edges, time[-1] - FREE_WINDOW, time[-1])
+    return feedback, ring_hz, step, vctrl, own_slope(time, waves["vctrl"], clock_edges)
 
 
 def mean_over(time, value, begin, end):
@@ -372,17 +400,28 @@ def mean_over(time, value, begin, end):
     return float(numpy.sum((samples[1:] + samples[:-1]) / 2 * numpy.diff(span)) / (end - begin))
 
 
+def cycle_steps(served, release):
+    """The settings that a run from a free run's preset takes: the step that served the free run, then the
+    same step with the pacer's sine held over the whole cycle from 300 ps before the release.
+
+    At ff the whole-loop deck stalls now and then under 4.2 ps just as CKDIV rises, at a point that moves with
+    the exact run of steps, and a step limit of 2 ps would change the steps before the release, and with them
+    the divider's start and FB's edges. The held sine changes no step before the pacer acts."""
+    return ({"tmax": served}, {"tmax": served, "hold": release - PACER_LEAD})
+
+
 def transistor_cycles(found, folder, start, first_edge, served=TRANSISTOR_STEPS[0]):
-    """The ten cycles, first under the step that served the free run, so that both take the same steps."""
+    """The ten cycles, under the step that served the free run, so that both take the same steps up to the release."""
     params = dict(divide=start.divide, band=start.band, icode=start.icode, vctrl_preset=start.vctrl, vz_preset=start.vz,
                   vbp_preset=bias_point(found, folder, start), first_edge=first_edge, release=first_edge - loop.PERIOD / 2,
                   cycles=TRANSISTOR_CYCLES + 1.1, mismatch=int(start.seed is not None))
-    steps = tuple(step for step in TRANSISTOR_STEPS if step <= served)
-    _, step = loop.run_stepped("loop_transistor.sp", folder / "transistor", found, params, steps, seed=start.seed,
-                               parents=PARENTS, initial=pump_start(found, folder, start), prefix="xtop.")
+    stalled = folder / "transistor" / "loop_transistor_0.log"
+    stalled.unlink(missing_ok=True)
+    _, step = loop.run_stepped("loop_transistor.sp", folder / "transistor", found, params, cycle_steps(served, params["release"]),
+                               seed=start.seed, parents=PARENTS, initial=pump_start(found, folder, start), prefix="xtop.")
     time, waves = spice.read_columns(folder / "transistor" / "transistor.txt", TRANSISTOR_NAMES)
     waves["ring"] = waves["outp"] - waves["outn"]
-    return time, waves, step
+    return time, waves, step, stalled.exists()
 
 
 def supply_step(found, folder, start, offset, pushing_ghz_per_v):
@@ -436,25 +475,26 @@ def lock_by_free_runs(found, folder, start, kvco):
     """The start of the ten cycles: band, VCTRL and VZ where the transistor ring runs at N times the reference.
 
     Each free run gives the ring frequency at the mean VCTRL it ran at, and the next start is that VCTRL
-    moved by the frequency error over Kvco, and after two runs in a band by the secant. That is where VCTRL
-    settles, with VZ, once the start's kick has gone. The seed's own draws
-    can put the ring several percent away from the fit (9% fast at ss, seed 29), and where the corrected
-    VCTRL falls outside the VCTRL window the next band is taken, as the band search would, at most
-    BAND_STEPS times. There the start assumes the seed's ring stands as far from that band's fit as from the
-    last one's. Runs stop once a run's own preset lies within the limit of the corrected VCTRL (in frequency
-    over Kvco), or after FREE_RUNS in a band, and the cycles start from that run's own preset, so that its
-    FB edges are theirs up to the detector's release. Returns the
-    start, the (band, VCTRL, ring Hz) of each run, the last run's FB edges and the step that served it."""
+    moved by the frequency error over the run's own slope (the fitted Kvco where it read none). That is where
+    VCTRL settles, with VZ, once the start's kick has gone. The seed's own draws can put the ring several
+    percent away from the fit (9% fast at ss, seed 29), and where the corrected VCTRL falls outside the VCTRL
+    window the next band is taken, as the band search would, at most BAND_STEPS times. There the start
+    assumes the seed's ring stands as far from that band's fit as from the last one's. Runs stop once a run's
+    own preset lies within the limit of the corrected VCTRL (in frequency over the slope), or after FREE_RUNS
+    in a band, and the cycles start from that run's own preset, so that its FB edges are theirs up to the
+    detector's release. Returns the start, the (band, VCTRL, ring Hz, own slope) of each run, the last run's
+    FB edges and the step that served it."""
     target_hz = start.divide * loop.REF_HZ
     low, high = ring.window(found["vdd"])[0], ring.window(found["vdd"])[-1]
     trial = replace(start, vz=start.vctrl)
-    runs, history, steps = [], [], 0
-    slope = kvco
+    runs, in_band, steps = [], 0, 0
+    fitted = kvco
     while True:
-        free_edges, ring_hz, served, vctrl = free_run(found, folder, trial, f"free{len(runs)}")
-        runs.append((trial.band, vctrl, ring_hz))
-        history.append((vctrl, ring_hz))
-        corrected = next_vctrl(history, target_hz, slope)
+        free_edges, ring_hz, served, vctrl, own = free_run(found, folder, trial, f"free{len(runs)}")
+        runs.append((trial.band, vctrl, ring_hz, own))
+        in_band += 1
+        slope = step_slope(own, fitted)
+        corrected = next_vctrl(vctrl, ring_hz, target_hz, slope)
         if abs(corrected - trial.vctrl) * slope < FREQUENCY_LIMIT * target_hz:
             return trial, runs, free_edges, served
         if not low <= corrected <= high and steps < BAND_STEPS:
@@ -464,11 +504,11 @@ def lock_by_free_runs(found, folder, start, kvco):
             ratio = ring_hz / (trial.ring_hz(vctrl))
             curve = band_curve(found, folder, band, start.vco_volts, target_hz / 1e9)
             aimed = float(numpy.clip(seed_preset(start.vco_volts, curve, target_hz / 1e9 / ratio), low, high))
-            slope = -ring.lock_point(curve, start.vco_volts, float(numpy.interp(aimed, start.vco_volts, curve)))[1] * 1e9
+            fitted = -ring.lock_point(curve, start.vco_volts, float(numpy.interp(aimed, start.vco_volts, curve)))[1] * 1e9
             trial = replace(trial, band=band, vco_ghz=curve, vctrl=aimed, vz=aimed)
-            history, steps = [], steps + 1
+            in_band, steps = 0, steps + 1
             continue
-        if len(history) >= FREE_RUNS:
+        if in_band >= FREE_RUNS:
             return trial, runs, free_edges, served
         trial = replace(trial, vctrl=corrected, vz=corrected)
 
@@ -530,7 +570,7 @@ def cycle_figures(found, folder, locked, kvco, free_edges, served, seed_gain, se
     after the uic start (about 5 fC over the first 3 to 4 ns at tt and ss), and is printed but not judged."""
     vdd = found["vdd"]
     first_edge = first_reference(free_edges, seed_offset)
-    time, waves, transistor_step = transistor_cycles(found, folder, locked, first_edge, served)
+    time, waves, transistor_step, held = transistor_cycles(found, folder, locked, first_edge, served)
     reference = edges(time, waves, "ref", vdd)
     feedback = edges(time, waves, "fb", vdd)
     run_cycles = TRANSISTOR_CYCLES + 1
@@ -572,6 +612,7 @@ def cycle_figures(found, folder, locked, kvco, free_edges, served, seed_gain, se
         "spur_dbc": (max(vctrl_spur, edge_spur), 2),
         "power_mw": (power * 1e3, 3),
         "transistor_step_ps": (transistor_step * 1e12, 3),
+        "transistor_held_sine": int(held),
     }
     lines = [f"cycle 0: count {counts[0]}, offset {cycle_offsets[0] * 1e12:.2f} ps, charge {charges[0] * 1e15:.3f} fC, not judged"]
     lines += [f"cycle {index}: count {count}, offset {offset * 1e12:.2f} ps, charge {charge * 1e15:.3f} fC, over expected {ratio:.3f}"
@@ -580,68 +621,224 @@ def cycle_figures(found, folder, locked, kvco, free_edges, served, seed_gain, se
     return figures, lines, record, counted, sorted(set(counts))
 
 
-def whole_loop(found, folder, start, kvco):
-    """The whole loop on transistors from a preset with the reference phase step, no mismatch.
+class RawStream:
+    """The rows of an ngspice binary raw file of real vectors, read as far as ngspice has written them."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        self.names = None
+        self.offset = 0
+        self.blocks = []
+
+    def read(self):
+        """Take in the rows written since the last read; a partly written row waits for the next."""
+        if not self.path.exists():
+            return
+        with open(self.path, "rb") as stream:
+            if self.names is None:
+                header = stream.read(1 << 16)
+                mark = header.find(b"Binary:\n")
+                if mark < 0:
+                    return
+                self.names = raw_names(header[:mark].decode(errors="replace"))
+                self.offset = mark + len(b"Binary:\n")
+            stream.seek(self.offset)
+            data = stream.read()
+        width = 8 * len(self.names)
+        whole = len(data) // width * width
+        if whole:
+            self.blocks.append(numpy.frombuffer(data[:whole], dtype="<f8").reshape(-1, len(self.names)))
+            self.offset += whole
+
+    def table(self):
+        if not self.blocks:
+            return numpy.zeros((0, len(self.names or [])))
+        return numpy.concatenate(self.blocks)
+
+
+def raw_names(header):
+    """The vector names of a raw file's header, time first."""
+    lines = header.splitlines()
+    count = [int(line.split(":")[1]) for line in lines if line.startswith("No. Variables:")]
+    if not count or "Variables:" not in lines:
+        raise spice.SimulationError("the raw file's header has no vector list")
+    first = lines.index("Variables:") + 1
+    names = [line.split()[1].lower() for line in lines[first:first + count[0]]]
+    if len(names) != count[0] or names[0] != "time":
+        raise spice.SimulationError("the raw file's vector list is cut short or does not start with time")
+    return names
+
+
+def stream_run(deck, folder, found, params, vectors, names, stop, seed=None, parents=(), initial=None, prefix="", poll=WHOLE_POLL):
+    """Run a deck from benches/ that streams its vectors to a raw file, and end it once stop(time, waves) holds.
+
+    The run folder is laid out as loop.run lays it. Returns the time, the waves by name and whether stop
+    ended the run. A run that ends by itself must reach the deck's stop time with no error in its log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "initial.inc").write_text(loop.pump_conditions(initial, prefix) if initial else "* no pump operating point\n")
+    (folder / ".spiceinit").write_text(spice.start_file())
+    (folder / "seed.inc").write_text(f".option seed={seed}\n" if seed is not None else "* no seed of its own\n")
+    includes = [found["header"], found["netlist"], *parents]
+    (folder / "corner.inc").write_text("".join(f'.include "{Path(path).resolve()}"\n' for path in includes))
+    (folder / "preset.inc").write_text("".join(f".param {name}={value:.9g}\n" if isinstance(value, float) else f".param {name}={value}\n"
+                                               for name, value in params.items()))
+    source = loop.BENCHES / deck
+    log = folder / f"{source.stem}.log"
+    raw = folder / f"{source.stem}.raw"
+    raw.unlink(missing_ok=True)
+    stream = RawStream(raw)
+    stopped = False
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", "-r", raw.name, str(source)], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                   env=dict(os.environ, OMP_NUM_THREADS="1"))
+        try:
+            while process.poll() is None:
+                clock.sleep(poll)
+                stream.read()
+                time, waves = streamed_waves(stream, vectors, names)
+                if time.size > 1 and stop(time, waves):
+                    stopped = True
+                    process.terminate()
+                    break
+        finally:
+            if process.poll() is None and not stopped:
+                process.kill()
+            process.wait()
+    stream.read()
+    text = log.read_text(errors="replace")
+    bad = [line.strip() for line in text.splitlines() if spice.FATAL.search(line)]
+    if bad or (not stopped and process.returncode != 0):
+        raise spice.SimulationError(f"{log}: {bad[0] if bad else f'exit code {process.returncode}'}")
+    time, waves = streamed_waves(stream, vectors, names)
+    if time.size < 2:
+        raise spice.SimulationError(f"{raw} holds fewer than two points")
+    stop_time = params.get("tstop")
+    if not stopped and stop_time is not None and time[-1] < stop_time * (1 - 1e-9):
+        raise spice.SimulationError(f"{log}: the run ended at {time[-1] * 1e9:.3f} ns, before its stop time")
+    return time, waves, stopped
+
+
+def streamed_waves(stream, vectors, names):
+    """The time and the named waves of the rows read so far; the raw file must hold exactly the vectors asked for."""
+    table = stream.table()
+    if stream.names is None:
+        return table[:, 0] if table.size else numpy.zeros(0), {}
+    if stream.names[1:] != [vector.lower() for vector in vectors]:
+        raise spice.SimulationError(f"the raw file holds {stream.names[1:]}, not {list(vectors)}")
+    return table[:, 0], {name: table[:, index + 1] for index, name in enumerate(names)}
+
+
+def earliest_count(start, settling):
+    """The count of REF-interval offsets from the first REF edge that passes the model's settling time after the step."""
+    if settling is None or not settling >= 0:
+        raise measure.MeasureError("the model had not settled after the step, so there is no earliest count")
+    return int(math.ceil((start.step_time - start.first_edge + settling) / loop.PERIOD)) + 1
+
+
+def settled_stop(vdd, release, earliest):
+    """A stop for a streamed loop run: true once the offsets so far meet the settled criterion.
+
+    A slip raises, and ends the run."""
+    def stop(time, waves):
+        try:
+            _, offsets = measure.cycle_offsets(edges(time, waves, "ref", vdd), edges(time, waves, "fb", vdd), release, loop.PERIOD, time[-1])
+        except measure.SlipError:
+            raise
+        except measure.MeasureError:
+            return False
+        return measure.settled_cycle(offsets, earliest) is not None
+    return stop
+
+
+def whole_loop(found, folder, start, kvco, earliest, runner=stream_run):
+    """The whole loop on transistors at the start's seed, from a preset with the reference phase step, ended once settled.
 
     The fitted preset is corrected by free runs, as for the transistor cycles, because the transistor ring
     runs up to 1.4% from the fit (ss, doubled wire loads), which adds a frequency step that the loop takes more
     than 100 cycles to settle. The last free run places REF LEAD ahead of one of its FB edges, and the run takes
     its steps up to the detector's release, so the phase error at the start is LEAD, and the step adds 400 ps
-    from the fourth cycle on. The lock error is printed only where the last 32 offsets have settled."""
+    from the fourth cycle on. The run ends at the first count from earliest on where the settled criterion
+    holds, or after WHOLE_LOOP_CYCLES, and the lock error is printed only where it has settled. runner takes
+    (deck, folder, found, params, vectors, names, stop, **options) and returns the time, the waves and
+    whether stop ended the run."""
     vdd = found["vdd"]
     fitted = start
     start, runs, free_edges, served = lock_by_free_runs(found, folder, start, kvco)
     first_edge = first_reference(free_edges, 0.0)
+    release = first_edge - loop.PERIOD / 2
     params = dict(divide=start.divide, band=start.band, icode=start.icode, vctrl_preset=start.vctrl, vz_preset=start.vz,
-                  vbp_preset=bias_point(found, folder, start), first_edge=first_edge, release=first_edge - loop.PERIOD / 2,
-                  cycles=WHOLE_LOOP_CYCLES + 0.3, ref_step=start.step, step_cycle=start.step_cycle, mismatch=0)
-    steps = tuple(step for step in TRANSISTOR_STEPS if step <= served)
-    _, step = loop.run_stepped("loop_transistor.sp", folder / "whole", found, params, steps, parents=PARENTS,
-                               initial=pump_start(found, folder, start), prefix="xtop.")
-    time, waves = spice.read_columns(folder / "whole" / "transistor.txt", TRANSISTOR_NAMES)
-    references, offsets = measure.cycle_offsets(edges(time, waves, "ref", vdd), edges(time, waves, "fb", vdd),
-                                                first_edge - loop.PERIOD / 2, loop.PERIOD, time[-1])
-    if len(offsets) < WHOLE_LOOP_CYCLES:
-        raise measure.MeasureError(f"{len(offsets)} whole REF cycles in the whole-loop run, fewer than {WHOLE_LOOP_CYCLES}")
-    slope = measure.tail_slope(offsets)
-    tail = (time >= references[-32] - loop.PERIOD / 2) & (time <= references[-1] + loop.PERIOD / 2)
+                  vbp_preset=bias_point(found, folder, start), first_edge=first_edge, release=release,
+                  cycles=WHOLE_LOOP_CYCLES + 0.3, ref_step=start.step, step_cycle=start.step_cycle, mismatch=int(start.seed is not None))
+    params["tstop"] = first_edge + params["cycles"] * loop.PERIOD
+    settings = cycle_steps(served, release)
+    for index, setting in enumerate(settings):
+        try:
+            time, waves, stopped = runner("loop_whole.sp", folder / "whole", found, dict(params, **setting), WHOLE_VECTORS,
+                                          TRANSISTOR_NAMES, settled_stop(vdd, release, earliest), seed=start.seed, parents=PARENTS,
+                                          initial=pump_start(found, folder, start), prefix="xtop.")
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or index == len(settings) - 1:
+                raise
+            print(f"loop_whole.sp: Newton stalled under {setting}, again under {settings[index + 1]}")
+    references, offsets = measure.cycle_offsets(edges(time, waves, "ref", vdd), edges(time, waves, "fb", vdd), release, loop.PERIOD,
+                                                time[-1])
+    settled = measure.settled_cycle(offsets, earliest)
+    count = settled if settled is not None else len(offsets)
+    if count < 64:
+        raise measure.MeasureError(f"{count} whole REF cycles in the whole-loop run, too few for two 32-cycle windows")
+    begin, end = references[count - 32] - loop.PERIOD / 2, references[count - 1] + loop.PERIOD / 2
+    tail = (time >= begin) & (time <= end)
     clock_edges = measure.crossings(time, waves["clkout"], vdd / 2)
-    clock_edges = clock_edges[(clock_edges >= references[-32] - loop.PERIOD / 2) & (clock_edges <= references[-1] + loop.PERIOD / 2)]
+    clock_edges = clock_edges[(clock_edges >= begin) & (clock_edges <= end)]
     figures = {
         "whole_cycles": len(offsets),
+        "whole_earliest_count": earliest,
+        "whole_settled": int(settled is not None),
+        "whole_stopped_when_settled": int(stopped),
         "whole_ring_fit_error_pct": ((runs[0][2] / fitted.ring_hz(runs[0][1]) - 1) * 100, 3),
         "whole_free_runs": len(runs),
         "whole_band": start.band,
         "whole_vctrl_v": (start.vctrl, 4),
         "whole_free_error_pct": ((runs[-1][2] / (start.divide * loop.REF_HZ) - 1) * 100, 3),
         "whole_first_offset_ps": (offsets[0] * 1e12, 2),
-        "whole_tail_slope_ps_per_cycle": (slope * 1e12, 4),
-        "whole_tail_settled": int(abs(slope) < SLOPE_LIMIT),
-        "whole_largest_last32_ps": (measure.lock_error(offsets) * 1e12, 3),
-        "whole_static_offset_ps": (float(numpy.mean(offsets[-32:])) * 1e12, 2),
+        "whole_tail_slope_ps_per_cycle": (measure.tail_slope(offsets[:count]) * 1e12, 4),
+        "whole_largest_last32_ps": (measure.lock_error(offsets[:count]) * 1e12, 3),
+        "whole_static_offset_ps": (float(numpy.mean(offsets[count - 32:count])) * 1e12, 2),
         "whole_edge_spur_dbc": (measure.edge_spur_dbc(clock_edges, loop.REF_HZ, 30), 2),
         "whole_vctrl_spur_dbc": (measure.spur_dbc(time[tail], waves["vctrl"][tail], loop.REF_HZ, kvco, cycles=30), 2),
         "whole_power_mw": (-float(numpy.mean(waves["supply"][tail])) * vdd * 1e3, 3),
-        "whole_step_ps": (step * 1e12, 3),
+        "whole_step_ps": (served * 1e12, 3),
+        "whole_held_sine": index,
     }
-    if abs(slope) < SLOPE_LIMIT:
-        figures["whole_lock_error_ps"] = (measure.lock_error(offsets) * 1e12, 3)
+    if settled is not None:
+        figures["whole_settled_cycle"] = settled
+        figures["whole_lock_error_ps"] = (measure.lock_error(offsets[:count]) * 1e12, 3)
     return figures, offsets
 
 
 def whole_main(found, folder):
-    """make full-loop: the ring fit and the whole loop from the preset, outside CI."""
+    """make full-loop: the whole loop at the loop bench's worst seed, beside the settling run at the same seed, outside CI."""
     timer = Clock()
     start, kvco = fitted_start(found, folder)
     timer.lap("ring_fit")
-    figures, offsets = whole_loop(found, folder, start, kvco)
+    spread, _ = seed_sweep(found, folder, start)
+    seed, seed_gain, _, _, _ = worst_by_gain(SEEDS, spread, lambda seed: gain_runs(found, folder, replace(start, seed=seed),
+                                                                                     f"gain_seed{seed}"))
+    start.seed = seed
+    timer.lap("worst_seed")
+    modelled, _ = model_offsets(found, folder, replace(start, cycles=WHOLE_LOOP_CYCLES), seed_gain)
+    earliest = earliest_count(start, step_figures(modelled, start)["settling"])
+    timer.lap("model")
+    figures, offsets = whole_loop(found, folder, start, kvco, earliest)
     figures.update({"band": start.band, "icode": start.icode, "vctrl_preset_v": (start.vctrl, 4),
-                    "kvco_ghz_per_v": (kvco / 1e9, 3)})
+                    "kvco_ghz_per_v": (kvco / 1e9, 3), "worst_seed": seed})
     timer.lap("whole_loop")
     report(figures, timer)
     for index, offset in enumerate(offsets):
         print(f"cycle {index}: offset {offset * 1e12:.2f} ps")
-    (folder / "whole_loop.json").write_text(json.dumps({"corner": found["corner"], "offsets": offsets.tolist()}))
+    (folder / "whole_loop.json").write_text(json.dumps({"corner": found["corner"], "seed": seed, "offsets": offsets.tolist()}))
 
 
 def settling_figures(found, folder, start, pump_gain, kvco):
@@ -742,8 +939,9 @@ def main():
         figures["free_runs"] = len(runs)
         figures["transistor_band"] = locked.band
         figures["transistor_vctrl_v"] = (locked.vctrl, 4)
-        for index, (band, vctrl, ring_hz) in enumerate(runs):
-            lines.append(f"free run {index}: band {band}, mean VCTRL {vctrl:.4f} V, ring {ring_hz / 1e9:.4f} GHz")
+        for index, (band, vctrl, ring_hz, own) in enumerate(runs):
+            slope = "no slope of its own" if own is None else f"own slope {own / 1e9:.2f} GHz/V"
+            lines.append(f"free run {index}: band {band}, mean VCTRL {vctrl:.4f} V, ring {ring_hz / 1e9:.4f} GHz, {slope}")
         timer.lap("free_runs")
         cycles, cycle_lines, record, counted, divisions = cycle_figures(found, folder, locked, kvco, free_edges, served, seed_gain,
                                                                         seed_offset)

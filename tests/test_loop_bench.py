@@ -243,24 +243,47 @@ def test_garbled_spread_fails(spread):
         bench.worst_by_gain(bench.SEEDS, spread, lambda seed: (40e-6, 0.0))
 
 
-def test_free_run_steps_by_kvco_then_by_the_secant():
-    kvco = 10e9
-    # the ring runs 1% fast at 0.30 V, so the fitted slope asks for 4.75 mV more
-    first = bench.next_vctrl([(0.30, 4.7975e9)], 4.75e9, kvco)
-    assert first == pytest.approx(0.30 + 0.0475e9 / kvco)
-    # the ring's own slope is half the fit, which the secant finds
-    ring = lambda vctrl: 4.7975e9 - 5e9 * (vctrl - 0.30)
-    second = bench.next_vctrl([(0.30, ring(0.30)), (first, ring(first))], 4.75e9, kvco)
-    assert ring(second) == pytest.approx(4.75e9, rel=1e-9)
+def test_free_run_steps_by_its_slope():
+    # the ring runs 1% fast at 0.30 V, so a slope of 10 GHz/V asks for 4.75 mV more
+    assert bench.next_vctrl(0.30, 4.7975e9, 4.75e9, 10e9) == pytest.approx(0.30 + 0.0475e9 / 10e9)
+    # 1% slow asks for less
+    assert bench.next_vctrl(0.30, 4.7025e9, 4.75e9, 10e9) == pytest.approx(0.30 - 0.0475e9 / 10e9)
+    for slope in (0.0, -10e9, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            bench.next_vctrl(0.30, 4.7975e9, 4.75e9, slope)
 
 
-def test_a_secant_of_the_wrong_sign_falls_back_to_kvco():
-    history = [(0.30, 4.80e9), (0.305, 4.81e9)]
-    assert bench.next_vctrl(history, 4.75e9, 10e9) == pytest.approx(0.305 + 0.06e9 / 10e9)
+def decaying_run(slope_hz_per_v, kick=8e-3, stop=6e-9, points=60):
+    """A free run whose VCTRL decays from a kick toward 0.3 V over 4 ns and whose ring follows it by a known slope."""
+    ring_hz = lambda vctrl: 4.75e9 - slope_hz_per_v * (vctrl - 0.3)
+    time = numpy.arange(0, stop, 1 / 4.75e9 / points)
+    vctrl = 0.3 + kick * numpy.exp(-time / 4e-9)
+    rate = ring_hz(vctrl)
+    phase = numpy.concatenate([[0.0], numpy.cumsum(rate[1:] * numpy.diff(time))])
+    return time, vctrl, numpy.sin(2 * math.pi * phase), ring_hz
+
+
+@pytest.mark.parametrize("slope", [7.9e9, 4.0e9])
+def test_own_slope_of_a_ring_on_a_decaying_vctrl(slope):
+    time, vctrl, ring, _ = decaying_run(slope)
+    clock_edges = measure.crossings(time, ring, 0.0)
+    assert bench.own_slope(time, vctrl, clock_edges) == pytest.approx(slope, rel=0.01)
+
+
+def test_own_slope_needs_vctrl_to_move_and_enough_edges():
+    time, vctrl, ring, _ = decaying_run(7.9e9, kick=0.5e-3)
+    clock_edges = measure.crossings(time, ring, 0.0)
+    assert bench.own_slope(time, vctrl, clock_edges) is None
     with pytest.raises(measure.MeasureError):
-        bench.next_vctrl([], 4.75e9, 10e9)
-    with pytest.raises(measure.MeasureError):
-        bench.next_vctrl(history, 4.75e9, -10e9)
+        bench.own_slope(time, vctrl, clock_edges[clock_edges < 3e-9])
+
+
+def test_the_step_takes_the_own_slope_only_near_the_fit():
+    assert bench.step_slope(7.9e9, 6.86e9) == 7.9e9
+    assert bench.step_slope(6.86e9, 7.9e9) == 6.86e9
+    assert bench.step_slope(None, 6.86e9) == 6.86e9
+    assert bench.step_slope(20e9, 6.86e9) == 6.86e9
+    assert bench.step_slope(-7.9e9, 6.86e9) == 6.86e9
 
 
 def tail(cycles, drift):
@@ -370,12 +393,12 @@ def test_the_free_run_reads_the_ring_over_one_whole_period(monkeypatch, tmp_path
     monkeypatch.setattr(bench, "pump_start", lambda found, folder, start: tmp_path / "pump.ic")
     monkeypatch.setattr(loop, "run_stepped", lambda *args, **kwargs: ("", 4.2e-12))
     monkeypatch.setattr(spice, "read_columns", lambda path, names: (time, waves))
-    _, ring_hz, _, _ = bench.free_run({"vdd": 0.7}, tmp_path, loop.Start(vz=0.3))
+    _, ring_hz, _, _, _ = bench.free_run({"vdd": 0.7}, tmp_path, loop.Start(vz=0.3))
     assert ring_hz == pytest.approx(average, rel=1e-4)
 
     # three quarters of a period would read the fast part as if it held for the whole cycle
     monkeypatch.setattr(bench, "FREE_WINDOW", 3e-9)
-    _, biased, _, _ = bench.free_run({"vdd": 0.7}, tmp_path, loop.Start(vz=0.3))
+    _, biased, _, _, _ = bench.free_run({"vdd": 0.7}, tmp_path, loop.Start(vz=0.3))
     assert abs(biased / average - 1) > 2e-4
 
 
@@ -412,27 +435,44 @@ def test_a_mean_over_a_span_outside_the_run_fails(begin, end):
 
 def test_free_runs_correct_from_the_mean_vctrl_and_start_the_cycles_there(monkeypatch, tmp_path):
     kvco = 4e9
+    own = 5e9
     kick = 6e-3
 
-    # the ring at its mean VCTRL, which sits a kick above the start as in the deck
+    # the ring at its mean VCTRL, which sits a kick above the start as in the deck, on a slope steeper than
+    # the fitted Kvco, which each run reads itself
     def ring(vctrl):
-        return 4.75e9 - kvco * (vctrl - 0.2222)
+        return 4.75e9 - own * (vctrl - 0.2222)
 
     starts = []
 
     def free_run(found, folder, start, name="free"):
         starts.append(start.vctrl)
         mean = start.vctrl + kick
-        return numpy.array([1e-9, 5e-9]), ring(mean), 4.2e-12, mean
+        return numpy.array([1e-9, 5e-9]), ring(mean), 4.2e-12, mean, own
 
     monkeypatch.setattr(bench, "free_run", free_run)
     start = loop.Start(vctrl=0.2344, band=4, vco_volts=[0.15, 0.3, 0.45], vco_ghz=[5.1, 4.7, 4.3])
     locked, runs, _, served = bench.lock_by_free_runs({"vdd": 0.7}, tmp_path, start, kvco)
-    # the first run is off by more than the limit, so a second runs at the corrected VCTRL, where the ring
-    # settles at 4.75 GHz once the kick has gone, and the cycles start from that run's own preset
+    # the first run is off by more than the limit, so a second runs at the VCTRL corrected by the run's own
+    # slope, where the ring settles at 4.75 GHz once the kick has gone, and the cycles start from that run's
+    # own preset
     assert starts == [0.2344, pytest.approx(0.2222)]
     assert locked.vctrl == pytest.approx(0.2222) and locked.vz == locked.vctrl and locked.band == 4
     assert len(runs) == 2 and runs[1][1] == pytest.approx(0.2222 + kick) and served == 4.2e-12
+
+
+def test_at_most_two_free_runs_in_a_band(monkeypatch, tmp_path):
+    starts = []
+
+    # the run's own slope is off by a quarter, so the second run still misses, and the cycles start from it
+    def free_run(found, folder, start, name="free"):
+        starts.append(start.vctrl)
+        return numpy.array([1e-9, 5e-9]), 4.75e9 - 8e9 * (start.vctrl - 0.2222), 4.2e-12, start.vctrl, 6e9
+
+    monkeypatch.setattr(bench, "free_run", free_run)
+    start = loop.Start(vctrl=0.2344, band=4, vco_volts=[0.15, 0.3, 0.45], vco_ghz=[5.1, 4.7, 4.3])
+    locked, runs, _, _ = bench.lock_by_free_runs({"vdd": 0.7}, tmp_path, start, 6e9)
+    assert len(starts) == 2 and locked.vctrl == starts[1] != pytest.approx(0.2222, abs=1e-4)
 
 
 def test_a_ring_too_fast_for_its_band_moves_to_the_slower_band(monkeypatch, tmp_path):
@@ -445,7 +485,7 @@ def test_a_ring_too_fast_for_its_band_moves_to_the_slower_band(monkeypatch, tmp_
     def free_run(found, folder, start, name="free"):
         runs.append((start.band, start.vctrl))
         hz = fast * numpy.interp(start.vctrl, window, fitted[start.band]) * 1e9
-        return numpy.array([1e-9, 5e-9]), hz, 4.2e-12, start.vctrl
+        return numpy.array([1e-9, 5e-9]), hz, 4.2e-12, start.vctrl, None
 
     monkeypatch.setattr(bench, "free_run", free_run)
     monkeypatch.setattr(bench, "band_curve", lambda found, folder, band, volts, ghz: fitted[band])
@@ -518,3 +558,79 @@ def test_the_loop_zero_offset_of_known_cycles():
         bench.loop_zero_offset(charges[:2], offsets, GAIN)
     with pytest.raises(measure.MeasureError):
         bench.loop_zero_offset(charges, offsets, -GAIN)
+
+
+def raw_header(names):
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}", "No. Points: 0       ",
+             "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    return ("\n".join(lines) + "\nBinary:\n").encode()
+
+
+def test_a_raw_stream_reads_whole_rows_as_they_come(tmp_path):
+    path = tmp_path / "run.raw"
+    rows = numpy.array([[0.0, 0.1, -1.0], [1e-12, 0.2, -2.0], [2e-12, 0.3, -3.0]])
+    stream = bench.RawStream(path)
+    stream.read()
+    assert stream.names is None
+    body = rows.astype("<f8").tobytes()
+    # the header and a row and a half, then the rest
+    path.write_bytes(raw_header(["time", "v(ref)", "i(vsupply)"]) + body[:36])
+    stream.read()
+    assert stream.names == ["time", "v(ref)", "i(vsupply)"] and stream.table().shape == (1, 3)
+    with open(path, "ab") as output:
+        output.write(body[36:])
+    stream.read()
+    assert numpy.array_equal(stream.table(), rows)
+    time, waves = bench.streamed_waves(stream, ["V(ref)", "i(vsupply)"], ["ref", "supply"])
+    assert numpy.array_equal(time, rows[:, 0]) and numpy.array_equal(waves["supply"], rows[:, 2])
+    # a raw file with other vectors than the deck's must fail
+    with pytest.raises(spice.SimulationError):
+        bench.streamed_waves(stream, ["v(fb)", "i(vsupply)"], ["fb", "supply"])
+
+
+def test_a_garbled_raw_header_fails(tmp_path):
+    path = tmp_path / "run.raw"
+    path.write_bytes(b"Title: test\nNo. Variables: 3\nVariables:\n\t0\ttime\ttime\nBinary:\n")
+    with pytest.raises(spice.SimulationError):
+        bench.RawStream(path).read()
+
+
+def test_the_earliest_count_passes_the_model_settling_time():
+    start = loop.Start(first_edge=6e-9, step_cycle=4)
+    # the step lands 3.5 periods after the first edge; 100.1 ns more is 25.025 periods, so the count
+    # that holds the cycle past it is 30
+    assert bench.earliest_count(start, 100.1e-9) == 30
+    assert bench.earliest_count(start, 0.0) == 5
+    for settling in (None, -1e-9, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            bench.earliest_count(start, settling)
+
+
+def edge_waves(offsets, release=2e-9, first=4e-9, period=loop.PERIOD):
+    """REF and FB square waves with FB rising offsets[k] after REF edge k, sampled every 5 ps."""
+    time = numpy.arange(0, first + (len(offsets) + 0.5) * period, 5e-12)
+    reference = numpy.zeros_like(time)
+    feedback = numpy.zeros_like(time)
+    for index, offset in enumerate(offsets):
+        edge = first + index * period
+        reference[(time >= edge) & (time < edge + period / 2)] = 0.7
+        feedback[(time >= edge + offset) & (time < edge + offset + period / 2)] = 0.7
+    return time, {"ref": reference, "fb": feedback}
+
+
+def test_the_settled_stop_waits_for_two_agreeing_windows_past_the_earliest_count():
+    ringing = 20e-12 * numpy.exp(-numpy.arange(90) / 8) * numpy.cos(numpy.arange(90) * 2 * math.pi / 40)
+    time, waves = edge_waves(ringing)
+    stop = bench.settled_stop(0.7, 2e-9, earliest=70)
+    assert stop(time, waves)
+    assert not bench.settled_stop(0.7, 2e-9, earliest=95)(time, waves)
+    # a tail still drifting 0.1 ps a cycle has not settled
+    drifting_time, drifting = edge_waves(ringing + 0.1e-12 * numpy.arange(90))
+    assert not stop(drifting_time, drifting)
+    # a run with too few cycles so far does not stop, and a slip ends it
+    short_time, short_waves = edge_waves(ringing[:40])
+    assert not stop(short_time, short_waves)
+    slipped = dict(waves, fb=numpy.where(time > 100e-9, 0.0, waves["fb"]))
+    with pytest.raises(measure.SlipError):
+        stop(time, slipped)

@@ -2,10 +2,10 @@
 """Closed loop at N = 19 at the worst mismatch seed, by the two-run method.
 
 In CI: the ring fit, the seed sweep and the gain runs, which give the worst seed, its pump gain and its
-zero-charge offset. Under make loop-cycles (ERRANT_LOOP_CYCLES) also free runs of the whole transistor loop
-and ten transistor cycles started in lock; under make loop-settling (ERRANT_LOOP_SETTLING) the settling run
-after a 400 ps reference phase step with the model proper from the same codes; under make loop-full
-(ERRANT_LOOP_FULL) both."""
+zero-charge offset, then free runs of the whole transistor loop and ten transistor cycles started in lock.
+Under make loop-settling (ERRANT_LOOP_SETTLING) also the settling run after a 400 ps reference phase step
+with the model proper from the same codes, and under make loop-full (ERRANT_LOOP_FULL) the same. Under
+make full-loop (ERRANT_WHOLE_LOOP) the whole loop on transistors at the worst seed instead."""
 
 import json
 import math
@@ -925,31 +925,25 @@ def main():
               f"{seed_offset * 1e12:.1f} ps, beyond the {LOCK_LIMIT * 1e12:.0f} ps lock limit", file=sys.stderr)
         return
 
-    # the free runs and transistor cycles take about 16 CPU minutes at tt and twice that at ff, where they need
-    # a 2 ps step, and the settling run 20 CPU seconds a reference cycle over 130 cycles, over the bench's share
-    # of CI, so they run under make loop-cycles, make loop-settling and make loop-full (both)
+    # the preset corrected by free runs, so that the ten cycles start in lock
     full = bool(os.environ.get("ERRANT_LOOP_FULL"))
-    lines, record, counted, divisions = [], {}, True, []
-    if full or os.environ.get("ERRANT_LOOP_CYCLES"):
-        # the preset corrected by free runs, so that the ten cycles start in lock
-        locked, runs, free_edges, served = lock_by_free_runs(found, folder, start, kvco)
-        target_hz = start.divide * loop.REF_HZ
-        figures["transistor_fit_error_pct"] = ((runs[0][2] / target_hz - 1) * 100, 3)
-        figures["transistor_free_error_pct"] = ((runs[-1][2] / target_hz - 1) * 100, 3)
-        figures["free_runs"] = len(runs)
-        figures["transistor_band"] = locked.band
-        figures["transistor_vctrl_v"] = (locked.vctrl, 4)
-        for index, (band, vctrl, ring_hz, own) in enumerate(runs):
-            slope = "no slope of its own" if own is None else f"own slope {own / 1e9:.2f} GHz/V"
-            lines.append(f"free run {index}: band {band}, mean VCTRL {vctrl:.4f} V, ring {ring_hz / 1e9:.4f} GHz, {slope}")
-        timer.lap("free_runs")
-        cycles, cycle_lines, record, counted, divisions = cycle_figures(found, folder, locked, kvco, free_edges, served, seed_gain,
-                                                                        seed_offset)
-        figures.update(cycles)
-        lines += cycle_lines
-        timer.lap("transistor_cycles")
-    else:
-        print("free runs and transistor cycles not run: they run under make loop-cycles and make loop-full", file=sys.stderr)
+    locked, runs, free_edges, served = lock_by_free_runs(found, folder, start, kvco)
+    target_hz = start.divide * loop.REF_HZ
+    figures["transistor_fit_error_pct"] = ((runs[0][2] / target_hz - 1) * 100, 3)
+    figures["transistor_free_error_pct"] = ((runs[-1][2] / target_hz - 1) * 100, 3)
+    figures["free_runs"] = len(runs)
+    figures["transistor_band"] = locked.band
+    figures["transistor_vctrl_v"] = (locked.vctrl, 4)
+    lines = []
+    for index, (band, vctrl, ring_hz, own) in enumerate(runs):
+        slope = "no slope of its own" if own is None else f"own slope {own / 1e9:.2f} GHz/V"
+        lines.append(f"free run {index}: band {band}, mean VCTRL {vctrl:.4f} V, ring {ring_hz / 1e9:.4f} GHz, {slope}")
+    timer.lap("free_runs")
+    cycles, cycle_lines, record, counted, divisions = cycle_figures(found, folder, locked, kvco, free_edges, served, seed_gain,
+                                                                    seed_offset)
+    figures.update(cycles)
+    lines += cycle_lines
+    timer.lap("transistor_cycles")
     if full or os.environ.get("ERRANT_LOOP_SETTLING"):
         settled, settled_record = settling_figures(found, folder, start, seed_gain, kvco)
         figures.update(settled)

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import numpy
@@ -523,29 +524,44 @@ def test_the_first_reference_edge_leads_an_fb_edge_with_its_predecessor_before_t
         bench.first_reference(numpy.array([0.2e-9, 2.5e-9, 4.45e-9]), 0.0)
 
 
-def test_in_ci_the_bench_stops_after_the_gain_runs(monkeypatch, tmp_path, capsys):
+def test_in_ci_the_bench_runs_the_cycles_but_not_the_settling_run(monkeypatch, tmp_path, capsys):
     start = loop.Start(band=4, icode=17, vctrl=0.2345, vco_volts=[0.15, 0.3, 0.45], vco_ghz=[5.1, 4.7, 4.3])
     monkeypatch.delenv("ERRANT_LOOP_FULL", raising=False)
     monkeypatch.delenv("ERRANT_LOOP_CYCLES", raising=False)
     monkeypatch.delenv("ERRANT_LOOP_SETTLING", raising=False)
     monkeypatch.delenv("ERRANT_SUPPLY_STEP", raising=False)
+    monkeypatch.delenv("ERRANT_WHOLE_LOOP", raising=False)
     monkeypatch.setattr(spice, "corner", lambda: {"dir": tmp_path, "vdd": 0.7, "corner": "tt"})
     monkeypatch.setattr(bench, "fitted_start", lambda found, folder: (start, 4.35e9))
     monkeypatch.setattr(bench, "seed_sweep", lambda found, folder, start: (numpy.zeros(len(bench.SEEDS)), {16: 78.7e-12}))
     monkeypatch.setattr(bench, "worst_by_gain", lambda seeds, spread, measure_seed: (16, 43.65e-6, -7.7e-12, -0.88e-12, [29, 16]))
+    runs = [(4, 0.2401, 4.70e9, 7.9e9), (4, 0.2341, 4.752e9, None)]
+    seen = {}
+
+    def free_runs(found, folder, fitted, kvco):
+        seen["seed"] = fitted.seed
+        return replace(fitted, vctrl=0.2283), runs, numpy.array([1e-9, 5e-9]), 4.2e-12
+
+    def cycles(found, folder, locked, kvco, free_edges, served, gain, offset):
+        seen["cycles"] = (locked.vctrl, gain, offset)
+        return {"transistor_check": 1, "spur_dbc": (-44.0, 2), "power_mw": (3.13, 3)}, ["cycle 1: count 19"], {}, True, [19]
 
     def never(*args, **kwargs):
-        raise AssertionError("a transistor run in CI")
+        raise AssertionError("a settling run in CI")
 
-    monkeypatch.setattr(bench, "lock_by_free_runs", never)
+    monkeypatch.setattr(bench, "lock_by_free_runs", free_runs)
+    monkeypatch.setattr(bench, "cycle_figures", cycles)
     monkeypatch.setattr(bench, "settling_figures", never)
     bench.main()
     printed = capsys.readouterr()
     values = dict(line.split(" = ") for line in printed.out.splitlines() if " = " in line)
     assert values["worst_seed"] == "16" and values["seed_zero_charge_offset_ps"] == "-7.70"
     assert values["seed_pump_gain_ua"] == "43.65" and "cpu_s" in values
-    assert "transistor_check" not in values and "lock_error_ps" not in values
-    assert "make loop-cycles" in printed.err and "make loop-settling" in printed.err
+    assert values["transistor_check"] == "1" and values["spur_dbc"] == "-44.00" and values["power_mw"] == "3.130"
+    assert values["free_runs"] == "2" and values["transistor_free_error_pct"] == "0.042"
+    assert seen == {"seed": 16, "cycles": (0.2283, 43.65e-6, -7.7e-12)}
+    assert "own slope 7.90 GHz/V" in printed.out and "no slope of its own" in printed.out
+    assert "lock_error_ps" not in values and "make loop-settling" in printed.err
 
 
 def test_the_loop_zero_offset_of_known_cycles():

@@ -623,16 +623,19 @@ def test_the_earliest_count_passes_the_model_settling_time():
             bench.earliest_count(start, settling)
 
 
-def edge_waves(offsets, release=2e-9, first=4e-9, period=loop.PERIOD):
-    """REF and FB square waves with FB rising offsets[k] after REF edge k, sampled every 5 ps."""
+def edge_waves(offsets, first=4e-9, period=loop.PERIOD, edge=20e-12):
+    """REF and FB with 20 ps edges, FB rising offsets[k] after REF edge k, sampled every 5 ps."""
     time = numpy.arange(0, first + (len(offsets) + 0.5) * period, 5e-12)
-    reference = numpy.zeros_like(time)
-    feedback = numpy.zeros_like(time)
-    for index, offset in enumerate(offsets):
-        edge = first + index * period
-        reference[(time >= edge) & (time < edge + period / 2)] = 0.7
-        feedback[(time >= edge + offset) & (time < edge + offset + period / 2)] = 0.7
-    return time, {"ref": reference, "fb": feedback}
+
+    def pulses(rises):
+        level = numpy.zeros_like(time)
+        for rise in rises:
+            near = (time > rise - edge) & (time < rise + period / 2 + edge)
+            level[near] = numpy.clip(numpy.minimum((time[near] - rise) / edge, (rise + period / 2 - time[near]) / edge) + 0.5, 0, 1)
+        return 0.7 * level
+
+    references = first + numpy.arange(len(offsets)) * period
+    return time, {"ref": pulses(references), "fb": pulses(references + numpy.asarray(offsets))}
 
 
 def test_the_settled_stop_waits_for_two_agreeing_windows_past_the_earliest_count():
@@ -650,3 +653,57 @@ def test_the_settled_stop_waits_for_two_agreeing_windows_past_the_earliest_count
     slipped = dict(waves, fb=numpy.where(time > 100e-9, 0.0, waves["fb"]))
     with pytest.raises(measure.SlipError):
         stop(time, slipped)
+
+
+def whole_waves(offsets, first=4e-9, period=loop.PERIOD):
+    """REF and FB with the given offsets, a 4.75 GHz output clock, a flat VCTRL and a 5 mA supply draw."""
+    time, waves = edge_waves(offsets, first=first)
+    waves["clkout"] = 0.7 * (numpy.mod(time * 4.75e9, 1) < 0.5)
+    for name in ("vctrl", "vz"):
+        waves[name] = numpy.full_like(time, 0.3)
+    waves["supply"] = numpy.full_like(time, -5e-3)
+    return time, waves
+
+
+def test_the_whole_loop_ends_once_settled_and_reads_its_figures_there(monkeypatch, tmp_path):
+    # the windows' means agree within 1 ps from count 74 on, past the earliest count of 70
+    settled = 3e-12 + 25e-12 * numpy.exp(-numpy.arange(100) / 6)
+    time, waves = whole_waves(settled)
+    calls = []
+
+    def runner(deck, folder, found, params, vectors, names, stop, **options):
+        calls.append(params)
+        if len(calls) == 1:
+            raise spice.SimulationError("loop_whole.log: doAnalyses: TRAN:  Timestep too small; time = 2.5e-09")
+        return time, waves, stop(time, waves)
+
+    start = loop.Start(band=2, icode=11, vctrl=0.29, vco_volts=[0.15, 0.3, 0.45], vco_ghz=[5.9, 4.8, 4.0], seed=25)
+    monkeypatch.setattr(bench, "lock_by_free_runs", lambda found, folder, fitted, kvco: (replace(fitted, vz=0.29), [(2, 0.296, 4.70e9, 7.7e9),
+                        (2, 0.296, 4.751e9, 7.9e9)], numpy.array([0.2e-9, 4.0e-9]), 4.2e-12))
+    monkeypatch.setattr(bench, "first_reference", lambda free_edges, offset: 4e-9)
+    monkeypatch.setattr(bench, "bias_point", lambda found, folder, start: 0.33)
+    monkeypatch.setattr(bench, "pump_start", lambda found, folder, start: tmp_path / "pump.ic")
+    figures, offsets = bench.whole_loop({"vdd": 0.7}, tmp_path, start, 6.86e9, earliest=70, runner=runner)
+    # the stall is run again with the sine held from 300 ps before the release, the seed's draws on
+    assert len(calls) == 2 and "hold" not in calls[0] and calls[1]["hold"] == pytest.approx(2e-9 - 300e-12)
+    assert calls[1]["mismatch"] == 1 and calls[1]["ref_step"] == 400e-12 and calls[1]["tmax"] == 4.2e-12
+    assert figures["whole_settled"] == 1 and figures["whole_settled_cycle"] == 74 and figures["whole_stopped_when_settled"] == 1
+    assert figures["whole_static_offset_ps"][0] == pytest.approx(3.0, abs=0.05)
+    assert figures["whole_lock_error_ps"][0] == pytest.approx(3.0, abs=0.05)
+    assert figures["whole_power_mw"][0] == pytest.approx(3.5) and figures["whole_held_sine"] == 1
+    assert len(offsets) == 100
+
+
+def test_an_unsettled_whole_loop_prints_no_lock_error(monkeypatch, tmp_path):
+    drifting = 10e-12 + 0.3e-12 * numpy.arange(100)
+    time, waves = whole_waves(drifting)
+    start = loop.Start(band=2, icode=11, vctrl=0.29, vco_volts=[0.15, 0.3, 0.45], vco_ghz=[5.9, 4.8, 4.0], seed=25)
+    monkeypatch.setattr(bench, "lock_by_free_runs", lambda found, folder, fitted, kvco: (replace(fitted, vz=0.29), [(2, 0.296, 4.70e9, None)],
+                        numpy.array([0.2e-9, 4.0e-9]), 4.2e-12))
+    monkeypatch.setattr(bench, "first_reference", lambda free_edges, offset: 4e-9)
+    monkeypatch.setattr(bench, "bias_point", lambda found, folder, start: 0.33)
+    monkeypatch.setattr(bench, "pump_start", lambda found, folder, start: tmp_path / "pump.ic")
+    runner = lambda deck, folder, found, params, vectors, names, stop, **options: (time, waves, stop(time, waves))
+    figures, _ = bench.whole_loop({"vdd": 0.7}, tmp_path, start, 6.86e9, earliest=70, runner=runner)
+    assert figures["whole_settled"] == 0 and "whole_lock_error_ps" not in figures
+    assert figures["whole_tail_slope_ps_per_cycle"][0] == pytest.approx(0.3, abs=0.01)

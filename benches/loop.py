@@ -367,7 +367,7 @@ def bias_point(found, folder, start):
     return values["vbp"]
 
 
-def free_run(found, folder, start, name="free"):
+def free_run(found, folder, start, name="free", steps=TRANSISTOR_STEPS):
     """The transistor loop with the detector held in reset: FB edges, the ring frequency, the mean VCTRL it ran
     at and the ring's own slope.
 
@@ -377,7 +377,7 @@ def free_run(found, folder, start, name="free"):
     params = dict(divide=start.divide, band=start.band, icode=start.icode, vctrl_preset=start.vctrl, vz_preset=start.vz,
                   vbp_preset=bias_point(found, folder, start), first_edge=FREE_RUN, cycles=0, release=1.0,
                   mismatch=int(start.seed is not None))
-    _, step = loop.run_stepped("loop_transistor.sp", folder / name, found, params, TRANSISTOR_STEPS, seed=start.seed, parents=PARENTS,
+    _, step = loop.run_stepped("loop_transistor.sp", folder / name, found, params, steps, seed=start.seed, parents=PARENTS,
                                initial=pump_start(found, folder, start), prefix="xtop.")
     time, waves = spice.read_columns(folder / name / "transistor.txt", TRANSISTOR_NAMES)
     feedback = edges(time, waves, "fb", found["vdd"])
@@ -482,15 +482,18 @@ def lock_by_free_runs(found, folder, start, kvco):
     assumes the seed's ring stands as far from that band's fit as from the last one's. Runs stop once a run's
     own preset lies within the limit of the corrected VCTRL (in frequency over the slope), or after FREE_RUNS
     in a band, and the cycles start from that run's own preset, so that its FB edges are theirs up to the
-    detector's release. Returns the start, the (band, VCTRL, ring Hz, own slope) of each run, the last run's
-    FB edges and the step that served it."""
+    detector's release. A run that needed the shorter step leaves the later runs to start under it, because
+    at ff the stall under 4.2 ps comes back at another edge of each run. Returns the start, the (band, VCTRL,
+    ring Hz, own slope) of each run, the last run's FB edges and the step that served it."""
     target_hz = start.divide * loop.REF_HZ
     low, high = ring.window(found["vdd"])[0], ring.window(found["vdd"])[-1]
     trial = replace(start, vz=start.vctrl)
     runs, in_band, steps = [], 0, 0
     fitted = kvco
+    limits = TRANSISTOR_STEPS
     while True:
-        free_edges, ring_hz, served, vctrl, own = free_run(found, folder, trial, f"free{len(runs)}")
+        free_edges, ring_hz, served, vctrl, own = free_run(found, folder, trial, f"free{len(runs)}", limits)
+        limits = tuple(limit for limit in TRANSISTOR_STEPS if limit <= served)
         runs.append((trial.band, vctrl, ring_hz, own))
         in_band += 1
         slope = step_slope(own, fitted)

@@ -446,7 +446,7 @@ def test_free_runs_correct_from_the_mean_vctrl_and_start_the_cycles_there(monkey
 
     starts = []
 
-    def free_run(found, folder, start, name="free"):
+    def free_run(found, folder, start, name="free", steps=bench.TRANSISTOR_STEPS):
         starts.append(start.vctrl)
         mean = start.vctrl + kick
         return numpy.array([1e-9, 5e-9]), ring(mean), 4.2e-12, mean, own
@@ -466,7 +466,7 @@ def test_at_most_two_free_runs_in_a_band(monkeypatch, tmp_path):
     starts = []
 
     # the run's own slope is off by a quarter, so the second run still misses, and the cycles start from it
-    def free_run(found, folder, start, name="free"):
+    def free_run(found, folder, start, name="free", steps=bench.TRANSISTOR_STEPS):
         starts.append(start.vctrl)
         return numpy.array([1e-9, 5e-9]), 4.75e9 - 8e9 * (start.vctrl - 0.2222), 4.2e-12, start.vctrl, 6e9
 
@@ -476,6 +476,19 @@ def test_at_most_two_free_runs_in_a_band(monkeypatch, tmp_path):
     assert len(starts) == 2 and locked.vctrl == starts[1] != pytest.approx(0.2222, abs=1e-4)
 
 
+def test_a_free_run_that_needed_the_short_step_starts_the_next_under_it(monkeypatch, tmp_path):
+    asked = []
+
+    def free_run(found, folder, start, name="free", steps=bench.TRANSISTOR_STEPS):
+        asked.append(steps)
+        return numpy.array([1e-9, 5e-9]), 4.75e9 - 8e9 * (start.vctrl - 0.2222), 2e-12, start.vctrl, 8e9
+
+    monkeypatch.setattr(bench, "free_run", free_run)
+    start = loop.Start(vctrl=0.2344, band=4, vco_volts=[0.15, 0.3, 0.45], vco_ghz=[5.1, 4.7, 4.3])
+    _, _, _, served = bench.lock_by_free_runs({"vdd": 0.7}, tmp_path, start, 8e9)
+    assert asked == [(4.2e-12, 2e-12), (2e-12,)] and served == 2e-12
+
+
 def test_a_ring_too_fast_for_its_band_moves_to_the_slower_band(monkeypatch, tmp_path):
     window = [0.15, 0.225, 0.3, 0.375, 0.45]
     fitted = {4: [5.2, 5.0, 4.8, 4.6, 4.4], 5: [4.9, 4.7, 4.5, 4.3, 4.1]}
@@ -483,7 +496,7 @@ def test_a_ring_too_fast_for_its_band_moves_to_the_slower_band(monkeypatch, tmp_
     runs = []
 
     # the seed's ring runs 9% above each band's fit, and its VCTRL is the start's
-    def free_run(found, folder, start, name="free"):
+    def free_run(found, folder, start, name="free", steps=bench.TRANSISTOR_STEPS):
         runs.append((start.band, start.vctrl))
         hz = fast * numpy.interp(start.vctrl, window, fitted[start.band]) * 1e9
         return numpy.array([1e-9, 5e-9]), hz, 4.2e-12, start.vctrl, None

@@ -68,8 +68,6 @@ BAND_STEPS = 2
 FREQUENCY_LIMIT = 0.001
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_STEPS = (4.2e-12, 2e-12)
-# the deck's pacer acts from this long before the release
-PACER_LEAD = 300e-12
 LEAD = 25e-12
 # the loop crosses its zero-charge offset near the tenth cycle, where 1.4 ps of error at tt read a ratio of
 # 2.16 on 0.07 fC of difference, so errors under 2 ps are held to a bound on the charge, not to a ratio
@@ -400,14 +398,32 @@ def mean_over(time, value, begin, end):
     return float(numpy.sum((samples[1:] + samples[:-1]) / 2 * numpy.diff(span)) / (end - begin))
 
 
-def cycle_steps(served, release):
-    """The settings that a run from a free run's preset takes: the step that served the free run, then the
-    same step with the pacer's sine held over the whole cycle from 300 ps before the release.
+def in_lock(found, folder, start, kvco, run):
+    """Free runs, then run(locked, free_edges, served) from their start under the step that served them.
 
     At ff the whole-loop deck stalls now and then under 4.2 ps just as CKDIV rises, at a point that moves with
-    the exact run of steps, and a step limit of 2 ps would change the steps before the release, and with them
-    the divider's start and FB's edges. The held sine changes no step before the pacer acts."""
-    return ({"tmax": served}, {"tmax": served, "hold": release - PACER_LEAD})
+    the exact run of steps. A run that stalls is done again under 2 ps with its free runs, because the ring runs
+    faster under the shorter step, and the divider's start, which places REF, follows the steps before the
+    release. Returns the start, the free runs, the step, what run returned and the CPU seconds of the free runs
+    and of the runs from them."""
+    limits, trial, runs, seconds = TRANSISTOR_STEPS, start, [], {"free_runs": 0.0, "runs": 0.0}
+    while True:
+        mark = cpu_seconds()
+        locked, more, free_edges, served = lock_by_free_runs(found, folder, trial, kvco, limits, first=len(runs))
+        runs += more
+        seconds["free_runs"] += cpu_seconds() - mark
+        mark = cpu_seconds()
+        try:
+            result = run(locked, free_edges, served)
+            seconds["runs"] += cpu_seconds() - mark
+            return locked, runs, served, result, seconds
+        except spice.SimulationError as error:
+            seconds["runs"] += cpu_seconds() - mark
+            shorter = tuple(limit for limit in TRANSISTOR_STEPS if limit < served)
+            if "timestep too small" not in str(error).lower() or not shorter:
+                raise
+            print(f"Newton stalled under {served * 1e12:g} ps after the free runs; free runs and run again under {shorter[0] * 1e12:g} ps")
+            limits, trial = shorter, locked
 
 
 def transistor_cycles(found, folder, start, first_edge, served=TRANSISTOR_STEPS[0]):
@@ -415,13 +431,11 @@ def transistor_cycles(found, folder, start, first_edge, served=TRANSISTOR_STEPS[
     params = dict(divide=start.divide, band=start.band, icode=start.icode, vctrl_preset=start.vctrl, vz_preset=start.vz,
                   vbp_preset=bias_point(found, folder, start), first_edge=first_edge, release=first_edge - loop.PERIOD / 2,
                   cycles=TRANSISTOR_CYCLES + 1.1, mismatch=int(start.seed is not None))
-    stalled = folder / "transistor" / "loop_transistor_0.log"
-    stalled.unlink(missing_ok=True)
-    _, step = loop.run_stepped("loop_transistor.sp", folder / "transistor", found, params, cycle_steps(served, params["release"]),
-                               seed=start.seed, parents=PARENTS, initial=pump_start(found, folder, start), prefix="xtop.")
+    loop.run_stepped("loop_transistor.sp", folder / "transistor", found, params, (served,), seed=start.seed, parents=PARENTS,
+                     initial=pump_start(found, folder, start), prefix="xtop.")
     time, waves = spice.read_columns(folder / "transistor" / "transistor.txt", TRANSISTOR_NAMES)
     waves["ring"] = waves["outp"] - waves["outn"]
-    return time, waves, step, stalled.exists()
+    return time, waves
 
 
 def supply_step(found, folder, start, offset, pushing_ghz_per_v):
@@ -471,7 +485,7 @@ def fitted_start(found, folder):
     return start, kvco
 
 
-def lock_by_free_runs(found, folder, start, kvco):
+def lock_by_free_runs(found, folder, start, kvco, limits=TRANSISTOR_STEPS, first=0):
     """The start of the ten cycles: band, VCTRL and VZ where the transistor ring runs at N times the reference.
 
     Each free run gives the ring frequency at the mean VCTRL it ran at, and the next start is that VCTRL
@@ -483,17 +497,20 @@ def lock_by_free_runs(found, folder, start, kvco):
     own preset lies within the limit of the corrected VCTRL (in frequency over the slope), or after FREE_RUNS
     in a band, and the cycles start from that run's own preset, so that its FB edges are theirs up to the
     detector's release. A run that needed the shorter step leaves the later runs to start under it, because
-    at ff the stall under 4.2 ps comes back at another edge of each run. Returns the start, the (band, VCTRL,
-    ring Hz, own slope) of each run, the last run's FB edges and the step that served it."""
+    at ff the stall under 4.2 ps comes back at another edge of each run, and it counts as the first of its
+    step, because the ring runs faster under a shorter step (0.75% at ff from 4.2 to 2 ps). Runs are named
+    from first on. Returns the start, the (band, VCTRL, ring Hz, own slope) of each run, the last run's FB
+    edges and the step that served it."""
     target_hz = start.divide * loop.REF_HZ
     low, high = ring.window(found["vdd"])[0], ring.window(found["vdd"])[-1]
     trial = replace(start, vz=start.vctrl)
     runs, in_band, steps = [], 0, 0
     fitted = kvco
-    limits = TRANSISTOR_STEPS
     while True:
-        free_edges, ring_hz, served, vctrl, own = free_run(found, folder, trial, f"free{len(runs)}", limits)
-        limits = tuple(limit for limit in TRANSISTOR_STEPS if limit <= served)
+        free_edges, ring_hz, served, vctrl, own = free_run(found, folder, trial, f"free{first + len(runs)}", limits)
+        if served < limits[0]:
+            in_band = 0
+        limits = tuple(limit for limit in limits if limit <= served)
         runs.append((trial.band, vctrl, ring_hz, own))
         in_band += 1
         slope = step_slope(own, fitted)
@@ -573,7 +590,7 @@ def cycle_figures(found, folder, locked, kvco, free_edges, served, seed_gain, se
     after the uic start (about 5 fC over the first 3 to 4 ns at tt and ss), and is printed but not judged."""
     vdd = found["vdd"]
     first_edge = first_reference(free_edges, seed_offset)
-    time, waves, transistor_step, held = transistor_cycles(found, folder, locked, first_edge, served)
+    time, waves = transistor_cycles(found, folder, locked, first_edge, served)
     reference = edges(time, waves, "ref", vdd)
     feedback = edges(time, waves, "fb", vdd)
     run_cycles = TRANSISTOR_CYCLES + 1
@@ -614,8 +631,7 @@ def cycle_figures(found, folder, locked, kvco, free_edges, served, seed_gain, se
         "edge_spur_dbc": (edge_spur, 2),
         "spur_dbc": (max(vctrl_spur, edge_spur), 2),
         "power_mw": (power * 1e3, 3),
-        "transistor_step_ps": (transistor_step * 1e12, 3),
-        "transistor_held_sine": int(held),
+        "transistor_step_ps": (served * 1e12, 3),
     }
     lines = [f"cycle 0: count {counts[0]}, offset {cycle_offsets[0] * 1e12:.2f} ps, charge {charges[0] * 1e15:.3f} fC, not judged"]
     lines += [f"cycle {index}: count {count}, offset {offset * 1e12:.2f} ps, charge {charge * 1e15:.3f} fC, over expected {ratio:.3f}"
@@ -767,24 +783,20 @@ def whole_loop(found, folder, start, kvco, earliest, runner=stream_run):
     whether stop ended the run."""
     vdd = found["vdd"]
     fitted = start
-    start, runs, free_edges, served = lock_by_free_runs(found, folder, start, kvco)
-    first_edge = first_reference(free_edges, 0.0)
-    release = first_edge - loop.PERIOD / 2
-    params = dict(divide=start.divide, band=start.band, icode=start.icode, vctrl_preset=start.vctrl, vz_preset=start.vz,
-                  vbp_preset=bias_point(found, folder, start), first_edge=first_edge, release=release,
-                  cycles=WHOLE_LOOP_CYCLES + 0.3, ref_step=start.step, step_cycle=start.step_cycle, mismatch=int(start.seed is not None))
-    params["tstop"] = first_edge + params["cycles"] * loop.PERIOD
-    settings = cycle_steps(served, release)
-    for index, setting in enumerate(settings):
-        try:
-            time, waves, stopped = runner("loop_whole.sp", folder / "whole", found, dict(params, **setting), WHOLE_VECTORS,
-                                          TRANSISTOR_NAMES, settled_stop(vdd, release, earliest), seed=start.seed, parents=PARENTS,
-                                          initial=pump_start(found, folder, start), prefix="xtop.")
-            break
-        except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or index == len(settings) - 1:
-                raise
-            print(f"loop_whole.sp: Newton stalled under {setting}, again under {settings[index + 1]}")
+
+    def whole(locked, free_edges, served):
+        first_edge = first_reference(free_edges, 0.0)
+        release = first_edge - loop.PERIOD / 2
+        params = dict(divide=locked.divide, band=locked.band, icode=locked.icode, vctrl_preset=locked.vctrl, vz_preset=locked.vz,
+                      vbp_preset=bias_point(found, folder, locked), first_edge=first_edge, release=release,
+                      cycles=WHOLE_LOOP_CYCLES + 0.3, ref_step=locked.step, step_cycle=locked.step_cycle,
+                      mismatch=int(locked.seed is not None), tmax=served)
+        params["tstop"] = first_edge + params["cycles"] * loop.PERIOD
+        return release, runner("loop_whole.sp", folder / "whole", found, params, WHOLE_VECTORS, TRANSISTOR_NAMES,
+                               settled_stop(vdd, release, earliest), seed=locked.seed, parents=PARENTS,
+                               initial=pump_start(found, folder, locked), prefix="xtop.")
+
+    start, runs, served, (release, (time, waves, stopped)), _ = in_lock(found, folder, start, kvco, whole)
     references, offsets = measure.cycle_offsets(edges(time, waves, "ref", vdd), edges(time, waves, "fb", vdd), release, loop.PERIOD,
                                                 time[-1])
     settled = measure.settled_cycle(offsets, earliest)
@@ -813,7 +825,6 @@ def whole_loop(found, folder, start, kvco, earliest, runner=stream_run):
         "whole_vctrl_spur_dbc": (measure.spur_dbc(time[tail], waves["vctrl"][tail], loop.REF_HZ, kvco, cycles=30), 2),
         "whole_power_mw": (-float(numpy.mean(waves["supply"][tail])) * vdd * 1e3, 3),
         "whole_step_ps": (served * 1e12, 3),
-        "whole_held_sine": index,
     }
     if settled is not None:
         figures["whole_settled_cycle"] = settled
@@ -930,23 +941,24 @@ def main():
 
     # the preset corrected by free runs, so that the ten cycles start in lock
     full = bool(os.environ.get("ERRANT_LOOP_FULL"))
-    locked, runs, free_edges, served = lock_by_free_runs(found, folder, start, kvco)
+    locked, runs, _, (cycles, lines, record, counted, divisions), seconds = in_lock(
+        found, folder, start, kvco,
+        lambda locked, free_edges, served: cycle_figures(found, folder, locked, kvco, free_edges, served, seed_gain, seed_offset))
     target_hz = start.divide * loop.REF_HZ
     figures["transistor_fit_error_pct"] = ((runs[0][2] / target_hz - 1) * 100, 3)
     figures["transistor_free_error_pct"] = ((runs[-1][2] / target_hz - 1) * 100, 3)
     figures["free_runs"] = len(runs)
     figures["transistor_band"] = locked.band
     figures["transistor_vctrl_v"] = (locked.vctrl, 4)
-    lines = []
+    figures.update(cycles)
+    free_lines = []
     for index, (band, vctrl, ring_hz, own) in enumerate(runs):
         slope = "no slope of its own" if own is None else f"own slope {own / 1e9:.2f} GHz/V"
-        lines.append(f"free run {index}: band {band}, mean VCTRL {vctrl:.4f} V, ring {ring_hz / 1e9:.4f} GHz, {slope}")
-    timer.lap("free_runs")
-    cycles, cycle_lines, record, counted, divisions = cycle_figures(found, folder, locked, kvco, free_edges, served, seed_gain,
-                                                                    seed_offset)
-    figures.update(cycles)
-    lines += cycle_lines
+        free_lines.append(f"free run {index}: band {band}, mean VCTRL {vctrl:.4f} V, ring {ring_hz / 1e9:.4f} GHz, {slope}")
+    lines = free_lines + lines
     timer.lap("transistor_cycles")
+    timer.parts["free_runs"] = seconds["free_runs"]
+    timer.parts["transistor_cycles"] = seconds["runs"]
     if full or os.environ.get("ERRANT_LOOP_SETTLING"):
         settled, settled_record = settling_figures(found, folder, start, seed_gain, kvco)
         figures.update(settled)

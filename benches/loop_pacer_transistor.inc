@@ -9,10 +9,8 @@
 .func cycle_bump(x, c, h) {pow(1-min(1, pow((x-c)/h, 2)), 2)}
 .func cycle_window(p) {min(1, 3*(cycle_bump(cycle_fraction(p+0.05), 0.075, 0.0533)+cycle_bump(cycle_fraction(p+0.05), 0.555, 0.023)))}
 
-* after: the pacer acts from this time on, rising over 100 ps. hold: the sine holds over the whole cycle
-* from this time on, for a run that stalls between the windows, while the steps before it stay those of a
-* run without it
-.subckt cycle_pacer REFPHASE FBPHASE sine=22p after=-1 hold=1
-Bpace pace 0 v=1.2*sin(2*pi*time/{sine})*min(1, max(0, (time-{hold})/100p)+cycle_window(v(REFPHASE))+cycle_window(v(FBPHASE)))*min(1, max(0, (time-{after})/100p))
+* after: the pacer acts from this time on, rising over 100 ps, and from the start by default
+.subckt cycle_pacer REFPHASE FBPHASE sine=22p after=-1
+Bpace pace 0 v=1.2*sin(2*pi*time/{sine})*min(1, cycle_window(v(REFPHASE))+cycle_window(v(FBPHASE)))*min(1, max(0, (time-{after})/100p))
 Cpace pace 0 1p
 .ends cycle_pacer

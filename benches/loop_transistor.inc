@@ -9,7 +9,7 @@
 
 * presets, then the values fitted at this corner. A free run sets release past the stop time
 .param divide=19 band=8 icode=16 vctrl_preset=0.3 vz_preset=0.3 vbp_preset=0.3 mismatch=0
-.param period=4n first_edge=8n cycles=10 tmax=4p ref_step=0 step_cycle=4 hold=1
+.param period=4n first_edge=8n cycles=10 tmax=4p ref_step=0 step_cycle=4
 .param release={first_edge-period/2}
 .include preset.inc
 .param tstop={first_edge+cycles*period}
@@ -38,7 +38,7 @@ Xtop REF N4 N3 N2 N1 N0 BAND3 BAND2 BAND1 BAND0 ICODE5 ICODE4 ICODE3 ICODE2 ICOD
 * no release, so the divider's start from uic, which differs from run to run by whole ring cycles, is the
 * free run's, and FB's edges up to the first REF edge are the free run's
 Brefphase REFPHASE 0 v=(time-(time<{first_edge+(step_cycle-0.5)*period} ? {first_edge} : {first_edge+ref_step}))/{period}
-Xpacer REFPHASE REFPHASE cycle_pacer after={release-300p} hold={hold}
+Xpacer REFPHASE REFPHASE cycle_pacer after={release-300p}
 
 * serializer clock input
 Cserializer CLKOUT 0 8f

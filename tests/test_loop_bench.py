@@ -489,6 +489,53 @@ def test_a_free_run_that_needed_the_short_step_starts_the_next_under_it(monkeypa
     assert asked == [(4.2e-12, 2e-12), (2e-12,)] and served == 2e-12
 
 
+def test_a_run_under_a_shorter_step_counts_as_the_first_of_its_step(monkeypatch, tmp_path):
+    asked = []
+
+    # under 2 ps the ring runs 0.75% faster, so the second run, the first under 2 ps, misses, and a third
+    # runs from it
+    def free_run(found, folder, start, name="free", steps=bench.TRANSISTOR_STEPS):
+        asked.append((name, steps))
+        served = 4.2e-12 if len(asked) == 1 else 2e-12
+        hz = (4.75e9 - 8e9 * (start.vctrl - 0.2222)) * (1 if served > 3e-12 else 1.0075)
+        return numpy.array([1e-9, 5e-9]), hz, served, start.vctrl, 8e9
+
+    monkeypatch.setattr(bench, "free_run", free_run)
+    start = loop.Start(vctrl=0.2344, band=4, vco_volts=[0.15, 0.3, 0.45], vco_ghz=[5.1, 4.7, 4.3])
+    locked, runs, _, served = bench.lock_by_free_runs({"vdd": 0.7}, tmp_path, start, 8e9, first=3)
+    assert asked == [("free3", (4.2e-12, 2e-12)), ("free4", (4.2e-12, 2e-12)), ("free5", (2e-12,))]
+    assert len(runs) == 3 and served == 2e-12
+    assert 1.0075 * (4.75e9 - 8e9 * (locked.vctrl - 0.2222)) == pytest.approx(4.75e9, rel=2e-4)
+
+
+def test_cycles_that_stall_are_run_again_under_2_ps_with_their_free_runs(monkeypatch, tmp_path):
+    calls = []
+
+    def free_runs(found, folder, start, kvco, limits=bench.TRANSISTOR_STEPS, first=0):
+        calls.append(("free", limits, first, start.vctrl))
+        return replace(start, vctrl=start.vctrl - 0.001), [(4, 0.25, 4.75e9, None)] * 2, numpy.array([1e-9, 5e-9]), limits[0]
+
+    def cycles(locked, free_edges, served):
+        calls.append(("cycles", served))
+        if served > 3e-12:
+            raise spice.SimulationError("loop_transistor.log: doAnalyses: TRAN:  Timestep too small; time = 5.25e-09")
+        return "figures"
+
+    monkeypatch.setattr(bench, "lock_by_free_runs", free_runs)
+    start = loop.Start(vctrl=0.2344, band=4)
+    locked, runs, served, result, seconds = bench.in_lock({}, tmp_path, start, 8e9, cycles)
+    assert calls == [("free", bench.TRANSISTOR_STEPS, 0, 0.2344), ("cycles", 4.2e-12), ("free", (2e-12,), 2, pytest.approx(0.2334)),
+                     ("cycles", 2e-12)]
+    assert result == "figures" and served == 2e-12 and len(runs) == 4 and set(seconds) == {"free_runs", "runs"}
+
+    # another error, or a stall under the shortest step, fails
+    def broken(locked, free_edges, served):
+        raise spice.SimulationError("loop_transistor.log: unknown subckt")
+
+    with pytest.raises(spice.SimulationError):
+        bench.in_lock({}, tmp_path, start, 8e9, broken)
+
+
 def test_a_ring_too_fast_for_its_band_moves_to_the_slower_band(monkeypatch, tmp_path):
     window = [0.15, 0.225, 0.3, 0.375, 0.45]
     fitted = {4: [5.2, 5.0, 4.8, 4.6, 4.4], 5: [4.9, 4.7, 4.5, 4.3, 4.1]}
@@ -551,7 +598,7 @@ def test_in_ci_the_bench_runs_the_cycles_but_not_the_settling_run(monkeypatch, t
     runs = [(4, 0.2401, 4.70e9, 7.9e9), (4, 0.2341, 4.752e9, None)]
     seen = {}
 
-    def free_runs(found, folder, fitted, kvco):
+    def free_runs(found, folder, fitted, kvco, limits=bench.TRANSISTOR_STEPS, first=0):
         seen["seed"] = fitted.seed
         return replace(fitted, vctrl=0.2283), runs, numpy.array([1e-9, 5e-9]), 4.2e-12
 
@@ -678,6 +725,11 @@ def whole_waves(offsets, first=4e-9, period=loop.PERIOD):
     return time, waves
 
 
+def whole_free_runs(found, folder, fitted, kvco, limits=bench.TRANSISTOR_STEPS, first=0):
+    """Free runs that lock at once under the first step limit they are given."""
+    return replace(fitted, vz=0.29), [(2, 0.296, 4.70e9 + first * 1e6, 7.7e9), (2, 0.296, 4.751e9, 7.9e9)], numpy.array([0.2e-9, 4.0e-9]), limits[0]
+
+
 def test_the_whole_loop_ends_once_settled_and_reads_its_figures_there(monkeypatch, tmp_path):
     # the windows' means agree within 1 ps from count 74 on, past the earliest count of 70
     settled = 3e-12 + 25e-12 * numpy.exp(-numpy.arange(100) / 6)
@@ -691,28 +743,39 @@ def test_the_whole_loop_ends_once_settled_and_reads_its_figures_there(monkeypatc
         return time, waves, stop(time, waves)
 
     start = loop.Start(band=2, icode=11, vctrl=0.29, vco_volts=[0.15, 0.3, 0.45], vco_ghz=[5.9, 4.8, 4.0], seed=25)
-    monkeypatch.setattr(bench, "lock_by_free_runs", lambda found, folder, fitted, kvco: (replace(fitted, vz=0.29), [(2, 0.296, 4.70e9, 7.7e9),
-                        (2, 0.296, 4.751e9, 7.9e9)], numpy.array([0.2e-9, 4.0e-9]), 4.2e-12))
+    monkeypatch.setattr(bench, "lock_by_free_runs", whole_free_runs)
     monkeypatch.setattr(bench, "first_reference", lambda free_edges, offset: 4e-9)
     monkeypatch.setattr(bench, "bias_point", lambda found, folder, start: 0.33)
     monkeypatch.setattr(bench, "pump_start", lambda found, folder, start: tmp_path / "pump.ic")
     figures, offsets = bench.whole_loop({"vdd": 0.7}, tmp_path, start, 6.86e9, earliest=70, runner=runner)
-    # the stall is run again with the sine held from 300 ps before the release, the seed's draws on
-    assert len(calls) == 2 and "hold" not in calls[0] and calls[1]["hold"] == pytest.approx(2e-9 - 300e-12)
-    assert calls[1]["mismatch"] == 1 and calls[1]["ref_step"] == 400e-12 and calls[1]["tmax"] == 4.2e-12
+    # the stall is run again under 2 ps with its free runs, the seed's draws on
+    assert [call["tmax"] for call in calls] == [4.2e-12, 2e-12] and figures["whole_free_runs"] == 4
+    assert calls[1]["mismatch"] == 1 and calls[1]["ref_step"] == 400e-12 and figures["whole_step_ps"] == (2.0, 3)
     assert figures["whole_settled"] == 1 and figures["whole_settled_cycle"] == 74 and figures["whole_stopped_when_settled"] == 1
     assert figures["whole_static_offset_ps"][0] == pytest.approx(3.0, abs=0.05)
     assert figures["whole_lock_error_ps"][0] == pytest.approx(3.0, abs=0.05)
-    assert figures["whole_power_mw"][0] == pytest.approx(3.5) and figures["whole_held_sine"] == 1
+    assert figures["whole_power_mw"][0] == pytest.approx(3.5)
     assert len(offsets) == 100
+
+
+def test_a_whole_loop_that_stalls_under_2_ps_fails(monkeypatch, tmp_path):
+    def runner(deck, folder, found, params, vectors, names, stop, **options):
+        raise spice.SimulationError("loop_whole.log: doAnalyses: TRAN:  Timestep too small; time = 2.5e-09")
+
+    start = loop.Start(band=2, icode=11, vctrl=0.29, vco_volts=[0.15, 0.3, 0.45], vco_ghz=[5.9, 4.8, 4.0], seed=25)
+    monkeypatch.setattr(bench, "lock_by_free_runs", whole_free_runs)
+    monkeypatch.setattr(bench, "first_reference", lambda free_edges, offset: 4e-9)
+    monkeypatch.setattr(bench, "bias_point", lambda found, folder, start: 0.33)
+    monkeypatch.setattr(bench, "pump_start", lambda found, folder, start: tmp_path / "pump.ic")
+    with pytest.raises(spice.SimulationError):
+        bench.whole_loop({"vdd": 0.7}, tmp_path, start, 6.86e9, earliest=70, runner=runner)
 
 
 def test_an_unsettled_whole_loop_prints_no_lock_error(monkeypatch, tmp_path):
     drifting = 10e-12 + 0.3e-12 * numpy.arange(100)
     time, waves = whole_waves(drifting)
     start = loop.Start(band=2, icode=11, vctrl=0.29, vco_volts=[0.15, 0.3, 0.45], vco_ghz=[5.9, 4.8, 4.0], seed=25)
-    monkeypatch.setattr(bench, "lock_by_free_runs", lambda found, folder, fitted, kvco: (replace(fitted, vz=0.29), [(2, 0.296, 4.70e9, None)],
-                        numpy.array([0.2e-9, 4.0e-9]), 4.2e-12))
+    monkeypatch.setattr(bench, "lock_by_free_runs", whole_free_runs)
     monkeypatch.setattr(bench, "first_reference", lambda free_edges, offset: 4e-9)
     monkeypatch.setattr(bench, "bias_point", lambda found, folder, start: 0.33)
     monkeypatch.setattr(bench, "pump_start", lambda found, folder, start: tmp_path / "pump.ic")

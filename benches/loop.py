@@ -67,7 +67,7 @@ SLOPE_SWING = 1e-3
 BAND_STEPS = 2
 FREQUENCY_LIMIT = 0.001
 TRANSISTOR_CYCLES = 10
-TRANSISTOR_STEPS = (4.2e-12, 2e-12)
+TRANSISTOR_STEPS = (4.2e-12, 3e-12, 2e-12)
 LEAD = 25e-12
 # the loop crosses its zero-charge offset near the tenth cycle, where 1.4 ps of error at tt read a ratio of
 # 2.16 on 0.07 fC of difference, so errors under 2 ps are held to a bound on the charge, not to a ratio
@@ -402,9 +402,9 @@ def in_lock(found, folder, start, kvco, run):
     """Free runs, then run(locked, free_edges, served) from their start under the step that served them.
 
     At ff the whole-loop deck stalls now and then under 4.2 ps just as CKDIV rises, at a point that moves with
-    the exact run of steps. A run that stalls is done again under 2 ps with its free runs, because the ring runs
-    faster under the shorter step, and the divider's start, which places REF, follows the steps before the
-    release. Returns the start, the free runs, the step, what run returned and the CPU seconds of the free runs
+    the exact run of steps. A run that stalls is done again under the next shorter step with its free runs,
+    because the ring runs faster under a shorter step, and the divider's start, which places REF, follows the
+    steps before the release. Returns the start, the free runs, the step, what run returned and the CPU seconds of the free runs
     and of the runs from them."""
     limits, trial, runs, seconds = TRANSISTOR_STEPS, start, [], {"free_runs": 0.0, "runs": 0.0}
     while True:

@@ -486,7 +486,7 @@ def test_a_free_run_that_needed_the_short_step_starts_the_next_under_it(monkeypa
     monkeypatch.setattr(bench, "free_run", free_run)
     start = loop.Start(vctrl=0.2344, band=4, vco_volts=[0.15, 0.3, 0.45], vco_ghz=[5.1, 4.7, 4.3])
     _, _, _, served = bench.lock_by_free_runs({"vdd": 0.7}, tmp_path, start, 8e9)
-    assert asked == [(4.2e-12, 2e-12), (2e-12,)] and served == 2e-12
+    assert asked == [(4.2e-12, 3e-12, 2e-12), (2e-12,)] and served == 2e-12
 
 
 def test_a_run_under_a_shorter_step_counts_as_the_first_of_its_step(monkeypatch, tmp_path):
@@ -503,12 +503,12 @@ def test_a_run_under_a_shorter_step_counts_as_the_first_of_its_step(monkeypatch,
     monkeypatch.setattr(bench, "free_run", free_run)
     start = loop.Start(vctrl=0.2344, band=4, vco_volts=[0.15, 0.3, 0.45], vco_ghz=[5.1, 4.7, 4.3])
     locked, runs, _, served = bench.lock_by_free_runs({"vdd": 0.7}, tmp_path, start, 8e9, first=3)
-    assert asked == [("free3", (4.2e-12, 2e-12)), ("free4", (4.2e-12, 2e-12)), ("free5", (2e-12,))]
+    assert asked == [("free3", (4.2e-12, 3e-12, 2e-12)), ("free4", (4.2e-12, 3e-12, 2e-12)), ("free5", (2e-12,))]
     assert len(runs) == 3 and served == 2e-12
     assert 1.0075 * (4.75e9 - 8e9 * (locked.vctrl - 0.2222)) == pytest.approx(4.75e9, rel=2e-4)
 
 
-def test_cycles_that_stall_are_run_again_under_2_ps_with_their_free_runs(monkeypatch, tmp_path):
+def test_cycles_that_stall_are_run_again_under_each_shorter_step_with_their_free_runs(monkeypatch, tmp_path):
     calls = []
 
     def free_runs(found, folder, start, kvco, limits=bench.TRANSISTOR_STEPS, first=0):
@@ -517,16 +517,17 @@ def test_cycles_that_stall_are_run_again_under_2_ps_with_their_free_runs(monkeyp
 
     def cycles(locked, free_edges, served):
         calls.append(("cycles", served))
-        if served > 3e-12:
+        if served > 2.5e-12:
             raise spice.SimulationError("loop_transistor.log: doAnalyses: TRAN:  Timestep too small; time = 5.25e-09")
         return "figures"
 
     monkeypatch.setattr(bench, "lock_by_free_runs", free_runs)
     start = loop.Start(vctrl=0.2344, band=4)
     locked, runs, served, result, seconds = bench.in_lock({}, tmp_path, start, 8e9, cycles)
-    assert calls == [("free", bench.TRANSISTOR_STEPS, 0, 0.2344), ("cycles", 4.2e-12), ("free", (2e-12,), 2, pytest.approx(0.2334)),
-                     ("cycles", 2e-12)]
-    assert result == "figures" and served == 2e-12 and len(runs) == 4 and set(seconds) == {"free_runs", "runs"}
+    assert calls == [("free", bench.TRANSISTOR_STEPS, 0, 0.2344), ("cycles", 4.2e-12),
+                     ("free", (3e-12, 2e-12), 2, pytest.approx(0.2334)), ("cycles", 3e-12),
+                     ("free", (2e-12,), 4, pytest.approx(0.2324)), ("cycles", 2e-12)]
+    assert result == "figures" and served == 2e-12 and len(runs) == 6 and set(seconds) == {"free_runs", "runs"}
 
     # another error, or a stall under the shortest step, fails
     def broken(locked, free_edges, served):
@@ -748,9 +749,9 @@ def test_the_whole_loop_ends_once_settled_and_reads_its_figures_there(monkeypatc
     monkeypatch.setattr(bench, "bias_point", lambda found, folder, start: 0.33)
     monkeypatch.setattr(bench, "pump_start", lambda found, folder, start: tmp_path / "pump.ic")
     figures, offsets = bench.whole_loop({"vdd": 0.7}, tmp_path, start, 6.86e9, earliest=70, runner=runner)
-    # the stall is run again under 2 ps with its free runs, the seed's draws on
-    assert [call["tmax"] for call in calls] == [4.2e-12, 2e-12] and figures["whole_free_runs"] == 4
-    assert calls[1]["mismatch"] == 1 and calls[1]["ref_step"] == 400e-12 and figures["whole_step_ps"] == (2.0, 3)
+    # the stall is run again under 3 ps with its free runs, the seed's draws on
+    assert [call["tmax"] for call in calls] == [4.2e-12, 3e-12] and figures["whole_free_runs"] == 4
+    assert calls[1]["mismatch"] == 1 and calls[1]["ref_step"] == 400e-12 and figures["whole_step_ps"] == (3.0, 3)
     assert figures["whole_settled"] == 1 and figures["whole_settled_cycle"] == 74 and figures["whole_stopped_when_settled"] == 1
     assert figures["whole_static_offset_ps"][0] == pytest.approx(3.0, abs=0.05)
     assert figures["whole_lock_error_ps"][0] == pytest.approx(3.0, abs=0.05)

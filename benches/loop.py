@@ -404,8 +404,8 @@ def in_lock(found, folder, start, kvco, run):
     At ff the whole-loop deck stalls now and then under 4.2 ps just as CKDIV rises, at a point that moves with
     the exact run of steps. A run that stalls is done again under the next shorter step with its free runs,
     because the ring runs faster under a shorter step, and the divider's start, which places REF, follows the
-    steps before the release. Returns the start, the free runs, the step, what run returned and the CPU seconds of the free runs
-    and of the runs from them."""
+    steps before the release. Returns the start, the free runs, the step, what run returned and the CPU
+    seconds of the free runs and of the runs from them."""
     limits, trial, runs, seconds = TRANSISTOR_STEPS, start, [], {"free_runs": 0.0, "runs": 0.0}
     while True:
         mark = cpu_seconds()

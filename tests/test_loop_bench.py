@@ -784,3 +784,29 @@ def test_an_unsettled_whole_loop_prints_no_lock_error(monkeypatch, tmp_path):
     figures, _ = bench.whole_loop({"vdd": 0.7}, tmp_path, start, 6.86e9, earliest=70, runner=runner)
     assert figures["whole_settled"] == 0 and "whole_lock_error_ps" not in figures
     assert figures["whole_tail_slope_ps_per_cycle"][0] == pytest.approx(0.3, abs=0.01)
+
+
+def test_the_whole_loop_runs_at_the_worst_seed_past_the_model_settling_time(monkeypatch, tmp_path, capsys):
+    start = loop.Start(band=2, icode=11, vctrl=0.3131, vco_volts=[0.15, 0.3, 0.45], vco_ghz=[5.9, 4.8, 4.0])
+    seen = {}
+    monkeypatch.setattr(bench, "fitted_start", lambda found, folder: (start, 6.86e9))
+    monkeypatch.setattr(bench, "seed_sweep", lambda found, folder, start: (numpy.zeros(len(bench.SEEDS)), {}))
+    monkeypatch.setattr(bench, "worst_by_gain", lambda seeds, spread, measure_seed: (25, 29.61e-6, 4.4e-12, 4.04e-12, [25]))
+
+    def model(found, folder, modelled, gain):
+        seen["model"] = (modelled.cycles, gain)
+        return numpy.zeros(250), 0.30
+
+    def whole(found, folder, locked, kvco, earliest):
+        seen["whole"] = (locked.seed, earliest)
+        return {"whole_settled": 1}, numpy.array([1e-12, 2e-12])
+
+    monkeypatch.setattr(bench, "model_offsets", model)
+    monkeypatch.setattr(bench, "step_figures", lambda offsets, start: {"overshoot": 10.0, "settling": 100.1e-9})
+    monkeypatch.setattr(bench, "whole_loop", whole)
+    bench.whole_main({"corner": "tt"}, tmp_path)
+    # 3.5 periods to the step and 25.025 periods of settling: the count past it is 30
+    assert seen == {"model": (250, 29.61e-6), "whole": (25, 30)}
+    printed = capsys.readouterr().out
+    assert "worst_seed = 25" in printed and "whole_settled = 1" in printed and "cpu_s = " in printed
+    assert (tmp_path / "whole_loop.json").exists()

@@ -956,9 +956,9 @@ def main():
         slope = "no slope of its own" if own is None else f"own slope {own / 1e9:.2f} GHz/V"
         free_lines.append(f"free run {index}: band {band}, mean VCTRL {vctrl:.4f} V, ring {ring_hz / 1e9:.4f} GHz, {slope}")
     lines = free_lines + lines
-    timer.lap("transistor_cycles")
     timer.parts["free_runs"] = seconds["free_runs"]
     timer.parts["transistor_cycles"] = seconds["runs"]
+    timer.mark = cpu_seconds()
     if full or os.environ.get("ERRANT_LOOP_SETTLING"):
         settled, settled_record = settling_figures(found, folder, start, seed_gain, kvco)
         figures.update(settled)

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import numpy
@@ -261,24 +262,47 @@ def test_garbled_short_offsets_fail(short):
         bench.worst_by_gain(bench.SEEDS, short, lambda seed: (40e-6, 0.0))
 
 
-def test_free_run_steps_by_kvco_then_by_the_secant():
-    kvco = 10e9
-    # the ring runs 1% fast at 0.30 V, so the fitted slope asks for 4.75 mV more
-    first = bench.next_vctrl([(0.30, 4.7975e9)], 4.75e9, kvco)
-    assert first == pytest.approx(0.30 + 0.0475e9 / kvco)
-    # the ring's own slope is half the fit, which the secant finds
-    ring = lambda vctrl: 4.7975e9 - 5e9 * (vctrl - 0.30)
-    second = bench.next_vctrl([(0.30, ring(0.30)), (first, ring(first))], 4.75e9, kvco)
-    assert ring(second) == pytest.approx(4.75e9, rel=1e-9)
+def test_free_run_steps_by_its_slope():
+    # the ring runs 1% fast at 0.30 V, so a slope of 10 GHz/V asks for 4.75 mV more
+    assert bench.next_vctrl(0.30, 4.7975e9, 4.75e9, 10e9) == pytest.approx(0.30 + 0.0475e9 / 10e9)
+    # 1% slow asks for less
+    assert bench.next_vctrl(0.30, 4.7025e9, 4.75e9, 10e9) == pytest.approx(0.30 - 0.0475e9 / 10e9)
+    for slope in (0.0, -10e9, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            bench.next_vctrl(0.30, 4.7975e9, 4.75e9, slope)
 
 
-def test_a_secant_of_the_wrong_sign_falls_back_to_kvco():
-    history = [(0.30, 4.80e9), (0.305, 4.81e9)]
-    assert bench.next_vctrl(history, 4.75e9, 10e9) == pytest.approx(0.305 + 0.06e9 / 10e9)
+def decaying_run(slope_hz_per_v, kick=8e-3, stop=6e-9, points=60):
+    """A free run whose VCTRL decays from a kick toward 0.3 V over 4 ns and whose ring follows it by a known slope."""
+    ring_hz = lambda vctrl: 4.75e9 - slope_hz_per_v * (vctrl - 0.3)
+    time = numpy.arange(0, stop, 1 / 4.75e9 / points)
+    vctrl = 0.3 + kick * numpy.exp(-time / 4e-9)
+    rate = ring_hz(vctrl)
+    phase = numpy.concatenate([[0.0], numpy.cumsum(rate[1:] * numpy.diff(time))])
+    return time, vctrl, numpy.sin(2 * math.pi * phase), ring_hz
+
+
+@pytest.mark.parametrize("slope", [7.9e9, 4.0e9])
+def test_own_slope_of_a_ring_on_a_decaying_vctrl(slope):
+    time, vctrl, ring, _ = decaying_run(slope)
+    clock_edges = measure.crossings(time, ring, 0.0)
+    assert bench.own_slope(time, vctrl, clock_edges) == pytest.approx(slope, rel=0.01)
+
+
+def test_own_slope_needs_vctrl_to_move_and_enough_edges():
+    time, vctrl, ring, _ = decaying_run(7.9e9, kick=0.5e-3)
+    clock_edges = measure.crossings(time, ring, 0.0)
+    assert bench.own_slope(time, vctrl, clock_edges) is None
     with pytest.raises(measure.MeasureError):
-        bench.next_vctrl([], 4.75e9, 10e9)
-    with pytest.raises(measure.MeasureError):
-        bench.next_vctrl(history, 4.75e9, -10e9)
+        bench.own_slope(time, vctrl, clock_edges[clock_edges < 3e-9])
+
+
+def test_the_step_takes_the_own_slope_only_near_the_fit():
+    assert bench.step_slope(7.9e9, 6.86e9) == 7.9e9
+    assert bench.step_slope(6.86e9, 7.9e9) == 6.86e9
+    assert bench.step_slope(None, 6.86e9) == 6.86e9
+    assert bench.step_slope(20e9, 6.86e9) == 6.86e9
+    assert bench.step_slope(-7.9e9, 6.86e9) == 6.86e9
 
 
 def tail(cycles, drift):
@@ -388,12 +412,12 @@ def test_the_free_run_reads_the_ring_over_one_whole_period(monkeypatch, tmp_path
     monkeypatch.setattr(bench, "pump_start", lambda found, folder, start: tmp_path / "pump.ic")
     monkeypatch.setattr(loop, "run_stepped", lambda *args, **kwargs: ("", 4.2e-12))
     monkeypatch.setattr(spice, "read_columns", lambda path, names: (time, waves))
-    _, ring_hz, _, _ = bench.free_run({"vdd": 0.7}, tmp_path, loop.Start(vz=0.3))
+    _, ring_hz, _, _, _ = bench.free_run({"vdd": 0.7}, tmp_path, loop.Start(vz=0.3))
     assert ring_hz == pytest.approx(average, rel=1e-4)
 
     # three quarters of a period would read the fast part as if it held for the whole cycle
     monkeypatch.setattr(bench, "FREE_WINDOW", 3e-9)
-    _, biased, _, _ = bench.free_run({"vdd": 0.7}, tmp_path, loop.Start(vz=0.3))
+    _, biased, _, _, _ = bench.free_run({"vdd": 0.7}, tmp_path, loop.Start(vz=0.3))
     assert abs(biased / average - 1) > 2e-4
 
 
@@ -430,27 +454,105 @@ def test_a_mean_over_a_span_outside_the_run_fails(begin, end):
 
 def test_free_runs_correct_from_the_mean_vctrl_and_start_the_cycles_there(monkeypatch, tmp_path):
     kvco = 4e9
+    own = 5e9
     kick = 6e-3
 
-    # the ring at its mean VCTRL, which sits a kick above the start as in the deck
+    # the ring at its mean VCTRL, which sits a kick above the start as in the deck, on a slope steeper than
+    # the fitted Kvco, which each run reads itself
     def ring(vctrl):
-        return 4.75e9 - kvco * (vctrl - 0.2222)
+        return 4.75e9 - own * (vctrl - 0.2222)
 
     starts = []
 
-    def free_run(found, folder, start, name="free"):
+    def free_run(found, folder, start, name="free", steps=bench.TRANSISTOR_STEPS):
         starts.append(start.vctrl)
         mean = start.vctrl + kick
-        return numpy.array([1e-9, 5e-9]), ring(mean), 4.2e-12, mean
+        return numpy.array([1e-9, 5e-9]), ring(mean), 4.2e-12, mean, own
 
     monkeypatch.setattr(bench, "free_run", free_run)
     start = loop.Start(vctrl=0.2344, band=4, vco_volts=[0.15, 0.3, 0.45], vco_ghz=[5.1, 4.7, 4.3])
     locked, runs, _, served = bench.lock_by_free_runs({"vdd": 0.7}, tmp_path, start, kvco)
-    # the first run is off by more than the limit, so a second runs at the corrected VCTRL, where the ring
-    # settles at 4.75 GHz once the kick has gone, and the cycles start from that run's own preset
+    # the first run is off by more than the limit, so a second runs at the VCTRL corrected by the run's own
+    # slope, where the ring settles at 4.75 GHz once the kick has gone, and the cycles start from that run's
+    # own preset
     assert starts == [0.2344, pytest.approx(0.2222)]
     assert locked.vctrl == pytest.approx(0.2222) and locked.vz == locked.vctrl and locked.band == 4
     assert len(runs) == 2 and runs[1][1] == pytest.approx(0.2222 + kick) and served == 4.2e-12
+
+
+def test_at_most_two_free_runs_in_a_band(monkeypatch, tmp_path):
+    starts = []
+
+    # the run's own slope is off by a quarter, so the second run still misses, and the cycles start from it
+    def free_run(found, folder, start, name="free", steps=bench.TRANSISTOR_STEPS):
+        starts.append(start.vctrl)
+        return numpy.array([1e-9, 5e-9]), 4.75e9 - 8e9 * (start.vctrl - 0.2222), 4.2e-12, start.vctrl, 6e9
+
+    monkeypatch.setattr(bench, "free_run", free_run)
+    start = loop.Start(vctrl=0.2344, band=4, vco_volts=[0.15, 0.3, 0.45], vco_ghz=[5.1, 4.7, 4.3])
+    locked, runs, _, _ = bench.lock_by_free_runs({"vdd": 0.7}, tmp_path, start, 6e9)
+    assert len(starts) == 2 and locked.vctrl == starts[1] != pytest.approx(0.2222, abs=1e-4)
+
+
+def test_a_free_run_that_needed_the_short_step_starts_the_next_under_it(monkeypatch, tmp_path):
+    asked = []
+
+    def free_run(found, folder, start, name="free", steps=bench.TRANSISTOR_STEPS):
+        asked.append(steps)
+        return numpy.array([1e-9, 5e-9]), 4.75e9 - 8e9 * (start.vctrl - 0.2222), 2e-12, start.vctrl, 8e9
+
+    monkeypatch.setattr(bench, "free_run", free_run)
+    start = loop.Start(vctrl=0.2344, band=4, vco_volts=[0.15, 0.3, 0.45], vco_ghz=[5.1, 4.7, 4.3])
+    _, _, _, served = bench.lock_by_free_runs({"vdd": 0.7}, tmp_path, start, 8e9)
+    assert asked == [(4.2e-12, 3e-12, 2e-12), (2e-12,)] and served == 2e-12
+
+
+def test_a_run_under_a_shorter_step_counts_as_the_first_of_its_step(monkeypatch, tmp_path):
+    asked = []
+
+    # under 2 ps the ring runs 0.75% faster, so the second run, the first under 2 ps, misses, and a third
+    # runs from it
+    def free_run(found, folder, start, name="free", steps=bench.TRANSISTOR_STEPS):
+        asked.append((name, steps))
+        served = 4.2e-12 if len(asked) == 1 else 2e-12
+        hz = (4.75e9 - 8e9 * (start.vctrl - 0.2222)) * (1 if served > 3e-12 else 1.0075)
+        return numpy.array([1e-9, 5e-9]), hz, served, start.vctrl, 8e9
+
+    monkeypatch.setattr(bench, "free_run", free_run)
+    start = loop.Start(vctrl=0.2344, band=4, vco_volts=[0.15, 0.3, 0.45], vco_ghz=[5.1, 4.7, 4.3])
+    locked, runs, _, served = bench.lock_by_free_runs({"vdd": 0.7}, tmp_path, start, 8e9, first=3)
+    assert asked == [("free3", (4.2e-12, 3e-12, 2e-12)), ("free4", (4.2e-12, 3e-12, 2e-12)), ("free5", (2e-12,))]
+    assert len(runs) == 3 and served == 2e-12
+    assert 1.0075 * (4.75e9 - 8e9 * (locked.vctrl - 0.2222)) == pytest.approx(4.75e9, rel=2e-4)
+
+
+def test_cycles_that_stall_are_run_again_under_each_shorter_step_with_their_free_runs(monkeypatch, tmp_path):
+    calls = []
+
+    def free_runs(found, folder, start, kvco, limits=bench.TRANSISTOR_STEPS, first=0):
+        calls.append(("free", limits, first, start.vctrl))
+        return replace(start, vctrl=start.vctrl - 0.001), [(4, 0.25, 4.75e9, None)] * 2, numpy.array([1e-9, 5e-9]), limits[0]
+
+    def cycles(locked, free_edges, served):
+        calls.append(("cycles", served))
+        if served > 2.5e-12:
+            raise spice.SimulationError("loop_transistor.log: doAnalyses: TRAN:  Timestep too small; time = 5.25e-09")
+        return "figures"
+
+    monkeypatch.setattr(bench, "lock_by_free_runs", free_runs)
+    start = loop.Start(vctrl=0.2344, band=4)
+    locked, runs, served, result, seconds = bench.in_lock({}, tmp_path, start, 8e9, cycles)
+    assert calls == [("free", bench.TRANSISTOR_STEPS, 0, 0.2344), ("cycles", 4.2e-12),
+                     ("free", (3e-12, 2e-12), 2, pytest.approx(0.2334)), ("cycles", 3e-12),
+                     ("free", (2e-12,), 4, pytest.approx(0.2324)), ("cycles", 2e-12)]
+    assert result == "figures" and served == 2e-12 and len(runs) == 6 and set(seconds) == {"free_runs", "runs"}
+
+    # another error, or a stall under the shortest step, fails
+    def broken(locked, free_edges, served):
+        raise spice.SimulationError("loop_transistor.log: unknown subckt")
+
+    with pytest.raises(spice.SimulationError):
+        bench.in_lock({}, tmp_path, start, 8e9, broken)
 
 
 def test_a_ring_too_fast_for_its_band_moves_to_the_slower_band(monkeypatch, tmp_path):
@@ -460,10 +562,10 @@ def test_a_ring_too_fast_for_its_band_moves_to_the_slower_band(monkeypatch, tmp_
     runs = []
 
     # the seed's ring runs 9% above each band's fit, and its VCTRL is the start's
-    def free_run(found, folder, start, name="free"):
+    def free_run(found, folder, start, name="free", steps=bench.TRANSISTOR_STEPS):
         runs.append((start.band, start.vctrl))
         hz = fast * numpy.interp(start.vctrl, window, fitted[start.band]) * 1e9
-        return numpy.array([1e-9, 5e-9]), hz, 4.2e-12, start.vctrl
+        return numpy.array([1e-9, 5e-9]), hz, 4.2e-12, start.vctrl, None
 
     monkeypatch.setattr(bench, "free_run", free_run)
     monkeypatch.setattr(bench, "band_curve", lambda found, folder, band, volts, ghz: fitted[band])
@@ -501,12 +603,13 @@ def test_the_first_reference_edge_leads_an_fb_edge_with_its_predecessor_before_t
         bench.first_reference(numpy.array([0.2e-9, 2.5e-9, 4.45e-9]), 0.0)
 
 
-def test_in_ci_the_bench_stops_after_the_gain_runs(monkeypatch, tmp_path, capsys):
+def test_in_ci_the_bench_runs_the_cycles_but_not_the_settling_run(monkeypatch, tmp_path, capsys):
     start = loop.Start(band=4, icode=17, vctrl=0.2345, vco_volts=[0.15, 0.3, 0.45], vco_ghz=[5.1, 4.7, 4.3])
     monkeypatch.delenv("ERRANT_LOOP_FULL", raising=False)
     monkeypatch.delenv("ERRANT_LOOP_CYCLES", raising=False)
     monkeypatch.delenv("ERRANT_LOOP_SETTLING", raising=False)
     monkeypatch.delenv("ERRANT_SUPPLY_STEP", raising=False)
+    monkeypatch.delenv("ERRANT_WHOLE_LOOP", raising=False)
     monkeypatch.setattr(spice, "corner", lambda: {"dir": tmp_path, "vdd": 0.7, "corner": "tt"})
     monkeypatch.setattr(bench, "fitted_start", lambda found, folder: (start, 4.35e9))
     monkeypatch.delenv("ERRANT_SEED_CHECK", raising=False)
@@ -514,11 +617,22 @@ def test_in_ci_the_bench_stops_after_the_gain_runs(monkeypatch, tmp_path, capsys
     short[15] = -6.82e-12
     monkeypatch.setattr(bench, "seed_sweep", lambda found, folder, start: (short, {seed: 78.7e-12 for seed in bench.SEEDS}))
     monkeypatch.setattr(bench, "worst_by_gain", lambda seeds, short, measure_seed: (16, 43.65e-6, -7.7e-12, -0.88e-12, [29, 16]))
+    runs = [(4, 0.2401, 4.70e9, 7.9e9), (4, 0.2341, 4.752e9, None)]
+    seen = {}
+
+    def free_runs(found, folder, fitted, kvco, limits=bench.TRANSISTOR_STEPS, first=0):
+        seen["seed"] = fitted.seed
+        return replace(fitted, vctrl=0.2283), runs, numpy.array([1e-9, 5e-9]), 4.2e-12
+
+    def cycles(found, folder, locked, kvco, free_edges, served, gain, offset):
+        seen["cycles"] = (locked.vctrl, gain, offset)
+        return {"transistor_check": 1, "spur_dbc": (-44.0, 2), "power_mw": (3.13, 3)}, ["cycle 1: count 19"], {}, True, [19]
 
     def never(*args, **kwargs):
-        raise AssertionError("a transistor run in CI")
+        raise AssertionError("a settling run in CI")
 
-    monkeypatch.setattr(bench, "lock_by_free_runs", never)
+    monkeypatch.setattr(bench, "lock_by_free_runs", free_runs)
+    monkeypatch.setattr(bench, "cycle_figures", cycles)
     monkeypatch.setattr(bench, "settling_figures", never)
     bench.main()
     printed = capsys.readouterr()
@@ -526,8 +640,11 @@ def test_in_ci_the_bench_stops_after_the_gain_runs(monkeypatch, tmp_path, capsys
     assert values["worst_seed"] == "16" and values["seed_zero_charge_offset_ps"] == "-7.70"
     assert values["seed_short_offset_ps"] == "-6.82" and values["seed_reset_width_ps"] == "78.70"
     assert values["seed_pump_gain_ua"] == "43.65" and "cpu_s" in values
-    assert "transistor_check" not in values and "lock_error_ps" not in values
-    assert "make loop-cycles" in printed.err and "make loop-settling" in printed.err
+    assert values["transistor_check"] == "1" and values["spur_dbc"] == "-44.00" and values["power_mw"] == "3.130"
+    assert values["free_runs"] == "2" and values["transistor_free_error_pct"] == "0.042"
+    assert seen == {"seed": 16, "cycles": (0.2283, 43.65e-6, -7.7e-12)}
+    assert "own slope 7.90 GHz/V" in printed.out and "no slope of its own" in printed.out
+    assert "lock_error_ps" not in values and "make loop-settling" in printed.err
 
 
 def test_the_seed_check_runs_every_seed_and_ranks_the_worst(monkeypatch, tmp_path, capsys):
@@ -570,3 +687,178 @@ def test_the_loop_zero_offset_of_known_cycles():
         bench.loop_zero_offset(charges[:2], offsets, GAIN)
     with pytest.raises(measure.MeasureError):
         bench.loop_zero_offset(charges, offsets, -GAIN)
+
+
+def raw_header(names):
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}", "No. Points: 0       ",
+             "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    return ("\n".join(lines) + "\nBinary:\n").encode()
+
+
+def test_a_raw_stream_reads_whole_rows_as_they_come(tmp_path):
+    path = tmp_path / "run.raw"
+    rows = numpy.array([[0.0, 0.1, -1.0], [1e-12, 0.2, -2.0], [2e-12, 0.3, -3.0]])
+    stream = bench.RawStream(path)
+    stream.read()
+    assert stream.names is None
+    body = rows.astype("<f8").tobytes()
+    # the header and a row and a half, then the rest
+    path.write_bytes(raw_header(["time", "v(ref)", "i(vsupply)"]) + body[:36])
+    stream.read()
+    assert stream.names == ["time", "v(ref)", "i(vsupply)"] and stream.table().shape == (1, 3)
+    with open(path, "ab") as output:
+        output.write(body[36:])
+    stream.read()
+    assert numpy.array_equal(stream.table(), rows)
+    time, waves = bench.streamed_waves(stream, ["V(ref)", "i(vsupply)"], ["ref", "supply"])
+    assert numpy.array_equal(time, rows[:, 0]) and numpy.array_equal(waves["supply"], rows[:, 2])
+    # a raw file with other vectors than the deck's must fail
+    with pytest.raises(spice.SimulationError):
+        bench.streamed_waves(stream, ["v(fb)", "i(vsupply)"], ["fb", "supply"])
+
+
+def test_a_garbled_raw_header_fails(tmp_path):
+    path = tmp_path / "run.raw"
+    path.write_bytes(b"Title: test\nNo. Variables: 3\nVariables:\n\t0\ttime\ttime\nBinary:\n")
+    with pytest.raises(spice.SimulationError):
+        bench.RawStream(path).read()
+
+
+def test_the_earliest_count_passes_the_model_settling_time():
+    start = loop.Start(first_edge=6e-9, step_cycle=4)
+    # the step lands 3.5 periods after the first edge; 100.1 ns more is 25.025 periods, so the count
+    # that holds the cycle past it is 30
+    assert bench.earliest_count(start, 100.1e-9) == 30
+    assert bench.earliest_count(start, 0.0) == 5
+    for settling in (None, -1e-9, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            bench.earliest_count(start, settling)
+
+
+def edge_waves(offsets, first=4e-9, period=loop.PERIOD, edge=20e-12):
+    """REF and FB with 20 ps edges, FB rising offsets[k] after REF edge k, sampled every 5 ps."""
+    time = numpy.arange(0, first + (len(offsets) + 0.5) * period, 5e-12)
+
+    def pulses(rises):
+        level = numpy.zeros_like(time)
+        for rise in rises:
+            near = (time > rise - edge) & (time < rise + period / 2 + edge)
+            level[near] = numpy.clip(numpy.minimum((time[near] - rise) / edge, (rise + period / 2 - time[near]) / edge) + 0.5, 0, 1)
+        return 0.7 * level
+
+    references = first + numpy.arange(len(offsets)) * period
+    return time, {"ref": pulses(references), "fb": pulses(references + numpy.asarray(offsets))}
+
+
+def test_the_settled_stop_waits_for_two_agreeing_windows_past_the_earliest_count():
+    ringing = 20e-12 * numpy.exp(-numpy.arange(90) / 8) * numpy.cos(numpy.arange(90) * 2 * math.pi / 40)
+    time, waves = edge_waves(ringing)
+    stop = bench.settled_stop(0.7, 2e-9, earliest=70)
+    assert stop(time, waves)
+    assert not bench.settled_stop(0.7, 2e-9, earliest=95)(time, waves)
+    # a tail still drifting 0.1 ps a cycle has not settled
+    drifting_time, drifting = edge_waves(ringing + 0.1e-12 * numpy.arange(90))
+    assert not stop(drifting_time, drifting)
+    # a run with too few cycles so far does not stop, and a slip ends it
+    short_time, short_waves = edge_waves(ringing[:40])
+    assert not stop(short_time, short_waves)
+    slipped = dict(waves, fb=numpy.where(time > 100e-9, 0.0, waves["fb"]))
+    with pytest.raises(measure.SlipError):
+        stop(time, slipped)
+
+
+def whole_waves(offsets, first=4e-9, period=loop.PERIOD):
+    """REF and FB with the given offsets, a 4.75 GHz output clock, a flat VCTRL and a 5 mA supply draw."""
+    time, waves = edge_waves(offsets, first=first)
+    waves["clkout"] = 0.7 * (numpy.mod(time * 4.75e9, 1) < 0.5)
+    for name in ("vctrl", "vz"):
+        waves[name] = numpy.full_like(time, 0.3)
+    waves["supply"] = numpy.full_like(time, -5e-3)
+    return time, waves
+
+
+def whole_free_runs(found, folder, fitted, kvco, limits=bench.TRANSISTOR_STEPS, first=0):
+    """Free runs that lock at once under the first step limit they are given."""
+    return replace(fitted, vz=0.29), [(2, 0.296, 4.70e9 + first * 1e6, 7.7e9), (2, 0.296, 4.751e9, 7.9e9)], numpy.array([0.2e-9, 4.0e-9]), limits[0]
+
+
+def test_the_whole_loop_ends_once_settled_and_reads_its_figures_there(monkeypatch, tmp_path):
+    # the windows' means agree within 1 ps from count 74 on, past the earliest count of 70
+    settled = 3e-12 + 25e-12 * numpy.exp(-numpy.arange(100) / 6)
+    time, waves = whole_waves(settled)
+    calls = []
+
+    def runner(deck, folder, found, params, vectors, names, stop, **options):
+        calls.append(params)
+        if len(calls) == 1:
+            raise spice.SimulationError("loop_whole.log: doAnalyses: TRAN:  Timestep too small; time = 2.5e-09")
+        return time, waves, stop(time, waves)
+
+    start = loop.Start(band=2, icode=11, vctrl=0.29, vco_volts=[0.15, 0.3, 0.45], vco_ghz=[5.9, 4.8, 4.0], seed=25)
+    monkeypatch.setattr(bench, "lock_by_free_runs", whole_free_runs)
+    monkeypatch.setattr(bench, "first_reference", lambda free_edges, offset: 4e-9)
+    monkeypatch.setattr(bench, "bias_point", lambda found, folder, start: 0.33)
+    monkeypatch.setattr(bench, "pump_start", lambda found, folder, start: tmp_path / "pump.ic")
+    figures, offsets = bench.whole_loop({"vdd": 0.7}, tmp_path, start, 6.86e9, earliest=70, runner=runner)
+    # the stall is run again under 3 ps with its free runs, the seed's draws on
+    assert [call["tmax"] for call in calls] == [4.2e-12, 3e-12] and figures["whole_free_runs"] == 4
+    assert calls[1]["mismatch"] == 1 and calls[1]["ref_step"] == 400e-12 and figures["whole_step_ps"] == (3.0, 3)
+    assert figures["whole_settled"] == 1 and figures["whole_settled_cycle"] == 74 and figures["whole_stopped_when_settled"] == 1
+    assert figures["whole_static_offset_ps"][0] == pytest.approx(3.0, abs=0.05)
+    assert figures["whole_lock_error_ps"][0] == pytest.approx(3.0, abs=0.05)
+    assert figures["whole_power_mw"][0] == pytest.approx(3.5)
+    assert len(offsets) == 100
+
+
+def test_a_whole_loop_that_stalls_under_2_ps_fails(monkeypatch, tmp_path):
+    def runner(deck, folder, found, params, vectors, names, stop, **options):
+        raise spice.SimulationError("loop_whole.log: doAnalyses: TRAN:  Timestep too small; time = 2.5e-09")
+
+    start = loop.Start(band=2, icode=11, vctrl=0.29, vco_volts=[0.15, 0.3, 0.45], vco_ghz=[5.9, 4.8, 4.0], seed=25)
+    monkeypatch.setattr(bench, "lock_by_free_runs", whole_free_runs)
+    monkeypatch.setattr(bench, "first_reference", lambda free_edges, offset: 4e-9)
+    monkeypatch.setattr(bench, "bias_point", lambda found, folder, start: 0.33)
+    monkeypatch.setattr(bench, "pump_start", lambda found, folder, start: tmp_path / "pump.ic")
+    with pytest.raises(spice.SimulationError):
+        bench.whole_loop({"vdd": 0.7}, tmp_path, start, 6.86e9, earliest=70, runner=runner)
+
+
+def test_an_unsettled_whole_loop_prints_no_lock_error(monkeypatch, tmp_path):
+    drifting = 10e-12 + 0.3e-12 * numpy.arange(100)
+    time, waves = whole_waves(drifting)
+    start = loop.Start(band=2, icode=11, vctrl=0.29, vco_volts=[0.15, 0.3, 0.45], vco_ghz=[5.9, 4.8, 4.0], seed=25)
+    monkeypatch.setattr(bench, "lock_by_free_runs", whole_free_runs)
+    monkeypatch.setattr(bench, "first_reference", lambda free_edges, offset: 4e-9)
+    monkeypatch.setattr(bench, "bias_point", lambda found, folder, start: 0.33)
+    monkeypatch.setattr(bench, "pump_start", lambda found, folder, start: tmp_path / "pump.ic")
+    runner = lambda deck, folder, found, params, vectors, names, stop, **options: (time, waves, stop(time, waves))
+    figures, _ = bench.whole_loop({"vdd": 0.7}, tmp_path, start, 6.86e9, earliest=70, runner=runner)
+    assert figures["whole_settled"] == 0 and "whole_lock_error_ps" not in figures
+    assert figures["whole_tail_slope_ps_per_cycle"][0] == pytest.approx(0.3, abs=0.01)
+
+
+def test_the_whole_loop_runs_at_the_worst_seed_past_the_model_settling_time(monkeypatch, tmp_path, capsys):
+    start = loop.Start(band=2, icode=11, vctrl=0.3131, vco_volts=[0.15, 0.3, 0.45], vco_ghz=[5.9, 4.8, 4.0])
+    seen = {}
+    monkeypatch.setattr(bench, "fitted_start", lambda found, folder: (start, 6.86e9))
+    monkeypatch.setattr(bench, "seed_sweep", lambda found, folder, start: (numpy.zeros(len(bench.SEEDS)), {}))
+    monkeypatch.setattr(bench, "worst_by_gain", lambda seeds, spread, measure_seed: (25, 29.61e-6, 4.4e-12, 4.04e-12, [25]))
+
+    def model(found, folder, modelled, gain):
+        seen["model"] = (modelled.cycles, gain)
+        return numpy.zeros(250), 0.30
+
+    def whole(found, folder, locked, kvco, earliest):
+        seen["whole"] = (locked.seed, earliest)
+        return {"whole_settled": 1}, numpy.array([1e-12, 2e-12])
+
+    monkeypatch.setattr(bench, "model_offsets", model)
+    monkeypatch.setattr(bench, "step_figures", lambda offsets, start: {"overshoot": 10.0, "settling": 100.1e-9})
+    monkeypatch.setattr(bench, "whole_loop", whole)
+    bench.whole_main({"corner": "tt"}, tmp_path)
+    # 3.5 periods to the step and 25.025 periods of settling: the count past it is 30
+    assert seen == {"model": (250, 29.61e-6), "whole": (25, 30)}
+    printed = capsys.readouterr().out
+    assert "worst_seed = 25" in printed and "whole_settled = 1" in printed and "cpu_s = " in printed
+    assert (tmp_path / "whole_loop.json").exists()

@@ -2,9 +2,11 @@
 """Closed loop at N = 19 at the worst mismatch seed, by the two-run method.
 
 In CI: the ring fit, the seed sweep and the gain runs, which give the worst seed, its pump gain and its
-zero-charge offset, then the settling run after a 400 ps reference phase step, stopped once it has settled,
-with the model proper from the same codes. Under make loop-cycles (ERRANT_LOOP_CYCLES) and make loop-full
-(ERRANT_LOOP_FULL) also free runs of the whole transistor loop and ten transistor cycles started in lock."""
+zero-charge offset, then side by side the settling run after a 400 ps reference phase step, stopped once it
+has settled, with the model proper from the same codes, and the free runs of the whole transistor loop with
+ten transistor cycles started in lock. Under make full-loop (ERRANT_WHOLE_LOOP) the whole loop on transistors
+at the worst seed instead, and under make seed-check (ERRANT_SEED_CHECK) gain runs at every seed against the
+ranking by the short runs."""
 
 import json
 import math
@@ -32,8 +34,6 @@ SETTLE_BAND = 20e-12
 GAIN_OFFSET = 100e-12
 GAIN_STEPS = (20e-12, 3e-12, 1e-12)
 SEEDS = range(1, 31)
-RESET_WIDTH = 65e-12
-CANDIDATES = 3
 
 # settling run, stopped once settled (measure.settled_cycle) past the model's own settling time, at most
 # SETTLING_CYCLES. At tt the last 32 offsets drift 0.066 ps a cycle after 120 cycles and 0.037 after 130; at
@@ -61,15 +61,20 @@ LOCK_LIMIT = 25e-12
 
 # transistor cycles: free runs for the frequency error, then ten cycles with REF a little ahead.
 # the ring runs at the ring bench's 50 steps a cycle, so that its frequency matches the fitted table. The
-# first run at the worst seed was 1.5% fast at tt, and the Kvco step left the second 0.7% slow, so the third
-# steps by the secant. A run within 0.1% drifts 4 ps a cycle
+# seed's ring can stand 4.5% from the fit (tt, seed 25) with a slope 14% steeper than the fitted Kvco, so
+# each run also reads its own slope, which the decay of the start's VCTRL kick spans. A run within 0.1%
+# drifts 4 ps a cycle
 FREE_RUN = 6e-9
 FREE_WINDOW = 4e-9
-FREE_RUNS = 3
+FREE_RUNS = 2
+# early and late spans of a free run for its own slope, and the least VCTRL change between them that it
+# is read from
+SLOPE_SPANS = ((1.5e-9, 3.5e-9), (4e-9, 6e-9))
+SLOPE_SWING = 1e-3
 BAND_STEPS = 2
 FREQUENCY_LIMIT = 0.001
 TRANSISTOR_CYCLES = 10
-TRANSISTOR_STEPS = (4.2e-12, 2e-12)
+TRANSISTOR_STEPS = (4.2e-12, 3e-12, 2e-12)
 LEAD = 25e-12
 # the loop crosses its zero-charge offset near the tenth cycle, where 1.4 ps of error at tt read a ratio of
 # 2.16 on 0.07 fC of difference, so errors under 2 ps are held to a bound on the charge, not to a ratio
@@ -77,8 +82,12 @@ ERROR_FLOOR = 2e-12
 RELEASE_MARGIN = 100e-12
 FACTOR = 2.0
 
-# the specification's closed loop, run by make full-loop
-WHOLE_LOOP_CYCLES = 100
+# the specification's closed loop, run by make full-loop: at most this many reference cycles, ended once
+# settled, with the raw file read this often (wall seconds)
+WHOLE_LOOP_CYCLES = 250
+WHOLE_POLL = 5.0
+WHOLE_VECTORS = ("v(ref)", "v(fb)", "v(xtop.vctrl)", "v(xtop.vz)", "i(vsupply)", "v(clkout)", "v(xtop.outp)", "v(xtop.outn)",
+                 "v(xtop.ckdiv)")
 
 # supply step of the make target, run when ERRANT_SUPPLY_STEP is set
 SUPPLY_STEP = 10e-3
@@ -122,51 +131,61 @@ def preset_band(found, folder, target_ghz):
     return best, window, curves[best]
 
 
-def predicted_offsets(nominal, currents, widths):
-    """Static offset at each seed: the nominal one, moved by the reset pulse times the pump's UP against DN error.
+def short_offsets(charges, currents):
+    """Static offset at each seed from its short run: the net charge at one aligned edge over the seed's pump current.
 
-    While both are on for the reset width w, UP (I_up) discharges VCTRL and DN (I_dn) charges it, so the
-    loop settles where the extra pulse cancels the net charge: an offset of w (I_dn - I_up) / I, FB late
-    positive. The spread is taken about its mean over the seeds, which stands for the nominal draw.
-    widths holds one width for each seed, or one for all."""
+    Net charge into VCTRL (DN) must be cancelled by UP, so the loop settles with FB late, a positive offset."""
+    charges = numpy.asarray(charges, dtype=float)
     up = numpy.asarray(currents.get("up", []), dtype=float)
     down = numpy.asarray(currents.get("dn", []), dtype=float)
-    widths = numpy.broadcast_to(numpy.asarray(widths, dtype=float), up.shape) if numpy.ndim(widths) == 0 else numpy.asarray(widths, dtype=float)
-    if not (up.size == down.size == widths.size) or up.size < 2:
-        raise measure.MeasureError("need one UP current, one DN current and one reset width for each seed")
-    if not (numpy.all(numpy.isfinite(up)) and numpy.all(numpy.isfinite(down)) and numpy.all(numpy.isfinite(widths))):
-        raise measure.MeasureError("a seed has a current or width that is not finite")
-    if numpy.any(up <= 0) or numpy.any(down <= 0) or numpy.any(widths <= 0):
-        raise measure.MeasureError("currents and reset widths must be positive magnitudes")
-    shift = widths * (down - up) / ((up + down) / 2)
-    return nominal + shift - numpy.mean(shift)
+    if not (charges.size == up.size == down.size) or charges.size < 2:
+        raise measure.MeasureError("need one charge, one UP current and one DN current for each seed")
+    if not (numpy.all(numpy.isfinite(charges)) and numpy.all(numpy.isfinite(up)) and numpy.all(numpy.isfinite(down))):
+        raise measure.MeasureError("a seed has a charge or current that is not finite")
+    if numpy.any(up <= 0) or numpy.any(down <= 0):
+        raise measure.MeasureError("pump currents must be positive magnitudes")
+    return charges / ((up + down) / 2)
 
 
-def worst_seed(seeds, predicted):
-    """The seed with the largest predicted static offset in magnitude, the lower seed on a tie."""
+def worst_seed(seeds, offsets):
+    """The seed with the largest offset in magnitude, the lower seed on a tie."""
     seeds = list(seeds)
-    predicted = numpy.asarray(predicted, dtype=float)
-    if len(seeds) != predicted.size or not seeds:
-        raise measure.MeasureError("one predicted offset for each seed")
-    return seeds[int(numpy.argmax(numpy.abs(predicted)))]
+    offsets = numpy.asarray(offsets, dtype=float)
+    if len(seeds) != offsets.size or not seeds:
+        raise measure.MeasureError("one offset for each seed")
+    return seeds[int(numpy.argmax(numpy.abs(offsets)))]
 
 
 def seed_sweep(found, folder, start):
-    """The predicted static offset of every seed about their mean, from the pump currents and the reset width.
+    """The short-run static offset and reset width of every seed at the start's code and VCTRL.
 
-    The reset width spreads far less than UP against DN, so the seeds are ranked with the design's reset width
-    and only the leading candidates get a transient run for their own width."""
+    The pump's idle operating point of each seed, which the gain runs start from, comes first."""
     from sim import detector, pump
 
     seeds = list(SEEDS)
     currents = pump.seed_currents(found, folder / "pump_seeds", seeds, start.icode, start.vctrl)
-    ranked = predicted_offsets(0.0, currents, RESET_WIDTH)
-    leading = sorted(numpy.argsort(-numpy.abs(ranked))[:CANDIDATES])
-    widths = detector.reset_widths(found, folder / "detector_seeds", [seeds[index] for index in leading], start.icode, start.vctrl)
-    measured = numpy.full(len(seeds), RESET_WIDTH)
-    measured[leading] = widths
-    candidates = [seeds[index] for index in leading]
-    return predicted_offsets(0.0, currents, measured), dict(zip(candidates, widths))
+    runs = detector.seed_runs(found, folder / "detector_seeds", seeds, start.icode, start.vctrl)
+    return short_offsets(runs["charge"], currents), dict(zip(seeds, runs["width"]))
+
+
+def ranking_check(seeds, short, gain):
+    """How the short runs rank the seed whose gain runs give the largest zero-charge offset.
+
+    Returns that seed, its rank by the short runs' magnitude (1 for the first, the lower seed first on a
+    tie) and the correlation of the two offsets over the seeds."""
+    seeds = list(seeds)
+    short = numpy.asarray(short, dtype=float)
+    gain = numpy.asarray(gain, dtype=float)
+    if not (len(seeds) == short.size == gain.size) or len(seeds) < 3:
+        raise measure.MeasureError("need three seeds or more, with one short-run and one gain-run offset each")
+    if not (numpy.all(numpy.isfinite(short)) and numpy.all(numpy.isfinite(gain))):
+        raise measure.MeasureError("offsets must be finite")
+    if numpy.ptp(short) == 0 or numpy.ptp(gain) == 0:
+        raise measure.MeasureError("the offsets of one kind are all equal, so they have no correlation")
+    worst = worst_seed(seeds, gain)
+    order = sorted(range(len(seeds)), key=lambda index: (-abs(short[index]), seeds[index]))
+    rank = [seeds[index] for index in order].index(worst) + 1
+    return worst, rank, float(numpy.corrcoef(short, gain)[0, 1])
 
 
 def pump_start(found, folder, start):
@@ -209,22 +228,23 @@ def gain_runs(found, folder, start, name):
     return loop.gain_fit(charges, GAIN_OFFSET)
 
 
-def worst_by_gain(seeds, spread, measure_seed):
+def worst_by_gain(seeds, short, measure_seed):
     """The worst seed from gain runs at one seed, or at two where the first leaves the choice open.
 
-    The seed with the largest spread is run first. Its zero-charge offset less its spread stands for the
-    offset that every seed shares, which predicts every seed's offset. Where that puts another seed ahead,
-    it is run too and the larger measured offset wins. measure_seed(seed) returns (gain, zero-charge offset).
-    Returns the seed, its gain and offset, the shared offset and the seeds that were run."""
+    The seed with the largest short-run offset is run first. Its zero-charge offset less its short-run offset
+    stands for the difference between the two decks, which every seed is taken to share. Where that
+    difference puts another seed ahead, it is run too and the larger measured offset wins.
+    measure_seed(seed) returns (gain, zero-charge offset). Returns the seed, its gain and offset, the
+    shared difference and the seeds that were run."""
     seeds = list(seeds)
-    spread = numpy.asarray(spread, dtype=float)
-    if len(seeds) != spread.size or not seeds or not numpy.all(numpy.isfinite(spread)):
-        raise measure.MeasureError("one finite spread for each seed")
-    first = worst_seed(seeds, spread)
+    short = numpy.asarray(short, dtype=float)
+    if len(seeds) != short.size or not seeds or not numpy.all(numpy.isfinite(short)):
+        raise measure.MeasureError("one finite short-run offset for each seed")
+    first = worst_seed(seeds, short)
     gain, offset = measure_seed(first)
-    shared = offset - spread[seeds.index(first)]
+    shared = offset - short[seeds.index(first)]
     runs = {first: (gain, offset)}
-    other = worst_seed(seeds, shared + spread)
+    other = worst_seed(seeds, shared + short)
     if other != first:
         runs[other] = measure_seed(other)
     seed = max(runs, key=lambda key: (abs(runs[key][1]), -key))
@@ -356,23 +376,39 @@ def corrections(charges, offsets, gain, zero_offset, factor=FACTOR, floor=ERROR_
     return passed, ratio
 
 
-def next_vctrl(history, target_hz, kvco):
-    """VCTRL for the next free run from the (VCTRL, ring Hz) pairs so far.
+def next_vctrl(vctrl, ring_hz, target_hz, slope):
+    """VCTRL for the next free run from the last run's mean VCTRL and ring Hz, by a slope in Hz/V.
 
-    The first step uses the fitted Kvco. Later steps use the secant of the last two runs, because the
-    transistor ring with its own draws can sit well away from the fit, where the fitted slope no longer holds.
-    The ring speeds up as VCTRL falls, so a secant that does not fall is not used."""
-    if not history or not kvco > 0:
-        raise measure.MeasureError("need one free run or more and a positive Kvco")
-    vctrl, ring_hz = history[-1]
-    slope = kvco
-    if len(history) >= 2:
-        earlier_vctrl, earlier_hz = history[-2]
-        if vctrl != earlier_vctrl:
-            secant = -(ring_hz - earlier_hz) / (vctrl - earlier_vctrl)
-            if secant > 0:
-                slope = secant
+    The ring speeds up as VCTRL falls, so the slope is given as a positive magnitude."""
+    if not slope > 0:
+        raise measure.MeasureError("need a positive slope")
     return vctrl + (ring_hz - target_hz) / slope
+
+
+def span_point(time, vctrl, clock_edges, begin, end):
+    """The ring Hz between the first and last clock edge inside begin to end, and the mean VCTRL over the same span."""
+    inside = clock_edges[(clock_edges >= begin) & (clock_edges <= end)]
+    if len(inside) < 4:
+        raise measure.MeasureError(f"{len(inside)} ring edges from {begin * 1e9:.2f} to {end * 1e9:.2f} ns, too few for a frequency")
+    return mean_over(time, vctrl, inside[0], inside[-1]), (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def own_slope(time, vctrl, clock_edges, spans=SLOPE_SPANS, swing=SLOPE_SWING):
+    """The ring's own slope in Hz/V, a positive magnitude, from an early and a late span of one free run.
+
+    VCTRL decays from the start's kick toward VZ through R1 over the run, so the two spans sit a few mV apart
+    on the ring's own curve. None where VCTRL moved by less than swing between them."""
+    (early_vctrl, early_hz), (late_vctrl, late_hz) = (span_point(time, vctrl, clock_edges, *span) for span in spans)
+    if abs(late_vctrl - early_vctrl) < swing:
+        return None
+    return -(late_hz - early_hz) / (late_vctrl - early_vctrl)
+
+
+def step_slope(own, fitted):
+    """The slope that the next free run steps by: the run's own, where it read one within a factor of 2 of the fitted one."""
+    if own is not None and fitted / 2 <= own <= 2 * fitted:
+        return own
+    return fitted
 
 
 def bias_point(found, folder, start):
@@ -384,26 +420,25 @@ def bias_point(found, folder, start):
     return values["vbp"]
 
 
-def free_run(found, folder, start, name="free"):
-    """The transistor loop with the detector held in reset: FB edges, the ring frequency, and the mean VCTRL it ran at.
+def free_run(found, folder, start, name="free", steps=TRANSISTOR_STEPS):
+    """The transistor loop with the detector held in reset: FB edges, the ring frequency, the mean VCTRL it ran
+    at and the ring's own slope.
 
-    The deck starts from uic, and the kit's devices start with no charge, so VCTRL moves by some mV in the first
-    nanosecond and relaxes toward VZ through R1 afterwards (6.6 mV and 4 ns at tt). The frequency is read over
+    The deck starts from uic, and the kit's devices start with no charge, so VCTRL rises by some mV in the first
+    nanosecond and relaxes toward VZ through R1 afterwards (6 mV and 4 ns at tt). The frequency is read over
     the last REF period, and VCTRL is averaged over the same span, so the pair is a point of the ring's curve."""
     params = dict(divide=start.divide, band=start.band, icode=start.icode, vctrl_preset=start.vctrl, vz_preset=start.vz,
                   vbp_preset=bias_point(found, folder, start), first_edge=FREE_RUN, cycles=0, release=1.0,
                   mismatch=int(start.seed is not None))
-    _, step = loop.run_stepped("loop_transistor.sp", folder / name, found, params, TRANSISTOR_STEPS, seed=start.seed, parents=PARENTS,
+    _, step = loop.run_stepped("loop_transistor.sp", folder / name, found, params, steps, seed=start.seed, parents=PARENTS,
                                initial=pump_start(found, folder, start), prefix="xtop.")
     time, waves = spice.read_columns(folder / name / "transistor.txt", TRANSISTOR_NAMES)
     feedback = edges(time, waves, "fb", found["vdd"])
     clock_edges = measure.crossings(time, waves["outp"] - waves["outn"], 0.0)
-    clock_edges = clock_edges[clock_edges >= time[-1] - FREE_WINDOW]
     if len(feedback) < 2 or len(clock_edges) < 8:
         raise measure.MeasureError("the transistor ring and divider did not run in the free run")
-    ring_hz = (len(clock_edges) - 1) / (clock_edges[-1] - clock_edges[0])
-    vctrl = mean_over(time, waves["vctrl"], clock_edges[0], clock_edges[-1])
-    return feedback, ring_hz, step, vctrl
+    vctrl, ring_hz = span_point(time, waves["vctrl"], clock_edges, time[-1] - FREE_WINDOW, time[-1])
+    return feedback, ring_hz, step, vctrl, own_slope(time, waves["vctrl"], clock_edges)
 
 
 def mean_over(time, value, begin, end):
@@ -418,17 +453,44 @@ def mean_over(time, value, begin, end):
     return float(numpy.sum((samples[1:] + samples[:-1]) / 2 * numpy.diff(span)) / (end - begin))
 
 
+def in_lock(found, folder, start, kvco, run):
+    """Free runs, then run(locked, free_edges, served) from their start under the step that served them.
+
+    At ff the whole-loop deck stalls now and then under 4.2 ps just as CKDIV rises, at a point that moves with
+    the exact run of steps. A run that stalls is done again under the next shorter step with its free runs,
+    because the ring runs faster under a shorter step, and the divider's start, which places REF, follows the
+    steps before the release. Returns the start, the free runs, the step, what run returned and the CPU
+    seconds of the free runs and of the runs from them."""
+    limits, trial, runs, seconds = TRANSISTOR_STEPS, start, [], {"free_runs": 0.0, "runs": 0.0}
+    while True:
+        mark = cpu_seconds()
+        locked, more, free_edges, served = lock_by_free_runs(found, folder, trial, kvco, limits, first=len(runs))
+        runs += more
+        seconds["free_runs"] += cpu_seconds() - mark
+        mark = cpu_seconds()
+        try:
+            result = run(locked, free_edges, served)
+            seconds["runs"] += cpu_seconds() - mark
+            return locked, runs, served, result, seconds
+        except spice.SimulationError as error:
+            seconds["runs"] += cpu_seconds() - mark
+            shorter = tuple(limit for limit in TRANSISTOR_STEPS if limit < served)
+            if "timestep too small" not in str(error).lower() or not shorter:
+                raise
+            print(f"Newton stalled under {served * 1e12:g} ps after the free runs; free runs and run again under {shorter[0] * 1e12:g} ps")
+            limits, trial = shorter, locked
+
+
 def transistor_cycles(found, folder, start, first_edge, served=TRANSISTOR_STEPS[0]):
-    """The ten cycles, first under the step that served the free run, so that both take the same steps."""
+    """The ten cycles, under the step that served the free run, so that both take the same steps up to the release."""
     params = dict(divide=start.divide, band=start.band, icode=start.icode, vctrl_preset=start.vctrl, vz_preset=start.vz,
                   vbp_preset=bias_point(found, folder, start), first_edge=first_edge, release=first_edge - loop.PERIOD / 2,
                   cycles=TRANSISTOR_CYCLES + 1.1, mismatch=int(start.seed is not None))
-    steps = tuple(step for step in TRANSISTOR_STEPS if step <= served)
-    _, step = loop.run_stepped("loop_transistor.sp", folder / "transistor", found, params, steps, seed=start.seed,
-                               parents=PARENTS, initial=pump_start(found, folder, start), prefix="xtop.")
+    loop.run_stepped("loop_transistor.sp", folder / "transistor", found, params, (served,), seed=start.seed, parents=PARENTS,
+                     initial=pump_start(found, folder, start), prefix="xtop.")
     time, waves = spice.read_columns(folder / "transistor" / "transistor.txt", TRANSISTOR_NAMES)
     waves["ring"] = waves["outp"] - waves["outn"]
-    return time, waves, step
+    return time, waves
 
 
 def supply_step(found, folder, start, offset, pushing_ghz_per_v):
@@ -478,29 +540,36 @@ def fitted_start(found, folder):
     return start, kvco
 
 
-def lock_by_free_runs(found, folder, start, kvco):
+def lock_by_free_runs(found, folder, start, kvco, limits=TRANSISTOR_STEPS, first=0):
     """The start of the ten cycles: band, VCTRL and VZ where the transistor ring runs at N times the reference.
 
     Each free run gives the ring frequency at the mean VCTRL it ran at, and the next start is that VCTRL
-    moved by the frequency error over Kvco, and after two runs in a band by the secant. That is where VCTRL
-    settles, with VZ, once the start's kick has gone. The seed's own draws
-    can put the ring several percent away from the fit (9% fast at ss, seed 29), and where the corrected
-    VCTRL falls outside the VCTRL window the next band is taken, as the band search would, at most
-    BAND_STEPS times. There the start assumes the seed's ring stands as far from that band's fit as from the
-    last one's. Runs stop once a run's own preset lies within the limit of the corrected VCTRL (in frequency
-    over Kvco), or after FREE_RUNS in a band, and the cycles start from that run's own preset, so that its
-    FB edges are theirs up to the detector's release. Returns the
-    start, the (band, VCTRL, ring Hz) of each run, the last run's FB edges and the step that served it."""
+    moved by the frequency error over the run's own slope (the fitted Kvco where it read none). That is where
+    VCTRL settles, with VZ, once the start's kick has gone. The seed's own draws can put the ring several
+    percent away from the fit (9% fast at ss, seed 29), and where the corrected VCTRL falls outside the VCTRL
+    window the next band is taken, as the band search would, at most BAND_STEPS times. There the start
+    assumes the seed's ring stands as far from that band's fit as from the last one's. Runs stop once a run's
+    own preset lies within the limit of the corrected VCTRL (in frequency over the slope), or after FREE_RUNS
+    in a band, and the cycles start from that run's own preset, so that its FB edges are theirs up to the
+    detector's release. A run that needed the shorter step leaves the later runs to start under it, because
+    at ff the stall under 4.2 ps comes back at another edge of each run, and it counts as the first of its
+    step, because the ring runs faster under a shorter step (0.75% at ff from 4.2 to 2 ps). Runs are named
+    from first on. Returns the start, the (band, VCTRL, ring Hz, own slope) of each run, the last run's FB
+    edges and the step that served it."""
     target_hz = start.divide * loop.REF_HZ
     low, high = ring.window(found["vdd"])[0], ring.window(found["vdd"])[-1]
     trial = replace(start, vz=start.vctrl)
-    runs, history, steps = [], [], 0
-    slope = kvco
+    runs, in_band, steps = [], 0, 0
+    fitted = kvco
     while True:
-        free_edges, ring_hz, served, vctrl = free_run(found, folder, trial, f"free{len(runs)}")
-        runs.append((trial.band, vctrl, ring_hz))
-        history.append((vctrl, ring_hz))
-        corrected = next_vctrl(history, target_hz, slope)
+        free_edges, ring_hz, served, vctrl, own = free_run(found, folder, trial, f"free{first + len(runs)}", limits)
+        if served < limits[0]:
+            in_band = 0
+        limits = tuple(limit for limit in limits if limit <= served)
+        runs.append((trial.band, vctrl, ring_hz, own))
+        in_band += 1
+        slope = step_slope(own, fitted)
+        corrected = next_vctrl(vctrl, ring_hz, target_hz, slope)
         if abs(corrected - trial.vctrl) * slope < FREQUENCY_LIMIT * target_hz:
             return trial, runs, free_edges, served
         if not low <= corrected <= high and steps < BAND_STEPS:
@@ -510,11 +579,11 @@ def lock_by_free_runs(found, folder, start, kvco):
             ratio = ring_hz / (trial.ring_hz(vctrl))
             curve = band_curve(found, folder, band, start.vco_volts, target_hz / 1e9)
             aimed = float(numpy.clip(seed_preset(start.vco_volts, curve, target_hz / 1e9 / ratio), low, high))
-            slope = -ring.lock_point(curve, start.vco_volts, float(numpy.interp(aimed, start.vco_volts, curve)))[1] * 1e9
+            fitted = -ring.lock_point(curve, start.vco_volts, float(numpy.interp(aimed, start.vco_volts, curve)))[1] * 1e9
             trial = replace(trial, band=band, vco_ghz=curve, vctrl=aimed, vz=aimed)
-            history, steps = [], steps + 1
+            in_band, steps = 0, steps + 1
             continue
-        if len(history) >= FREE_RUNS:
+        if in_band >= FREE_RUNS:
             return trial, runs, free_edges, served
         trial = replace(trial, vctrl=corrected, vz=corrected)
 
@@ -576,7 +645,7 @@ def cycle_figures(found, folder, locked, kvco, free_edges, served, seed_gain, se
     after the uic start (about 5 fC over the first 3 to 4 ns at tt and ss), and is printed but not judged."""
     vdd = found["vdd"]
     first_edge = first_reference(free_edges, seed_offset)
-    time, waves, transistor_step = transistor_cycles(found, folder, locked, first_edge, served)
+    time, waves = transistor_cycles(found, folder, locked, first_edge, served)
     reference = edges(time, waves, "ref", vdd)
     feedback = edges(time, waves, "fb", vdd)
     run_cycles = TRANSISTOR_CYCLES + 1
@@ -617,7 +686,7 @@ def cycle_figures(found, folder, locked, kvco, free_edges, served, seed_gain, se
         "edge_spur_dbc": (edge_spur, 2),
         "spur_dbc": (max(vctrl_spur, edge_spur), 2),
         "power_mw": (power * 1e3, 3),
-        "transistor_step_ps": (transistor_step * 1e12, 3),
+        "transistor_step_ps": (served * 1e12, 3),
     }
     lines = [f"cycle 0: count {counts[0]}, offset {cycle_offsets[0] * 1e12:.2f} ps, charge {charges[0] * 1e15:.3f} fC, not judged"]
     lines += [f"cycle {index}: count {count}, offset {offset * 1e12:.2f} ps, charge {charge * 1e15:.3f} fC, over expected {ratio:.3f}"
@@ -626,68 +695,121 @@ def cycle_figures(found, folder, locked, kvco, free_edges, served, seed_gain, se
     return figures, lines, record, counted, sorted(set(counts))
 
 
-def whole_loop(found, folder, start, kvco):
-    """The whole loop on transistors from a preset with the reference phase step, no mismatch.
+def stream_run(deck, folder, found, params, vectors, names, stop, poll=WHOLE_POLL, **options):
+    """Run a deck from benches/ that writes its vectors to a raw file as it goes, ended once stop(time, waves) holds.
+
+    loop.run_raw runs it; here the raw file's vectors take the bench's names. Returns the time, the waves by
+    name and whether stop ended the run."""
+    def named(found_vectors):
+        missing = [vector for vector in vectors if vector.lower() not in found_vectors]
+        if missing:
+            raise spice.SimulationError(f"the raw file holds no {', '.join(missing)}")
+        return {name: found_vectors[vector.lower()] for vector, name in zip(vectors, names)}
+
+    _, time, found_vectors, stopped = loop.run_raw(deck, folder, found, params, stop=lambda time, found_vectors: stop(time, named(found_vectors)),
+                                                   poll=poll, **options)
+    return time, named(found_vectors), stopped
+
+
+def settled_stop(vdd, release, earliest):
+    """A stop for a streamed loop run: true once the offsets so far meet the settled criterion.
+
+    A slip raises, and ends the run."""
+    def stop(time, waves):
+        try:
+            _, offsets = measure.cycle_offsets(edges(time, waves, "ref", vdd), edges(time, waves, "fb", vdd), release, loop.PERIOD, time[-1])
+        except measure.SlipError:
+            raise
+        except measure.MeasureError:
+            return False
+        return measure.settled_cycle(offsets, earliest) is not None
+    return stop
+
+
+def whole_loop(found, folder, start, kvco, earliest, runner=stream_run):
+    """The whole loop on transistors at the start's seed, from a preset with the reference phase step, ended once settled.
 
     The fitted preset is corrected by free runs, as for the transistor cycles, because the transistor ring
     runs up to 1.4% from the fit (ss, doubled wire loads), which adds a frequency step that the loop takes more
     than 100 cycles to settle. The last free run places REF LEAD ahead of one of its FB edges, and the run takes
     its steps up to the detector's release, so the phase error at the start is LEAD, and the step adds 400 ps
-    from the fourth cycle on. The lock error is printed only where the last 32 offsets have settled."""
+    from the fourth cycle on. The run ends at the first count from earliest on where the settled criterion
+    holds, or after WHOLE_LOOP_CYCLES, and the lock error is printed only where it has settled. runner takes
+    (deck, folder, found, params, vectors, names, stop, **options) and returns the time, the waves and
+    whether stop ended the run."""
     vdd = found["vdd"]
     fitted = start
-    start, runs, free_edges, served = lock_by_free_runs(found, folder, start, kvco)
-    first_edge = first_reference(free_edges, 0.0)
-    params = dict(divide=start.divide, band=start.band, icode=start.icode, vctrl_preset=start.vctrl, vz_preset=start.vz,
-                  vbp_preset=bias_point(found, folder, start), first_edge=first_edge, release=first_edge - loop.PERIOD / 2,
-                  cycles=WHOLE_LOOP_CYCLES + 0.3, ref_step=start.step, step_cycle=start.step_cycle, mismatch=0)
-    steps = tuple(step for step in TRANSISTOR_STEPS if step <= served)
-    _, step = loop.run_stepped("loop_transistor.sp", folder / "whole", found, params, steps, parents=PARENTS,
-                               initial=pump_start(found, folder, start), prefix="xtop.")
-    time, waves = spice.read_columns(folder / "whole" / "transistor.txt", TRANSISTOR_NAMES)
-    references, offsets = measure.cycle_offsets(edges(time, waves, "ref", vdd), edges(time, waves, "fb", vdd),
-                                                first_edge - loop.PERIOD / 2, loop.PERIOD, time[-1])
-    if len(offsets) < WHOLE_LOOP_CYCLES:
-        raise measure.MeasureError(f"{len(offsets)} whole REF cycles in the whole-loop run, fewer than {WHOLE_LOOP_CYCLES}")
-    slope = measure.tail_slope(offsets)
-    tail = (time >= references[-32] - loop.PERIOD / 2) & (time <= references[-1] + loop.PERIOD / 2)
+
+    def whole(locked, free_edges, served):
+        first_edge = first_reference(free_edges, 0.0)
+        release = first_edge - loop.PERIOD / 2
+        params = dict(divide=locked.divide, band=locked.band, icode=locked.icode, vctrl_preset=locked.vctrl, vz_preset=locked.vz,
+                      vbp_preset=bias_point(found, folder, locked), first_edge=first_edge, release=release,
+                      cycles=WHOLE_LOOP_CYCLES + 0.3, ref_step=locked.step, step_cycle=locked.step_cycle,
+                      mismatch=int(locked.seed is not None), tmax=served)
+        params["tstop"] = first_edge + params["cycles"] * loop.PERIOD
+        return release, runner("loop_whole.sp", folder / "whole", found, params, WHOLE_VECTORS, TRANSISTOR_NAMES,
+                               settled_stop(vdd, release, earliest), seed=locked.seed, parents=PARENTS,
+                               initial=pump_start(found, folder, locked), prefix="xtop.")
+
+    start, runs, served, (release, (time, waves, stopped)), _ = in_lock(found, folder, start, kvco, whole)
+    references, offsets = measure.cycle_offsets(edges(time, waves, "ref", vdd), edges(time, waves, "fb", vdd), release, loop.PERIOD,
+                                                time[-1])
+    settled = measure.settled_cycle(offsets, earliest)
+    count = settled if settled is not None else len(offsets)
+    if count < 64:
+        raise measure.MeasureError(f"{count} whole REF cycles in the whole-loop run, too few for two 32-cycle windows")
+    begin, end = references[count - 32] - loop.PERIOD / 2, references[count - 1] + loop.PERIOD / 2
+    tail = (time >= begin) & (time <= end)
     clock_edges = measure.crossings(time, waves["clkout"], vdd / 2)
-    clock_edges = clock_edges[(clock_edges >= references[-32] - loop.PERIOD / 2) & (clock_edges <= references[-1] + loop.PERIOD / 2)]
+    clock_edges = clock_edges[(clock_edges >= begin) & (clock_edges <= end)]
     figures = {
         "whole_cycles": len(offsets),
+        "whole_earliest_count": earliest,
+        "whole_settled": int(settled is not None),
+        "whole_stopped_when_settled": int(stopped),
         "whole_ring_fit_error_pct": ((runs[0][2] / fitted.ring_hz(runs[0][1]) - 1) * 100, 3),
         "whole_free_runs": len(runs),
         "whole_band": start.band,
         "whole_vctrl_v": (start.vctrl, 4),
         "whole_free_error_pct": ((runs[-1][2] / (start.divide * loop.REF_HZ) - 1) * 100, 3),
         "whole_first_offset_ps": (offsets[0] * 1e12, 2),
-        "whole_tail_slope_ps_per_cycle": (slope * 1e12, 4),
-        "whole_tail_settled": int(abs(slope) < SLOPE_LIMIT),
-        "whole_largest_last32_ps": (measure.lock_error(offsets) * 1e12, 3),
-        "whole_static_offset_ps": (float(numpy.mean(offsets[-32:])) * 1e12, 2),
+        "whole_tail_slope_ps_per_cycle": (measure.tail_slope(offsets[:count]) * 1e12, 4),
+        "whole_largest_last32_ps": (measure.lock_error(offsets[:count]) * 1e12, 3),
+        "whole_static_offset_ps": (float(numpy.mean(offsets[count - 32:count])) * 1e12, 2),
         "whole_edge_spur_dbc": (measure.edge_spur_dbc(clock_edges, loop.REF_HZ, 30), 2),
         "whole_vctrl_spur_dbc": (measure.spur_dbc(time[tail], waves["vctrl"][tail], loop.REF_HZ, kvco, cycles=30), 2),
         "whole_power_mw": (-float(numpy.mean(waves["supply"][tail])) * vdd * 1e3, 3),
-        "whole_step_ps": (step * 1e12, 3),
+        "whole_step_ps": (served * 1e12, 3),
     }
-    if abs(slope) < SLOPE_LIMIT:
-        figures["whole_lock_error_ps"] = (measure.lock_error(offsets) * 1e12, 3)
+    if settled is not None:
+        figures["whole_settled_cycle"] = settled
+        figures["whole_lock_error_ps"] = (measure.lock_error(offsets[:count]) * 1e12, 3)
     return figures, offsets
 
 
 def whole_main(found, folder):
-    """make full-loop: the ring fit and the whole loop from the preset, outside CI."""
+    """make full-loop: the whole loop at the loop bench's worst seed, beside the settling run at the same seed, outside CI."""
     timer = Clock()
     start, kvco = fitted_start(found, folder)
     timer.lap("ring_fit")
-    figures, offsets = whole_loop(found, folder, start, kvco)
+    spread, _ = seed_sweep(found, folder, start)
+    seed, seed_gain, _, _, _ = worst_by_gain(SEEDS, spread, lambda seed: gain_runs(found, folder, replace(start, seed=seed),
+                                                                                     f"gain_seed{seed}"))
+    start.seed = seed
+    timer.lap("worst_seed")
+    modelled, _ = model_offsets(found, folder, replace(start, cycles=WHOLE_LOOP_CYCLES), seed_gain)
+    settling = step_figures(modelled, start)["settling"]
+    earliest = WHOLE_LOOP_CYCLES if settling is None else earliest_count(settling, start)
+    timer.lap("model")
+    figures, offsets = whole_loop(found, folder, start, kvco, earliest)
     figures.update({"band": start.band, "icode": start.icode, "vctrl_preset_v": (start.vctrl, 4),
-                    "kvco_ghz_per_v": (kvco / 1e9, 3)})
+                    "kvco_ghz_per_v": (kvco / 1e9, 3), "worst_seed": seed})
     timer.lap("whole_loop")
     report(figures, timer)
     for index, offset in enumerate(offsets):
         print(f"cycle {index}: offset {offset * 1e12:.2f} ps")
-    (folder / "whole_loop.json").write_text(json.dumps({"corner": found["corner"], "offsets": offsets.tolist()}))
+    (folder / "whole_loop.json").write_text(json.dumps({"corner": found["corner"], "seed": seed, "offsets": offsets.tolist()}))
 
 
 def settling_figures(found, folder, start, pump_gain, kvco, reset_width):
@@ -739,6 +861,40 @@ def settling_figures(found, folder, start, pump_gain, kvco, reset_width):
     return figures, {"offsets_settling": offsets.tolist(), "offsets_model": modelled.tolist()}
 
 
+def seed_check(found, folder, start, kvco, short, widths, timer):
+    """make seed-check: gain runs at every seed, against the ranking by the short runs."""
+    seeds = list(SEEDS)
+    runs = {seed: gain_runs(found, folder, replace(start, seed=seed), f"gain_seed{seed}") for seed in seeds}
+    timer.lap("gain_runs")
+    offsets = numpy.array([runs[seed][1] for seed in seeds])
+    worst, rank, correlation = ranking_check(seeds, short, offsets)
+    chosen = worst_by_gain(seeds, short, lambda seed: runs[seed])
+    figures = {
+        "band": start.band,
+        "icode": start.icode,
+        "vctrl_preset_v": (start.vctrl, 4),
+        "kvco_ghz_per_v": (kvco / 1e9, 3),
+        "check_worst_seed": worst,
+        "check_worst_offset_ps": (float(offsets[seeds.index(worst)]) * 1e12, 2),
+        "check_worst_short_rank": rank,
+        "check_correlation": (correlation, 3),
+        "check_chosen_seed": chosen[0],
+        "check_chosen_offset_ps": (chosen[2] * 1e12, 2),
+        "check_chosen_gain_seeds": len(chosen[4]),
+        "check_difference_mean_ps": (float(numpy.mean(offsets - short)) * 1e12, 2),
+        "check_difference_sigma_ps": (float(numpy.std(offsets - short, ddof=1)) * 1e12, 2),
+    }
+    report(figures, timer)
+    for seed, value, offset in zip(seeds, short, offsets):
+        print(f"seed {seed}: short run {value * 1e12:+.2f} ps, gain runs {offset * 1e12:+.2f} ps, gain {runs[seed][0] * 1e6:.2f} uA,"
+              f" reset width {widths[seed] * 1e12:.2f} ps")
+    (folder / "seed_check.json").write_text(json.dumps({
+        "corner": found["corner"], "band": start.band, "icode": start.icode, "vctrl": start.vctrl, "seeds": seeds,
+        "short_offsets": short.tolist(), "gain_offsets": offsets.tolist(), "gains": [runs[seed][0] for seed in seeds],
+        "widths": [widths[seed] for seed in seeds],
+    }))
+
+
 def report(figures, timer):
     for name, seconds in timer.parts.items():
         figures[f"{name}_cpu_s"] = (seconds, 1)
@@ -763,13 +919,16 @@ def main():
     timer.lap("ring_fit")
 
     # the seed that puts the loop furthest from lock, with its detector and pump gain
-    spread, widths = seed_sweep(found, folder, start)
+    short, widths = seed_sweep(found, folder, start)
     timer.lap("seed_sweep")
+    if os.environ.get("ERRANT_SEED_CHECK"):
+        seed_check(found, folder, start, kvco, short, widths, timer)
+        return
     seed, seed_gain, seed_offset, shared_offset, gain_seeds = worst_by_gain(
-        SEEDS, spread, lambda seed: gain_runs(found, folder, replace(start, seed=seed), f"gain_seed{seed}"))
+        SEEDS, short, lambda seed: gain_runs(found, folder, replace(start, seed=seed), f"gain_seed{seed}"))
     start.seed = seed
-    predicted = shared_offset + spread
     timer.lap("gain_runs")
+    index = list(SEEDS).index(seed)
     figures = {
         "band": start.band,
         "icode": start.icode,
@@ -777,13 +936,15 @@ def main():
         "kvco_ghz_per_v": (kvco / 1e9, 3),
         "worst_seed": seed,
         "gain_seeds_run": len(gain_seeds),
+        "seed_short_offset_ps": (float(short[index]) * 1e12, 2),
+        "short_offset_sigma_ps": (float(numpy.std(short, ddof=1)) * 1e12, 2),
         "shared_offset_ps": (shared_offset * 1e12, 2),
-        "predicted_offset_ps": (float(predicted[list(SEEDS).index(seed)]) * 1e12, 2),
         "seed_pump_gain_ua": (seed_gain * 1e6, 2),
         "seed_zero_charge_offset_ps": (seed_offset * 1e12, 2),
+        "seed_reset_width_ps": (widths[seed] * 1e12, 2),
     }
-    if seed in widths:
-        figures["seed_reset_width_ps"] = (widths[seed] * 1e12, 2)
+    print(f"seed {seed} chosen: short-run offset {short[index] * 1e12:+.2f} ps, gain runs {seed_offset * 1e12:+.2f} ps"
+          f" (seeds run: {', '.join(str(run) for run in gain_seeds)})")
 
     # the transistor cycles cannot bring the loop inside the lock limit when the detector and pump alone hold
     # it outside
@@ -793,44 +954,43 @@ def main():
               f"{seed_offset * 1e12:.1f} ps, beyond the {LOCK_LIMIT * 1e12:.0f} ps lock limit", file=sys.stderr)
         return
 
-    # the free runs and transistor cycles take about 16 CPU minutes at tt and twice that at ff, where they need
-    # a 2 ps step, over the bench's share of CI, so they run under make loop-cycles and make loop-full
-    full = bool(os.environ.get("ERRANT_LOOP_FULL"))
-    lines, record, counted, divisions = [], {}, True, []
-    if full or os.environ.get("ERRANT_LOOP_CYCLES"):
-        # the preset corrected by free runs, so that the ten cycles start in lock
-        locked, runs, free_edges, served = lock_by_free_runs(found, folder, start, kvco)
-        target_hz = start.divide * loop.REF_HZ
-        figures["transistor_fit_error_pct"] = ((runs[0][2] / target_hz - 1) * 100, 3)
-        figures["transistor_free_error_pct"] = ((runs[-1][2] / target_hz - 1) * 100, 3)
-        figures["free_runs"] = len(runs)
-        figures["transistor_band"] = locked.band
-        figures["transistor_vctrl_v"] = (locked.vctrl, 4)
-        for index, (band, vctrl, ring_hz) in enumerate(runs):
-            lines.append(f"free run {index}: band {band}, mean VCTRL {vctrl:.4f} V, ring {ring_hz / 1e9:.4f} GHz")
-        timer.lap("free_runs")
-        cycles, cycle_lines, record, counted, divisions = cycle_figures(found, folder, locked, kvco, free_edges, served, seed_gain,
-                                                                        seed_offset)
-        figures.update(cycles)
-        lines += cycle_lines
-        timer.lap("transistor_cycles")
-    else:
-        print("free runs and transistor cycles not run: they run under make loop-cycles and make loop-full", file=sys.stderr)
-
-    # the settling run and the model comparison, in CI at every corner
+    # the settling run and the free runs with the transistor cycles, side by side, each one ngspice process
     if not widths:
         raise measure.MeasureError("no reset width was measured at this corner to size the pacer windows")
-    settled, settled_record = settling_figures(found, folder, start, seed_gain, kvco, max(widths.values()))
+
+    def cycles_part():
+        return in_lock(found, folder, start, kvco,
+                       lambda locked, free_edges, served: cycle_figures(found, folder, locked, kvco, free_edges, served, seed_gain,
+                                                                        seed_offset))
+
+    with ThreadPoolExecutor(2) as pool:
+        cycles_job = pool.submit(cycles_part)
+        settling_job = pool.submit(settling_figures, found, folder, start, seed_gain, kvco, max(widths.values()))
+        locked, runs, _, (cycles, lines, record, counted, divisions), _ = cycles_job.result()
+        settled, settled_record = settling_job.result()
+    target_hz = start.divide * loop.REF_HZ
+    figures["transistor_fit_error_pct"] = ((runs[0][2] / target_hz - 1) * 100, 3)
+    figures["transistor_free_error_pct"] = ((runs[-1][2] / target_hz - 1) * 100, 3)
+    figures["free_runs"] = len(runs)
+    figures["transistor_band"] = locked.band
+    figures["transistor_vctrl_v"] = (locked.vctrl, 4)
+    figures.update(cycles)
+    free_lines = []
+    for index, (band, vctrl, ring_hz, own) in enumerate(runs):
+        slope = "no slope of its own" if own is None else f"own slope {own / 1e9:.2f} GHz/V"
+        free_lines.append(f"free run {index}: band {band}, mean VCTRL {vctrl:.4f} V, ring {ring_hz / 1e9:.4f} GHz, {slope}")
+    lines = free_lines + lines
     figures.update(settled)
     record.update(settled_record)
-    timer.lap("settling_run")
+    # the two share the process, so their CPU is one part
+    timer.lap("settling_and_cycles")
 
     report(figures, timer)
     for line in lines:
         print(line)
     (folder / "loop.json").write_text(json.dumps({
         "corner": found["corner"], "band": start.band, "icode": start.icode, "vctrl": start.vctrl, "window": start.vco_volts,
-        "curve": start.vco_ghz, "seed": seed, "predicted_offsets": predicted.tolist(), **record,
+        "curve": start.vco_ghz, "seed": seed, "short_offsets": short.tolist(), **record,
     }))
     if not counted:
         sys.exit(f"the transistor loop divided by {divisions} instead of {start.divide}")

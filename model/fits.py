@@ -27,9 +27,10 @@ def _run(name, folder, found, lines, tag=None, seed=None):
     return spice.run((BENCHES / f"{name}.sp").read_text(), folder, tag or name)
 
 
-def code_table(found, folder, codes, vctrls):
-    """UP and DN current magnitudes in A for each code at each VCTRL, mismatch off, from the pump bench's own runs."""
-    return pump.code_table(found, folder, codes, vctrls)
+def code_table(found, folder, points):
+    """UP and DN current magnitudes in A at each point of (code, VCTRL), mismatch off, from one run of the pump bench's deck."""
+    result = pump.run_points(found, Path(folder), points, 1, 0, "code_table")
+    return {side: result[side] for side in ("up", "dn")}
 
 
 def seed_currents(found, folder, seeds, icode, vctrl):
@@ -94,26 +95,140 @@ def pump_weights(found, folder, vctrls):
     """Bit weights of UP and DN, MSB first, at each VCTRL point: four codes at mid VCTRL, shaped over VCTRL by one code."""
     from model import loop
 
-    middle = code_table(found, folder, TABLE_CODES, [vctrls[1]])
-    shape = code_table(found, folder, [SHAPE_CODE], vctrls)
+    # one run for both, since each point costs about the same and the shape code's middle point is in the table
+    points = [(code, vctrls[1]) for code in TABLE_CODES] + [(SHAPE_CODE, vctrls[0]), (SHAPE_CODE, vctrls[2])]
+    currents = code_table(found, folder, points)
+    middle = TABLE_CODES.index(SHAPE_CODE)
     weights = {}
     for direction in ("up", "dn"):
-        mid = loop.bit_weights(TABLE_CODES, [row[0] for row in middle[direction]])
-        scale = numpy.asarray(shape[direction][0]) / shape[direction][0][1]
-        weights[direction] = [[float(weight * factor) for factor in scale] for weight in mid]
+        values = currents[direction]
+        mid = loop.bit_weights(TABLE_CODES, values[:len(TABLE_CODES)])
+        shape = numpy.array([values[-2], values[middle], values[-1]])
+        weights[direction] = [[float(weight * factor) for factor in shape / shape[1]] for weight in mid]
     return weights
+
+
+# a band measured at its middle point alone must clear every target by the widest span measured in full times
+# this, so the shape taken from its nearest measured band cannot put an N into it
+SPAN_MARGIN = 1.05
+# span either side of the middle assumed for the first band measured in full, above the 1.32 seen at ff
+PRIOR_SPAN = 1.4
+
+
+def spans(table):
+    """Widest ratio of the low point over the middle, and of the middle over the high point, times SPAN_MARGIN.
+
+    Before any band is measured in full, both are ring.CLEAR_FACTOR."""
+    if not table:
+        return ring.CLEAR_FACTOR, ring.CLEAR_FACTOR
+    return (SPAN_MARGIN * max(low / middle for low, middle, _ in table.values()),
+            SPAN_MARGIN * max(middle / high for _, middle, high in table.values()))
+
+
+def clear(middle, low_target, high_target, up, down):
+    """Whether a band of this middle frequency holds no target when its curve spans up and down around it."""
+    return middle > high_target * down or middle < low_target / up
+
+
+def _checked_bounds(curve, bounds, band):
+    if any(value > fast for value, (fast, _) in zip(curve, bounds)):
+        raise spice.SimulationError(f"band {band} faster than its bounds")
+    return curve
+
+
+def _outer(band, middle, vctrls, folder, found, up, down):
+    """The low and high points of a band whose middle point is known."""
+    outer = [vctrls[0], vctrls[2]]
+    bounds = [(middle * up * 1.02, middle), (middle, middle / down / 1.02)]
+    try:
+        return _checked_bounds(ring.band_frequencies(band, outer, folder, found, bounds, f"band{band:02d}_outer"), bounds, band)
+    except spice.SimulationError:
+        wide = [(middle * PRIOR_SPAN * up, middle), (middle, middle / PRIOR_SPAN / down)]
+        return ring.band_frequencies(band, outer, folder, found, wide, f"band{band:02d}_outer_wide")
+
+
+def ring_table(vctrls, folder, found, divides=ring.DIVIDES, reference=ring.REFERENCE_GHZ):
+    """Every band at the middle VCTRL point, and at all three points every band that can hold an N.
+
+    Returns the table and the bands measured in full. A band measured at its middle point alone lies beyond
+    every target by the spans of the bands measured in full (see spans), and its curve is that point times
+    the shape of the nearest band measured in full. A band that a later, wider span no longer clears gets its
+    outer points too."""
+    if len(vctrls) != 3:
+        raise ValueError("the ring table takes the three window points")
+    low_target, high_target = min(divides) * reference, max(divides) * reference
+    middles, table = {}, {}
+    for band in range(ring.BANDS):
+        if not middles:
+            bounds = [ring.FIRST_BAND_GHZ]
+        elif len(middles) == 1:
+            bounds = [(middles[band - 1] * 1.02, middles[band - 1] / 1.15)]
+        else:
+            step = middles[band - 1] / middles[band - 2]
+            bounds = [(middles[band - 1] * step * 1.04, middles[band - 1] * step / 1.05)]
+        predicted = bounds[0][0] / 1.04 if len(middles) > 1 else None
+        up, down = spans(table)
+
+        # a band predicted clear is measured at its middle point first
+        if predicted is None or clear(predicted, low_target * 0.95, high_target * 1.05, up, down):
+            try:
+                middles[band] = _checked_bounds(
+                    ring.band_frequencies(band, vctrls[1:2], folder, found, bounds, f"band{band:02d}_middle"), bounds, band)[0]
+            except spice.SimulationError:
+                last = middles[band - 1] if middles else ring.FIRST_BAND_GHZ[0]
+                wide = [(last * 1.02, last / ring.STEP_LIMIT)] if middles else [ring.FIRST_BAND_GHZ]
+                middles[band] = ring.band_frequencies(band, vctrls[1:2], folder, found, wide, f"band{band:02d}_middle_wide")[0]
+            if not clear(middles[band], low_target, high_target, up, down):
+                low, high = _outer(band, middles[band], vctrls, folder, found, up, down)
+                table[band] = [low, middles[band], high]
+            continue
+
+        shape = table[max(table)] if table else None
+        if shape:
+            bounds = [(value / shape[1] * predicted * 1.04, value / shape[1] * predicted / 1.05) for value in shape]
+        else:
+            bounds = [(predicted * PRIOR_SPAN * 1.04, predicted / 1.05), (predicted * 1.04, predicted / 1.05),
+                      (predicted * 1.04, predicted / PRIOR_SPAN / 1.05)]
+        try:
+            curve = _checked_bounds(ring.band_frequencies(band, vctrls, folder, found, bounds), bounds, band)
+        except spice.SimulationError:
+            last = middles[band - 1]
+            wide = [(last * PRIOR_SPAN * 1.02, last / ring.STEP_LIMIT / PRIOR_SPAN)] * len(vctrls)
+            curve = ring.band_frequencies(band, vctrls, folder, found, wide, f"band{band:02d}_wide")
+        table[band] = curve
+        middles[band] = curve[1]
+
+    # a span measured late can undo an early band's clearance
+    while True:
+        up, down = spans(table)
+        late = [band for band in middles if band not in table and not clear(middles[band], low_target, high_target, up, down)]
+        if not late:
+            break
+        for band in late:
+            low, high = _outer(band, middles[band], vctrls, folder, found, up, down)
+            table[band] = [low, middles[band], high]
+
+    if not table:
+        raise spice.SimulationError("no band of the ring can hold an N")
+    full = sorted(table)
+    for band in range(ring.BANDS):
+        if band not in table:
+            nearest = min(full, key=lambda key: (abs(key - band), key))
+            table[band] = [middles[band] * value / table[nearest][1] for value in table[nearest]]
+    ring.check_table(table, vctrls)
+    return {band: table[band] for band in range(ring.BANDS)}, full
 
 
 def ring_fit(found, folder, bands=range(ring.BANDS), lock_band=None, lock_vctrl=None):
     """The ring's table, replica pole and supply pushing at the corner.
 
     With every band asked for, the bands that hold no N are measured at the middle point only (see
-    ring.model_table). bands may be limited to those a preset run uses. The replica pole and the supply
+    ring_table). bands may be limited to those a preset run uses. The replica pole and the supply
     pushing are taken at the lock point given, or at N = 19's best band when the table holds every band."""
     folder = Path(folder)
     vctrls = ring.window(found["vdd"])
     if list(bands) == list(range(ring.BANDS)):
-        table, full = ring.model_table(vctrls, folder / "ring", found)
+        table, full = ring_table(vctrls, folder / "ring", found)
     else:
         table, full = ring.table_frequencies(vctrls, folder / "ring", found, bands), list(bands)
     if lock_band is None:

@@ -2,7 +2,7 @@ import numpy
 import pytest
 
 from model import fits, loop
-from sim import measure, ring
+from sim import measure, ring, spice
 
 UNIT = 2.5e-6
 
@@ -152,3 +152,86 @@ def test_pump_scaled_and_code_current():
     for bad in (0.0, -1.0, float("nan")):
         with pytest.raises(ValueError):
             loop.pump_scaled(fit, bad)
+
+
+def shaped_ring(calls, spans, top=7.4):
+    """band_frequencies of a ring whose bands are 12% apart, each with its own low and high point over the
+    middle, and a record of the points asked for."""
+    def band_frequencies(band, vctrls, folder=None, found=None, bounds=None, name=None):
+        calls.append((band, list(vctrls)))
+        low, high = spans(band)
+        shape = dict(zip(WINDOW, (low, 1.0, high)))
+        return [top * 0.88 ** band * shape[vctrl] for vctrl in vctrls]
+    return band_frequencies
+
+
+def true_curve(band, spans, top=7.4):
+    low, high = spans(band)
+    return [top * 0.88 ** band * low, top * 0.88 ** band, top * 0.88 ** band * high]
+
+
+def holders(spans, top=7.4):
+    targets = [divide * ring.REFERENCE_GHZ for divide in ring.DIVIDES]
+    return {band for band in range(ring.BANDS)
+            if any(min(true_curve(band, spans, top)) <= target <= max(true_curve(band, spans, top)) for target in targets)}
+
+
+def test_ring_table_measures_in_full_only_the_bands_that_hold_an_n(monkeypatch):
+    for spread in ((1.14, 0.9), (1.32, 1 / 1.3)):
+        calls = []
+        spans = lambda band, spread=spread: spread
+        monkeypatch.setattr(ring, "band_frequencies", shaped_ring(calls, spans))
+        table, full = fits.ring_table(WINDOW, "unused", {"vdd": 0.7})
+        assert holders(spans) <= set(full)
+        assert {0, 1, 13, 14, 15}.isdisjoint(full)
+        for band in range(ring.BANDS):
+            assert table[band] == pytest.approx(true_curve(band, spans), rel=1e-9)
+        assert {band for band, vctrls in calls if vctrls != [0.3]} == set(full)
+        assert len(calls) == ring.BANDS + sum(1 for band, vctrls in calls if vctrls == [0.15, 0.45])
+
+
+def test_ring_table_holds_ff_bands_in_full_where_the_old_table_measured_all(monkeypatch):
+    calls = []
+    spans = lambda band: (1.32, 1 / 1.3)
+    monkeypatch.setattr(ring, "band_frequencies", shaped_ring(calls, spans))
+    assert ring.model_table(WINDOW, "unused", {"vdd": 0.7})[1] == list(range(ring.BANDS))
+    calls.clear()
+    _, full = fits.ring_table(WINDOW, "unused", {"vdd": 0.7})
+    assert holders(spans) == set(range(2, 11))
+    # a band within the prediction's slack of a target is measured in full too
+    assert holders(spans) <= set(full) <= holders(spans) | {1, 11}
+    assert len(calls) == ring.BANDS
+
+
+def test_ring_table_measures_an_early_band_again_when_a_later_span_is_wider(monkeypatch):
+    # band 1 is cleared against the first guess, then the bands measured later span 1.35 below the middle
+    calls = []
+    spans = lambda band: (1.2, 1 / 1.1) if band == 2 else (1.2, 1 / 1.35)
+    monkeypatch.setattr(ring, "band_frequencies", shaped_ring(calls, spans))
+    table, full = fits.ring_table(WINDOW, "unused", {"vdd": 0.7})
+    assert (1, [0.15, 0.45]) in calls
+    assert 1 in full and 0 not in full
+    assert table[1] == pytest.approx(true_curve(1, spans), rel=1e-9)
+
+
+def test_ring_table_fails_without_a_band_that_holds_an_n(monkeypatch):
+    monkeypatch.setattr(ring, "band_frequencies", shaped_ring([], lambda band: (1.14, 0.9), top=70.0))
+    with pytest.raises(spice.SimulationError):
+        fits.ring_table(WINDOW, "unused", {"vdd": 0.7})
+    with pytest.raises(ValueError):
+        fits.ring_table(WINDOW[:2], "unused", {"vdd": 0.7})
+
+
+def test_ring_table_rejects_a_curve_that_rises(monkeypatch):
+    monkeypatch.setattr(ring, "band_frequencies", shaped_ring([], lambda band: (0.9, 1.14)))
+    with pytest.raises((ValueError, spice.SimulationError)):
+        fits.ring_table(WINDOW, "unused", {"vdd": 0.7})
+
+
+def test_spans_and_clear_in_both_directions():
+    assert fits.spans({}) == (ring.CLEAR_FACTOR, ring.CLEAR_FACTOR)
+    up, down = fits.spans({3: [6.0, 5.0, 4.0], 4: [5.0, 4.0, 3.5]})
+    assert up == pytest.approx(1.25 * fits.SPAN_MARGIN)
+    assert down == pytest.approx(1.25 * fits.SPAN_MARGIN)
+    assert fits.clear(6.3, 2.5, 4.75, 1.3, 1.3) and not fits.clear(6.1, 2.5, 4.75, 1.3, 1.3)
+    assert fits.clear(1.9, 2.5, 4.75, 1.3, 1.3) and not fits.clear(1.95, 2.5, 4.75, 1.3, 1.3)

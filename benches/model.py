@@ -126,8 +126,9 @@ def main():
     # cold start at N = 19, then the other N in worker folders beside the noise budget, which takes its
     # band and code, and under make lock-losses beside a run held 20 us past lock that counts its losses (DR-5)
     (run / "model.inc").write_text(loop.fit_include(found, fit))
-    fastest = max(max(curve) for curve in table.values()) * 1e9
-    step = loop.counting_step(fastest)
+    fastest, fastest_band = loop.fastest_run(table, vctrls, DIVIDES, ring.REFERENCE_GHZ)
+    step = loop.counting_step(fastest * 1e9)
+    print(f"# cold starts at a step of {step * 1e12:.1f} ps, for band {fastest_band} at {fastest:.3f} GHz")
     started = time.monotonic()
     cold = {19: loop.cold_start(run, 19, max_step=step)}
     r1, c1, c2 = equations.filter_values(ROOT / "blocks" / "errant_filter.sp", found["rscale"], found["cscale"])

@@ -248,6 +248,50 @@ def cold_start(folder, divide, stop=6e-6, max_step=10e-12):
     }
 
 
+# a count this close to 64 may fall either way with the window's phase, so the search is followed both ways
+SEARCH_TIE = 0.05
+RESET_BAND = 8
+
+
+def searched_bands(middles, target, tie=SEARCH_TIE):
+    """Bands that the MSB-first band search counts at VMID for one target frequency, with every band it may end on.
+
+    middles maps each band to its frequency at VMID. A count at or above 64 (the ring at or above the target)
+    keeps the bit, so the search moves to a slower band, and where the ring lies within tie of the target the
+    search is followed both ways."""
+    counted = set()
+
+    def walk(band, bit):
+        counted.add(band)
+        ratio = middles[band] / target
+        results = ([band] if ratio >= 1 - tie else []) + ([band & ~bit] if ratio < 1 + tie else [])
+        for result in results:
+            if bit == 1:
+                counted.add(result)
+            else:
+                walk(result | (bit >> 1), bit >> 1)
+
+    walk(RESET_BAND, RESET_BAND)
+    return counted
+
+
+def fastest_run(table, vctrls, divides, reference_hz):
+    """The fastest the model's ring runs in a cold start at any of divides, in the unit of table, and its band.
+
+    The ring runs in every band that the search counts and in the bands next to them, where a failed trim
+    retries, between VCALLO and VCALHI, which lie inside the table's points. Before the first forcing it runs
+    in the reset band at VCTRL = 0, on the Verilog-A ring's line below its lowest point."""
+    middles = {band: curve[1] for band, curve in table.items()}
+    bands = set()
+    for divide in divides:
+        bands |= searched_bands(middles, divide * reference_hz)
+    bands |= {band + step for band in bands for step in (-1, 1) if band + step in table}
+    fastest, band = max((max(table[band]), band) for band in bands)
+    fit = numpy.polyfit(vctrls, table[RESET_BAND], 2)
+    start = float(numpy.polyval(fit, vctrls[0]) - numpy.polyval(numpy.polyder(fit), vctrls[0]) * vctrls[0])
+    return (start, RESET_BAND) if start > fastest else (fastest, band)
+
+
 def counting_step(fastest_hz):
     """Step limit of a cold start: five points a cycle of the fastest ring.
 

@@ -235,3 +235,41 @@ def test_spans_and_clear_in_both_directions():
     assert down == pytest.approx(1.25 * fits.SPAN_MARGIN)
     assert fits.clear(6.3, 2.5, 4.75, 1.3, 1.3) and not fits.clear(6.1, 2.5, 4.75, 1.3, 1.3)
     assert fits.clear(1.9, 2.5, 4.75, 1.3, 1.3) and not fits.clear(1.95, 2.5, 4.75, 1.3, 1.3)
+
+
+def twelve_percent_table(top=7.4):
+    return {band: [top * 0.88 ** band * 1.14, top * 0.88 ** band, top * 0.88 ** band * 0.9] for band in range(ring.BANDS)}
+
+
+def test_searched_bands_follow_the_binary_search():
+    middles = {band: curve[1] for band, curve in twelve_percent_table().items()}
+    # 4.75 GHz lies between band 3 (5.04) and band 4 (4.44): 8 slow, 4 slow, 2 fast, 3 fast, ends on 3
+    assert loop.searched_bands(middles, 4.75, tie=0.0) == {8, 4, 2, 3}
+    # 2.5 GHz lies between band 8 (2.66) and band 9 (2.34): 8 fast, 12 slow, 10 slow, 9 slow, ends on 8
+    assert loop.searched_bands(middles, 2.5, tie=0.0) == {8, 12, 10, 9}
+
+
+def test_searched_bands_go_both_ways_near_a_tie():
+    middles = {band: curve[1] for band, curve in twelve_percent_table().items()}
+    exact = loop.searched_bands(middles, middles[4] * 1.001, tie=0.0)
+    both = loop.searched_bands(middles, middles[4] * 1.001, tie=0.01)
+    assert exact < both
+    assert {6, 5} <= both - exact
+
+
+def test_fastest_run_takes_the_searched_bands_and_their_neighbours():
+    table = twelve_percent_table()
+    fastest, band = loop.fastest_run(table, WINDOW, range(10, 20), 0.25)
+    # 4.75 GHz counts band 2 on its way to band 3, and band 1 next to it is the fastest
+    assert band == 1
+    assert fastest == pytest.approx(table[1][0])
+    slow = twelve_percent_table(top=3.0)
+    assert loop.fastest_run(slow, WINDOW, range(10, 20), 0.25)[1] == 0
+
+
+def test_fastest_run_takes_the_reset_band_below_the_window():
+    table = {band: [2.0 + 0.01 * (15 - band), 1.9 + 0.01 * (15 - band), 1.8 + 0.01 * (15 - band)] for band in range(ring.BANDS)}
+    table[8] = [9.0, 5.0, 4.0]
+    fastest, band = loop.fastest_run(table, WINDOW, range(10, 20), 0.25)
+    assert band == 8
+    assert fastest > 9.0

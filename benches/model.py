@@ -106,7 +106,7 @@ def main():
         fitted = fits.block_fit(found, folder)
         return fitted, fits.seed_currents(found, folder / "pump", SEEDS, SEED_CODE, vctrls[1])
 
-    started = time.monotonic()
+    started, spent = time.monotonic(), cpu_seconds()
     with ThreadPoolExecutor(WORKERS) as pool:
         ring_job = pool.submit(fits.ring_fit, found, folder)
         block_job = pool.submit(blocks)
@@ -114,7 +114,7 @@ def main():
         block_fit, seeds = block_job.result()
         fit = {**ring_job.result(), **block_fit}
         run = build_job.result()
-    fit_wall = time.monotonic() - started
+    fit_wall, fit_cpu = time.monotonic() - started, cpu_seconds() - spent
     table = fit["ghz"]
     weights = {"up": fit["up_weights"], "dn": fit["dn_weights"]}
     low_ratio, high_ratio = fits.extreme_ratios(seeds, pump_current(weights, SEED_CODE, vctrls, vctrls[1]))
@@ -129,7 +129,7 @@ def main():
     fastest, fastest_band = loop.fastest_run(table, vctrls, DIVIDES, ring.REFERENCE_GHZ)
     step = loop.counting_step(fastest * 1e9)
     print(f"# cold starts at a step of {step * 1e12:.1f} ps, for band {fastest_band} at {fastest:.3f} GHz")
-    started = time.monotonic()
+    started, spent = time.monotonic(), cpu_seconds()
     cold = {19: loop.cold_start(run, 19, max_step=step)}
     r1, c1, c2 = equations.filter_values(ROOT / "blocks" / "errant_filter.sp", found["rscale"], found["cscale"])
     lock_band = cold[19]["band"]
@@ -155,7 +155,7 @@ def main():
         jitter = noise_job.result()
         held = held_job.result() if held_losses else None
     cold = dict(sorted(cold.items()))
-    cold_wall = time.monotonic() - started
+    cold_wall, cold_cpu = time.monotonic() - started, cpu_seconds() - spent
     for divide, result in cold.items():
         print(f"# N = {divide}: band {result['band']}, ICODE {result['icode']}, lock after {result['lock_time'] * 1e6:.3f} us"
               f"{', CAL_FAIL' if result['cal_fail'] else ''}")
@@ -188,6 +188,8 @@ def main():
     locked = [result["lock_time"] for result in cold.values()]
     print(f"fit_wall_s = {fit_wall:.1f}")
     print(f"cold_start_noise_wall_s = {cold_wall:.1f}")
+    print(f"fit_cpu_s = {fit_cpu:.1f}")
+    print(f"cold_start_noise_cpu_s = {cold_cpu:.1f}")
     print(f"replica_pole_mhz = {1e-6 / (2 * math.pi * replica_tau):.0f}")
     print(f"pushing_mhz_per_mv = {fit['pushing'] / 1e9:.3f}")
     print(f"reset_width_ps = {fit['reset_width'] * 1e12:.1f}")

@@ -126,7 +126,7 @@ def main():
     # cold start at N = 19, then the other N in worker folders beside the noise budget, which takes its
     # band and code, and under make lock-losses beside a run held 20 us past lock that counts its losses (DR-5)
     (run / "model.inc").write_text(loop.fit_include(found, fit))
-    fastest, fastest_band = loop.fastest_run(table, vctrls, DIVIDES, ring.REFERENCE_GHZ)
+    fastest, fastest_band = loop.fastest_run(table, vctrls, DIVIDES, ring.REFERENCE_GHZ, [taps[0] * vdd, taps[2] * vdd])
     step = loop.counting_step(fastest * 1e9)
     print(f"# cold starts at a step of {step * 1e12:.1f} ps, for band {fastest_band} at {fastest:.3f} GHz")
     started, spent = time.monotonic(), cpu_seconds()

@@ -275,17 +275,31 @@ def searched_bands(middles, target, tie=SEARCH_TIE):
     return counted
 
 
-def fastest_run(table, vctrls, divides, reference_hz):
+def fastest_run(table, vctrls, divides, reference_hz, trim_vctrls=None):
     """The fastest the model's ring runs in a cold start at any of divides, in the unit of table, and its band.
 
-    The ring runs in every band that the search counts and in the bands next to them, where a failed trim
-    retries, between VCALLO and VCALHI, which lie inside the table's points. Before the first forcing it runs
-    in the reset band at VCTRL = 0, on the Verilog-A ring's line below its lowest point."""
+    The ring runs in every band that the search counts, between VCALLO and VCALHI (trim_vctrls, inside the
+    table's points), and in the next faster band where a trim there can find the target within a tenth of the
+    counts' difference of the VCALLO count and retries (every neighbour without trim_vctrls). Before the
+    first forcing it runs in the reset band at VCTRL = 0, on the Verilog-A ring's line below its lowest point."""
     middles = {band: curve[1] for band, curve in table.items()}
     bands = set()
     for divide in divides:
-        bands |= searched_bands(middles, divide * reference_hz)
-    bands |= {band + step for band in bands for step in (-1, 1) if band + step in table}
+        target = divide * reference_hz
+        searched = searched_bands(middles, target)
+        bands |= searched
+        for band in searched:
+            if band + 1 in table:
+                bands.add(band + 1)
+            if band - 1 not in table:
+                continue
+            if trim_vctrls is None:
+                bands.add(band - 1)
+                continue
+            fit = numpy.polyfit(vctrls, table[band], 2)
+            low, high = (float(numpy.polyval(fit, vctrl)) for vctrl in trim_vctrls)
+            if target * (1 + SEARCH_TIE) > low - (low - high) / 10:
+                bands.add(band - 1)
     fastest, band = max((max(table[band]), band) for band in bands)
     fit = numpy.polyfit(vctrls, table[RESET_BAND], 2)
     start = float(numpy.polyval(fit, vctrls[0]) - numpy.polyval(numpy.polyder(fit), vctrls[0]) * vctrls[0])

@@ -273,3 +273,15 @@ def test_fastest_run_takes_the_reset_band_below_the_window():
     fastest, band = loop.fastest_run(table, WINDOW, range(10, 20), 0.25)
     assert band == 8
     assert fastest > 9.0
+
+
+def test_fastest_run_takes_the_faster_neighbour_only_where_a_trim_can_retry():
+    table = twelve_percent_table()
+    # at VCALLO = VMID band 3 runs 5.04 GHz, over 4.75 GHz by more than a tenth of the counts' difference
+    fastest, band = loop.fastest_run(table, WINDOW, range(10, 20), 0.25, [0.3, 0.45])
+    assert band == 2
+    assert fastest == pytest.approx(table[2][0])
+    # 5.5 GHz ends on band 2, whose VCALLO count lies near the target, so a trim can retry in band 1
+    assert loop.fastest_run(table, WINDOW, [22], 0.25, [0.3, 0.45])[1] == 1
+    assert loop.fastest_run(table, WINDOW, [19, 22], 0.25, [0.3, 0.45])[1] == 1
+    assert loop.fastest_run(table, WINDOW, [19], 0.25, [0.3, 0.45])[1] == 2

@@ -139,6 +139,8 @@ def _checked_bounds(curve, bounds, band):
 def _outer(band, middle, vctrls, folder, found, up, down):
     """The low and high points of a band whose middle point is known."""
     outer = [vctrls[0], vctrls[2]]
+    # bounds no narrower than the fixed clearance, so the run and its time step do not hang on the spans so far
+    up, down = max(up, ring.CLEAR_FACTOR), max(down, ring.CLEAR_FACTOR)
     bounds = [(middle * up * 1.02, middle), (middle, middle / down / 1.02)]
     try:
         return _checked_bounds(ring.band_frequencies(band, outer, folder, found, bounds, f"band{band:02d}_outer"), bounds, band)

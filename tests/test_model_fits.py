@@ -2,7 +2,7 @@ import numpy
 import pytest
 
 from model import fits, loop
-from sim import measure, ring
+from sim import measure, ring, spice
 
 UNIT = 2.5e-6
 
@@ -152,3 +152,136 @@ def test_pump_scaled_and_code_current():
     for bad in (0.0, -1.0, float("nan")):
         with pytest.raises(ValueError):
             loop.pump_scaled(fit, bad)
+
+
+def shaped_ring(calls, spans, top=7.4):
+    """band_frequencies of a ring whose bands are 12% apart, each with its own low and high point over the
+    middle, and a record of the points asked for."""
+    def band_frequencies(band, vctrls, folder=None, found=None, bounds=None, name=None):
+        calls.append((band, list(vctrls)))
+        low, high = spans(band)
+        shape = dict(zip(WINDOW, (low, 1.0, high)))
+        return [top * 0.88 ** band * shape[vctrl] for vctrl in vctrls]
+    return band_frequencies
+
+
+def true_curve(band, spans, top=7.4):
+    low, high = spans(band)
+    return [top * 0.88 ** band * low, top * 0.88 ** band, top * 0.88 ** band * high]
+
+
+def holders(spans, top=7.4):
+    targets = [divide * ring.REFERENCE_GHZ for divide in ring.DIVIDES]
+    return {band for band in range(ring.BANDS)
+            if any(min(true_curve(band, spans, top)) <= target <= max(true_curve(band, spans, top)) for target in targets)}
+
+
+def test_ring_table_measures_in_full_only_the_bands_that_hold_an_n(monkeypatch):
+    for spread in ((1.14, 0.9), (1.32, 1 / 1.3)):
+        calls = []
+        spans = lambda band, spread=spread: spread
+        monkeypatch.setattr(ring, "band_frequencies", shaped_ring(calls, spans))
+        table, full = fits.ring_table(WINDOW, "unused", {"vdd": 0.7})
+        assert holders(spans) <= set(full)
+        assert {0, 1, 13, 14, 15}.isdisjoint(full)
+        for band in range(ring.BANDS):
+            assert table[band] == pytest.approx(true_curve(band, spans), rel=1e-9)
+        assert {band for band, vctrls in calls if vctrls != [0.3]} == set(full)
+        assert len(calls) == ring.BANDS + sum(1 for band, vctrls in calls if vctrls == [0.15, 0.45])
+
+
+def test_ring_table_holds_ff_bands_in_full_where_the_old_table_measured_all(monkeypatch):
+    calls = []
+    spans = lambda band: (1.32, 1 / 1.3)
+    monkeypatch.setattr(ring, "band_frequencies", shaped_ring(calls, spans))
+    assert ring.model_table(WINDOW, "unused", {"vdd": 0.7})[1] == list(range(ring.BANDS))
+    calls.clear()
+    _, full = fits.ring_table(WINDOW, "unused", {"vdd": 0.7})
+    assert holders(spans) == set(range(2, 11))
+    # a band within the prediction's slack of a target is measured in full too
+    assert holders(spans) <= set(full) <= holders(spans) | {1, 11}
+    assert len(calls) == ring.BANDS
+
+
+def test_ring_table_measures_an_early_band_again_when_a_later_span_is_wider(monkeypatch):
+    # band 1 is cleared against the first guess, then the bands measured later span 1.35 below the middle
+    calls = []
+    spans = lambda band: (1.2, 1 / 1.1) if band == 2 else (1.2, 1 / 1.35)
+    monkeypatch.setattr(ring, "band_frequencies", shaped_ring(calls, spans))
+    table, full = fits.ring_table(WINDOW, "unused", {"vdd": 0.7})
+    assert (1, [0.15, 0.45]) in calls
+    assert 1 in full and 0 not in full
+    assert table[1] == pytest.approx(true_curve(1, spans), rel=1e-9)
+
+
+def test_ring_table_fails_without_a_band_that_holds_an_n(monkeypatch):
+    monkeypatch.setattr(ring, "band_frequencies", shaped_ring([], lambda band: (1.14, 0.9), top=70.0))
+    with pytest.raises(spice.SimulationError):
+        fits.ring_table(WINDOW, "unused", {"vdd": 0.7})
+    with pytest.raises(ValueError):
+        fits.ring_table(WINDOW[:2], "unused", {"vdd": 0.7})
+
+
+def test_ring_table_rejects_a_curve_that_rises(monkeypatch):
+    monkeypatch.setattr(ring, "band_frequencies", shaped_ring([], lambda band: (0.9, 1.14)))
+    with pytest.raises((ValueError, spice.SimulationError)):
+        fits.ring_table(WINDOW, "unused", {"vdd": 0.7})
+
+
+def test_spans_and_clear_in_both_directions():
+    assert fits.spans({}) == (ring.CLEAR_FACTOR, ring.CLEAR_FACTOR)
+    up, down = fits.spans({3: [6.0, 5.0, 4.0], 4: [5.0, 4.0, 3.5]})
+    assert up == pytest.approx(1.25 * fits.SPAN_MARGIN)
+    assert down == pytest.approx(1.25 * fits.SPAN_MARGIN)
+    assert fits.clear(6.3, 2.5, 4.75, 1.3, 1.3) and not fits.clear(6.1, 2.5, 4.75, 1.3, 1.3)
+    assert fits.clear(1.9, 2.5, 4.75, 1.3, 1.3) and not fits.clear(1.95, 2.5, 4.75, 1.3, 1.3)
+
+
+def twelve_percent_table(top=7.4):
+    return {band: [top * 0.88 ** band * 1.14, top * 0.88 ** band, top * 0.88 ** band * 0.9] for band in range(ring.BANDS)}
+
+
+def test_searched_bands_follow_the_binary_search():
+    middles = {band: curve[1] for band, curve in twelve_percent_table().items()}
+    # 4.75 GHz lies between band 3 (5.04) and band 4 (4.44): 8 slow, 4 slow, 2 fast, 3 fast, ends on 3
+    assert loop.searched_bands(middles, 4.75, tie=0.0) == {8, 4, 2, 3}
+    # 2.5 GHz lies between band 8 (2.66) and band 9 (2.34): 8 fast, 12 slow, 10 slow, 9 slow, ends on 8
+    assert loop.searched_bands(middles, 2.5, tie=0.0) == {8, 12, 10, 9}
+
+
+def test_searched_bands_go_both_ways_near_a_tie():
+    middles = {band: curve[1] for band, curve in twelve_percent_table().items()}
+    exact = loop.searched_bands(middles, middles[4] * 1.001, tie=0.0)
+    both = loop.searched_bands(middles, middles[4] * 1.001, tie=0.01)
+    assert exact < both
+    assert {6, 5} <= both - exact
+
+
+def test_fastest_run_takes_the_searched_bands_and_their_neighbours():
+    table = twelve_percent_table()
+    fastest, band = loop.fastest_run(table, WINDOW, range(10, 20), 0.25)
+    # 4.75 GHz counts band 2 on its way to band 3, and band 1 next to it is the fastest
+    assert band == 1
+    assert fastest == pytest.approx(table[1][0])
+    slow = twelve_percent_table(top=3.0)
+    assert loop.fastest_run(slow, WINDOW, range(10, 20), 0.25)[1] == 0
+
+
+def test_fastest_run_takes_the_reset_band_below_the_window():
+    table = {band: [2.0 + 0.01 * (15 - band), 1.9 + 0.01 * (15 - band), 1.8 + 0.01 * (15 - band)] for band in range(ring.BANDS)}
+    table[8] = [9.0, 5.0, 4.0]
+    fastest, band = loop.fastest_run(table, WINDOW, range(10, 20), 0.25)
+    assert band == 8
+    assert fastest > 9.0
+
+
+def test_fastest_run_takes_the_faster_neighbour_only_where_a_trim_can_retry():
+    table = twelve_percent_table()
+    # at VCALLO = VMID band 3 runs 5.04 GHz, over 4.75 GHz by more than a tenth of the counts' difference
+    fastest, band = loop.fastest_run(table, WINDOW, range(10, 20), 0.25, [0.3, 0.45])
+    assert band == 2
+    assert fastest == pytest.approx(table[2][0])
+    # 5.5 GHz ends on band 2, whose VCALLO count lies near the target, so a trim can retry in band 1
+    assert loop.fastest_run(table, WINDOW, [22], 0.25, [0.3, 0.45])[1] == 1
+    assert loop.fastest_run(table, WINDOW, [19, 22], 0.25, [0.3, 0.45])[1] == 1
+    assert loop.fastest_run(table, WINDOW, [19], 0.25, [0.3, 0.45])[1] == 2

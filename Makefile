@@ -7,7 +7,7 @@ CORNER ?= tt
 WIRE_SINGLE_BENCHES ?= ring ring_margin ring_start duty pump divider forcing model loop
 WIRE_SINGLE_JOBS ?= 2
 
-.PHONY: wire-single test check loop full-loop loop-full loop-cycles loop-settling lock-losses ring bench plots clean crossings pump-mismatch supply-step duty-200
+.PHONY: wire-single test check loop full-loop seed-check lock-losses ring bench plots clean crossings pump-mismatch supply-step duty-200
 
 # unit tests of the measurement code, then the whole sign-off
 check: test
@@ -16,27 +16,20 @@ check: test
 test:
 	$(PYTHON) -m pytest -q
 
-# the loop bench at one corner as CI runs it: ring fit and seed sweep
+# the loop bench at one corner as CI runs it: ring fit, seed ranking, gain runs, then the settling run and the
+# free runs with the transistor cycles side by side
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# the whole loop bench at one corner, with the transistor cycles and the settling run at the worst seed,
-# about an hour of CPU a corner, outside CI
-loop-full:
-	ERRANT_LOOP_FULL=1 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop-full/$(CORNER)
-
-# the specification's closed loop itself: the whole loop on transistors from the preset with the 400 ps
-# step, 100 reference cycles, no mismatch (about 75 CPU minutes a corner)
+# the specification's closed loop itself: the whole loop on transistors at the loop bench's worst seed, from the
+# free-run preset with the 400 ps step, until it has settled past the model's settling time (at most 250
+# reference cycles, about 25 CPU seconds a cycle at tt), outside CI
 full-loop:
 	ERRANT_WHOLE_LOOP=1 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/full-loop/$(CORNER)
 
-# the loop bench with free runs and the ten transistor cycles at the worst seed, but no settling run
-loop-cycles:
-	ERRANT_LOOP_CYCLES=1 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop-cycles/$(CORNER)
-
-# the loop bench with the settling run and the model comparison at the worst seed, but no transistor cycles
-loop-settling:
-	ERRANT_LOOP_SETTLING=1 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop-settling/$(CORNER)
+# the seed ranking against gain runs at all 30 seeds, at one corner, outside CI
+seed-check:
+	ERRANT_SEED_CHECK=1 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/seed-check/$(CORNER)
 
 ring:
 	signoff sim $(CONFIG) ring --corner $(CORNER)
@@ -59,10 +52,10 @@ bench:
 clean:
 	rm -rf build
 
-# datasheet plots from the last ring run and the last make loop-settling at tt
+# datasheet plots from the tt ring and loop benches of the last signoff run (make check)
 plots:
-	$(PYTHON) sim/plots.py build/signoff/errant.sim.ring/spec/ring/tt/ring_table.json \
-		build/loop-settling/tt/spec/loop/tt/loop.json doc
+	$(PYTHON) sim/plots.py build/signoff/errant/spec/ring/tt/ring_table.json \
+		build/signoff/errant/spec/loop/tt/loop.json doc
 
 # pump currents over 30 mismatch seeds and the static offset, at one corner
 pump-mismatch:

@@ -63,10 +63,13 @@ LOCK_LIMIT = 25e-12
 # the ring runs at the ring bench's 50 steps a cycle, so that its frequency matches the fitted table. The
 # seed's ring can stand 4.5% from the fit (tt, seed 25) with a slope 14% steeper than the fitted Kvco, so
 # each run also reads its own slope, which the decay of the start's VCTRL kick spans. A run within 0.1%
-# drifts 4 ps a cycle
+# drifts 4 ps a cycle. The cycles settle at their preset once the start's kick has gone (about 6 mV at tt),
+# not at the free run's mean VCTRL, so a run counts only when its own preset lies at the corrected VCTRL. A
+# first run 7% from the fit (tt, seed 25, on the detector with voted drivers) left the second 5.7 mV short of
+# it, and cycles from that preset drifted to -135 ps, so a band takes up to three runs
 FREE_RUN = 6e-9
 FREE_WINDOW = 4e-9
-FREE_RUNS = 2
+FREE_RUNS = 3
 # early and late spans of a free run for its own slope, and the least VCTRL change between them that it
 # is read from
 SLOPE_SPANS = ((1.5e-9, 3.5e-9), (4e-9, 6e-9))

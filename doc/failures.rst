@@ -971,3 +971,98 @@ Band inputs through kit inverters in the margin bench
    With the band bits driven by kit inverters every band change sent the operating point into gmin stepping
    (about 50 times the Newton steps, 24 s a run), so the ring margin bench holds them with DC sources and
    drives only EN through an inverter.
+
+Lock in CI
+----------
+
+Settling run stopped by a fixed length
+   The settling run ran a fixed 180 cycles, long enough for the slowest tail, and a slope under 0.05 ps a
+   cycle over the last 32 cycles could hold on a peak of the loop's ring (about 40 reference cycles a
+   period) while the tail from the 1.6 MHz zero still moved. The deck now runs in batch mode with a raw file,
+   which ngspice writes as it goes, and the bench reads the whole records every 5 s and stops ngspice once
+   the run has settled: past the model's own settling time at that corner, with the slope under the limit
+   and the means of the last two 32-cycle windows within 1 ps. On a damped ring over a slow tail the slope
+   alone passes at cycle 69 and the criterion at cycle 206 (``tests/test_measure.py``). Two runs at tt gave
+   bit-identical offsets, so where ngspice is stopped does not move a figure.
+
+Pacer windows wider than the reset
+   At tt (seed 25, 0.3 fF) the settling deck took 420 accepted points a period in lock, 330 of them in the
+   pacer windows, whose rising part reached 240 ps past an edge against a reset of about 100 ps, and rejected
+   23.5% of its points. The rising window now holds full strength to the measured reset width plus 80 ps and
+   the falling one from 25 ps before the edge to 45 ps after it, and the pacer sine is 44 ps. The run took 277
+   points a period in lock, every offset within 0.39 ps of the old run over 153 cycles, and 3.9 CPU s a
+   cycle against 5.4. Reaching only 50 or 30 ps past the reset saved almost no points, and a three-phase
+   pacer rejected as many, so the rejected quarter does not come from the pacer. The 22 and 20 ps sines and
+   a 3 ps limit stay as retries.
+
+Free runs stepped by the fitted Kvco
+   At tt, seed 25, the first free run was 4.46% slow and the fitted Kvco (6.86 GHz/V) left the second 0.4%
+   fast, so a third always ran, and the stop test compared the preset with the corrected mean VCTRL, which
+   always differ by the start-up kick. Each run now reads the ring's own slope from the decay of that kick
+   (7.72, 5.0 and 10.6 GHz/V at tt, ss and ff), the second run lands within 0.1%, and at most two runs a band
+   are taken. The transistor cycles then start from a preset 0.3 mV from the old one, and their last offset
+   at tt moved from -3.84 to -14.04 ps, which is a different start and not a numerical change: from the old
+   preset the new deck gives the old offsets exactly.
+
+Whole-loop deck at ff under a 4.2 ps step
+   Free runs and transistor cycles at ff stall under a 4.2 ps limit, each time at a rising edge of the
+   divider's clock buffer output (CKDIV), which moves about 0.3 V a step there, at a point that moves with
+   the step history. The node that ngspice names is the first unconverged node in its own order (the REF
+   driver's input, or the bias generator's enable with the top cell placed first), both static there, and
+   a free run stalls too, so the detector is not the cause. Tighter tolerances, gmin, a load on the named
+   node, pacing the CKDIV edges (2.3 ps steps between windows and 23% of points rejected), and a sine held
+   over the whole cycle with or without a second one in quadrature all cost more than a 3 ps limit, which
+   ran the cycles in 323.5 CPU s. A stall now repeats the free runs and the cycles under 3 ps, then 2 ps.
+
+Free runs and cycles under different steps
+   At ff the ring runs 0.75% faster under 2 ps than under 4.2 ps, so cycles under 2 ps started from free
+   runs under 4.2 ps drifted to -77 ps, with a spur of -33.91 dBc. A run under a new step now starts the free
+   runs again under that step.
+
+44 ps pacer sine in the transistor deck
+   In the whole-loop deck the 44 ps sine moved the cycles' offsets by up to 11.4 ps at tt and 12.5 ps at ss,
+   so that deck keeps the 22 ps sine.
+
+Model bench over its CPU share
+   At ff every curve of the ring table spans more than 1.25 either side of its middle point, so the table
+   measured all 16 bands in full a second time, under the 2.49 ps step left by a collapse in band 11, and the
+   ring fit took 200 of the bench's 460 CPU seconds. A band is now measured at its middle point alone when
+   that point lies beyond every target by the widest span measured in full times 1.05, the cold starts take
+   their step from the fastest band that the band search counts or a trim can retry in (30 ps at ff in place
+   of 18 ps), and the pump code table is one run. The bench then printed 255.0, 230.9 and 326.9 CPU s at
+   tt, ss and ff against 258.7, 237.6 and 460.1 with the machine shared (commit dfad8e3), with every figure
+   the same at tt and ss except a lock time one reference cycle shorter at tt.
+
+Output voters and logic limits
+------------------------------
+
+Output voters outrun by a 10 fC hit
+   A 10 fC hit on one output voter or driver node moved the pump by up to 31.7 ps at tt (an UP driver node
+   between pulses) and by 26 to 27 ps on a voter output inside the UP and DN pulses, because each voter and
+   driver held a third of the pump switches through one- and two-fin devices. Wider voters with a hold
+   capacitor on each output (6 fins and 5 fF) removed the hits between edges, but a hit just before a voter's
+   own edge still moved that edge, by 19.5 ps at ss. The first stage of each output driver now votes the
+   three voter outputs again and the driver stages are four times wider. The worst hit, on a voter output
+   just after it falls, reads 5.63, 6.24 and 5.70 ps at tt, ss and ff (pump bench, commit c177ac1). The
+   detector's reset grew from 97.4 to 115.1 ps at tt and its power from 17.3 to 25.5 µW.
+
+Upset runs stopped by a late pacer
+   Two hit runs on the earlier detector stopped with a time step too small: one at ss 320 ps after the REF
+   edge, where the edge's pacing window ends, and one at ff 40 ps before a hit 1 ns after the edge, where a
+   40 ps step met the hit's own pacing. The pump bench's hit lies inside the edge window. Starting the hit's
+   pacing about 100 ps before it is the fix for hits elsewhere, and is not made yet.
+
+Bandwidth over 10 MHz at ff with the count pairs
+   At TRIM_K 956 the floor and ceiling pairs of the two trim counts gave ICODE 13 at ff, N = 13, band 14,
+   for 10.444 MHz. The model bench now takes every figure over the four pairs, and TRIM_K is re-centred to
+   946, which holds every row from 941 to 953.
+
+A loop that never locks retried for ever
+   ACQUIRE went back to START on a loss of lock with no count. The third acquisition in a row that gives up
+   now enters FAIL with LOCK_FAIL in STATUS; with pump code 0 the logic bench reaches CAL_FAIL 13.04 µs after
+   the write.
+
+REF_LOST blind outside lock
+   The watchdog was armed only by LOCK, and its 1-bit heartbeat aliased with FB at REF/2. A Gray-coded count
+   of REF cycles sampled on FB, armed by EN, now sets REF_LOST on the eighth FB edge without a REF edge in
+   every state, and calibration restarts once REF returns.

@@ -552,18 +552,28 @@ def test_free_runs_correct_from_the_mean_vctrl_and_start_the_cycles_there(monkey
     assert len(runs) == 2 and runs[1][1] == pytest.approx(0.2222 + kick) and served == 4.2e-12
 
 
-def test_at_most_two_free_runs_in_a_band(monkeypatch, tmp_path):
+def test_at_most_three_free_runs_in_a_band_and_the_cycles_start_at_the_curve_point(monkeypatch, tmp_path):
     starts = []
 
-    # the run's own slope is off by a quarter, so the second run still misses, and the cycles start from it
-    def free_run(found, folder, start, name="free", steps=bench.TRANSISTOR_STEPS):
-        starts.append(start.vctrl)
-        return numpy.array([1e-9, 5e-9]), 4.75e9 - 8e9 * (start.vctrl - 0.2222), 4.2e-12, start.vctrl, 6e9
+    # each run's mean VCTRL sits 6 mV above its preset, where the start's kick holds it, and the ring is on
+    # target at 0.2282 V. With the right slope the second run's preset lands there and the search stops
+    def kicked(slope):
+        def free_run(found, folder, start, name="free", steps=bench.TRANSISTOR_STEPS):
+            starts.append(start.vctrl)
+            mean = start.vctrl + 0.006
+            return numpy.array([1e-9, 5e-9]), 4.75e9 - 8e9 * (mean - 0.2282), 4.2e-12, mean, slope
+        return free_run
 
-    monkeypatch.setattr(bench, "free_run", free_run)
     start = loop.Start(vctrl=0.2344, band=4, vco_volts=[0.15, 0.3, 0.45], vco_ghz=[5.1, 4.7, 4.3])
+    monkeypatch.setattr(bench, "free_run", kicked(8e9))
+    locked, _, _, _ = bench.lock_by_free_runs({"vdd": 0.7}, tmp_path, start, 8e9)
+    assert len(starts) == 2 and locked.vctrl == pytest.approx(0.2282, abs=1e-6)
+    # with its own slope off by a quarter every run misses, and the cycles start from the third
+    starts.clear()
+    monkeypatch.setattr(bench, "free_run", kicked(6e9))
     locked, runs, _, _ = bench.lock_by_free_runs({"vdd": 0.7}, tmp_path, start, 6e9)
-    assert len(starts) == 2 and locked.vctrl == starts[1] != pytest.approx(0.2222, abs=1e-4)
+    assert len(starts) == 3 and locked.vctrl == starts[2] and len(runs) == 3
+    assert abs(starts[2] - 0.2282) < abs(starts[1] - 0.2282) < abs(starts[0] - 0.2282)
 
 
 def test_a_free_run_that_needed_the_short_step_starts_the_next_under_it(monkeypatch, tmp_path):

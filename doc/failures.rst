@@ -997,12 +997,18 @@ Pacer windows wider than the reset
 
 Free runs stepped by the fitted Kvco
    At tt, seed 25, the first free run was 4.46% slow and the fitted Kvco (6.86 GHz/V) left the second 0.4%
-   fast, so a third always ran, and the stop test compared the preset with the corrected mean VCTRL, which
-   always differ by the start-up kick. Each run now reads the ring's own slope from the decay of that kick
-   (7.72, 5.0 and 10.6 GHz/V at tt, ss and ff), the second run lands within 0.1%, and at most two runs a band
-   are taken. The transistor cycles then start from a preset 0.3 mV from the old one, and their last offset
-   at tt moved from -3.84 to -14.04 ps, which is a different start and not a numerical change: from the old
-   preset the new deck gives the old offsets exactly.
+   fast. Each run now reads the ring's own slope from the decay of the start's VCTRL kick (7.72, 5.0 and
+   10.6 GHz/V at tt, ss and ff), and the next preset is the corrected VCTRL.
+
+Transistor cycles started from the second free run
+   With the runs' own slopes the search was cut to two free runs a band, on the reading that the second run's
+   ring came within 0.1% of the target. But that reading is taken at the run's mean VCTRL, which the start's
+   kick holds about 6 mV above the preset, while the cycles settle at the preset once the kick has gone
+   (VCTRL fell from 0.3789 to 0.3732 V over 20 ns at tt). On the detector with voted drivers, seed 25 at tt
+   draws a ring 7.3% fast of the fit, the second run's preset stood 5.7 mV short of the corrected VCTRL, and
+   the cycles from it drifted from +15 to -135 ps with the first cycle's charge of the wrong sign
+   (``transistor_check`` 0). A band takes up to three runs again, and a run counts only where its own preset
+   lies at the corrected VCTRL.
 
 Whole-loop deck at ff under a 4.2 ps step
    Free runs and transistor cycles at ff stall under a 4.2 ps limit, each time at a rising edge of the

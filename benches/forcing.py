@@ -31,6 +31,10 @@ MIDDLE, LOW, HIGH = 0, 1, 2
 BAND = 8
 PROBE_AMPS = 10e-6
 
+# filter hold points across the control-voltage window, which holds the lock point of every N
+LEAK_DECK = ROOT / "benches" / "forcing_leak.sp"
+LEAK_POINTS = 5
+
 
 def cpu_seconds():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -199,6 +203,41 @@ def leakage_deck(found):
                       ".options rshunt=1e12", spice.control(steps), ".end", ""])
 
 
+def filter_leak_deck(found, vhold):
+    """The committed leakage deck behind the forcing bench's includes, with VCTRL and VZ held at vhold."""
+    text = LEAK_DECK.read_text()
+    title, _, body = text.partition("\n")
+    if not body.strip() or "errant_calswitch" not in body:
+        raise spice.SimulationError(f"{LEAK_DECK.name} has no calibration switch")
+    return "\n".join([
+        title,
+        f'.include "{found["header"]}"',
+        f'.include "{found["netlist"]}"',
+        f'.include "{ROOT / "benches" / "drivers.inc"}"',
+        held_ring(),
+        f".param vhold={vhold:.6g}",
+        body,
+    ])
+
+
+def filter_leak(rows):
+    """The hold point whose VCTRL and VZ leakage magnitudes add up to the most, as (vhold, amps).
+
+    rows holds (vhold, VCTRL amps, VZ amps). The magnitudes are added because the two currents reach
+    the filter on either side of R1, and either sign shifts the lock."""
+    if not rows:
+        raise measure.MeasureError("no leakage hold points")
+    totals = []
+    for row in rows:
+        if len(row) != 3:
+            raise measure.MeasureError(f"leakage row {row!r} is not (vhold, VCTRL amps, VZ amps)")
+        vhold, vctrl_amps, vz_amps = (float(value) for value in row)
+        if not all(numpy.isfinite([vhold, vctrl_amps, vz_amps])):
+            raise measure.MeasureError(f"leakage row {row!r} is not finite")
+        totals.append((vhold, abs(vctrl_amps) + abs(vz_amps)))
+    return max(totals, key=lambda total: total[1])
+
+
 def step_deck(found, windows, output):
     vdd = found["vdd"]
     to_low = next(start for _, vsel, start, _ in windows if vsel == LOW) - TRIM_SETTLE * REF_PERIOD
@@ -245,6 +284,15 @@ def main():
         raise spice.SimulationError("the leakage deck printed no leakage")
     leakage = values["leakage"]
 
+    # filter leakage with forcing off, over the control-voltage window
+    rows = []
+    for index, vhold in enumerate(ring.window(found["vdd"], LEAK_POINTS)):
+        values = spice.measures(spice.run(filter_leak_deck(found, vhold), folder, f"filter_leak{index}"))
+        if "leak_vctrl" not in values or "leak_vz" not in values:
+            raise spice.SimulationError(f"the filter leakage deck at {vhold} V printed no leak_vctrl or leak_vz")
+        rows.append((vhold, values["leak_vctrl"], values["leak_vz"]))
+    leak_at, leak_amps = filter_leak(rows)
+
     # the sequence from a discharged filter
     spice.run(step_deck(found, windows, "steps.txt"), folder, "steps")
     time, waves = spice.read_columns(folder / "steps.txt", ["vctrl", "vz"])
@@ -255,6 +303,9 @@ def main():
     for window, vsel, start, _ in windows:
         print(f"# {window}: VSEL {vsel:02b}, count from {start * 1e9:.0f} ns, VCTRL off by {errors[window] * 1e3:+.3f} mV")
     print(f"# worst window {name}")
+    for vhold, vctrl_amps, vz_amps in rows:
+        print(f"# filter held at {vhold:.3f} V: {vctrl_amps * 1e9:+.3f} nA off VCTRL, {vz_amps * 1e9:+.3f} nA off VZ")
+    print(f"# largest filter leakage at {leak_at:.3f} V")
     print(f"vmid_v = {targets[MIDDLE]:.4f}")
     print(f"vcallo_v = {targets[LOW]:.4f}")
     print(f"vcalhi_v = {targets[HIGH]:.4f}")
@@ -262,6 +313,7 @@ def main():
     print(f"trim_difference_pct = {ratio * 100:.2f}")
     print(f"path_ohm = {path_ohm:.1f}")
     print(f"leakage_na = {leakage * 1e9:.4g}")
+    print(f"filter_leak_na = {leak_amps * 1e9:.4g}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

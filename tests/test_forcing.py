@@ -97,3 +97,40 @@ def test_held_ring_opens_the_crossed_stage():
     lines = [line.split() for line in bench.held_ring().splitlines() if line[:1] in "xX"]
     assert not any(fields[1:3] == ["OUTN", "OUTP"] for fields in lines)
     assert sum(fields[1:3] == ["VDD", "VSS"] for fields in lines) == 1
+
+
+def test_filter_leak_adds_the_magnitudes_of_both_nodes():
+    rows = [(0.15, -1e-9, 2e-9), (0.3, 20e-9, 40e-9), (0.45, 5e-9, -5e-9)]
+    vhold, amps = bench.filter_leak(rows)
+    assert vhold == 0.3
+    assert amps == pytest.approx(60e-9)
+    assert bench.filter_leak([(0.2, -3e-9, -4e-9)])[1] == pytest.approx(7e-9)
+
+
+@pytest.mark.parametrize("rows, expected", [([(0.2, 1e-9, 1e-9), (0.4, -3e-9, 0.0)], 0.4),
+                                            ([(0.4, -3e-9, 0.0), (0.2, 1e-9, 1e-9)], 0.4)])
+def test_filter_leak_takes_the_worst_point_in_either_order(rows, expected):
+    assert bench.filter_leak(rows)[0] == expected
+
+
+@pytest.mark.parametrize("rows", [[], [(0.2, 1e-9)], [(0.2, float("nan"), 1e-9)], [(0.2, "garbled", 1e-9)]])
+def test_filter_leak_of_missing_or_garbled_rows_fails(rows):
+    with pytest.raises((measure.MeasureError, ValueError)):
+        bench.filter_leak(rows)
+
+
+def test_filter_leak_deck_holds_both_nodes_at_vhold(tmp_path):
+    found = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "vdd": 0.7}
+    deck = bench.filter_leak_deck(found, 0.2984)
+    assert deck.startswith("forcing path, filter leakage")
+    assert ".param vhold=0.2984" in deck
+    assert "Vhold_vctrl VCTRL 0 {vhold}" in deck and "Vhold_vz VZ 0 {vhold}" in deck
+    assert deck.index(".subckt errant_vco_held") < deck.index("Xvco ")
+
+
+def test_filter_leak_deck_without_the_switch_fails(tmp_path, monkeypatch):
+    garbled = tmp_path / "forcing_leak.sp"
+    garbled.write_text("title only\n")
+    monkeypatch.setattr(bench, "LEAK_DECK", garbled)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.filter_leak_deck({"header": "h", "netlist": "n", "vdd": 0.7}, 0.3)

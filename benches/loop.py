@@ -77,6 +77,10 @@ SLOPE_SWING = 1e-3
 BAND_STEPS = 2
 FREQUENCY_LIMIT = 0.001
 TRANSISTOR_CYCLES = 10
+# the first cycles carry the charge that the kit's devices give up after the uic start: 5.8 fC in the first
+# and about 0.65 fC more in the second at tt (seed 25), where cycle 1's charge read 0.26 of the expected one
+# and put the fitted zero-charge offset 4 ps above the gain runs' 6.5 ps, so two cycles are not judged
+UNJUDGED = 2
 TRANSISTOR_STEPS = (4.2e-12, 3e-12, 2e-12)
 LEAD = 25e-12
 # the loop crosses its zero-charge offset near the tenth cycle, where 1.4 ps of error at tt read a ratio of
@@ -488,7 +492,7 @@ def transistor_cycles(found, folder, start, first_edge, served=TRANSISTOR_STEPS[
     """The ten cycles, under the step that served the free run, so that both take the same steps up to the release."""
     params = dict(divide=start.divide, band=start.band, icode=start.icode, vctrl_preset=start.vctrl, vz_preset=start.vz,
                   vbp_preset=bias_point(found, folder, start), first_edge=first_edge, release=first_edge - loop.PERIOD / 2,
-                  cycles=TRANSISTOR_CYCLES + 1.1, mismatch=int(start.seed is not None))
+                  cycles=TRANSISTOR_CYCLES + UNJUDGED + 0.1, mismatch=int(start.seed is not None))
     loop.run_stepped("loop_transistor.sp", folder / "transistor", found, params, (served,), seed=start.seed, parents=PARENTS,
                      initial=pump_start(found, folder, start), prefix="xtop.")
     time, waves = spice.read_columns(folder / "transistor" / "transistor.txt", TRANSISTOR_NAMES)
@@ -644,14 +648,14 @@ def loop_zero_offset(charges, offsets, gain):
 def cycle_figures(found, folder, locked, kvco, free_edges, served, seed_gain, seed_offset):
     """Ten cycles of the whole transistor loop started in lock: counts, corrections, spur and power.
 
-    The run holds one cycle more than it judges: the first carries the charge that the kit's devices give up
-    after the uic start (about 5 fC over the first 3 to 4 ns at tt and ss), and is printed but not judged."""
+    The run holds UNJUDGED cycles more than it judges: they carry the charge that the kit's devices give up
+    after the uic start, and are printed but not judged."""
     vdd = found["vdd"]
     first_edge = first_reference(free_edges, seed_offset)
     time, waves = transistor_cycles(found, folder, locked, first_edge, served)
     reference = edges(time, waves, "ref", vdd)
     feedback = edges(time, waves, "fb", vdd)
-    run_cycles = TRANSISTOR_CYCLES + 1
+    run_cycles = TRANSISTOR_CYCLES + UNJUDGED
     references, cycle_offsets = measure.cycle_offsets(reference, feedback, first_edge - loop.PERIOD / 2, loop.PERIOD, time[-1])
     references, cycle_offsets = references[:run_cycles], cycle_offsets[:run_cycles]
     if len(references) < run_cycles:
@@ -660,9 +664,9 @@ def cycle_figures(found, folder, locked, kvco, free_edges, served, seed_gain, se
     output_counts = divider_counts(time, waves, vdd, references[0] - loop.PERIOD / 2)[:run_cycles]
     capacitors = tuple(value * found["cscale"] for value in loop.filter_capacitors())
     charges = cycle_charges(time, waves["vctrl"], waves["vz"], references, capacitors)
-    zero_offset = loop_zero_offset(charges[1:], cycle_offsets[1:], seed_gain)
-    passed, ratios = corrections(charges[1:], cycle_offsets[1:], seed_gain, zero_offset)
-    judged = references[1:]
+    zero_offset = loop_zero_offset(charges[UNJUDGED:], cycle_offsets[UNJUDGED:], seed_gain)
+    passed, ratios = corrections(charges[UNJUDGED:], cycle_offsets[UNJUDGED:], seed_gain, zero_offset)
+    judged = references[UNJUDGED:]
     span = (time >= judged[0] - loop.PERIOD / 2) & (time <= judged[-1] + loop.PERIOD / 2)
     power = -float(numpy.mean(waves["supply"][span])) * vdd
     lock_cycles = TRANSISTOR_CYCLES - 2
@@ -678,9 +682,9 @@ def cycle_figures(found, folder, locked, kvco, free_edges, served, seed_gain, se
         "clkout_count_min": min(output_counts),
         "clkout_count_max": max(output_counts),
         "transistor_start_offset_ps": (cycle_offsets[0] * 1e12, 2),
-        "transistor_first_offset_ps": (cycle_offsets[1] * 1e12, 2),
+        "transistor_first_offset_ps": (cycle_offsets[UNJUDGED] * 1e12, 2),
         "transistor_last_offset_ps": (cycle_offsets[-1] * 1e12, 2),
-        "transistor_largest_offset_ps": (float(numpy.max(numpy.abs(cycle_offsets[1:]))) * 1e12, 2),
+        "transistor_largest_offset_ps": (float(numpy.max(numpy.abs(cycle_offsets[UNJUDGED:]))) * 1e12, 2),
         "loop_zero_charge_offset_ps": (zero_offset * 1e12, 2),
         "transistor_ratio_min": (float(numpy.min(ratios)), 3),
         "transistor_ratio_max": (float(numpy.max(ratios)), 3),
@@ -691,9 +695,11 @@ def cycle_figures(found, folder, locked, kvco, free_edges, served, seed_gain, se
         "power_mw": (power * 1e3, 3),
         "transistor_step_ps": (served * 1e12, 3),
     }
-    lines = [f"cycle 0: count {counts[0]}, offset {cycle_offsets[0] * 1e12:.2f} ps, charge {charges[0] * 1e15:.3f} fC, not judged"]
+    lines = [f"cycle {index}: count {counts[index]}, offset {cycle_offsets[index] * 1e12:.2f} ps, charge {charges[index] * 1e15:.3f} fC,"
+             f" not judged" for index in range(UNJUDGED)]
     lines += [f"cycle {index}: count {count}, offset {offset * 1e12:.2f} ps, charge {charge * 1e15:.3f} fC, over expected {ratio:.3f}"
-              for index, (count, offset, charge, ratio) in enumerate(zip(counts[1:], cycle_offsets[1:], charges[1:], ratios), 1)]
+              for index, (count, offset, charge, ratio) in enumerate(zip(counts[UNJUDGED:], cycle_offsets[UNJUDGED:], charges[UNJUDGED:],
+                                                                            ratios), UNJUDGED)]
     record = {"offsets_transistor": cycle_offsets.tolist(), "charges_transistor": charges.tolist()}
     return figures, lines, record, counted, sorted(set(counts))
 

@@ -1072,3 +1072,15 @@ REF_LOST blind outside lock
    The watchdog was armed only by LOCK, and its 1-bit heartbeat aliased with FB at REF/2. A Gray-coded count
    of REF cycles sampled on FB, armed by EN, now sets REF_LOST on the eighth FB edge without a REF edge in
    every state, and calibration restarts once REF returns.
+
+Filter leakage with forcing off
+   The calibration ladder rests at VSS while FORCE is low, so each single RVT force switch had no gate drive
+   on its NMOS and all of VZ or VCTRL across it. The filter lost 62 nA at ss at the lock point of N = 19 and
+   169 nA at ff and 125 °C, which moves the static phase offset by about -9.4 ps at ss, on top of a worst
+   mismatch seed of -7.5 ps. Each force switch is now two transmission gates in series, with the middle node
+   held at 0.4 VDD from a divider while FORCE is low, so the filter-side gate has reverse gate drive and
+   about 0.1 V across it, and the outer gate's leakage is drawn from the divider. The forcing bench reads at
+   most 0.39, 1.00 and 0.75 nA over the window at tt, ss and ff (commit 7ade15a). Holding each middle node
+   from the other filter node would only move the leakage there. The charge injected when FORCE falls grew
+   from about 0.07 to 0.2 to 0.3 mV on VCTRL, which no count window sees, because the windows close while
+   FORCE is high.

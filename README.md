@@ -206,10 +206,10 @@ sets `mismatch=1`.
 
 | Block | Ports | Devices | Design |
 |---|---|---|---|
-| `errant_pfd` | REF FB RSTB UP2..0 UPB2..0 DN2..0 DNB2..0 VDD VSS | 348 | one flip-flop, one voter and one ratioed delay line as subcircuits; three copies of the UP and DN flip-flops, each reset through its own voter and delay, and three output voters each for UP and DN, each driving a third of the pump's switches |
+| `errant_pfd` | REF FB RSTB UP2..0 UPB2..0 DN2..0 DNB2..0 VDD VSS | 396 | one flip-flop, one voter and one ratioed delay line as subcircuits; three copies of the UP and DN flip-flops, each reset through its own voter and delay, three output voters each for UP and DN, and six output drivers, each driving a third of the pump's switches, whose first stage votes the three voter outputs again so that a hit on one voter output is outvoted |
 | `errant_cp` | UP2..0 UPB2..0 DN2..0 DNB2..0 ICODE5..0 IREF EN VCTRL VDD VSS | 242 | current steering, 2.5 µA a code unit, eight-high sink stacks, sources slaved to the sinks by an amplifier that holds the dummy node at VCTRL (eight-high input stacks, an output that integrates on 6 pF), a select gate on each bit's VCTRL side so an unused bit's switches stay at the dummy node, degenerated PMOS mirror |
 | `errant_filter` | VCTRL VZ VDD | R1, C1, C2 | 4 kΩ, 25 pF and 1 pF, both capacitors to VDD |
-| `errant_calswitch` | VCTRL VZ VMID VCALLO VCALHI VSEL1 VSEL0 FORCE VDD VSS | 22 | 192-fin tap mux and RVT force switches on VCTRL and VZ, at most 341 Ω from the ladder at mid-rail |
+| `errant_calswitch` | VCTRL VZ VMID VCALLO VCALHI VSEL1 VSEL0 FORCE VDD VSS | 30, 2 resistors | 192-fin tap mux, and on VCTRL and VZ two RVT transmission gates in series whose middle node a small gate holds at 0.4 VDD from a divider while FORCE is low, so the filter-side gate leaks almost nothing; at most 386 Ω from the ladder at mid-rail |
 | `errant_bias` | EN FORCE IREF VBP VMID VCALLO VCALHI VDD VSS | 140 | IREF = 0.3 VDD / R from twin eight-high PMOS stacks under one gate drive, one into R and one to the pump; VBP from a diode copy of the ring's fixed load on a Vgs/R current, every device of that path split into parallel lines so their offsets average, filtered by 100 kΩ and 20 pF to VDD with a bypass while EN is low (EN must be low through reset); a 600 Ω ladder on only while FORCE is high |
 | `errant_delay_cell` | INP INN OUTP OUTN VBN VBP VCTRL BAND3..0 VDD VSS | 17 | 192-fin SLVT pair on a 160-fin RVT tail held in saturation, a VBP load pair beside a 16-fin VCTRL pair, a 50 fF fixed capacitor and 13 fF binary band capacitors behind wide switches |
 | `errant_replica_bias` | VCTRL EN VBN VBP VDD VSS | 29 | half-size replica and a two-stage amplifier setting VBN (NMOS pair three high into a PMOS mirror, a PMOS common-source stage onto VBN, Miller capacitor with a zero resistor, a tail current from a resistor of its own and a tail boost from the EN edge) |
@@ -246,15 +246,14 @@ Other targets run outside CI:
 | `make bench BENCH=ring CORNER=ss` | one bench at one corner |
 | `make pump-mismatch CORNER=tt` | the pump bench: 30 seeds and the static offset |
 | `make supply-step CORNER=tt` | a 10 mV VDD step at N = 19 in the model and on the settling run |
-| `make loop-cycles CORNER=tt` | the loop bench with free runs and the transistor cycles at the worst seed |
-| `make loop-settling CORNER=tt` | the loop bench with the settling run and the model comparison at the worst seed |
-| `make loop-full CORNER=tt` | the loop bench with both |
-| `make full-loop CORNER=tt` | the whole loop on transistors from a preset corrected by free runs, with the 400 ps step, 100 reference cycles, no mismatch |
+| `make loop CORNER=tt` | the loop bench as CI runs it: ring fit, seed ranking, gain runs, the settling run and the transistor cycles |
+| `make full-loop CORNER=tt` | the whole loop on transistors at the loop bench's worst seed, from the free-run preset with the 400 ps step, until it has settled past the model's settling time, at most 250 reference cycles |
+| `make seed-check CORNER=tt` | the seed ranking against gain runs at all 30 seeds |
 | `make duty-200` | the duty bench over 200 seeds at tt, ss and ff |
 | `make lock-losses CORNER=tt` | the model bench with the loop held 20 µs past lock, counting the falls of LOCK |
 | `make crossings` | the forcing, divider, ring, ring start, pump and duty benches at the crossings |
 | `make wire-single` | every bench at every corner at the single wire load of 0.15 fF, collected into `doc/wire_load/figures_0p15.csv` for the wire-load report |
-| `make plots` | the tuning-curve plot from the last ring run and the lock-transient plot from the last `make loop-settling` at tt |
+| `make plots` | the tuning-curve and lock-transient plots from the tt ring and loop benches of the last `make check` |
 
 ## Layout
 

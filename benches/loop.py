@@ -131,9 +131,10 @@ def preset_band(found, folder, target_ghz):
             band = trial
     window = ring.window(found["vdd"], 5)
     bounds = [(target_ghz * 1.6, target_ghz / 1.6)] * len(window)
-    curves = {}
-    for candidate in {band, min(band + 1, ring.BANDS - 1)}:
-        curves[candidate] = ring.band_frequencies(candidate, window, folder, found, bounds)
+    candidates = sorted({band, min(band + 1, ring.BANDS - 1)})
+    with ThreadPoolExecutor(len(candidates)) as pool:
+        curves = dict(zip(candidates, pool.map(lambda candidate: ring.band_frequencies(candidate, window, folder, found, bounds),
+                                               candidates)))
     best = max(curves, key=lambda key: ring.margin(target_ghz, curves[key]))
     return best, window, curves[best]
 
@@ -170,8 +171,11 @@ def seed_sweep(found, folder, start):
     from sim import detector, pump
 
     seeds = list(SEEDS)
-    currents = pump.seed_currents(found, folder / "pump_seeds", seeds, start.icode, start.vctrl)
-    runs = detector.seed_runs(found, folder / "detector_seeds", seeds, start.icode, start.vctrl)
+    # the two sets of runs keep folders of their own, so they run side by side
+    with ThreadPoolExecutor(2) as pool:
+        currents_job = pool.submit(pump.seed_currents, found, folder / "pump_seeds", seeds, start.icode, start.vctrl)
+        runs = detector.seed_runs(found, folder / "detector_seeds", seeds, start.icode, start.vctrl)
+        currents = currents_job.result()
     return short_offsets(runs["charge"], currents), dict(zip(seeds, runs["width"]))
 
 
@@ -307,15 +311,35 @@ def earliest_count(settling, start):
     return int(math.ceil(start.step_cycle + settling / loop.PERIOD + 0.5 - 1e-9))
 
 
+class Pending:
+    """A count that a run in a thread beside the settling run sets: known() is None until that run ends."""
+
+    def __init__(self, future, count):
+        self.future = future
+        self.count = count
+
+    def known(self):
+        return self.count(self.future.result()) if self.future.done() else None
+
+    def result(self):
+        return self.count(self.future.result())
+
+
 def settle(found, folder, start, earliest, **extra):
     """The settling run, stopped once settled past earliest cycles or at the run's own length.
 
-    Returns the waves, every whole cycle's offset and the settled count, None where the run never settled."""
+    earliest is a count, or a Pending one, which holds the run going until it is known. Returns the waves,
+    every whole cycle's offset and the settled count, None where the run never settled."""
+    def current():
+        return earliest.known() if isinstance(earliest, Pending) else earliest
+
     def stop(offsets):
-        return offsets.size >= earliest and measure.settled_cycle(offsets, earliest) is not None
+        count = current()
+        return count is not None and offsets.size >= count and measure.settled_cycle(offsets, count) is not None
 
     time, waves, offsets, step = settling_run(found, folder, start, "settling", stop=stop, **extra)
-    return (time, waves), offsets, step, measure.settled_cycle(offsets, earliest)
+    final = earliest.result() if isinstance(earliest, Pending) else earliest
+    return (time, waves), offsets, step, measure.settled_cycle(offsets, final)
 
 
 def step_figures(offsets, start):
@@ -824,16 +848,22 @@ def whole_main(found, folder):
 def settling_figures(found, folder, start, pump_gain, kvco, reset_width):
     """The model proper from the preset with the reference phase step, then the settling run from the same start.
 
-    The model runs the whole length first, because its settling time sets the earliest count at which the
-    settling run may count as settled. Every figure is taken over the cycles up to the settled count, or over
-    the whole run where it never settled, which then has no lock error."""
+    The model runs the whole length beside the settling run, because its settling time sets the earliest count
+    at which the settling run may count as settled, and the run cannot settle before that count anyway. Every
+    figure is taken over the cycles up to the settled count, or over the whole run where it never settled,
+    which then has no lock error."""
     start = replace(start, cycles=SETTLING_CYCLES)
-    began = cpu_seconds()
-    modelled, model_vctrl = model_offsets(found, folder, start, pump_gain)
-    model_cpu = cpu_seconds() - began
-    model_whole = step_figures(modelled, start)
-    earliest = SETTLING_CYCLES if model_whole["settling"] is None else earliest_count(model_whole["settling"], start)
-    _, offsets, settling_step, count = settle(found, folder, start, earliest, **pacer_windows(reset_width))
+
+    def earliest_of(model_run):
+        settling = step_figures(model_run[0], start)["settling"]
+        return SETTLING_CYCLES if settling is None else earliest_count(settling, start)
+
+    with ThreadPoolExecutor(1) as pool:
+        model_job = pool.submit(model_offsets, found, folder, start, pump_gain)
+        earliest = Pending(model_job, earliest_of)
+        _, offsets, settling_step, count = settle(found, folder, start, earliest, **pacer_windows(reset_width))
+        modelled, model_vctrl = model_job.result()
+        earliest = earliest.result()
     run_cycles = len(offsets)
     offsets = offsets[:count or run_cycles]
     if len(modelled) < len(offsets):
@@ -855,7 +885,6 @@ def settling_figures(found, folder, start, pump_gain, kvco, reset_width):
         "model_vctrl_v": (model_vctrl, 4),
         "settling_step_ps": (settling_step * 1e12, 3),
         "pacer_rise_tail_ps": (pacer_windows(reset_width)["rise_tail"] * 1e12, 1),
-        "model_step_cpu_s": (model_cpu, 1),
     }
     # an unsettled run has no lock error, and a run still outside the band has no settling time
     if count is not None:

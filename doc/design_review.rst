@@ -357,8 +357,16 @@ power-up ramps and seeds) and a profile of the settling run at tt.
    * - R4-5
      - The lock rows are not measured in CI, and not at the doubled loads.
      - High
-     - Not addressed yet.
-     - ``signoff/pending`` (the lock rows, ``cpu/loop_bench``).
+     - The loop bench runs the settling run and the transistor cycles in CI at every corner, side by side, at
+       the worst seed. The settling run stops once it has settled past the model's own settling time (slope
+       under 0.05 ps a cycle and two 32-cycle windows within 1 ps), its pacer windows follow the measured
+       reset width with a 44 ps sine (277 against 420 points a period in lock at tt, offsets within 0.39 ps),
+       and the free runs read the ring's own slope.
+     - ``lock_typical``, ``lock_corners``, ``transistor_cycles``, ``spur``, ``power``, ``model_overshoot`` and
+       ``model_settling`` met in the CI of commit 46beb7f: lock error 6.24, 7.73 and 2.94 ps, every count 19
+       and every judged charge within a factor of two, spur -43.77, -45.66 and -49.17 dBc, 3.571 mW at tt,
+       model errors at most 5.63% (overshoot) and 11.27% (settling time). ``make full-loop`` at tt, seed 25,
+       settled after 140 cycles at a lock error of 2.17 ps (commit cef01e6).
    * - R4-6
      - CI runs one of two sign-off configurations.
      - Medium
@@ -369,8 +377,13 @@ power-up ramps and seeds) and a profile of the settling run at tt.
    * - R4-7
      - The worst seed is ranked by a term of 0.3 ps.
      - Medium
-     - Not addressed yet.
-     - ``signoff/pending``.
+     - Each seed's offset is measured by one aligned REF and FB edge on the detector and pump from the seed's
+       own operating point, and gain runs follow at the leading seed.
+     - ``make seed-check`` (gain runs at all 30 seeds) of commit 3adf668 on the detector before its voted
+       drivers: the worst seed by gain runs ranks 1, 1 and 2 by the short runs at tt, ss and ff (correlation
+       0.977, 0.995 and 0.987). At ff the bench's seed reads 0.25 ps short of the worst. At ss the old
+       ranking had taken seed 25 (+5.29 ps) where seed 9 reads -7.54 ps. The CI of commit 46beb7f runs at
+       seeds 25, 9 and 25.
    * - R4-8
      - The detector and pump never run at the crossings.
      - Medium
@@ -383,12 +396,47 @@ power-up ramps and seeds) and a profile of the settling run at tt.
      - The planted fault is the driver PMOS copied at a third of its fins.
      - Its systematic duty under the fault is 40.70, 34.41 and 43.68% at tt, ss and ff, and ``signoff run``
        catches it at every corner (CI).
-   * - R4-10 to R4-14
-     - Trim counts off by two, a loop that never locks retries for ever, REF_LOST blind outside lock, CI's CPU
-       with the lock in it, and an output voter node that moves a third of the pump.
-     - Medium to high
-     - Not addressed yet.
-     - ``signoff/pending``.
+   * - R4-10
+     - Trim counts off by two, which the bandwidth rows did not see.
+     - Medium
+     - The model bench takes its bandwidth and phase margin over the four floor and ceiling pairs of the two
+       counts, and TRIM_K is re-centred from 956 to 946 sixteenths, which holds every row from 941 to 953.
+     - ``bandwidth_low`` and ``bandwidth_high``: 4.183 to 9.833 MHz over the corners (CI of commit 46beb7f),
+       with 4.57% of margin left at the low end (tt) and 1.67% at the high end (ff). Under 5%, and exact counts
+       would leave only 4.57% and 2.16%, because the pump's seed spread dominates, so a finer count cannot
+       bring it to 5% (``signoff/pending``, design/bandwidth_margin). A logic bench case sweeps FB's phase at a
+       trim window's start over 16 steps.
+   * - R4-11
+     - A loop that never locks retries for ever.
+     - Medium
+     - The third acquisition in a row that gives up since the last write of N or START enters FAIL, with
+       LOCK_FAIL in STATUS.
+     - Logic bench case with pump code 0: FAIL after exactly three acquisitions, CAL_FAIL 13.04 µs after the
+       write (CI of commit 46beb7f). The case fails on the old logic and on a limit of four.
+   * - R4-12
+     - REF_LOST blind outside lock.
+     - Medium
+     - A Gray-coded count of REF cycles sampled on FB, armed by EN, sets REF_LOST on the eighth FB edge without
+       a REF edge in every state; calibration restarts once REF returns.
+     - Logic bench cases with REF stopped in band search, trim and acquisition, and FB at REF/2 and 3 × REF
+       with no alarm (CI of commit 46beb7f). Each fails on the old logic or on a mutant.
+   * - R4-13
+     - CI's CPU with the lock back in it.
+     - High
+     - The loop bench as above, the model bench's ring table measured in full only where a band can hold an N,
+       and a CPU sum in ``.ci/run`` that fails when a bench run prints no CPU.
+     - ``.ci/run`` of commit 46beb7f: see the README for its wall and CPU time. The benches still over their
+       line are listed as ``cpu/`` rows.
+   * - R4-14
+     - An output voter node moves a third of the pump, and the pump remembers.
+     - High
+     - The first stage of each output driver votes the three voter outputs again, so a hit on one voter output
+       is outvoted, and the driver stages are four times wider.
+     - ``voter_upset`` (at most 10 ps): a 10 fC hit on the worst voter node 1 ps after it falls moves the
+       pump by 5.63, 6.24 and -5.70 ps at tt, ss and ff, summed over the hit's cycle and the next (CI of commit
+       46beb7f), against 20.8 ps before. The plan's 5 ps is missed by about 1 ps (``signoff/pending``). No
+       recovery tail was seen: after a 25.4 ps hit on the old detector the next cycles moved 0.36, 0.12 and
+       0.04 ps. The detector bench that sweeps every storage and voter node is not built yet.
 
 The CI run is the ``.ci/run`` of commit 8be2249 on a clean clone with an empty HOME on an 8-core
 machine, which printed the same figures as the ``.ci/run`` of commit 0ac06e9 for the rows that both ran;

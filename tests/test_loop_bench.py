@@ -315,6 +315,28 @@ def step_offsets(cycles, tau=8.0, static=-12e-12, step=400e-12, ring=0.0):
     return static + step * numpy.exp(-after / tau) * numpy.cos(ring * after) * (index >= 4)
 
 
+def test_a_pending_earliest_count_holds_the_settling_run_until_the_model_ends(monkeypatch):
+    from concurrent.futures import Future
+
+    model = Future()
+    pending = bench.Pending(model, lambda result: result + 5)
+    offsets = tail(200, 40e-12)
+    expected = measure.settled_cycle(offsets, 75)
+    seen = []
+
+    def settling_run(found, folder, start, name, stop=None, **extra):
+        # settled offsets do not stop the run while the model still runs, and do once it has ended
+        seen.append(stop(offsets[:expected]))
+        model.set_result(70)
+        seen.append(stop(offsets[:expected]))
+        return None, None, offsets, 40e-12
+
+    monkeypatch.setattr(bench, "settling_run", settling_run)
+    assert pending.known() is None
+    _, _, _, count = bench.settle({}, None, loop.Start(cycles=250), earliest=pending)
+    assert seen == [False, True] and count == expected and pending.known() == 75
+
+
 def test_the_settling_run_stops_at_the_settled_count_and_not_before_the_earliest(monkeypatch):
     calls = []
 
@@ -350,6 +372,7 @@ def settling_bench(monkeypatch, offsets, modelled):
     seen = {}
 
     def settle(found, folder, start, earliest, **extra):
+        earliest = earliest.result() if isinstance(earliest, bench.Pending) else earliest
         seen.update(earliest=earliest, **extra)
         return None, offsets, 40e-12, measure.settled_cycle(offsets, earliest)
 

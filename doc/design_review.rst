@@ -363,7 +363,7 @@ power-up ramps and seeds) and a profile of the settling run at tt.
        reset width with a 44 ps sine (277 against 420 points a period in lock at tt, offsets within 0.39 ps),
        and the free runs read the ring's own slope.
      - ``lock_typical``, ``lock_corners``, ``transistor_cycles``, ``spur``, ``power``, ``model_overshoot`` and
-       ``model_settling`` met in the CI of commit 46beb7f: lock error 6.24, 7.73 and 2.94 ps, every count 19
+       ``model_settling`` met in the CI of commit cd36dbe: lock error 6.24, 7.73 and 2.94 ps, every count 19
        and every judged charge within a factor of two, spur -43.77, -45.66 and -49.17 dBc, 3.571 mW at tt,
        model errors at most 5.63% (overshoot) and 11.27% (settling time). ``make full-loop`` at tt, seed 25,
        settled after 140 cycles at a lock error of 2.17 ps (commit cef01e6).
@@ -382,7 +382,7 @@ power-up ramps and seeds) and a profile of the settling run at tt.
      - ``make seed-check`` (gain runs at all 30 seeds) of commit 3adf668 on the detector before its voted
        drivers: the worst seed by gain runs ranks 1, 1 and 2 by the short runs at tt, ss and ff (correlation
        0.977, 0.995 and 0.987). At ff the bench's seed reads 0.25 ps short of the worst. At ss the old
-       ranking had taken seed 25 (+5.29 ps) where seed 9 reads -7.54 ps. The CI of commit 46beb7f runs at
+       ranking had taken seed 25 (+5.29 ps) where seed 9 reads -7.54 ps. The CI of commit cd36dbe runs at
        seeds 25, 9 and 25.
    * - R4-8
      - The detector and pump never run at the crossings.
@@ -401,7 +401,7 @@ power-up ramps and seeds) and a profile of the settling run at tt.
      - Medium
      - The model bench takes its bandwidth and phase margin over the four floor and ceiling pairs of the two
        counts, and TRIM_K is re-centred from 956 to 946 sixteenths, which holds every row from 941 to 953.
-     - ``bandwidth_low`` and ``bandwidth_high``: 4.183 to 9.833 MHz over the corners (CI of commit 46beb7f),
+     - ``bandwidth_low`` and ``bandwidth_high``: 4.183 to 9.833 MHz over the corners (CI of commit cd36dbe),
        with 4.57% of margin left at the low end (tt) and 1.67% at the high end (ff). Under 5%, and exact counts
        would leave only 4.57% and 2.16%, because the pump's seed spread dominates, so a finer count cannot
        bring it to 5% (``signoff/pending``, design/bandwidth_margin). A logic bench case sweeps FB's phase at a
@@ -412,20 +412,20 @@ power-up ramps and seeds) and a profile of the settling run at tt.
      - The third acquisition in a row that gives up since the last write of N or START enters FAIL, with
        LOCK_FAIL in STATUS.
      - Logic bench case with pump code 0: FAIL after exactly three acquisitions, CAL_FAIL 13.04 µs after the
-       write (CI of commit 46beb7f). The case fails on the old logic and on a limit of four.
+       write (CI of commit cd36dbe). The case fails on the old logic and on a limit of four.
    * - R4-12
      - REF_LOST blind outside lock.
      - Medium
      - A Gray-coded count of REF cycles sampled on FB, armed by EN, sets REF_LOST on the eighth FB edge without
        a REF edge in every state; calibration restarts once REF returns.
      - Logic bench cases with REF stopped in band search, trim and acquisition, and FB at REF/2 and 3 × REF
-       with no alarm (CI of commit 46beb7f). Each fails on the old logic or on a mutant.
+       with no alarm (CI of commit cd36dbe). Each fails on the old logic or on a mutant.
    * - R4-13
      - CI's CPU with the lock back in it.
      - High
      - The loop bench as above, the model bench's ring table measured in full only where a band can hold an N,
        and a CPU sum in ``.ci/run`` that fails when a bench run prints no CPU.
-     - ``.ci/run`` of commit 46beb7f: see the README for its wall and CPU time. The benches still over their
+     - ``.ci/run`` of commit cd36dbe: see the README for its wall and CPU time. The benches still over their
        line are listed as ``cpu/`` rows.
    * - R4-14
      - An output voter node moves a third of the pump, and the pump remembers.
@@ -434,7 +434,7 @@ power-up ramps and seeds) and a profile of the settling run at tt.
        is outvoted, and the driver stages are four times wider.
      - ``voter_upset`` (at most 10 ps): a 10 fC hit on the worst voter node 1 ps after it falls moves the
        pump by 5.63, 6.24 and -5.70 ps at tt, ss and ff, summed over the hit's cycle and the next (CI of commit
-       46beb7f), against 20.8 ps before. The plan's 5 ps is missed by about 1 ps (``signoff/pending``). No
+       cd36dbe), against 20.8 ps before. The plan's 5 ps is missed by about 1 ps (``signoff/pending``). No
        recovery tail was seen: after a 25.4 ps hit on the old detector the next cycles moved 0.36, 0.12 and
        0.04 ps. The detector bench that sweeps every storage and voter node is not built yet.
 

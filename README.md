@@ -22,16 +22,17 @@ the detector wrongly nor slip a cycle.
 Every figure below is from the schematic (hand-written netlists of ASAP7 devices, with the estimated wire
 load on every local net) or from the behavioural model, as its run says; nothing is extracted. The sign-off is
 at the doubled wire load of 0.3 fF, which stands in for layout, and unless a row names another run, the
-figures are from the `.ci/run` of commit 89ec4c1 on a clean clone with an empty HOME on an 8-core machine with
+figures are from the `.ci/run` of commit cd36dbe on a clean clone with an empty HOME on an 8-core machine with
 nothing else running. The limits are the specification's, except the rows marked "project", which
 `signoff/errant.project.toml` adds, and "plan", which are the architecture's budgets. `doc/wire_load.rst` gives
 every row at 0.15 fF (`make wire-single` of commit e2e4856) and at 0.3 fF, with the margins and the moves.
 
-That `.ci/run` ended SIGNOFF OPEN with every failure on the pending list, exit 0, 413 tests passed, and the
-logic, pump and duty faults each caught at every corner they rerun. It took 17.5 minutes of wall time
-(`make check`) and 100.3 CPU minutes printed by the benches: model 33.5 with the pump fault's reruns, duty 17.1
-with the driver fault's reruns, ring 16.1, loop 11.9, ring start 10.8, ring margin 4.6, pump 3.2, divider 2.4,
-forcing 0.5 and logic 0.3.
+That `.ci/run` ended SIGNOFF OPEN with every failure on the pending list, exit 0, 509 tests passed, and the
+logic, pump and duty faults each caught at every corner they rerun. It took 29.9 minutes of wall time
+(`make check`, 1795.8 s, 4 s inside the 30-minute limit) and 165.2 CPU minutes printed by the benches: loop 82.2, model 26.8 with the pump
+fault's reruns, duty 16.0 with the driver fault's reruns, ring 15.9, ring start 10.4, pump 5.6, ring margin
+4.5, divider 2.5, forcing 0.8 and logic 0.3. The ring, ring margin, ring start and duty figures are the same
+as in the `.ci/run` of commit 89ec4c1.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -49,24 +50,29 @@ forcing 0.5 and logic 0.3.
 | VBP sigma over 30 seeds, largest over the box (mV) | 8.76 | 8.66 | 8.73 | ≤ 10 (project) | ring margin bench |
 | VDD - VBP over the box (V) | 0.313 to 0.402 | 0.350 to 0.432 | 0.282 to 0.377 | about 0.33 to 0.40 (plan) | ring margin bench, no mismatch |
 | Ring start, stopped seeds of 30 | 0 | 0 | 0 | 0 | ring start bench, 120 starts a corner |
-| Forcing error at a count window's start (mV) | 0.025 | 0.40 | 0.0001 | ≤ 2 (project) | forcing bench |
+| Forcing error at a count window's start (mV) | 0.070 | 0.75 | 0.0007 | ≤ 2 (project) | forcing bench |
 | Divider's highest input over the fastest band | 1.83 | 1.74 | 1.75 | ≥ 1.2 (project) | divider bench |
 | Pump UP / DN current sigma, 30 seeds (%) | 6.68 / 6.67 | 6.17 / 6.16 | 7.48 / 7.46 | | pump bench, ICODE 16 |
 | Pump UP against DN sigma (%) | 0.16 | 0.26 | 0.14 | ≤ 3 (project) | pump bench |
-| Static offset, no mismatch (ps) | +0.11 | +1.78 | -0.75 | ±12.5 (project) | pump bench, detector and pump |
-| Static offset at the extreme seeds (ps) | -2.99 | +6.70 | -3.11 | ±12.5 (project) | pump bench |
-| Detector reset width (ps) | 97.4 | 113.2 | 85.5 | | pump bench |
-| Worst seed's zero-charge offset, gain runs (ps) | +4.40 (seed 25) | +5.29 (seed 25) | +0.80 (seed 25) | ±12.5 (project) | loop bench's gain runs |
-| Lock time, worst N (µs) | 3.320 | 3.740 | 3.320 | ≤ 4 | model bench, the Verilated logic from reset release; at ss N = 17 after a second trim in band 2 |
-| Loop bandwidth, lowest (MHz) | 4.183 | 4.200 | 4.783 | ≥ 4 | model bench, lowest pump seed |
-| Loop bandwidth, highest (MHz) | 8.648 | 7.183 | 9.835 | ≤ 10 | model bench, highest pump seed |
-| Phase margin, lowest (°) | 60.22 | 61.75 | 56.99 | ≥ 50 | model bench |
-| Random jitter, 1 to 100 MHz at 4.75 GHz (ps rms) | 2.67 | 2.92 | 2.53 | ≤ 4 (stretch 3) | model bench, estimate from the ISF and .noise |
+| Static offset, no mismatch (ps) | +1.56 | +1.99 | +0.32 | ±12.5 (project) | pump bench, detector and pump |
+| Static offset at the extreme seeds (ps) | -2.56 | +7.64 | +3.52 | ±12.5 (project) | pump bench |
+| Detector reset width (ps) | 115.1 | 139.7 | 96.8 | | pump bench |
+| Pump move from a 10 fC hit on the worst output voter node (ps) | +5.63 | +6.24 | -5.70 | ±10 (project) | pump bench, hit 1 ps after the node falls, summed over its cycle and the next |
+| Filter leakage with forcing off, worst over the window (nA) | 0.39 | 1.00 | 0.75 | ≤ 5 (project) | forcing bench |
+| Lock error at the worst seed (ps) | 6.24 | 7.73 | 2.94 | ≤ 25 | loop bench's settling run (Closed loop) |
+| Transistor cycles, spur (dBc), power (mW) | 1, -43.77, 3.571 | 1, -45.66, 2.806 | 1, -49.17, 4.803 | 1, ≤ -32, ≤ 20 at tt | loop bench's transistor cycles (Closed loop) |
+| Worst seed's zero-charge offset, gain runs (ps) | +6.51 (seed 25) | -7.82 (seed 9) | +3.16 (seed 25) | ±12.5 (project) | loop bench's gain runs, at the seed that the short runs rank first |
+| Lock time, worst N (µs) | 3.320 | 3.740 | 3.316 | ≤ 4 | model bench, the Verilated logic from reset release; at ss N = 17 after a second trim in band 2 |
+| Loop bandwidth, lowest (MHz) | 4.183 | 4.200 | 4.777 | ≥ 4 | model bench, lowest pump seed |
+| Loop bandwidth, highest (MHz) | 9.092 | 7.499 | 9.833 | ≤ 10 | model bench, highest pump seed |
+| Bandwidth margin left at 4 / 10 MHz over the trim count pairs (%) | 4.57 / 9.08 | 4.99 / 25.01 | 19.42 / 1.67 | 5 (plan) | model bench, the four floor and ceiling pairs of the trim counts, TRIM_K 946 |
+| Phase margin, lowest (°) | 60.22 | 61.34 | 56.97 | ≥ 50 | model bench |
+| Random jitter, 1 to 100 MHz at 4.75 GHz (ps rms) | 2.77 | 2.93 | 2.50 | ≤ 4 (stretch 3) | model bench, estimate from the ISF and .noise |
 | Output duty, lowest / highest of 30 seeds (%) | 47.52 / 51.36 | 47.05 / 51.74 | 47.73 / 51.35 | 45 to 55 | duty bench |
 | Output duty without mismatch / sigma (%) | 49.92 / 0.87 | 49.95 / 1.04 | 49.82 / 0.80 | | duty bench |
 | Output duty with 17 mV on one buffer input (%) | 50.24 | 50.29 | 50.12 | | duty bench |
 | Seeds that no band brings to 4.75 GHz | 0 | 0 | 0 | 0 (project) | duty bench |
-| Logic bench failures, cases | 0 of 42 | | | 0 | logic bench (Icarus) |
+| Logic bench failures, cases | 0 of 49 | | | 0 | logic bench (Icarus) |
 | Unknown outputs after reset | 0 | | | 0 | logic bench (Icarus) |
 
 Under the planted driver fault (the driver PMOS at a third of its fins) the duty bench read a systematic duty
@@ -78,81 +84,89 @@ of 47.52 to 51.64% at tt (sigma 0.76%), 47.05 to 52.16% at ss (sigma 0.90%) and 
 0.71%), with seed 6 the lowest at every corner and seeds 79, 79 and 81 the highest, and no seed off the
 4.75 GHz target.
 
-The lock, transistor-cycle, spur, power and model-agreement rows are not measured in CI. The transistor
-cycles and the settling run at the worst seed run under `make loop-cycles` and `make loop-settling`, outside
-CI; their figures are under Closed loop. Those rows stand in `signoff/pending` with the rows that have no
-bench yet.
-
 The noise figure is an estimate from simulated sensitivities and device noise, not the jitter of a
 noiseless run. The model cards have no noise section, so BSIM-CMG default flicker noise applies.
 `doc/phase_noise.png` shows it by source at tt.
 
 ## Plots
 
-`doc/tuning_curves.png` (the bands that hold an N over the VCTRL window, tt) is drawn by `tuning_curves` of
-`sim/plots.py` from the tt ring bench of the `.ci/run` of commit 89ec4c1, and `doc/phase_noise.png` (phase noise
-by source at tt) by `python3 model/noise.py --plot` from the noise budget of the tt model bench in the same run.
-`doc/lock_transient.png` (settling run against the model at tt, seed 16) is drawn by `sim/plots.py`
-(`lock_transient`) from the `loop.json` of `make loop-settling CORNER=tt` of commit c8be45a, on the ring core
-before its redesign in commit bd878f7.
+`make plots` draws `doc/tuning_curves.png` (the bands that hold an N over the VCTRL window, tt) and
+`doc/lock_transient.png` (the settling run against the model at tt, seed 25, up to its settled count) with
+`sim/plots.py` from the tt ring and loop benches of a sign-off run, and `python3 model/noise.py --plot` draws
+`doc/phase_noise.png` (phase noise by source at tt) from the noise budget of the tt model bench. The three
+committed plots are from the `.ci/run` of commit cd36dbe.
 
 ## Closed loop
 
-The figures of `make loop-cycles`, `make loop-settling`, `make full-loop` and `make supply-step` in this
-section are of the ring core before its redesign in commit bd878f7. None of these targets has been run on the
-present core, whose loop bench in CI gives the ring fit, the seed ranking and the gain runs of the Results.
-
 The loop bench starts the loop at N = 19 from a preset band, pump code and control voltage, at the worst of
-30 mismatch seeds, and uses the specification's two-run method. Each figure names its run:
+30 mismatch seeds, and uses the specification's two-run method. Every run below is part of the bench in CI:
 
-| Run | What is in transistors | What it shows | Where it runs |
-|---|---|---|---|
-| ring fit | the ring with both buffers, the divider's input and the real bias | the band that holds 4.75 GHz, its table, Kvco and the preset VCTRL | CI |
-| seed sweep | bias and pump, then detector | UP and DN currents and the reset width at 30 fixed seeds, the seeds furthest from lock | CI |
-| gain runs | detector, pump and bias at the worst seed | the charge a cycle with FB 100 ps late and early, so the pump gain and the zero-charge offset | CI |
-| free runs | everything, `errant_top`, detector held in reset | the ring's frequency at the seed, the VCTRL (and band) where it runs at 4.75 GHz | `make loop-cycles` |
-| transistor cycles | everything, `errant_top` | eleven reference cycles started in lock, the last ten judged: the count and the charge of every cycle, the loop's own zero-charge offset, spur from VCTRL and from the ring's edge phase, power | `make loop-cycles` |
-| settling run | detector, pump, bias, forcing switches, filter and the kit drivers; ring and divider as a phase integrator fitted at that corner | the REF-interval offsets over 180 cycles after a 400 ps reference step, lock error when the tail has settled | `make loop-settling` |
-| model | the model proper, pump at the gain runs' gain, from its own lock with the same codes and step | overshoot and settling time against the settling run | `make loop-settling` |
+| Run | What is in transistors | What it shows |
+|---|---|---|
+| ring fit | the ring with both buffers, the divider's input and the real bias | the band that holds 4.75 GHz, its table, Kvco and the preset VCTRL |
+| seed ranking | bias and pump, then detector and pump at each seed | the pump currents and one aligned REF and FB edge at 30 fixed seeds, whose net charge over the pump current ranks the seeds |
+| gain runs | detector, pump and bias at the leading seed (two where the first leaves the choice open) | the charge a cycle with FB 100 ps late and early, so the pump gain and the zero-charge offset |
+| free runs | everything, `errant_top`, detector held in reset | the ring's frequency and own slope at the seed, up to three runs a band, until a run's preset lies at the VCTRL where the ring runs at 4.75 GHz |
+| transistor cycles | everything, `errant_top` | twelve reference cycles from that preset, the last ten judged (the first two carry the uic start's device charge): every count, every cycle's charge against the gain runs' gain within a factor of two, the loop's own zero-charge offset, spur from VCTRL and from the ring's edge phase, power |
+| settling run | detector, pump, bias, forcing switches, filter and the kit drivers; ring and divider as a phase integrator fitted at that corner | the offsets after a 400 ps reference step, stopped once settled: past the model's settling time, the last 32 offsets drifting under 0.05 ps a cycle, and their mean within 1 ps of the 32 before; lock error over those last 32 |
+| model | the model proper, pump at the gain runs' gain, from its own lock with the same codes and step, beside the settling run | overshoot and settling time against the settling run |
 
-The free runs and transistor cycles take about 16 CPU minutes a corner at tt and twice that at ff, where
-the whole-loop deck needs a 2 ps step, and the settling run takes about 52 CPU minutes a corner (17 CPU
-seconds a reference cycle, most of it in the short steps that the detector's reset path needs around every
-edge).
-That is over the share of CI that the loop bench can have, so CI runs the ring fit, the seed sweep and the
-gain runs, and `make loop-cycles`, `make loop-settling` and `make loop-full` (both) run the rest. The rows
-they hold stand in `signoff/pending` as not measured in CI, with their figures from those runs.
+The settling run and the free runs with the transistor cycles run side by side. The settling run writes its
+waveform as it goes and is stopped once it has settled, so its length follows the corner (150, 179 and 125
+cycles). Its pacer windows follow the detector's measured reset width, and it takes about 280 time points a
+reference period in lock, against 420 before, with every offset within 0.39 ps of the earlier run at tt.
 
-Figures at the worst seed, from `make loop-cycles` of commit da9bfa4 and `make loop-settling` of commit
-c8be45a (one run of each at each corner, side by side on one 8-core machine, at the single wire load of
-0.15 fF). All are from the schematic (transistor runs, ring and divider of the settling run a phase
-integrator fitted to the schematic at that corner), except the last row, which holds the behavioural model
-against the settling run:
+Figures at the worst seed, from the `.ci/run` of commit cd36dbe, at the doubled wire load. All are from the
+schematic (transistor runs, and the settling run's ring and divider a phase integrator fitted to the
+schematic at that corner), except the model's, which hold the behavioural model against the settling run:
 
-| Figure | tt (seed 16) | ss (seed 29) | ff (seed 29) | Limit | Run |
-|---|---|---|---|---|---|
-| Transistor cycles: every count N and every charge within a factor of two | 1 | 1 | 1 | 1 | `make loop-cycles` |
-| Band of the transistor cycles (fit's band) | 4 (4) | 2 (1) | 7 (6) | | free runs; the seed's ring ran 1.41, 9.18 and 16.95% fast in the fit's band |
-| Offset over the ten judged cycles, largest (ps) | 22.61 | 29.55 | 34.81 | | `make loop-cycles`, started 25 ps ahead of the zero-charge offset |
-| Loop's own zero-charge offset (ps) | -7.25 | -0.62 | +4.36 | | `make loop-cycles` |
-| Reference spur, worse of VCTRL and edge phase (dBc) | -48.58 | -49.76 | -53.06 | ≤ -32 (stretch -35) | `make loop-cycles` |
-| Power (mW) | 3.82 | 2.73 | 5.60 | ≤ 20 at tt | `make loop-cycles` |
-| Lock error, last 32 of 180 cycles (ps) | 9.49 | 2.33 | 2.37 | ≤ 25 | settling run of `make loop-settling` |
-| Static offset, mean of the last 32 cycles (ps) | -9.43 | +2.07 | +2.28 | | settling run |
-| Tail drift over the last 32 cycles (ps a cycle) | -0.0001 | -0.0123 | -0.0012 | under 0.05 | settling run |
-| Overshoot after the 400 ps step (%) | 17.50 | 17.36 | 18.50 | | settling run |
-| Model against settling run, overshoot / settling time (%) | 7.83 / 3.81 | 5.37 / 2.96 | 0.38 / 4.94 | ≤ 20 | `make loop-settling` |
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Worst seed, short-run / gain-run offset (ps) | 25, +6.80 / +6.51 | 9, -6.97 / -7.82 | 25, +2.82 / +3.16 | ±12.5 (project) |
+| Transistor cycles: every count 19 and every judged charge within a factor of two | 1 | 1 | 1 | 1 |
+| Free runs; the seed's ring from its fit (%) | 3; +8.13 | 2; -3.93 | 3; +8.68 | |
+| Offset over the ten judged cycles, first and last (ps) | 44.07, 0.21 | 12.96, -19.21 | 49.53, 4.55 | |
+| Loop's own zero-charge offset in the transistor cycles (ps) | +8.78 | -15.38 | +3.58 | |
+| Reference spur, worse of VCTRL and edge phase (dBc) | -43.77 | -45.66 | -49.17 | ≤ -32 (stretch -35) |
+| Power (mW) | 3.571 | 2.806 | 4.803 | ≤ 20 at tt |
+| Lock error, largest of the last 32 cycles (ps) | 6.243 | 7.734 | 2.943 | ≤ 25 |
+| Static offset, mean of the last 32 cycles (ps) | +6.02 | -7.54 | +2.83 | |
+| Settled after (cycles), earliest allowed | 150, 56 | 179, 73 | 125, 44 | |
+| Overshoot after the 400 ps step, settling run / model (%) | 17.44 / 16.46 | 16.60 / 16.17 | 16.97 / 17.14 | |
+| Settling time into 20 ps, settling run / model (ns) | 202 / 206 | 262 / 274 | 142 / 158 | |
+| Model against settling run, overshoot / settling time (%) | 5.63 / 1.98 | 2.55 / 4.58 | 1.03 / 11.27 | ≤ 20 |
 
-The settling run took 3133, 3025 and 3273 CPU seconds at tt, ss and ff, and each bench about 3900 in all.
-`doc/lock_transient.png` shows the tt run against the model.
+`make full-loop` runs the specification's closed loop itself: the whole loop on transistors at the loop
+bench's worst seed, from the free-run preset with the 400 ps step, until it has settled by the same criterion.
+At tt (seed 25, commit cef01e6, on the present detector and before the force-switch change, whose leakage
+at tt is 2 nA) it settled after 140 cycles, against 150 for the settling run at the same seed:
 
-`make full-loop` runs the specification's closed loop itself (100 cycles of `errant_top` from a preset, with
-the 400 ps step, no mismatch) at the doubled wire loads. Its results, and why its tails had not settled
-after 100 cycles, are in `doc/wire_load.rst` (Whole loop at the doubled loads).
+| Figure at tt, seed 25 | Whole loop (`make full-loop`) | Settling run and transistor cycles (CI) |
+|---|---|---|
+| Lock error, largest of the last 32 cycles (ps) | 2.173 | 6.243 |
+| Static offset, mean of the last 32 cycles (ps) | +1.88 | +6.02 |
+| Tail drift (ps a cycle) | -0.0015 | -0.0104 |
+| Edge spur (dBc) | -44.22 | -43.77 |
+| Power (mW) | 3.622 | 3.571 |
+
+The two-run method reads the lock error 4 ps high at tt. The whole loop took 3354 CPU s. That run began from
+the second of two free runs, whose preset stood 5.7 mV short of the VCTRL where the ring runs at 4.75 GHz, so
+its first cycles carry a frequency error of about 0.8% as well as the phase step, and its overshoot is not
+comparable with the settling run's. A free-run search of up to three runs now starts the transistor cycles.
+
+The whole loop's static offset at tt had read -11 ps in a 220-cycle run on the detector before its voted
+drivers. Its causes were looked for in short runs at the nominal draw: the loop's own charge balance at tt
+puts the zero-charge offset at -2.5 to -3.2 ps, the divider's FB edge against a bench driver moves it by
+about +0.6 ps, ripple on VCTRL by under 0.03 ps, and the filter's leakage by -0.3 ps. At ss the leakage was
+61 nA through the force switches, about -9.4 ps, and the force switches now leak at most 1 nA there. The
+transistor cycles at ss still read the loop's zero-charge offset 7.6 ps below the gain runs', which the
+settling run does not carry; its source is not found, and it is listed in `signoff/pending`.
 
 The 10 mV VDD step at N = 19 (DR-9) runs under `make supply-step`. On commit c8be45a the model's peak phase
-error was 7.75, 48.19 and 3.30 ps at tt, ss and ff, and the settling run's was 18.58 ps at tt and 65.31 ps
-at ss. The settling run reads more because its pump and bias see the step too.
+error was 7.75, 48.19 and 3.30 ps at tt, ss and ff, and the settling run's was 18.58 ps at tt and 65.31 ps at
+ss. With the settling deck that stops once settled, on the detector before its voted drivers, it read 36.22 ps at
+tt (not run at ss or ff, nor on the present detector). The settling run
+reads more than the model because its pump and bias see the step too.
 
 ## Behavioural model
 

@@ -899,6 +899,11 @@ def settling_figures(found, folder, start, pump_gain, kvco, reset_width):
     return figures, {"offsets_settling": offsets.tolist(), "offsets_model": modelled.tolist()}
 
 
+def start_figures(start, kvco):
+    """The preset's band, code and VCTRL and the fitted Kvco, as the bench prints them."""
+    return {"band": start.band, "icode": start.icode, "vctrl_preset_v": (start.vctrl, 4), "kvco_ghz_per_v": (kvco / 1e9, 3)}
+
+
 def seed_check(found, folder, start, kvco, short, widths, timer):
     """make seed-check: gain runs at every seed, against the ranking by the short runs."""
     seeds = list(SEEDS)
@@ -908,10 +913,7 @@ def seed_check(found, folder, start, kvco, short, widths, timer):
     worst, rank, correlation = ranking_check(seeds, short, offsets)
     chosen = worst_by_gain(seeds, short, lambda seed: runs[seed])
     figures = {
-        "band": start.band,
-        "icode": start.icode,
-        "vctrl_preset_v": (start.vctrl, 4),
-        "kvco_ghz_per_v": (kvco / 1e9, 3),
+        **start_figures(start, kvco),
         "check_worst_seed": worst,
         "check_worst_offset_ps": (float(offsets[seeds.index(worst)]) * 1e12, 2),
         "check_worst_short_rank": rank,
@@ -968,10 +970,7 @@ def main():
     timer.lap("gain_runs")
     index = list(SEEDS).index(seed)
     figures = {
-        "band": start.band,
-        "icode": start.icode,
-        "vctrl_preset_v": (start.vctrl, 4),
-        "kvco_ghz_per_v": (kvco / 1e9, 3),
+        **start_figures(start, kvco),
         "worst_seed": seed,
         "gain_seeds_run": len(gain_seeds),
         "seed_short_offset_ps": (float(short[index]) * 1e12, 2),

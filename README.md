@@ -248,7 +248,8 @@ configuration in `signoff/`. There is one, `signoff/errant.toml`, the sign-off a
 of the locked limits file `signoff/errant.limits.toml`, with the benches, cells, project rows and planted faults
 of `signoff/errant.project.toml`. It runs every bench at tt, ss and ff, the ring over the supply and temperature
 box and the ring margin bench over that box and both passive spreads. `.ci/run` installs what it needs, prints `signoff/pending`, runs `make check` and prints its wall and CPU
-time and the CPU time that each bench printed. `signoff` is the project's sign-off tool and must be on the
+time and the CPU time that each bench printed, against the budget of 180 CPU minutes; a bench run that
+printed no CPU time fails that sum. `signoff` is the project's sign-off tool and must be on the
 PATH, with ngspice 45, OpenVAF, Verilator, Icarus Verilog, Yosys and the ASAP7 PDK under `$PDK_ROOT`. The last
 line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is on the pending list, `signoff/pending`.

@@ -314,7 +314,11 @@ Seed ranking blind to the slaving amplifier's offset
    the slaved pump these spread only -2.6 to +1.8 ps at tt, yet the gain runs at the ranked seeds gave a
    zero-charge offset of -102 ps (tt, seed 11) and +65 ps (ss, seed 5). The sign follows the dummy node's own
    offset from VCTRL at those seeds (-46 and +60 mV), so the ranking must use that offset or the gain runs
-   themselves. This is open.
+   themselves. The later ranking by the UP against DN term with one 65 ps reset width (a sigma of 0.15 to
+   0.27 ps) still took seed 25 at ss (+5.29 ps in its gain runs) where seed 9 reads -7.54 ps. The seeds are
+   now ranked by one aligned REF and FB edge on the detector and pump at each seed, from its own operating
+   point, and ``make seed-check`` of commit 3adf668 found the worst seed by gain runs ranked 1, 1 and 2 at tt,
+   ss and ff.
 
 Settling run at ff stops at a REF edge
    At ff the ranked seed 20 has its dummy node 209 mV below VCTRL and a zero-charge offset of -424 ps in the
@@ -1024,6 +1028,14 @@ Free runs and cycles under different steps
    At ff the ring runs 0.75% faster under 2 ps than under 4.2 ps, so cycles under 2 ps started from free
    runs under 4.2 ps drifted to -77 ps, with a spur of -33.91 dBc. A run under a new step now starts the free
    runs again under that step.
+
+First transistor cycle judged with the start's charge
+   The transistor cycles judged every cycle after the first, which carries the charge that the kit's devices
+   give up after the uic start. At tt, seed 25, the second cycle still carried about 0.65 fC of it: its charge
+   read 0.26 of the expected one, and it pulled the fitted zero-charge offset 4 ps above the gain runs'
+   6.5 ps, so the last cycle near that offset read 2.76 and ``transistor_check`` failed. The run now holds
+   twelve cycles and judges the last ten, and the check passed at every corner in the ``.ci/run`` of commit
+   cd36dbe with ratios of 0.66 to 1.50 outside the 2 ps floor.
 
 44 ps pacer sine in the transistor deck
    In the whole-loop deck the 44 ps sine moved the cycles' offsets by up to 11.4 ps at tt and 12.5 ps at ss,

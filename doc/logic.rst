@@ -371,13 +371,13 @@ counts in every band that holds an N. With the tables that it fits at tt, ss and
 loads (``design.json`` of each corner), the model's equations keep every N, band, count pair and extreme
 pump seed inside 4 to 10 MHz for TRIM_K from 941 to 953 sixteenths (``model/trim_range.py``). The reset
 value 946 gives the most even margins over that range, with extremes of 4.183 MHz (tt, N = 19, band 1,
-ICODE 11) and 9.835 MHz (ff, N = 19, band 7, ICODE 12), which leave 4.57% and 1.65% to the limits.
+ICODE 11) and 9.833 MHz (ff, N = 19, band 7, ICODE 12), which leave 4.57% and 1.67% to the limits.
 
 The count term is not what limits these margins. With exact counts and a code that is not rounded, the
 loop equations still spread the bandwidth by 2.357 to 1 over N, band, corner and pump seed, which leaves at
 most 2.9% at each end, and without the pump's seed spread the ratio is 1.807. Rounding ICODE (8 to 9% a step
 at codes 11 and 12) and the count pairs move the extremes by up to one code. With exact counts the best TRIM_K
-leaves 4.57% and 2.16%, against 4.57% and 1.65% with the pairs. A reciprocal count of REF cycles over 16N FB
+leaves 4.57% and 2.16%, against 4.57% and 1.67% with the pairs. A reciprocal count of REF cycles over 16N FB
 edges in the same window resolves one part in 128, which is coarser than the 160 to 304 FB edges of the
 present count, and leaves no margin at the low end. Trim windows of 256 cycles would remove the count term
 but add 1.02 µs to the lock time. The count is therefore kept, and the term is budgeted as two counts in the
@@ -409,14 +409,15 @@ model's figures.
      - 61.34°
      - 3.74 µs
    * - ff
-     - 4.783
-     - 9.835
-     - 19.57%
-     - 1.65%
-     - 56.99°
+     - 4.777
+     - 9.833
+     - 19.42%
+     - 1.67%
+     - 56.97°
      - 3.32 µs
 
-The figures are from ``signoff sim signoff/errant.toml model`` at each corner with TRIM_K 946.
+The figures are from the model bench (behavioural model fitted to the schematic) in the ``.ci/run`` of commit
+cd36dbe, with TRIM_K 946.
 
 Lock detector and watchdog
 --------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Four reviews are kept here. The plan was reviewed before design work by reviewers who had no part in it.
+Five reviews are kept here. The plan was reviewed before design work by reviewers who had no part in it.
 They read the specification and the plan in three passes (ordinary operation, limits and mode changes,
 budgets), worked concrete cases through on paper and ran no circuit, and reported only faults that they could
 show (DR-1 to DR-12). A second reading of the plan and the specification added R2-1 to R2-3. The first closed
@@ -443,3 +443,111 @@ machine, which printed the same figures as the ``.ci/run`` of commit 0ac06e9 for
 the loop bench's ``make loop-cycles`` and ``make loop-settling`` figures are from commit da9bfa4, named
 where they are given. ``make crossings`` and the plain decks named above were run
 once outside CI.
+
+Review after the lock in CI
+---------------------------
+
+The fifth review read the detector, the replica bias, the delay cell and the logic's new states, ran a
+clean-clone ``.ci/run`` of commit dfbb48b from an empty HOME on an 8-core machine of this kind, and ran probes
+outside CI: a detector upset probe (detector, pump and bias of the pump offset deck, VCTRL held at 0.3 V, ICODE
+16, REF and FB aligned, no mismatch, a 10 fC double-exponential hit of 2 and 20 ps, both polarities on 20 nodes
+of copy 1 and output driver 0, the pump's net charge of each cycle against the unhit cycles in ps of the full
+40 µA pump) with single-hit decks read edge by edge, and ``make full-loop CORNER=ss``. A reading of the
+revised plan added P5-1 to P5-5. None of the fixes below is built yet, and each finding stands in
+``signoff/pending`` under the row named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - A copy that disagrees at an edge moves the voted edge by 20 to 26 ps. At tt a hit pushing up_q1 up
+       150 ps after the REF edge survives the reset, and the output voters, one input held high, end UP
+       26.5 ps late. A hit pulling up_q1 low 50 ps after the edge delays the voted UP by 21.6 ps. A hit that
+       suppresses copy 1's reset ends UP and DN 25 ps late while the net charge moves 1.6 ps. At ss the Q
+       nodes read 25.4 and 28.2 ps.
+     - High
+     - Not built yet. The voted edges must not follow one copy: buffered and lightly loaded voters, reset
+       devices that clear a hit node within the reset pulse, or another structure, chosen by the detector
+       bench.
+     - The detector bench's ``upset_stretch`` at every corner, with these hits among its cases (not built
+       yet, ``design/detector_voted_edges``).
+   * - R5-2
+     - One hit on a reset voter's output reaches all three copies. At tt a hit pulling reset_dn_b1 low
+       50 ps after the REF edge couples through that voter's gates into dn_q1, dn_q2 and dn_q3 while they
+       rise, and the voted DN rises 39 ps late (36.9 to 38.7 ps of net charge). At ss reset_dn_b1 and
+       reset_up_b1 read 47.8 and 37.2 ps.
+     - High
+     - Not built yet. No voter node may reach the copies' storage nodes, for example a buffer of its own
+       between each copy's output and its voters.
+     - The detector bench over every voter node, both polarities (not built yet).
+   * - R5-3
+     - The planned detector bench would miss both. It hit each node against its state only and read pulse
+       widths without the next cycle, while R5-1's worst hit pushes a high node higher before its reset and
+       moves the next cycle too. Sixteen times spread evenly over 4 ns put one inside the 250 ps where every
+       failing case lies.
+     - High
+     - Both polarities where the node switches within a hit's tail, 16 times at most 20 ps apart across the
+       edges, the pulses and the reset, and both edges of every UP and DN output read over the hit's cycle
+       and the next against the same cycles unhit.
+     - The detector bench as planned (not built yet, ``bench/detector``).
+   * - R5-4
+     - CI's budget has no margin. The clean-clone ``.ci/run`` of commit dfbb48b printed every figure of the
+       ``.ci/run`` of commit cd36dbe to the digit but took 2536 s for ``make check`` and 222.6 CPU minutes,
+       against 1795.8 s and 165.2 CPU minutes there. The settling run at tt stalls at its first setting in
+       every run and starts again at 22 ps, on the critical path.
+     - High
+     - Not built yet. ``make check`` at most 20 minutes and 130 CPU minutes in the project's own clean-clone
+       run before the detector bench and the flow, the loop bench at 14 CPU minutes a corner with a settling
+       run that runs through at its first setting, and cost cut from simulation, never from what a row judges.
+     - The wall and CPU time that ``.ci/run`` prints (``cpu/ci_total`` and the other ``cpu/`` rows).
+   * - R5-5
+     - The lock row at ss misses 10 ps that the transistor ring and divider add. ``make full-loop CORNER=ss``
+       of commit dfbb48b at seed 9 settled after 189 cycles at a static offset of -17.71 ps and a lock error of
+       18.10 ps, where the settling run at the same seed reads -7.54 and 7.73 ps. FB rises in 20.3 ps (20 to
+       80%) against 5.8 ps for REF.
+     - High
+     - Not built yet. Find the source with short runs (FB's edge and the detector's threshold, the ring's load
+       on VCTRL at 125 °C, the buffers), mend the circuit where it is the cause, and bring the settling run's
+       static offset within 2 ps of the whole loop's at every corner.
+     - ``make full-loop`` at tt, ss and ff beside the settling run at the same seed
+       (``design/whole_loop_offset_ss``; run at ss only, on commit dfbb48b).
+   * - P5-1
+     - The planned upset figure was UP minus DN, which a hit that ends both voted pulses late moves by 1.6 ps
+       while each pulse stretches 25 ps.
+     - High
+     - ``upset_stretch_ps`` is the largest lengthening of any of UP0 to UP2 and DN0 to DN2, both edges read;
+       the net charge is printed beside it.
+     - The detector bench (not built yet).
+   * - P5-2
+     - The detector bench cost about ten times its line: 640 hits at 5 to 7 CPU s a cycle are 100 to 140 CPU
+       minutes a corner.
+     - High
+     - A cost per cycle measured before the bench is built, and a line of 12 CPU minutes a corner with at most
+       two processes.
+     - The detector bench's printed CPU time (not built yet).
+   * - P5-3
+     - The CPU budget was set on the wrong machine and its lines summed to 136 before the detector against a
+       target of 130.
+     - Medium
+     - Every budget measured in the project's own clean-clone run; the loop bench at 14 CPU minutes a corner,
+       so the lines add to about 180 with the detector bench, the flow and all four faults.
+     - The CPU sum that ``.ci/run`` prints (``cpu/`` rows).
+   * - P5-4
+     - ``upset_slips`` needed a result from another bench, which signoff does not pass between benches.
+     - Medium
+     - The model is fed the largest error that ``upset_stretch`` allows, 20 ps of either sign on UP or DN in
+       the hit's cycle and the next.
+     - The model bench's ``upset_slips`` (not built yet).
+   * - P5-5
+     - One copy did not stand for three: the reset voters take q1, q2 and q3 in one order while the output
+       voters rotate them, and the clock and stack nodes were not in the hit list.
+     - Medium
+     - The reset voters' inputs rotate as the output voters' do, or every copy is hit, and the clock and stack
+       nodes join the hit list.
+     - The detector bench (not built yet).

@@ -34,6 +34,11 @@ fault's reruns, duty 16.0 with the driver fault's reruns, ring 15.9, ring start 
 4.5, divider 2.5, forcing 0.8 and logic 0.3. The ring, ring margin, ring start and duty figures are the same
 as in the `.ci/run` of commit 89ec4c1.
 
+A later clean-clone `.ci/run` of commit fb91933, with the same benches and nothing else running on an 8-core
+machine, also ended SIGNOFF OPEN with exit 0 and the three faults caught, but took 3888 s for `make check` and
+350.6 CPU minutes printed, about twice the figures above. CI is over its budget of 30 minutes and 180 CPU
+minutes, and `signoff/pending` lists this as `cpu/ci_total`.
+
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | Band margin, worst N (%) | 38.54 | 23.33 | 44.47 | ≥ 10 | ring bench |

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sim import ring, spice  # noqa: E402
+from sim import ring, ring_bias, spice  # noqa: E402
 
 
 def cpu_seconds():
@@ -16,10 +16,40 @@ def cpu_seconds():
     return time.process_time() + children.ru_utime + children.ru_stime
 
 
+class HeldBias:
+    """The bias generator for each run, held at the diode copy's voltage that the whole generator gives in
+    the same deck. A shared point, with the run's supply, serves every run; without one each run gets
+    the operating point of its own parameters."""
+
+    def __init__(self, found, folder, deck, label, shared=None):
+        self.found, self.folder, self.deck, self.label, self.shared = found, folder, deck, label, shared
+        self.netlist = ring_bias.netlist_text(found)
+        self.copies = {}
+
+    def __call__(self, params):
+        if self.shared:
+            point = dict(self.shared, supply_step=params.get("supply_step", 0.0))
+        else:
+            point = {key: value for key, value in params.items() if key != "op_retry"}
+        point["op_only"] = 1
+        key = tuple(sorted((name, value) for name, value in point.items() if name != "tstep"))
+        if key not in self.copies:
+            text = ring.run_deck(self.deck, self.folder, self.found, point, f"{self.label}{len(self.copies)}")
+            self.copies[key] = ring_bias.copy_voltage(spice.measures(text))
+        return ring_bias.held(self.netlist, self.copies[key])
+
+
 def main():
     found = spice.corner()
     folder = found["dir"] / "ring"
     vctrls = ring.window(found["vdd"])
+    whole = found
+
+    # the band table shares one operating point of the bias generator, at the foot of the window in band 0.
+    # the lock runs and the replica step each take their own, because pushing reads 0.02 MHz/mV on a
+    # 5 uV move of the diode copy
+    shared = {"band": 0, "v0": vctrls[0], "tstep": ring.MAX_STEP}
+    found = dict(whole, bias=HeldBias(whole, folder, ring.TUNING_DECK, "bias", shared))
 
     # the bands that can hold some N, at the ends and the middle of the window
     table, too_fast = ring.search_table(vctrls, folder, found)
@@ -36,8 +66,10 @@ def main():
     power = pushing = tau = overshoot = math.nan
     if math.isfinite(vctrl):
         frequency = fastest * ring.REFERENCE_GHZ
-        power, pushing = ring.lock_figures(found, band, vctrl, frequency, folder)
-        tau, overshoot = ring.replica_step(found, band, vctrl, folder)
+        locked = dict(whole, bias=HeldBias(whole, folder, ring.TUNING_DECK, "lock_bias"))
+        power, pushing = ring.lock_figures(locked, band, vctrl, frequency, folder)
+        stepped = dict(whole, bias=HeldBias(whole, folder, ring.REPLICA_DECK, "replica_bias"))
+        tau, overshoot = ring.replica_step(stepped, band, vctrl, folder)
 
     record = {
         "corner": found["corner"],

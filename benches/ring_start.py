@@ -10,7 +10,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sim import pump, ring, ring_start, spice  # noqa: E402
+from sim import pump, ring, ring_bias, ring_start, spice  # noqa: E402
 
 DECK = spice.ROOT / "benches" / "ring_start.sp"
 PROCESSES = 2
@@ -60,9 +60,9 @@ PAUSES_PER_PERIOD = 3
 HOLD_PAUSES = 2
 
 
-def run_case(found, folder, params, name, nodes=""):
-    """One run of the deck in its own folder, from the .nodeset lines in nodes; returns time, CLKOUT and the
-    ring's differential output.
+def run_case(found, folder, params, name, nodes="", bias=ring_bias.FULL):
+    """One run of the deck in its own folder, from the .nodeset lines in nodes and with the bias generator
+    that bias gives; returns time, CLKOUT and the ring's differential output.
 
     A failed operating point is run again with a shunt on every node and then with gmin steps as well, and
     a time step too small at the smaller steps of RETRY_STEPS in turn."""
@@ -70,6 +70,7 @@ def run_case(found, folder, params, name, nodes=""):
     includes = [found["header"], found["netlist"], *ring.PARENTS]
     (here / "corner.inc").write_text("".join(f'.include "{Path(path).resolve()}"\n' for path in includes))
     (here / "nodes.inc").write_text(nodes)
+    (here / "bias.inc").write_text(bias)
     params = dict(params, op_retry=int(found["temp"] < 0))
     first_step = params["tstep"]
     retries = list(RETRY_STEPS)
@@ -109,6 +110,44 @@ def nominal_nodes(found, folder, band, vctrl):
     return "\n".join(kept) + "\n"
 
 
+def node_voltages(path):
+    """Node voltages from a wrnodev file, lower-case names without v(), as a dict."""
+    found = {}
+    for match in map(SET_NODE.match, Path(path).read_text().splitlines()):
+        if match:
+            found[match.group(2).lower()] = float(match.group(1).split("=")[-1])
+    return found
+
+
+def held_nodesets(nodes, inside):
+    """The .nodeset lines less those of the bias generator's nodes that its held form does not have."""
+    kept = []
+    for line in nodes.splitlines():
+        match = SET_NODE.match(line.replace(".nodeset", ".ic", 1))
+        node = match.group(2).lower() if match else ""
+        if node.startswith("xbias.") and node[len("xbias."):] not in inside - {ring_bias.HELD_NODE}:
+            continue
+        kept.append(line)
+    return "\n".join(kept) + "\n" if kept else ""
+
+
+def seed_bias(found, folder, seed, band, vctrl, nodes):
+    """The bias generator of one seed held at its own operating point, EN low, as deck text.
+
+    The diode copy does not move with the band or VCTRL (the four cases of a seed read within 1 uV), so one
+    operating point serves all of them."""
+    name = f"seed{seed:02d}_bias"
+    here = ring.prepare(Path(folder) / name)
+    header = here / "header.spice"
+    header.write_text(pump.seeded_header(found, seed))
+    params = {"band": band, "vctrl": vctrl, "mismatch": 1, "kick": 0, "kick_at": 1.0, "tstep": 1e-12, "tstop": 1e-12}
+    run_case(dict(found, header=header), folder, params, name, nodes)
+    copy = node_voltages(here / "state.ic").get(f"xbias.{ring_bias.HELD_NODE}")
+    if copy is None:
+        raise spice.SimulationError(f"{here / 'state.ic'} holds no diode copy voltage")
+    return ring_bias.held(ring_bias.netlist_text(found), copy)
+
+
 def probe(found, folder, band, vctrl):
     """Nominal ring frequency in GHz at one band and VCTRL, or None where the ring does not run."""
     params = {"band": band, "vctrl": vctrl, "mismatch": 0, "kick": KICK, "tstep": PROBE_STEP, "tstop": PROBE_STOP}
@@ -140,9 +179,9 @@ def bands(found, folder, pool):
     return chosen, frequencies
 
 
-def case_run(found, folder, seed, band, vctrl, period, nodes):
-    """One seed's ring from EN rising at one band and VCTRL, run for the slowest period expected there; the
-    fault, or None for a steady clock."""
+def case_run(found, folder, seed, band, vctrl, period, nodes, bias):
+    """One seed's ring from EN rising at one band and VCTRL, run for the slowest period expected there, with
+    the seed's bias generator as bias gives it; the fault, or None for a steady clock."""
     params = {"band": band, "vctrl": vctrl, "mismatch": 1, "kick": 0, "kick_at": 1.0,
               "tstep": min(MAX_STEP, period / STEPS_PER_PERIOD),
               "tstop": START + (ring_start.CYCLES + 1) * period,
@@ -156,7 +195,7 @@ def case_run(found, folder, seed, band, vctrl, period, nodes):
     seeded = dict(found, header=header)
 
     def run(early):
-        return run_case(seeded, folder, dict(params, early=int(early)), name if early else f"{name}_full", nodes)
+        return run_case(seeded, folder, dict(params, early=int(early)), name if early else f"{name}_full", nodes, bias)
 
     return ring_start.start_fault(run, found["vdd"], params["tstop"])
 
@@ -187,7 +226,14 @@ def main():
 
         cases = list(periods)
         starts = dict(zip(cases, pool.map(lambda case: nominal_nodes(found, folder / "nodes", *case), cases)))
-        futures = {(seed, case): pool.submit(case_run, found, folder, seed, *case, periods[case], starts[case])
+
+        # every start runs with the bias generator held at its seed's operating point, which halves the
+        # devices of a time point. the 20 pF on VBP holds it over the few ns of a start in either form
+        inside = ring_bias.held_nodes(ring_bias.netlist_text(found))
+        held_starts = {case: held_nodesets(starts[case], inside) for case in cases}
+        biases = dict(zip(SEEDS, pool.map(lambda seed: seed_bias(found, folder, seed, *cases[0], starts[cases[0]]), SEEDS)))
+        futures = {(seed, case): pool.submit(case_run, found, folder, seed, *case, periods[case], held_starts[case],
+                                             biases[seed])
                    for seed in SEEDS for case in cases}
         faults, failures = {}, {}
         for key, future in futures.items():

@@ -33,7 +33,8 @@ Xen EN VDD bench_release at={release}
 Xforce FORCE VDD bench_level level=0
 
 * blocks as in errant_top
-Xbias EN FORCE IREF VBP VMID VCALLO VCALHI VDD 0 errant_bias
+* the bias generator, whole or held at its operating point, as the bench writes it
+.include bias.inc
 Xvco VCTRL BAND3 BAND2 BAND1 BAND0 EN VBP OUTP OUTN VDD 0 errant_vco
 Xclkout OUTP OUTN CLKOUT VDD 0 errant_buffer
 Xclkdiv OUTP OUTN CKDIV VDD 0 errant_buffer

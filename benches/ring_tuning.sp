@@ -8,7 +8,7 @@ errant ring with both buffers, the divider's first cell and the bias, one band a
 .param v0=0.15 v1=0.3 v2=0.45 v3=0.45 v4=0.45
 .param t1=2n t2=4n t3=6n t4=8n edge=20p
 .param d0=0.5n d1=2.3n d2=4.3n d3=6.3n d4=8.3n
-.param plateaus=3 periods=1 tstep=2p tstop=6n op_retry=0
+.param plateaus=3 periods=1 tstep=2p tstop=6n op_retry=0 op_only=0
 .include preset.inc
 .csparam plateaus={plateaus}
 .csparam periods={periods}
@@ -16,6 +16,7 @@ errant ring with both buffers, the divider's first cell and the bias, one band a
 .csparam tstep={tstep}
 .csparam tstop={tstop}
 .csparam op_retry={op_retry}
+.csparam op_only={op_only}
 .csparam d0={d0}
 .csparam d1={d1}
 .csparam d2={d2}
@@ -38,7 +39,8 @@ Xen EN VDD bench_level level=1
 Xforce FORCE VDD bench_level level=0
 
 * blocks as in errant_top
-Xbias EN FORCE IREF VBP VMID VCALLO VCALHI VDD 0 errant_bias
+* the bias generator, whole or held at its operating point, as the bench writes it
+.include bias.inc
 Xvco VCTRL BAND3 BAND2 BAND1 BAND0 EN VBP OUTP OUTN VDDR 0 errant_vco
 Xclkout OUTP OUTN CLKOUT VDD 0 errant_buffer
 Xclkdiv OUTP OUTN CKDIV VDD 0 errant_buffer
@@ -76,6 +78,14 @@ set num_threads=1
 * source stepping alone can fail at ss and -40 C, and it passes when a few gmin steps go first
 if $&op_retry > 0
   option gminsteps=10
+end
+* the transient's operating point alone, for the bias generator's diode copy. a dc op lands a few uV
+* away from it, which moves the pushing figure by 0.02 MHz/mV
+if $&op_only > 0
+  tran $&tstep $&tstep 0 $&tstep
+  let held_copy = v(xbias.vbp_copy)[0]
+  print held_copy
+  quit
 end
 tran $&tstep $&tstop 0 $&tstep
 let diff = v(outp) - v(outn)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from sim import spice
+from sim import ring_bias, spice
 
 REFERENCE_GHZ = 0.25
 DIVIDES = tuple(range(10, 20))
@@ -66,10 +66,13 @@ def run_deck(deck, folder, found, params, name):
     """Run a committed deck in its own folder with the corner's includes and the presets; returns the log.
 
     A "Timestep too small" abort is run again with half the step, and a failed operating point again with
-    gmin steps ahead of source stepping, once each."""
+    gmin steps ahead of source stepping, once each. The deck gets the whole bias generator, or the text that
+    found["bias"](params) returns in its place."""
     folder = prepare(Path(folder) / name)
     includes = [found["header"], found["netlist"], *PARENTS]
     (folder / "corner.inc").write_text("".join(f'.include "{Path(path).resolve()}"\n' for path in includes))
+    bias = found.get("bias")
+    (folder / "bias.inc").write_text(bias(params) if bias else ring_bias.FULL)
     retried = set()
     while True:
         (folder / "preset.inc").write_text("".join(f".param {key}={_number(value)}\n" for key, value in params.items()))

@@ -131,41 +131,45 @@ def held_nodesets(nodes, inside):
     return "\n".join(kept) + "\n" if kept else ""
 
 
-def seed_bias(found, folder, seed, band, vctrl, nodes):
-    """The bias generator of one seed held at its own operating point, EN low, as deck text.
+def seed_bias(found, folder, seed, band, vctrl, nodes="", name=None):
+    """The bias generator of one seed, or without mismatch for seed None, held at its own operating point
+    with EN low, as deck text.
 
     The diode copy does not move with the band or VCTRL (the four cases of a seed read within 1 uV), so one
     operating point serves all of them."""
-    name = f"seed{seed:02d}_bias"
+    name = name or f"seed{seed:02d}_bias"
     here = ring.prepare(Path(folder) / name)
-    header = here / "header.spice"
-    header.write_text(pump.seeded_header(found, seed))
-    params = {"band": band, "vctrl": vctrl, "mismatch": 1, "kick": 0, "kick_at": 1.0, "tstep": 1e-12, "tstop": 1e-12}
-    run_case(dict(found, header=header), folder, params, name, nodes)
+    params = {"band": band, "vctrl": vctrl, "mismatch": int(seed is not None), "kick": 0, "kick_at": 1.0,
+              "tstep": 1e-12, "tstop": 1e-12}
+    if seed is not None:
+        header = here / "header.spice"
+        header.write_text(pump.seeded_header(found, seed))
+        found = dict(found, header=header)
+    run_case(found, folder, params, name, nodes)
     copy = node_voltages(here / "state.ic").get(f"xbias.{ring_bias.HELD_NODE}")
     if copy is None:
         raise spice.SimulationError(f"{here / 'state.ic'} holds no diode copy voltage")
     return ring_bias.held(ring_bias.netlist_text(found), copy)
 
 
-def probe(found, folder, band, vctrl):
+def probe(found, folder, band, vctrl, bias=ring_bias.FULL):
     """Nominal ring frequency in GHz at one band and VCTRL, or None where the ring does not run."""
     params = {"band": band, "vctrl": vctrl, "mismatch": 0, "kick": KICK, "tstep": PROBE_STEP, "tstop": PROBE_STOP}
-    times, _, diff = run_case(found, folder, params, f"probe_band{band:02d}_{vctrl * 1000:.0f}mv")
+    times, _, diff = run_case(found, folder, params, f"probe_band{band:02d}_{vctrl * 1000:.0f}mv", bias=bias)
     late = times > times[-1] / 2
     if numpy.ptp(diff[late]) < ring_start.RING_SWING * found["vdd"]:
         return None
     return ring_start.ring_frequency(times, diff)
 
 
-def probe_vmid(found, folder, band):
-    frequency = probe(found, folder, band, VMID_FRACTION * found["vdd"])
+def probe_vmid(found, folder, band, bias=ring_bias.FULL):
+    frequency = probe(found, folder, band, VMID_FRACTION * found["vdd"], bias)
     if frequency is None:
         raise spice.SimulationError(f"band {band} does not run at VMID without mismatch")
     return frequency
 
 
-def bands(found, folder, pool):
+def bands(found, folder, pool, bias=ring_bias.FULL):
     """The bands that the band search ends in for the lowest and the highest N, and the probed frequencies."""
     targets = {divide: divide * ring.REFERENCE_GHZ for divide in (min(ring.DIVIDES), max(ring.DIVIDES))}
     frequencies = {}
@@ -173,7 +177,7 @@ def bands(found, folder, pool):
         wanted = sorted({band for target in targets.values() for band in ring_start.next_bands(frequencies, target)})
         if not wanted:
             break
-        for band, frequency in zip(wanted, pool.map(lambda key: probe_vmid(found, folder, key), wanted)):
+        for band, frequency in zip(wanted, pool.map(lambda key: probe_vmid(found, folder, key, bias), wanted)):
             frequencies[band] = frequency
     chosen = {divide: ring_start.band_choice(frequencies, target) for divide, target in targets.items()}
     return chosen, frequencies
@@ -205,8 +209,12 @@ def main():
     folder = found["dir"] / "ring_start"
     top = found["vdd"] - ring.WINDOW_HEADROOM
 
+    # the probes and the starts run with the bias generator held at its own operating point, with or without
+    # the seed's mismatch, which halves the devices of a time point. the 20 pF on VBP holds it over the few ns
+    # of a run in either form
     with ThreadPoolExecutor(PROCESSES) as pool:
-        chosen, frequencies = bands(found, folder / "bands", pool)
+        nominal = seed_bias(found, folder / "bands", None, 0, VMID_FRACTION * found["vdd"], name="nominal_bias")
+        chosen, frequencies = bands(found, folder / "bands", pool, nominal)
         for band in sorted(frequencies):
             print(f"# band {band}: {frequencies[band]:.3f} GHz at VMID without mismatch")
         for divide, band in chosen.items():
@@ -215,7 +223,7 @@ def main():
         slowest, fastest = chosen[min(chosen)], chosen[max(chosen)]
         used = list(dict.fromkeys((slowest, fastest)))
         periods = {}
-        for band, frequency in zip(used, pool.map(lambda key: probe(found, folder / "bands", key, top), used)):
+        for band, frequency in zip(used, pool.map(lambda key: probe(found, folder / "bands", key, top, nominal), used)):
             periods[band, LOWEST_VCTRL] = LOW_SLOW * 1e-9 / frequencies[band]
             if frequency is None:
                 print(f"# band {band}: no oscillation at VCTRL {top:.3f} V without mismatch, runs set from VMID")
@@ -227,8 +235,6 @@ def main():
         cases = list(periods)
         starts = dict(zip(cases, pool.map(lambda case: nominal_nodes(found, folder / "nodes", *case), cases)))
 
-        # every start runs with the bias generator held at its seed's operating point, which halves the
-        # devices of a time point. the 20 pF on VBP holds it over the few ns of a start in either form
         inside = ring_bias.held_nodes(ring_bias.netlist_text(found))
         held_starts = {case: held_nodesets(starts[case], inside) for case in cases}
         biases = dict(zip(SEEDS, pool.map(lambda seed: seed_bias(found, folder, seed, *cases[0], starts[cases[0]]), SEEDS)))

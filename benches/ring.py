@@ -18,8 +18,8 @@ def cpu_seconds():
 
 class HeldBias:
     """The bias generator for each run, held at the diode copy's voltage that the whole generator gives in
-    the same deck. A shared point, with the run's supply, serves every run; without one each run gets
-    the operating point of its own parameters."""
+    the same deck. A shared point, with the run's supply and first VCTRL, serves every run; without one each
+    run gets the operating point of its own parameters."""
 
     def __init__(self, found, folder, deck, label, shared=None):
         self.found, self.folder, self.deck, self.label, self.shared = found, folder, deck, label, shared
@@ -28,7 +28,7 @@ class HeldBias:
 
     def __call__(self, params):
         if self.shared:
-            point = dict(self.shared, supply_step=params.get("supply_step", 0.0))
+            point = dict(self.shared, supply_step=params.get("supply_step", 0.0), v0=params["v0"])
         else:
             point = {key: value for key, value in params.items() if key != "op_retry"}
         point["op_only"] = 1
@@ -45,10 +45,10 @@ def main():
     vctrls = ring.window(found["vdd"])
     whole = found
 
-    # the band table shares one operating point of the bias generator, at the foot of the window in band 0.
-    # the lock runs and the replica step each take their own, because pushing reads 0.02 MHz/mV on a
-    # 5 uV move of the diode copy
-    shared = {"band": 0, "v0": vctrls[0], "tstep": ring.MAX_STEP}
+    # the band table shares an operating point of the bias generator in band 0 at each first VCTRL, because
+    # the diode copy moves by about 12 uV over the window and that moved band 0 by 0.014% at ss. the lock
+    # runs and the replica step each take their own, because pushing reads 0.02 MHz/mV on a 5 uV move
+    shared = {"band": 0, "tstep": ring.MAX_STEP}
     found = dict(whole, bias=HeldBias(whole, folder, ring.TUNING_DECK, "bias", shared))
 
     # the bands that can hold some N, at the ends and the middle of the window

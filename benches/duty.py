@@ -484,12 +484,15 @@ def next_aim(bands, history):
     return bands.aim(ratio)
 
 
-def duty_at_target(found, folder, bands, nodes, name, mismatch, seed=1, offset=False):
-    """The result of course() for one case, run in its own folder."""
+def duty_at_target(found, folder, bands, nodes, name, mismatch, seed=1, offset=False, case=None, probed=None):
+    """The result of course() for one case, run in its own folder. A case already started is passed as case,
+    and probed, a (Point, Reading) pair, stands for its first run where the course starts at that point."""
     try:
-        case = Case(found, folder, name, nodes, mismatch, seed, offset)
+        case = case or Case(found, folder, name, nodes, mismatch, seed, offset)
         steps = course(bands)
         point = next(steps)
+        if probed and point == probed[0]:
+            point = steps.send(probed[1])
         while True:
             try:
                 reading = case.run(point)
@@ -519,11 +522,17 @@ def nominal_nodes(found, folder, band, vctrl):
 
 
 def edge_step(found, folder, bands, nodes):
-    """The step for every case at this corner from CLKOUT's edges in a nominal cold run at the lock point."""
-    case = Case(found, folder, "edges", nodes, 0)
-    case.run(Point(bands.band, bands.vctrl, probe=True), STEP / 2)
+    """The step for every case at this corner from CLKOUT's edges in a nominal cold run at the lock point.
+
+    The run is the systematic case's probe at the half step, so that case carries on from it, and where the
+    half step serves, takes it as its probe. Returns the case, the probe as a (Point, Reading) pair, the rise
+    and fall times and the step."""
+    case = Case(found, folder, "systematic", nodes, 0)
+    point = Point(bands.band, bands.vctrl, probe=True)
+    reading = case.run(point, STEP / 2)
     rise, fall = edge_times(*case.clock, found["vdd"])
-    return rise, fall, STEP if min(rise, fall) >= EDGE_SLOW else STEP / 2
+    step = STEP if min(rise, fall) >= EDGE_SLOW else STEP / 2
+    return case, (point, reading) if step == STEP / 2 else None, rise, fall, step
 
 
 def main():
@@ -535,13 +544,14 @@ def main():
     print(f"# ring bench lock point of N = {DIVIDE}: band {bands.band}, VCTRL {bands.vctrl:.4f} V, "
           f"Kvco {bands.kvco:.2f} GHz/V", flush=True)
     nodes = nominal_nodes(found, folder, bands.band, bands.vctrl)
-    rise, fall, served["tstep"] = edge_step(found, folder, bands, nodes)
+    systematic, probed, rise, fall, served["tstep"] = edge_step(found, folder, bands, nodes)
     print(f"# CLKOUT edges {rise * 1e12:.1f} and {fall * 1e12:.1f} ps, step {served['tstep'] * 1e12:.2f} ps", flush=True)
 
     # two ngspice processes at a time, a folder a case. Every case runs to its end, so a failed seed does not
     # hide how the others fare, and any failure fails the bench after they are listed
     with ThreadPoolExecutor(PROCESSES) as pool:
-        futures = {"systematic": pool.submit(duty_at_target, found, folder, bands, nodes, "systematic", 0),
+        futures = {"systematic": pool.submit(duty_at_target, found, folder, bands, nodes, "systematic", 0,
+                                             case=systematic, probed=probed),
                    "offset": pool.submit(duty_at_target, found, folder, bands, nodes, "offset", 0, offset=True)}
         for seed in seeds:
             futures[seed] = pool.submit(duty_at_target, found, folder, bands, nodes, f"seed{seed:03d}", 1, seed)

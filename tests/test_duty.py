@@ -257,3 +257,51 @@ def test_offset_cells_add_the_offset_to_one_device():
     assert "Xclkdiv OUTP OUTN CKDIV VDD 0 errant_buffer\n" in cells
     with pytest.raises(spice.SimulationError):
         bench.offset_cells(netlist.replace("Nsense_p_n", "Nsense_q_n"))
+
+
+def falling_bands():
+    """Bands whose band 2 holds 4.75 GHz inside the window, each band 8% slower than the one before."""
+    bands = object.__new__(bench.Bands)
+    bands.vctrls = [0.15, 0.3, 0.45]
+    bands.curves = {band: [value * 0.92 ** (band - 2) for value in (6.0, 5.0, 4.2)] for band in range(ring.BANDS)}
+    bands.band = 2
+    bands.vctrl = ring.lock_point(bands.curves[2], bands.vctrls, bench.TARGET_GHZ)[0]
+    return bands
+
+
+class RecordingCase:
+    """A case whose ring runs exactly at the target with 50% duty, and which keeps the points it was run at."""
+
+    def __init__(self):
+        self.points = []
+
+    def run(self, point):
+        self.points.append(point)
+        if point.probe:
+            return bench.Reading(bench.TARGET_GHZ)
+        return bench.Reading(bench.TARGET_GHZ, 50.0, True)
+
+
+def test_duty_at_target_takes_a_probe_already_run():
+    bands = falling_bands()
+    probe = bench.Point(bands.band, bands.vctrl, probe=True)
+    case = RecordingCase()
+    result = bench.duty_at_target({}, None, bands, None, "systematic", 0, case=case,
+                                  probed=(probe, bench.Reading(bench.TARGET_GHZ)))
+    assert result[0] == 50.0 and result[4] is True
+    assert [point.probe for point in case.points] == [False]
+    # the probe ran at the nominal curve's frequency, so the one run is at the first aimed point
+    band, vctrl = bands.aim(1.0)[0]
+    assert case.points[0] == bench.Point(band, pytest.approx(vctrl))
+
+
+@pytest.mark.parametrize("probed", [None, "elsewhere"])
+def test_duty_at_target_probes_without_a_matching_probe(probed):
+    bands = falling_bands()
+    if probed:
+        probed = (bench.Point(bands.band + 1, bands.vctrl, probe=True), bench.Reading(1.0))
+    case = RecordingCase()
+    result = bench.duty_at_target({}, None, bands, None, "systematic", 0, case=case, probed=probed)
+    assert result[0] == 50.0
+    assert case.points[0] == bench.Point(bands.band, bands.vctrl, probe=True)
+    assert [point.probe for point in case.points] == [True, False]

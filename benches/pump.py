@@ -51,14 +51,10 @@ def main():
     for index, (code, vctrl) in enumerate(points):
         print(f"# ICODE {code}, VCTRL {vctrl:.3f} V: UP {table['up'][index] * 1e6:.2f} uA, DN {table['dn'][index] * 1e6:.2f} uA")
 
-    # seeds at the nominal code
-    def one(seed):
-        # a folder a seed, because two runs that share one would both relink its cells
-        return pump.run_points(found, folder / "seeds" / str(seed), [(SEED_CODE, middle)], seed, 1, f"seed{seed}",
-                               nodeset=nodes, nodes_out=(f"seed{seed}.ic", None))
-
-    with ThreadPoolExecutor(PROCESSES) as pool:
-        runs = list(pool.map(one, SEEDS))
+    # seeds at the nominal code, each in its own folder, because two runs that share one would both relink its cells
+    seeded = pump.seed_points(found, lambda seed: (folder / "seeds" / str(seed), f"seed{seed}"), SEEDS, SEED_CODE, middle, nodes,
+                              PROCESSES)
+    runs = [{side: [seeded[side][index]] for side in ("up", "dn", "dummy")} for index in range(len(SEEDS))]
     dummies = [run["dummy"][0] for run in runs]
     extremes = pump.extreme_seeds(SEEDS, dummies, LOCK_SEEDS)
 

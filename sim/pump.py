@@ -3,7 +3,9 @@
 import math
 import os
 import shutil
+import re
 import statistics
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from sim import measure, spice
@@ -133,6 +135,14 @@ def seeded_header(found, seed):
     return "\n".join(kept + [f".option seed={seed}"]) + "\n"
 
 
+def _seeded(found, folder, name, seed, deck=DECK):
+    """The deck's text in folder with its own header of the given seed."""
+    folder = Path(folder)
+    text = prepare(found, folder, deck)
+    (folder / f"{name}_header.spice").write_text(seeded_header(found, seed))
+    return text.replace(".include header.spice", f".include {name}_header.spice")
+
+
 def _run_phase(found, folder, text, points, mismatch, name, nodeset, nodes_out, held):
     cold = found["temp"] < 0
     (folder / f"{name}.inc").write_text(control(found["vdd"], points, mismatch, nodeset, nodes_out, held, cold))
@@ -153,9 +163,7 @@ def run_points(found, folder, points, seed, mismatch, name, deck=DECK, nodeset=N
     The idle points and the held points are two runs, so that each starts from its own nodeset (a pair
     of files from nodeset()). nodes_out is a pair of file names for the two runs' first points."""
     folder = Path(folder)
-    text = prepare(found, folder, deck)
-    (folder / f"{name}_header.spice").write_text(seeded_header(found, seed))
-    text = text.replace(".include header.spice", f".include {name}_header.spice")
+    text = _seeded(found, folder, name, seed, deck)
     idle_nodes, held_nodes = nodeset if nodeset else (None, None)
     idle_out, held_out = nodes_out if nodes_out else (None, None)
     idle = read_idle(_run_phase(found, folder, text, points, mismatch, f"{name}_idle", idle_nodes, idle_out, None), len(points))
@@ -205,6 +213,95 @@ def seed_currents(found, folder, seeds, icode, vctrl):
         for side in found_currents:
             found_currents[side].append(result[side][0])
     return found_currents
+
+
+NODE_LINE = re.compile(r"^\.(?:ic|nodeset)\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$")
+
+
+def node_voltages(path):
+    """Node voltages by name from a file of .ic or .nodeset lines. A file without one, or with a value that
+    is not a number, raises."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"{path} was not written")
+    voltages = {}
+    for line in path.read_text().splitlines():
+        found = NODE_LINE.match(line.strip())
+        if not found:
+            continue
+        try:
+            voltages[found.group(1)] = float(found.group(2))
+        except ValueError:
+            raise spice.SimulationError(f"{path}: {line.strip()} holds no number") from None
+        if not math.isfinite(voltages[found.group(1)]):
+            raise spice.SimulationError(f"{path}: {line.strip()} is not finite")
+    if not voltages:
+        raise spice.SimulationError(f"{path} holds no node voltage")
+    return voltages
+
+
+def shifted_nodeset(idle, like_idle, like_held, target):
+    """A held point's nodeset: its own idle node voltages moved by what holding moved them in a like run.
+
+    The slaving amplifier's output follows the dummy node's offset with a high gain once the dummy node is
+    held, so a seed's held point lies far from the nominal one, and Newton from there fails at -40 C and falls
+    to gmin stepping (17 of 30 seeds at ff). A like run of a seed with a near offset lands Newton close."""
+    own, before, after = node_voltages(idle), node_voltages(like_idle), node_voltages(like_held)
+    lines = []
+    for node, value in after.items():
+        if node in own and node in before:
+            value = own[node] + value - before[node]
+        lines.append(f".nodeset v({node})={value:.9g}")
+    Path(target).write_text("\n".join(lines) + "\n")
+    return Path(target).resolve()
+
+
+def held_chains(seeds, dummies):
+    """Seeds in two chains by the sign of their dummy offset, each from the offset nearest zero outwards,
+    so that every held point starts from one of a near offset."""
+    seeds = list(seeds)
+    dummies = [float(value) for value in dummies]
+    if len(seeds) != len(dummies) or not seeds or not all(math.isfinite(value) for value in dummies):
+        raise measure.MeasureError(f"{len(dummies)} dummy offsets for {len(seeds)} seeds")
+    order = sorted(range(len(seeds)), key=lambda index: abs(dummies[index]))
+    return ([seeds[index] for index in order if dummies[index] < 0], [seeds[index] for index in order if dummies[index] >= 0])
+
+
+def seed_points(found, folders, seeds, icode, vctrl, nodes, processes=2):
+    """UP and DN current and the idle dummy node less VCTRL at one code and VCTRL for each seed, mismatch on,
+    as seed_currents gives them, with the held points in two chains (held_chains) side by side.
+
+    folders(seed) gives a seed's folder and run name. nodes is the pair of files from nodeset(), with the
+    nominal idle and held points. Each seed's idle node voltages are left in its folder as NAME.ic."""
+    seeds = list(seeds)
+
+    def idle(seed):
+        folder, name = folders(seed)
+        text = _seeded(found, folder, name, seed)
+        log = _run_phase(found, folder, text, [(icode, vctrl)], 1, f"{name}_idle", nodes[0], f"{name}.ic", None)
+        return read_idle(log, 1)
+
+    with ThreadPoolExecutor(processes) as pool:
+        idles = dict(zip(seeds, pool.map(idle, seeds)))
+
+    def chain(order):
+        like, results = nodes, {}
+        for seed in order:
+            folder, name = folders(seed)
+            start = shifted_nodeset(folder / f"{name}.ic", *like, folder / f"{name}_held_nodeset.inc")
+            text = _seeded(found, folder, name, seed)
+            log = _run_phase(found, folder, text, [(icode, vctrl)], 1, f"{name}_held", start, f"{name}_held.ic", idles[seed]["bias"])
+            results[seed] = read_currents(log, 1)
+            written = folder / f"{name}_held.ic"
+            like = (folder / f"{name}.ic", written) if written.exists() else nodes
+        return results
+
+    with ThreadPoolExecutor(processes) as pool:
+        held = {}
+        for part in pool.map(chain, held_chains(seeds, [idles[seed]["dummy"][0] for seed in seeds])):
+            held.update(part)
+    return {"up": [held[seed]["up"][0] for seed in seeds], "dn": [held[seed]["dn"][0] for seed in seeds],
+            "dummy": [idles[seed]["dummy"][0] for seed in seeds]}
 
 
 def largest(values):

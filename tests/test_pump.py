@@ -171,3 +171,44 @@ def test_sensitivity_known_answer_and_sign():
 def test_sensitivity_of_bad_input_fails(dummies, offsets):
     with pytest.raises(measure.MeasureError):
         pump.sensitivity(dummies, offsets)
+
+
+def test_node_voltages_read_ic_and_nodeset_lines(tmp_path):
+    path = tmp_path / "nodes.ic"
+    path.write_text(".ic v(vctrl) = 0.3175\n.nodeset v(xcp.comp)=0.21066\n* other\n")
+    assert pump.node_voltages(path) == {"vctrl": pytest.approx(0.3175), "xcp.comp": pytest.approx(0.21066)}
+
+
+@pytest.mark.parametrize("text", ["", "* nothing\n", ".ic v(vctrl) = nan\n", ".ic v(vctrl) = 0.3x\n"])
+def test_node_voltages_of_a_garbled_file_fail(tmp_path, text):
+    path = tmp_path / "nodes.ic"
+    path.write_text(text)
+    with pytest.raises(spice.SimulationError):
+        pump.node_voltages(path)
+    with pytest.raises(spice.SimulationError):
+        pump.node_voltages(tmp_path / "missing.ic")
+
+
+def test_shifted_nodeset_moves_the_idle_point_by_the_like_run(tmp_path):
+    (tmp_path / "idle.ic").write_text(".ic v(a) = 0.30\n.ic v(comp) = 0.22\n")
+    (tmp_path / "like_idle.ic").write_text(".ic v(a) = 0.31\n.ic v(comp) = 0.22\n.ic v(hold) = 0.3\n")
+    (tmp_path / "like_held.ic").write_text(".ic v(a) = 0.32\n.ic v(comp) = 0.07\n.ic v(hold) = 0.29\n")
+    target = pump.shifted_nodeset(tmp_path / "idle.ic", tmp_path / "like_idle.ic", tmp_path / "like_held.ic", tmp_path / "set.inc")
+    found = pump.node_voltages(target)
+    assert found["a"] == pytest.approx(0.31)
+    assert found["comp"] == pytest.approx(0.07)
+    # a node missing from the seed's own idle point keeps the like run's held value
+    assert found["hold"] == pytest.approx(0.29)
+    assert target.read_text().startswith(".nodeset v(a)=")
+
+
+def test_held_chains_run_outwards_by_sign():
+    negative, positive = pump.held_chains([1, 2, 3, 4, 5], [-3e-3, 1e-3, -1e-3, 0.0, 5e-3])
+    assert negative == [3, 1]
+    assert positive == [4, 2, 5]
+
+
+@pytest.mark.parametrize("seeds, dummies", [([1, 2], [1e-3]), ([], []), ([1], [math.nan])])
+def test_held_chains_of_bad_input_fail(seeds, dummies):
+    with pytest.raises(measure.MeasureError):
+        pump.held_chains(seeds, dummies)

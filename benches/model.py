@@ -14,7 +14,7 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import equations, fits, loop, noise  # noqa: E402
-from sim import ring, spice  # noqa: E402
+from sim import pump, ring, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DIVIDES = range(10, 20)
@@ -101,10 +101,12 @@ def main():
     vdd = found["vdd"]
     vctrls = ring.window(vdd)
 
-    # block fits and the logic build, side by side
+    # block fits and the logic build, side by side. the pump's nominal operating point goes first, because the
+    # code table and the seeds converge from it in a fraction of the time
     def blocks():
-        fitted = fits.block_fit(found, folder)
-        return fitted, fits.seed_currents(found, folder / "pump", SEEDS, SEED_CODE, vctrls[1])
+        nodes = pump.nodeset(found, folder / "pump", SEED_CODE, vctrls[1])
+        fitted = fits.block_fit(found, folder, nodes)
+        return fitted, fits.seed_currents(found, folder / "pump", SEEDS, SEED_CODE, vctrls[1], nodes)
 
     started, spent = time.monotonic(), cpu_seconds()
     with ThreadPoolExecutor(WORKERS) as pool:

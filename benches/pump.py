@@ -47,7 +47,7 @@ def main():
     nodes = pump.nodeset(found, folder / "nodes", CODES[0], middle)
     # the window at the nominal code, and the top code at mid window only
     points = [(CODES[0], vctrl) for vctrl in window] + [(CODES[1], middle)]
-    table = pump.run_points(found, folder / "table", points, 1, 0, "code_table", nodeset=nodes)
+    table = pump.table_points(found, folder / "table", points, nodes)
     for index, (code, vctrl) in enumerate(points):
         print(f"# ICODE {code}, VCTRL {vctrl:.3f} V: UP {table['up'][index] * 1e6:.2f} uA, DN {table['dn'][index] * 1e6:.2f} uA")
 

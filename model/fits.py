@@ -27,15 +27,25 @@ def _run(name, folder, found, lines, tag=None, seed=None):
     return spice.run((BENCHES / f"{name}.sp").read_text(), folder, tag or name)
 
 
-def code_table(found, folder, points):
-    """UP and DN current magnitudes in A at each point of (code, VCTRL), mismatch off, from one run of the pump bench's deck."""
-    result = pump.run_points(found, Path(folder), points, 1, 0, "code_table")
+def code_table(found, folder, points, nodes=None):
+    """UP and DN current magnitudes in A at each point of (code, VCTRL), mismatch off, from one run of the pump bench's deck.
+
+    nodes is a pair of nodeset files from pump.nodeset, which every point starts from."""
+    if nodes is None:
+        result = pump.run_points(found, Path(folder), points, 1, 0, "code_table")
+    else:
+        result = pump.table_points(found, Path(folder), points, nodes)
     return {side: result[side] for side in ("up", "dn")}
 
 
-def seed_currents(found, folder, seeds, icode, vctrl):
-    """UP and DN current magnitudes in A at one code and VCTRL, mismatch on, one entry a seed."""
-    return pump.seed_currents(found, folder, seeds, icode, vctrl)
+def seed_currents(found, folder, seeds, icode, vctrl, nodes=None):
+    """UP and DN current magnitudes in A at one code and VCTRL, mismatch on, one entry a seed.
+
+    With nodes (a pair of nodeset files from pump.nodeset) the held points run in chains by their dummy
+    offsets (pump.seed_points), one run at a time."""
+    if nodes is None:
+        return pump.seed_currents(found, folder, seeds, icode, vctrl)
+    return pump.seed_points(found, lambda seed: (Path(folder), f"seed{seed}_{icode}"), seeds, icode, vctrl, nodes, processes=1)
 
 
 def reset_width(found, folder):
@@ -91,13 +101,13 @@ TABLE_CODES = (7, 8, 16, 32)
 SHAPE_CODE = 32
 
 
-def pump_weights(found, folder, vctrls):
+def pump_weights(found, folder, vctrls, nodes=None):
     """Bit weights of UP and DN, MSB first, at each VCTRL point: four codes at mid VCTRL, shaped over VCTRL by one code."""
     from model import loop
 
     # one run for both, since each point costs about the same and the shape code's middle point is in the table
     points = [(code, vctrls[1]) for code in TABLE_CODES] + [(SHAPE_CODE, vctrls[0]), (SHAPE_CODE, vctrls[2])]
-    currents = code_table(found, folder, points)
+    currents = code_table(found, folder, points, nodes)
     middle = TABLE_CODES.index(SHAPE_CODE)
     weights = {}
     for direction in ("up", "dn"):
@@ -248,11 +258,13 @@ def ring_fit(found, folder, bands=range(ring.BANDS), lock_band=None, lock_vctrl=
     }
 
 
-def block_fit(found, folder):
-    """The forcing taps and path, the pump's bit weights and the detector's reset width at the corner."""
+def block_fit(found, folder, nodes=None):
+    """The forcing taps and path, the pump's bit weights and the detector's reset width at the corner.
+
+    nodes is an optional pair of pump nodeset files (pump.nodeset) for the code table."""
     folder = Path(folder)
     taps, force_ohms = forcing_path(found, folder / "forcing")
-    weights = pump_weights(found, folder / "pump", ring.window(found["vdd"]))
+    weights = pump_weights(found, folder / "pump", ring.window(found["vdd"]), nodes)
     return {
         "up_weights": weights["up"],
         "dn_weights": weights["dn"],

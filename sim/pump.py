@@ -39,7 +39,7 @@ def code_levels(icode, vdd):
     return [0.0 if (int(icode) >> bit) & 1 else vdd for bit in reversed(range(6))]
 
 
-def control(vdd, points, mismatch, nodeset=None, nodes_out=None, held=None, cold=False):
+def control(vdd, points, mismatch, nodeset=None, nodes_out=None, held=None, cold=False, nodes_each=None):
     """One run's parameters and control block over points of (icode, vctrl).
 
     Without held, each point is the idle operating point, and the source bias (bias_i) is printed.
@@ -49,7 +49,8 @@ def control(vdd, points, mismatch, nodeset=None, nodes_out=None, held=None, cold
     VCTRL voltage.
 
     nodeset names a file of .nodeset lines that starts every operating point near the answer, and
-    nodes_out a file that the first point's node voltages are written to."""
+    nodes_out a file that the first point's node voltages are written to. nodes_each, a name with {index}
+    in it, takes every point's node voltages."""
     lines = [f".param mismatch={mismatch}"]
     if nodeset and not cold:
         # a mismatched point or another code fails newton even from the nominal nodeset, and source stepping
@@ -93,6 +94,8 @@ def control(vdd, points, mismatch, nodeset=None, nodes_out=None, held=None, cold
             ]
         if nodes_out and index == 0:
             lines.append(f"wrnodev {nodes_out}")
+        if nodes_each:
+            lines.append(f"wrnodev {nodes_each.format(index=index)}")
     lines += ["quit", ".endc"]
     return "\n".join(lines) + "\n"
 
@@ -169,6 +172,32 @@ def run_points(found, folder, points, seed, mismatch, name, deck=DECK, nodeset=N
     idle = read_idle(_run_phase(found, folder, text, points, mismatch, f"{name}_idle", idle_nodes, idle_out, None), len(points))
     result = read_currents(_run_phase(found, folder, text, points, mismatch, f"{name}_held", held_nodes, held_out, idle["bias"]), len(points))
     return {**idle, **result}
+
+
+def table_points(found, folder, points, nodes, name="code_table"):
+    """run_points over points of (icode, vctrl) for seed 1, mismatch off, with every held point in a run of its own.
+
+    A held point away from the nominal one fails Newton from the nominal nodeset at -40 C and takes gmin
+    stepping, about 2 s a point at ff. Its own idle point moved by what holding moved the nominal one
+    (shifted_nodeset) lands Newton close enough, and a run costs a fraction of that."""
+    folder = Path(folder)
+    text = _seeded(found, folder, name, 1)
+    cold = found["temp"] < 0
+    each = f"{name}_{{index}}.ic"
+    (folder / f"{name}_idle.inc").write_text(control(found["vdd"], points, 0, nodes[0], None, None, cold, each))
+    try:
+        log = spice.run(text.replace(".include run.inc", f".include {name}_idle.inc"), folder, f"{name}_idle")
+    except spice.SimulationError:
+        (folder / f"{name}_idle.inc").write_text(control(found["vdd"], points, 0, None, None, None, cold, each))
+        log = spice.run(text.replace(".include run.inc", f".include {name}_idle.inc"), folder, f"{name}_idle_again")
+    idle = read_idle(log, len(points))
+    held = {"up": [], "dn": []}
+    for index, point in enumerate(points):
+        start = shifted_nodeset(folder / each.format(index=index), *nodes, folder / f"{name}_{index}_held_nodeset.inc")
+        result = read_currents(_run_phase(found, folder, text, [point], 0, f"{name}_{index}_held", start, None, [idle["bias"][index]]), 1)
+        for side in held:
+            held[side].append(result[side][0])
+    return {**idle, **held}
 
 
 def _nodeset_file(written, target):

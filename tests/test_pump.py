@@ -212,3 +212,9 @@ def test_held_chains_run_outwards_by_sign():
 def test_held_chains_of_bad_input_fail(seeds, dummies):
     with pytest.raises(measure.MeasureError):
         pump.held_chains(seeds, dummies)
+
+
+def test_every_point_writes_its_node_voltages_when_asked():
+    lines = pump.control(0.7, [(16, 0.3), (40, 0.45)], 0, nodes_each="table_{index}.ic").splitlines()
+    assert lines.index("wrnodev table_0.ic") < lines.index("alter vcontrol dc = 0.45") < lines.index("wrnodev table_1.ic")
+    assert not any(line.startswith("wrnodev") for line in pump.control(0.7, [(16, 0.3)], 0).splitlines())

@@ -3,7 +3,9 @@
 import math
 import os
 import shutil
+import re
 import statistics
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from sim import measure, spice
@@ -37,7 +39,7 @@ def code_levels(icode, vdd):
     return [0.0 if (int(icode) >> bit) & 1 else vdd for bit in reversed(range(6))]
 
 
-def control(vdd, points, mismatch, nodeset=None, nodes_out=None, held=None, cold=False):
+def control(vdd, points, mismatch, nodeset=None, nodes_out=None, held=None, cold=False, nodes_each=None):
     """One run's parameters and control block over points of (icode, vctrl).
 
     Without held, each point is the idle operating point, and the source bias (bias_i) is printed.
@@ -47,7 +49,8 @@ def control(vdd, points, mismatch, nodeset=None, nodes_out=None, held=None, cold
     VCTRL voltage.
 
     nodeset names a file of .nodeset lines that starts every operating point near the answer, and
-    nodes_out a file that the first point's node voltages are written to."""
+    nodes_out a file that the first point's node voltages are written to. nodes_each, a name with {index}
+    in it, takes every point's node voltages."""
     lines = [f".param mismatch={mismatch}"]
     if nodeset and not cold:
         # a mismatched point or another code fails newton even from the nominal nodeset, and source stepping
@@ -91,6 +94,8 @@ def control(vdd, points, mismatch, nodeset=None, nodes_out=None, held=None, cold
             ]
         if nodes_out and index == 0:
             lines.append(f"wrnodev {nodes_out}")
+        if nodes_each:
+            lines.append(f"wrnodev {nodes_each.format(index=index)}")
     lines += ["quit", ".endc"]
     return "\n".join(lines) + "\n"
 
@@ -133,6 +138,14 @@ def seeded_header(found, seed):
     return "\n".join(kept + [f".option seed={seed}"]) + "\n"
 
 
+def _seeded(found, folder, name, seed, deck=DECK):
+    """The deck's text in folder with its own header of the given seed."""
+    folder = Path(folder)
+    text = prepare(found, folder, deck)
+    (folder / f"{name}_header.spice").write_text(seeded_header(found, seed))
+    return text.replace(".include header.spice", f".include {name}_header.spice")
+
+
 def _run_phase(found, folder, text, points, mismatch, name, nodeset, nodes_out, held):
     cold = found["temp"] < 0
     (folder / f"{name}.inc").write_text(control(found["vdd"], points, mismatch, nodeset, nodes_out, held, cold))
@@ -153,14 +166,38 @@ def run_points(found, folder, points, seed, mismatch, name, deck=DECK, nodeset=N
     The idle points and the held points are two runs, so that each starts from its own nodeset (a pair
     of files from nodeset()). nodes_out is a pair of file names for the two runs' first points."""
     folder = Path(folder)
-    text = prepare(found, folder, deck)
-    (folder / f"{name}_header.spice").write_text(seeded_header(found, seed))
-    text = text.replace(".include header.spice", f".include {name}_header.spice")
+    text = _seeded(found, folder, name, seed, deck)
     idle_nodes, held_nodes = nodeset if nodeset else (None, None)
     idle_out, held_out = nodes_out if nodes_out else (None, None)
     idle = read_idle(_run_phase(found, folder, text, points, mismatch, f"{name}_idle", idle_nodes, idle_out, None), len(points))
     result = read_currents(_run_phase(found, folder, text, points, mismatch, f"{name}_held", held_nodes, held_out, idle["bias"]), len(points))
     return {**idle, **result}
+
+
+def table_points(found, folder, points, nodes, name="code_table"):
+    """run_points over points of (icode, vctrl) for seed 1, mismatch off, with every held point in a run of its own.
+
+    A held point away from the nominal one fails Newton from the nominal nodeset at -40 C and takes gmin
+    stepping, about 2 s a point at ff. Its own idle point moved by what holding moved the nominal one
+    (shifted_nodeset) lands Newton close enough, and a run costs a fraction of that."""
+    folder = Path(folder)
+    text = _seeded(found, folder, name, 1)
+    cold = found["temp"] < 0
+    each = f"{name}_{{index}}.ic"
+    (folder / f"{name}_idle.inc").write_text(control(found["vdd"], points, 0, nodes[0], None, None, cold, each))
+    try:
+        log = spice.run(text.replace(".include run.inc", f".include {name}_idle.inc"), folder, f"{name}_idle")
+    except spice.SimulationError:
+        (folder / f"{name}_idle.inc").write_text(control(found["vdd"], points, 0, None, None, None, cold, each))
+        log = spice.run(text.replace(".include run.inc", f".include {name}_idle.inc"), folder, f"{name}_idle_again")
+    idle = read_idle(log, len(points))
+    held = {"up": [], "dn": []}
+    for index, point in enumerate(points):
+        start = shifted_nodeset(folder / each.format(index=index), *nodes, folder / f"{name}_{index}_held_nodeset.inc")
+        result = read_currents(_run_phase(found, folder, text, [point], 0, f"{name}_{index}_held", start, None, [idle["bias"][index]]), 1)
+        for side in held:
+            held[side].append(result[side][0])
+    return {**idle, **held}
 
 
 def _nodeset_file(written, target):
@@ -205,6 +242,95 @@ def seed_currents(found, folder, seeds, icode, vctrl):
         for side in found_currents:
             found_currents[side].append(result[side][0])
     return found_currents
+
+
+NODE_LINE = re.compile(r"^\.(?:ic|nodeset)\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$")
+
+
+def node_voltages(path):
+    """Node voltages by name from a file of .ic or .nodeset lines. A file without one, or with a value that
+    is not a number, raises."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"{path} was not written")
+    voltages = {}
+    for line in path.read_text().splitlines():
+        found = NODE_LINE.match(line.strip())
+        if not found:
+            continue
+        try:
+            voltages[found.group(1)] = float(found.group(2))
+        except ValueError:
+            raise spice.SimulationError(f"{path}: {line.strip()} holds no number") from None
+        if not math.isfinite(voltages[found.group(1)]):
+            raise spice.SimulationError(f"{path}: {line.strip()} is not finite")
+    if not voltages:
+        raise spice.SimulationError(f"{path} holds no node voltage")
+    return voltages
+
+
+def shifted_nodeset(idle, like_idle, like_held, target):
+    """A held point's nodeset: its own idle node voltages moved by what holding moved them in a like run.
+
+    The slaving amplifier's output follows the dummy node's offset with a high gain once the dummy node is
+    held, so a seed's held point lies far from the nominal one, and Newton from there fails at -40 C and falls
+    to gmin stepping (17 of 30 seeds at ff). A like run of a seed with a near offset lands Newton close."""
+    own, before, after = node_voltages(idle), node_voltages(like_idle), node_voltages(like_held)
+    lines = []
+    for node, value in after.items():
+        if node in own and node in before:
+            value = own[node] + value - before[node]
+        lines.append(f".nodeset v({node})={value:.9g}")
+    Path(target).write_text("\n".join(lines) + "\n")
+    return Path(target).resolve()
+
+
+def held_chains(seeds, dummies):
+    """Seeds in two chains by the sign of their dummy offset, each from the offset nearest zero outwards,
+    so that every held point starts from one of a near offset."""
+    seeds = list(seeds)
+    dummies = [float(value) for value in dummies]
+    if len(seeds) != len(dummies) or not seeds or not all(math.isfinite(value) for value in dummies):
+        raise measure.MeasureError(f"{len(dummies)} dummy offsets for {len(seeds)} seeds")
+    order = sorted(range(len(seeds)), key=lambda index: abs(dummies[index]))
+    return ([seeds[index] for index in order if dummies[index] < 0], [seeds[index] for index in order if dummies[index] >= 0])
+
+
+def seed_points(found, folders, seeds, icode, vctrl, nodes, processes=2):
+    """UP and DN current and the idle dummy node less VCTRL at one code and VCTRL for each seed, mismatch on,
+    as seed_currents gives them, with the held points in two chains (held_chains) side by side.
+
+    folders(seed) gives a seed's folder and run name. nodes is the pair of files from nodeset(), with the
+    nominal idle and held points. Each seed's idle node voltages are left in its folder as NAME.ic."""
+    seeds = list(seeds)
+
+    def idle(seed):
+        folder, name = folders(seed)
+        text = _seeded(found, folder, name, seed)
+        log = _run_phase(found, folder, text, [(icode, vctrl)], 1, f"{name}_idle", nodes[0], f"{name}.ic", None)
+        return read_idle(log, 1)
+
+    with ThreadPoolExecutor(processes) as pool:
+        idles = dict(zip(seeds, pool.map(idle, seeds)))
+
+    def chain(order):
+        like, results = nodes, {}
+        for seed in order:
+            folder, name = folders(seed)
+            start = shifted_nodeset(folder / f"{name}.ic", *like, folder / f"{name}_held_nodeset.inc")
+            text = _seeded(found, folder, name, seed)
+            log = _run_phase(found, folder, text, [(icode, vctrl)], 1, f"{name}_held", start, f"{name}_held.ic", idles[seed]["bias"])
+            results[seed] = read_currents(log, 1)
+            written = folder / f"{name}_held.ic"
+            like = (folder / f"{name}.ic", written) if written.exists() else nodes
+        return results
+
+    with ThreadPoolExecutor(processes) as pool:
+        held = {}
+        for part in pool.map(chain, held_chains(seeds, [idles[seed]["dummy"][0] for seed in seeds])):
+            held.update(part)
+    return {"up": [held[seed]["up"][0] for seed in seeds], "dn": [held[seed]["dn"][0] for seed in seeds],
+            "dummy": [idles[seed]["dummy"][0] for seed in seeds]}
 
 
 def largest(values):

@@ -40,16 +40,19 @@ SEEDS = range(1, 31)
 # ss, seed 29, still 0.135 after 130, on a tail that falls by e in about 33 cycles. A run paused and resumed
 # in ngspice stalls 4 ps after the resume, so the run is one ngspice run that the bench kills
 SETTLING_CYCLES = 250
-# the run takes a 44 ps pacer sine, about 300 time points a period against 400 with the 22 ps sine in the
-# same windows, and its offsets at tt stay within 0.4 ps of the 22 ps run over 153 cycles. A stall inside a
-# pacer window does not move with the step limit between windows, so the retries take the 22 ps and then
-# the 20 ps sine (up to 0.5 ps from 22 ps at tt) before a 3 ps limit
-SETTLING_STEPS = ({"tmax": 40e-12, "pace": 44e-12}, {"tmax": 40e-12, "pace": 22e-12}, {"tmax": 40e-12, "pace": 20e-12},
-                  {"tmax": 3e-12})
-# pacer windows, in the terms of loop_pacer.inc. The rising window holds full strength up to the reset
-# width plus RISE_REACH after the edge, which takes in the flip-flops' delay and the pump's switches, and the
-# falling window from 25 ps before a falling edge to 45 ps after it. A reach of 50 or 30 ps took as many time
-# points at tt, because the detector and pump hold the step short there by themselves
+# the first setting paces only a lead-in of about 65 ps before each REF and FB edge, so that the step is short
+# when an edge starts, and leaves the switching to the devices' own truncation error under chgtol. A 40 ps
+# step that lands on the start of an FB edge otherwise stalls Newton (at tt, seed 25, on the first falling
+# FB edge after the step). That took 345 time points a period against 480 under the 22 ps sine in the full
+# windows, with each REF-interval offset within 0.3 ps. The retries take the full windows under the 22 ps
+# and then the 20 ps sine before a 3 ps limit
+LEAD_WINDOWS = {"rise_center": -20e-12, "rise_lead": 46e-12, "rise_tail": 54e-12,
+                "fall_center": -20e-12, "fall_lead": 46e-12, "fall_tail": 54e-12}
+SETTLING_STEPS = ({"tmax": 40e-12, "pace": 44e-12, **LEAD_WINDOWS}, {"tmax": 40e-12, "pace": 22e-12},
+                  {"tmax": 40e-12, "pace": 20e-12}, {"tmax": 3e-12})
+# full pacer windows of the retries, in the terms of loop_pacer.inc. The rising window holds full strength up
+# to the reset width plus RISE_REACH after the edge, which takes in the flip-flops' delay and the pump's
+# switches, and the falling window from 25 ps before a falling edge to 45 ps after it
 RISE_CENTER = 100e-12
 RISE_REACH = 80e-12
 FALL_WINDOW = {"fall_center": 10e-12, "fall_lead": 54e-12, "fall_tail": 54e-12}
@@ -301,7 +304,7 @@ def settling_run(found, folder, start, name, stop=None, **extra):
 
     (_, time, vectors, _), step = loop.run_stepped("loop_settling.sp", folder / name, found, params, SETTLING_STEPS,
                                                    runner=loop.run_raw, stop=stopping if stop else None, seed=start.seed,
-                                                   table=table, initial=pump_start(found, folder, start))
+                                                   table=table, initial=pump_start(found, folder, start), lean=True)
     waves = settling_waves(vectors)
     return time, waves, offsets_of(time, waves), step
 
@@ -534,7 +537,7 @@ def supply_step(found, folder, start, offset, pushing_ghz_per_v):
     table = loop.ring_table(held, found["vdd"], pushing_ghz_per_v)
     params = loop.settling_params(held, phase_preset=held.phase(offset), supply_step=SUPPLY_STEP, supply_time=at)
     (_, time, vectors, _), _ = loop.run_stepped("loop_settling.sp", folder / "supply_step", found, params, SETTLING_STEPS,
-                                                runner=loop.run_raw, table=table, initial=pump_start(found, folder, held))
+                                                runner=loop.run_raw, table=table, initial=pump_start(found, folder, held), lean=True)
     waves = settling_waves(vectors)
     _, offsets = measure.cycle_offsets(edges(time, waves, "ref", found["vdd"]), edges(time, waves, "fb", found["vdd"]),
                                        held.release, loop.PERIOD, time[-1])

@@ -7,12 +7,13 @@ errant settling run at N = 19, ring and divider behavioural
 .include loop_feedback.inc
 .include ring_table.inc
 .include loop_pacer.inc
+.include lean_bias.inc
 
 * presets, then the values fitted at this corner
-.param icode=16 vctrl_preset=0.3 vz_preset=0.3 phase_preset=-0.5 mismatch=0
+.param icode=16 vctrl_preset=0.3 vz_preset=0.3 phase_preset=-0.5 mismatch=0 fb_duty=0.5
 .param period=4n first_edge=4n ref_step=400p step_cycle=4 cycles=100 tmax=3p supply_step=0 supply_time=1 pace=22p
-* pacer windows as in loop_pacer.inc, which the bench narrows to the detector's reset width
-.param rise_tail=213.2p fall_center=20p fall_lead=92p fall_tail=92p
+* pacer windows as in loop_pacer.inc, which the bench sets
+.param rise_center=100p rise_lead=213.2p rise_tail=213.2p fall_center=20p fall_lead=92p fall_tail=92p
 .include preset.inc
 .param release={first_edge-period/2} tstop={first_edge+cycles*period}
 
@@ -28,8 +29,9 @@ Xforce FORCE VDD bench_level level=0
 Xvsel VSEL1 VSEL0 VDD bench_code2 value=0
 
 * transistor blocks. Mismatch is drawn in instance order, so bias and pump come first, as in the pump current
-* deck, and a seed gives them the same offsets there and here
-Xbias EN FORCE IREF VBP VMID VCALLO VCALHI VDD 0 errant_bias
+* deck, and a seed gives them the same offsets there and here. The bias generator is the lean copy that the
+* bench writes, without the ring load path, which only the transistor ring uses
+Xbias EN FORCE IREF VBP VMID VCALLO VCALHI VDD 0 errant_bias_lean
 Xcp UP2 UP1 UP0 UPB2 UPB1 UPB0 DN2 DN1 DN0 DNB2 DNB1 DNB0 ICODE5 ICODE4 ICODE3 ICODE2 ICODE1 ICODE0 IREF EN VCTRL VDD 0
 + errant_cp
 Xpfd REF FB RSTB UP2 UP1 UP0 UPB2 UPB1 UPB0 DN2 DN1 DN0 DNB2 DNB1 DNB0 VDD 0 errant_pfd
@@ -37,12 +39,12 @@ Xcal VCTRL VZ VMID VCALLO VCALHI VSEL1 VSEL0 FORCE VDD 0 errant_calswitch
 Xfilter VCTRL VZ VDD errant_filter
 
 * ring and divider
-Xfeedback VCTRL FB VDD FBPHASE behavioural_feedback
+Xfeedback VCTRL FB VDD FBPHASE behavioural_feedback duty={fb_duty}
 
 * short steps around the clock edges
 Brefphase REFPHASE 0 v=(time-(time<{first_edge+(step_cycle-0.5)*period} ? {first_edge} : {first_edge+ref_step}))/{period}
-Xpacer REFPHASE FBPHASE step_pacer sine={pace} period={period} rise_tail={rise_tail} fall_center={fall_center}
-+ fall_lead={fall_lead} fall_tail={fall_tail}
+Xpacer REFPHASE FBPHASE step_pacer sine={pace} period={period} rise_center={rise_center} rise_lead={rise_lead}
++ rise_tail={rise_tail} fall_center={fall_center} fall_lead={fall_lead} fall_tail={fall_tail} fb_fall={fb_duty}
 
 * wire loads
 Cw_ref REF 0 {cwire}
@@ -75,8 +77,9 @@ Cw_vcalhi VCALHI 0 {cwire}
 * chgtol: ngspice's charge tolerance in the truncation error test (1e-14 C by default) is more than a fF node
 * swings, so by default the step is never shortened where the detector switches. At 1e-16 C it is: at ff a
 * gain run that stalled at the reset edge under a 20 ps limit ran through with it. KLU solves faster here
-* than the default solver, and the deck has no .noise
-.options method=gear chgtol=1e-16 klu acct
+* than the default solver, and the deck has no .noise. reltol 2e-3 takes a quarter fewer time points, and the
+* offsets at tt stayed within 0.5 ps of those under the default over the step
+.options method=gear chgtol=1e-16 reltol=2e-3 klu acct
 
 * run in batch mode with a raw file, which ngspice writes as it goes, so the bench can stop the run once it
 * has settled

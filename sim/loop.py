@@ -99,10 +99,49 @@ def pump_conditions(nodes, prefix=""):
     return "".join(line.replace(".ic v(", f".ic v({prefix}", 1) + "\n" for line in lines)
 
 
-def _prepared(deck, folder, found, params, seed=None, table=None, parents=(), initial=None, prefix=""):
-    """The run folder with its start-up file, includes, seed, presets and pump nodes; the deck's path and its log."""
+# the bias generator's ring load path, whose devices and nodes are named vt_ and vbp_
+RING_BIAS = re.compile(r"(?i)^[nrc](?:w_)?(?:vt|vbp)_")
+
+
+def lean_bias(netlist):
+    """errant_bias_lean: errant_bias from the netlist with its ring load path taken out, for decks whose ring is behavioural.
+
+    Mismatch is drawn in instance order, so each device of that path leaves a resistor from VSS to VSS that
+    draws its one number, and the pump and detector after the bias draw what they draw with the whole
+    generator. VBP is held by a resistor. The reference current, the ladder and the enables stay as they are."""
+    text = Path(netlist).read_text()
+    found = re.search(r"(?ims)^\.subckt\s+errant_bias\s.*?^\.ends\b[^\n]*", text)
+    if not found:
+        raise spice.SimulationError(f"{netlist} holds no errant_bias subcircuit")
+    lines, draws = [], 0
+    for line in found.group(0).splitlines():
+        name = line.split()[0] if line.strip() else ""
+        if not RING_BIAS.match(name) and name.lower() not in ("rvt", "rvt_push", "rvbp", "cvbp"):
+            lines.append(line)
+            continue
+        if line.count("agauss(") > 1:
+            raise spice.SimulationError(f"{netlist}: {name} draws more than one number")
+        if "agauss(" in line:
+            lines.append(f"R{name}_draw VSS VSS {{1+0*agauss(0,sigma_vt,1)}}")
+            draws += 1
+    body = "\n".join(lines)
+    kept = [line for line in lines[1:] if line.strip() and not line.lstrip().startswith(("*", "+", ".")) and "_draw VSS VSS " not in line]
+    used = sorted({token for line in kept for token in line.split("$")[0].split()[1:] if re.match(r"(?i)^(?:vt|vbp)_", token)})
+    if not draws or used:
+        raise spice.SimulationError(f"{netlist}: the ring load path of errant_bias did not come out whole ({', '.join(used) or 'no device'})")
+    body = re.sub(r"(?im)^\.subckt\s+errant_bias\s", ".subckt errant_bias_lean ", body, count=1)
+    body = re.sub(r"(?im)^\.ends\b.*$", "Rvbp_hold VBP VSS 1meg\n.ends errant_bias_lean", body)
+    return body + "\n"
+
+
+def _prepared(deck, folder, found, params, seed=None, table=None, parents=(), initial=None, prefix="", lean=False):
+    """The run folder with its start-up file, includes, seed, presets and pump nodes; the deck's path and its log.
+
+    lean writes errant_bias_lean into the folder, for the decks that instantiate it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    if lean:
+        (folder / "lean_bias.inc").write_text(lean_bias(found["netlist"]))
     (folder / "initial.inc").write_text(pump_conditions(initial, prefix) if initial else "* no pump operating point\n")
     (folder / ".spiceinit").write_text(spice.start_file())
     (folder / "seed.inc").write_text(f".option seed={seed}\n" if seed is not None else "* no seed of its own\n")
@@ -262,7 +301,7 @@ def _described(step):
 def settling_params(start, **extra):
     params = dict(icode=start.icode, vctrl_preset=start.vctrl, vz_preset=start.vctrl if start.vz is None else start.vz,
                   phase_preset=start.phase(), first_edge=start.first_edge, ref_step=start.step, step_cycle=start.step_cycle,
-                  cycles=start.cycles, mismatch=int(start.seed is not None))
+                  cycles=start.cycles, mismatch=int(start.seed is not None), fb_duty=1 / start.divide)
     params.update(extra)
     return params
 

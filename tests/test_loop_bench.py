@@ -1046,3 +1046,42 @@ def test_the_whole_loop_runs_at_the_worst_seed_past_the_model_settling_time(monk
     printed = capsys.readouterr().out
     assert "worst_seed = 25" in printed and "whole_settled = 1" in printed and "cpu_s = " in printed
     assert (tmp_path / "whole_loop.json").exists()
+
+
+LEAN_BIAS = """* other cells
+.subckt errant_cp A B
+Nkeep A B B B nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)}
+.ends errant_cp
+.subckt errant_bias EN FORCE IREF VBP VMID VCALLO VCALHI VDD VSS
+Nenb_n enb EN VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ static logic
+Nvt_sense0 vt_gate vt_source VSS VSS nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ reference
+Rvt vt_source VSS {22k*rscale}
+Nvbp_diode0 vbp_copy vbp_copy VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ copy
+Rvbp vbp_copy VBP {100k*rscale}
+Cvbp VBP VDD {20p*cscale}
+Cw_vt_gate vt_gate 0 {cwire}
+Nout_0 IREF drive out1 VDD pmos_slvt l=20n nfin=12 delvtrand={mismatch*agauss(0,sigma_vt,1)} $ output
+.ends errant_bias
+"""
+
+
+def test_the_lean_bias_keeps_every_draw_in_order_and_the_reference_path(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LEAN_BIAS)
+    lines = loop.lean_bias(netlist).splitlines()
+    assert lines[0].startswith(".subckt errant_bias_lean EN FORCE IREF VBP")
+    devices = [line.split()[0] for line in lines[1:] if line and not line.startswith(("*", "."))]
+    assert devices == ["Nenb_n", "RNvt_sense0_draw", "RNvbp_diode0_draw", "Nout_0", "Rvbp_hold"]
+    assert sum(line.count("agauss(") for line in lines) == 4
+    assert not any("vt_" in line.split("$")[0].split()[1:] for line in lines if not line.startswith("R"))
+    assert lines[-1] == ".ends errant_bias_lean"
+
+
+def test_a_lean_bias_with_a_ring_path_node_left_or_no_bias_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LEAN_BIAS.replace("Nout_0 IREF drive", "Nout_0 IREF vt_gate"))
+    with pytest.raises(spice.SimulationError):
+        loop.lean_bias(netlist)
+    netlist.write_text(LEAN_BIAS.split(".subckt errant_bias ")[0])
+    with pytest.raises(spice.SimulationError):
+        loop.lean_bias(netlist)

@@ -228,7 +228,7 @@ def gain_runs(found, folder, start, name):
     def one(sign):
         params = dict(icode=start.icode, vctrl_preset=start.vctrl, offset=sign * GAIN_OFFSET, mismatch=int(start.seed is not None))
         text, _ = loop.run_stepped("loop_gain.sp", folder / f"{name}{'+' if sign > 0 else '-'}", found, params, GAIN_STEPS, seed=start.seed,
-                                   initial=initial)
+                                   initial=initial, lean=True)
         values = spice.measures(text)
         if not {"charge", "charge_before"} <= values.keys():
             raise spice.SimulationError(f"gain run {name} printed no charge for its last two cycles")

@@ -5,6 +5,7 @@ errant detector and pump gain, FB a fixed offset behind REF, VCTRL held at its p
 .include corner.inc
 .include drivers.inc
 .include loop_pacer.inc
+.include lean_bias.inc
 
 * presets, then the values fitted at this corner
 .param icode=16 vctrl_preset=0.3 offset=100p mismatch=0
@@ -31,8 +32,9 @@ Xen EN VDD bench_level level=1
 Xforce FORCE VDD bench_level level=0
 
 * transistor blocks. Mismatch is drawn in instance order, so bias and pump come first, as in the pump current
-* deck, and a seed gives them the same offsets there and here
-Xbias EN FORCE IREF VBP VMID VCALLO VCALHI VDD 0 errant_bias
+* deck, and a seed gives them the same offsets there and here. The bias generator is the lean copy that the
+* bench writes, without the ring load path
+Xbias EN FORCE IREF VBP VMID VCALLO VCALHI VDD 0 errant_bias_lean
 Xcp UP2 UP1 UP0 UPB2 UPB1 UPB0 DN2 DN1 DN0 DNB2 DNB1 DNB0 ICODE5 ICODE4 ICODE3 ICODE2 ICODE1 ICODE0 IREF EN VCTRL VDD 0
 + errant_cp
 Xpfd REF FB RSTB UP2 UP1 UP0 UPB2 UPB1 UPB0 DN2 DN1 DN0 DNB2 DNB1 DNB0 VDD 0 errant_pfd

@@ -1096,3 +1096,42 @@ Filter leakage with forcing off
    from the other filter node would only move the leakage there. The charge injected when FORCE falls grew
    from about 0.07 to 0.2 to 0.3 mV on VCTRL, which no count window sees, because the windows close while
    FORCE is high.
+
+Bench run time in CI
+--------------------
+
+Settling run stalled at its first setting
+   Under the 44 ps pacer sine in the full windows the settling run at tt, seed 25, stopped with a time step
+   too small 30.14 ns into the run, on the start of a falling FB edge 2.6 cycles after the phase step, and
+   ran again under the 22 ps sine (about 400 time points a period) in every run. Without any pacing it
+   stalled at the first falling FB edge after the step. In lock REF and FB fall together and the pulse
+   source's breakpoint shortens the step, but after the step FB falls alone, and a 40 ps step landed on the
+   start of its edge. The first setting now paces only a lead-in of about 65 ps before every REF and FB
+   edge under a 44 ps sine and leaves the switching to the devices' own truncation error under chgtol
+   1e-16, with reltol 2e-3. Over the 12 cycles of the step at tt that took 261 time points a period
+   against 480, with each REF-interval offset within 0.5 ps of the 22 ps run.
+
+Settling-run settings that stalled
+   From the same start at tt, seed 25, each of these stalled within six cycles of the step and was
+   dropped: trtol 15, reltol 3e-3, chgtol 1e-15 (at the first REF edge), a step limit of 80 ps outside the
+   lead-in windows, and the lead-in windows without a pacer sine.
+
+Bias generator in the settling run
+   The settling and gain decks carried the whole bias generator, whose ring load path (101 device lines of
+   140) only the ring uses. The bench now writes errant_bias_lean from the netlist for those decks, with a
+   resistor from VSS to VSS in place of each removed device, which draws that device's mismatch number, so
+   the pump and detector after it draw what they drew. The gain runs at tt read the same charges to six
+   digits, and a gain run took 12% less CPU.
+
+FB's slow edge into the detector
+   The divider's first cell drove FB into the detector's three clock inputs from a 2-fin RVT inverter, so FB
+   rose in 20.3 ps (20 to 80%) against REF's 5.8 ps in the whole loop at ss, and the loop's zero-charge
+   offset from the transistor cycles read -15.38 ps against -7.82 ps from the gain runs. Two LVT stages
+   after the cell now drive FB, which rises in about 6 ps, and the transistor cycles at ss read -11.96 ps
+   (commit 3309297, seed 9). About 4 ps at ss still separates the transistor loop from the gain runs.
+
+FB's duty in the settling run
+   The behavioural FB was a square wave, while the divider holds FB high for one ring cycle, so on
+   transistors FB falls about 210 ps after it rises, inside the reset at ss. The settling run now gives FB
+   that duty. Its static offset moved from 6.02 to 5.21 ps at tt and from -7.54 to -6.64 ps at ss, together
+   with the settings above.

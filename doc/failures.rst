@@ -1106,10 +1106,14 @@ Settling run stalled at its first setting
    ran again under the 22 ps sine (about 400 time points a period) in every run. Without any pacing it
    stalled at the first falling FB edge after the step. In lock REF and FB fall together and the pulse
    source's breakpoint shortens the step, but after the step FB falls alone, and a 40 ps step landed on the
-   start of its edge. The first setting now paces only a lead-in of about 65 ps before every REF and FB
-   edge under a 44 ps sine and leaves the switching to the devices' own truncation error under chgtol
-   1e-16, with reltol 2e-3. Over the 12 cycles of the step at tt that took 261 time points a period
-   against 480, with each REF-interval offset within 0.5 ps of the 22 ps run.
+   start of its edge. The first setting now paces a lead-in of about 65 ps before every REF and FB edge and
+   100 ps after it under a 44 ps sine, leaves the rest to the devices' own truncation error under chgtol
+   1e-16, and takes reltol 2e-3. The retries keep the full windows at the default reltol. With the lead-in
+   ending 54 ps after each edge the first setting ran through at tt and ss but stalled at ff 60 ps after a
+   falling FB edge, while the flip-flops behind it still switched, and with FB's old square wave it stalled
+   at tt, where reltol 2e-3 also stalled the 22 and 20 ps retries. Over the 14 cycles of the step at tt, ss
+   and ff the present first setting ran through in about 75% of the CPU of the same run under the default
+   reltol and 60% of the full windows under the 22 ps sine.
 
 Settling-run settings that stalled
    From the same start at tt, seed 25, each of these stalled within six cycles of the step and was
@@ -1135,3 +1139,29 @@ FB's duty in the settling run
    transistors FB falls about 210 ps after it rises, inside the reset at ss. The settling run now gives FB
    that duty. Its static offset moved from 6.02 to 5.21 ps at tt and from -7.54 to -6.64 ps at ss, together
    with the settings above.
+
+Ring transients with the whole bias generator
+   Every ring transient carried the bias generator, 140 of about 310 devices, although VBP sits behind
+   100 kΩ and 20 pF and cannot move within a run of a few ns. The ring and ring start decks now take a held
+   form of it, generated from the netlist, that keeps the VBP network and every mismatch draw and holds the
+   diode-copy node at the whole generator's own transient operating point. A plain DC operating point for
+   that hold landed a few µV off and moved pushing by about 0.02 MHz/mV, one point for every band run moved
+   band 0 by 0.014% for runs that start at the top of the window, and the replica step needs a point of its
+   own because its deck's rshunt moves the copy node by 0.5 mV. Nodesets from band 0 for the band runs
+   avoided the step collapse in band 14 at ff, -40 °C and 0.735 V, which changed kvco_min and pushing, so
+   they were dropped.
+
+Duty bench cuts that moved the figures
+   A shorter probe (0.55 ns) cut the time steps by 5.4% at tt but moved duty_min by 0.02 points and single
+   seeds by up to 0.087 points, because the duty still settles with a time constant of about 0.5 ns when it
+   is read. A probe at 6 ps collapsed the step on 28 of 32 probes at ff, a warm start from the nominal
+   running state left seeds up to 6% off frequency, and looser tolerances cut only 2% of the iterations. The
+   bench now reuses the probe that it already ran to choose the step, which leaves every figure the same and
+   saves about 1%.
+
+Held pump seeds by gmin stepping
+   At -40 °C 17 of the 30 held seed points fell to gmin stepping, because each seed's slaving amplifier
+   output lands up to 150 mV from the nominal held point. A nodeset from the nominal point alone, itl1 1000
+   or a nodeset in the lock and upset decks did not help. The held points now run in two chains by the sign
+   of the dummy offset, each from its own idle point moved by what holding moved the previous seed, which
+   took the seeds from 48.5 to 11.4 CPU s at ff with every figure the same.

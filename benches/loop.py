@@ -41,14 +41,13 @@ SEEDS = range(1, 31)
 # in ngspice stalls 4 ps after the resume, so the run is one ngspice run that the bench kills
 SETTLING_CYCLES = 250
 # the first setting paces only a lead-in of about 65 ps before each REF and FB edge and 100 ps after it, so
-# that the step is short when an edge starts and while the flip-flops behind it switch, leaves the rest to
-# the devices' own truncation error under chgtol, and takes reltol 2e-3. A 40 ps step that lands on the start
-# of an FB edge otherwise stalls Newton. Over the 14 cycles of the step that took 60% of the CPU of the full
-# windows under the 22 ps sine. The retries take the full windows under the 22 ps and then the 20 ps sine at
-# the default reltol, before a 3 ps limit
+# that the step is short when an edge starts and while the flip-flops behind it switch, and leaves the rest
+# to the devices' own truncation error under chgtol. A 40 ps step that lands on the start of an FB edge
+# otherwise stalls Newton. The retries take the full windows under the 22 ps and then the 20 ps sine before
+# a 3 ps limit
 LEAD_WINDOWS = {"rise_center": -20e-12, "rise_lead": 46e-12, "rise_tail": 100e-12,
                 "fall_center": -20e-12, "fall_lead": 46e-12, "fall_tail": 100e-12}
-SETTLING_STEPS = ({"tmax": 40e-12, "pace": 44e-12, **LEAD_WINDOWS, "reltol": 2e-3}, {"tmax": 40e-12, "pace": 22e-12},
+SETTLING_STEPS = ({"tmax": 40e-12, "pace": 44e-12, **LEAD_WINDOWS}, {"tmax": 40e-12, "pace": 22e-12},
                   {"tmax": 40e-12, "pace": 20e-12}, {"tmax": 3e-12})
 # full pacer windows of the retries, in the terms of loop_pacer.inc. The rising window holds full strength up
 # to the reset width plus RISE_REACH after the edge, which takes in the flip-flops' delay and the pump's

@@ -77,7 +77,7 @@ Cw_vcalhi VCALHI 0 {cwire}
 * chgtol: ngspice's charge tolerance in the truncation error test (1e-14 C by default) is more than a fF node
 * swings, so by default the step is never shortened where the detector switches. At 1e-16 C it is: at ff a
 * gain run that stalled at the reset edge under a 20 ps limit ran through with it. KLU solves faster here
-* than the default solver, and the deck has no .noise. The bench may set reltol in preset.inc
+* than the default solver, and the deck has no .noise
 .options method=gear chgtol=1e-16 klu acct
 
 * run in batch mode with a raw file, which ngspice writes as it goes, so the bench can stop the run once it

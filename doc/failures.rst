@@ -1107,13 +1107,13 @@ Settling run stalled at its first setting
    stalled at the first falling FB edge after the step. In lock REF and FB fall together and the pulse
    source's breakpoint shortens the step, but after the step FB falls alone, and a 40 ps step landed on the
    start of its edge. The first setting now paces a lead-in of about 65 ps before every REF and FB edge and
-   100 ps after it under a 44 ps sine, leaves the rest to the devices' own truncation error under chgtol
-   1e-16, and takes reltol 2e-3. The retries keep the full windows at the default reltol. With the lead-in
-   ending 54 ps after each edge the first setting ran through at tt and ss but stalled at ff 60 ps after a
-   falling FB edge, while the flip-flops behind it still switched, and with FB's old square wave it stalled
-   at tt, where reltol 2e-3 also stalled the 22 and 20 ps retries. Over the 14 cycles of the step at tt, ss
-   and ff the present first setting ran through in about 75% of the CPU of the same run under the default
-   reltol and 60% of the full windows under the 22 ps sine.
+   100 ps after it under a 44 ps sine, and leaves the rest to the devices' own truncation error under chgtol
+   1e-16. With reltol 2e-3 as well it took a quarter fewer time points, but it stalled at ff, seed 25, 80.7 ns
+   into the run, and with the lead-in ending 54 ps after each edge it stalled at ff 60 ps after a falling FB
+   edge while the flip-flops behind it still switched. With FB's old square wave and reltol 2e-3 it stalled at
+   tt, where reltol 2e-3 also stalled the 22 and 20 ps retries. At the default reltol the first setting ran
+   through the first 28 cycles at ff, at about 375 time points a period against 420 to 480 under the 22 ps
+   sine in the full windows.
 
 Settling-run settings that stalled
    From the same start at tt, seed 25, each of these stalled within six cycles of the step and was

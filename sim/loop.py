@@ -99,9 +99,6 @@ def pump_conditions(nodes, prefix=""):
     return "".join(line.replace(".ic v(", f".ic v({prefix}", 1) + "\n" for line in lines)
 
 
-# run settings that are simulator options and not deck parameters
-OPTIONS = ("reltol",)
-
 # the bias generator's ring load path, whose devices and nodes are named vt_ and vbp_
 RING_BIAS = re.compile(r"(?i)^[nrc](?:w_)?(?:vt|vbp)_")
 
@@ -150,8 +147,7 @@ def _prepared(deck, folder, found, params, seed=None, table=None, parents=(), in
     (folder / "seed.inc").write_text(f".option seed={seed}\n" if seed is not None else "* no seed of its own\n")
     includes = [found["header"], found["netlist"], *parents]
     (folder / "corner.inc").write_text("".join(f'.include "{Path(path).resolve()}"\n' for path in includes))
-    (folder / "preset.inc").write_text("".join(f".{'options' if name in OPTIONS else 'param'} {name}={_number(value)}\n"
-                                               for name, value in params.items()))
+    (folder / "preset.inc").write_text("".join(f".param {name}={_number(value)}\n" for name, value in params.items()))
     if table is not None:
         (folder / "ring_table.inc").write_text(table)
     source = BENCHES / deck
@@ -299,7 +295,7 @@ def run_stepped(deck, folder, found, params, steps, runner=None, **options):
 
 def _described(step):
     settings = step if isinstance(step, dict) else {"tmax": step}
-    return ", ".join(f"{name} = {value:g}" if name in OPTIONS else f"{name} = {value * 1e12:g} ps" for name, value in settings.items())
+    return ", ".join(f"{name} = {value * 1e12:g} ps" for name, value in settings.items())
 
 
 def settling_params(start, **extra):

@@ -1087,13 +1087,5 @@ def test_a_lean_bias_with_a_ring_path_node_left_or_no_bias_fails(tmp_path):
         loop.lean_bias(netlist)
 
 
-def test_a_simulator_option_in_the_settings_is_written_as_an_option(tmp_path):
-    found = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
-    loop._prepared("loop_settling.sp", tmp_path / "run", found, {"tmax": 40e-12, "reltol": 2e-3})
-    lines = (tmp_path / "run" / "preset.inc").read_text().splitlines()
-    assert lines == [".param tmax=4e-11", ".options reltol=0.002"]
-    assert loop._described({"tmax": 40e-12, "reltol": 2e-3}) == "tmax = 40 ps, reltol = 0.002"
-
-
 def test_the_settling_run_gives_fb_the_divider_duty():
     assert loop.settling_params(loop.Start(divide=19, vco_volts=[0.2, 0.4], vco_ghz=[5.0, 4.0]))["fb_duty"] == pytest.approx(1 / 19)

@@ -453,8 +453,8 @@ outside CI: a detector upset probe (detector, pump and bias of the pump offset d
 16, REF and FB aligned, no mismatch, a 10 fC double-exponential hit of 2 and 20 ps, both polarities on 20 nodes
 of copy 1 and output driver 0, the pump's net charge of each cycle against the unhit cycles in ps of the full
 40 µA pump) with single-hit decks read edge by edge, and ``make full-loop CORNER=ss``. A reading of the
-revised plan added P5-1 to P5-5. None of the fixes below is built yet, and each finding stands in
-``signoff/pending`` under the row named.
+revised plan added P5-1 to P5-5. The fixes of R5-4 and R5-5 are partly built, the others are not built yet,
+and each finding stands in ``signoff/pending`` under the row named.
 
 .. list-table::
    :header-rows: 1
@@ -502,21 +502,27 @@ revised plan added P5-1 to P5-5. None of the fixes below is built yet, and each 
        against 1795.8 s and 165.2 CPU minutes there. The settling run at tt stalls at its first setting in
        every run and starts again at 22 ps, on the critical path.
      - High
-     - Not built yet. ``make check`` at most 20 minutes and 130 CPU minutes in the project's own clean-clone
-       run before the detector bench and the flow, the loop bench at 14 CPU minutes a corner with a settling
-       run that runs through at its first setting, and cost cut from simulation, never from what a row judges.
-     - The wall and CPU time that ``.ci/run`` prints (``cpu/ci_total`` and the other ``cpu/`` rows).
+     - Partly built. The settling run's first setting paces only a lead-in around each edge and runs through
+       at tt, ss and ff, the settling and gain decks carry a lean bias generator without the ring load path,
+       the ring benches hold the bias generator at its own operating point, and the pump's held seeds start
+       from chained nodesets. The loop bench stays over its line of 14 CPU minutes a corner, because the
+       settling run takes 11 to 15 CPU minutes and the free runs, transistor cycles and model beside it 7 to
+       14 more.
+     - The wall and CPU time that ``.ci/run`` prints, in the clean-clone run of commit b0e13eb
+       (``cpu/ci_total`` and the other ``cpu/`` rows).
    * - R5-5
      - The lock row at ss misses 10 ps that the transistor ring and divider add. ``make full-loop CORNER=ss``
        of commit dfbb48b at seed 9 settled after 189 cycles at a static offset of -17.71 ps and a lock error of
        18.10 ps, where the settling run at the same seed reads -7.54 and 7.73 ps. FB rises in 20.3 ps (20 to
        80%) against 5.8 ps for REF.
      - High
-     - Not built yet. Find the source with short runs (FB's edge and the detector's threshold, the ring's load
-       on VCTRL at 125 °C, the buffers), mend the circuit where it is the cause, and bring the settling run's
-       static offset within 2 ps of the whole loop's at every corner.
-     - ``make full-loop`` at tt, ss and ff beside the settling run at the same seed
-       (``design/whole_loop_offset_ss``; run at ss only, on commit dfbb48b).
+     - Partly built. Two LVT stages after the divider's first cell now drive FB, which rises in about 6 ps,
+       and the settling run's behavioural FB has the divider's duty of one ring cycle. The whole loop's static
+       offset is +4.22, -14.29 and +0.29 ps at tt, ss and ff against +5.73, -6.87 and
+       +2.71 ps in the settling run at the same seeds, so tt is within 2 ps and ss (7.4 ps) and ff
+       (2.4 ps) are not.
+     - ``make full-loop`` (``ERRANT_WHOLE_LOOP=1 signoff sim``) of commit 3309297 at tt, ss and ff beside the
+       settling run of the clean-clone ``.ci/run`` of commit b0e13eb (``design/whole_loop_offset_ss``).
    * - P5-1
      - The planned upset figure was UP minus DN, which a hit that ends both voted pulses late moves by 1.6 ps
        while each pulse stretches 25 ps.
@@ -535,9 +541,10 @@ revised plan added P5-1 to P5-5. None of the fixes below is built yet, and each 
      - The CPU budget was set on the wrong machine and its lines summed to 136 before the detector against a
        target of 130.
      - Medium
-     - Every budget measured in the project's own clean-clone run; the loop bench at 14 CPU minutes a corner,
-       so the lines add to about 180 with the detector bench, the flow and all four faults.
-     - The CPU sum that ``.ci/run`` prints (``cpu/`` rows).
+     - Every budget is measured in the project's own clean-clone run. The loop bench's line is 14 CPU minutes
+       a corner, so the lines add to about 180 with the detector bench, the flow and all four faults.
+     - The CPU sum that ``.ci/run`` printed in the clean-clone run of commit b0e13eb, with the loop, ring,
+       duty, model and pump benches still over their lines there (``cpu/`` rows).
    * - P5-4
      - ``upset_slips`` needed a result from another bench, which signoff does not pass between benches.
      - Medium

@@ -1137,8 +1137,9 @@ FB's slow edge into the detector
 FB's duty in the settling run
    The behavioural FB was a square wave, while the divider holds FB high for one ring cycle, so on
    transistors FB falls about 210 ps after it rises, inside the reset at ss. The settling run now gives FB
-   that duty. Its static offset moved from 6.02 to 5.21 ps at tt and from -7.54 to -6.64 ps at ss, together
-   with the settings above.
+   that duty. With the settings above its static offset reads +5.73, -6.87 and +2.71 ps at tt, ss and ff in
+   the clean-clone ``.ci/run`` of commit b0e13eb, against +6.02, -7.54 and +2.83 ps in that of commit cd36dbe,
+   and the whole loop reads +4.22, -14.29 and +0.29 ps. About 7 ps at ss is still not found.
 
 Ring transients with the whole bias generator
    Every ring transient carried the bias generator, 140 of about 310 devices, although VBP sits behind

@@ -34,10 +34,19 @@ fault's reruns, duty 16.0 with the driver fault's reruns, ring 15.9, ring start 
 4.5, divider 2.5, forcing 0.8 and logic 0.3. The ring, ring margin, ring start and duty figures are the same
 as in the `.ci/run` of commit 89ec4c1.
 
-A later clean-clone `.ci/run` of commit fb91933, with the same benches and nothing else running on an 8-core
-machine, also ended SIGNOFF OPEN with exit 0 and the three faults caught, but took 3888 s for `make check` and
-350.6 CPU minutes printed, about twice the figures above. CI is over its budget of 30 minutes and 180 CPU
-minutes, and `signoff/pending` lists this as `cpu/ci_total`.
+The clean-clone `.ci/run` of commit b0e13eb from an empty HOME, with nothing else running on an 8-core
+machine, ended SIGNOFF OPEN with exit 0, 540 tests passed and the three faults caught. It took 1779.7 s for
+`make check` and 168.7 CPU minutes printed: loop 89.5, model 29.2 with the pump fault's reruns, duty 19.4
+with the driver fault's, ring 10.2, ring start 6.4, pump 5.3, ring margin 4.8, divider 2.7, forcing 0.9 and
+logic 0.3. That is within 30 minutes and 180 CPU minutes but over the 20 minutes and 130 CPU minutes that
+leave room for the detector bench and the flow, and `signoff/pending` lists it as `cpu/ci_total`, with the
+loop, duty, model and pump benches over their lines. The loop figures below are from that run. The other
+tables keep the figures of the run of commit cd36dbe; the divider, ring, duty, pump and model figures that
+they give at tt were read against that run's logs and agree to the digits shown, and the other corners were
+not compared. The ring bench's lock runs now hold the bias generator at its own operating point, which moved
+pushing at tt, -40 °C and 0.735 V from 0.528 to 0.534 MHz/mV in the runs of that change. An earlier
+clean-clone `.ci/run` of commit fb91933, with the benches as they were, took 3888 s and 350.6 CPU minutes on
+the machine of that session.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -113,59 +122,63 @@ The loop bench starts the loop at N = 19 from a preset band, pump code and contr
 | gain runs | detector, pump and bias at the leading seed (two where the first leaves the choice open) | the charge a cycle with FB 100 ps late and early, so the pump gain and the zero-charge offset |
 | free runs | everything, `errant_top`, detector held in reset | the ring's frequency and own slope at the seed, up to three runs a band, until a run's preset lies at the VCTRL where the ring runs at 4.75 GHz |
 | transistor cycles | everything, `errant_top` | twelve reference cycles from that preset, the last ten judged (the first two carry the uic start's device charge): every count, every cycle's charge against the gain runs' gain within a factor of two, the loop's own zero-charge offset, spur from VCTRL and from the ring's edge phase, power |
-| settling run | detector, pump, bias, forcing switches, filter and the kit drivers; ring and divider as a phase integrator fitted at that corner | the offsets after a 400 ps reference step, stopped once settled: past the model's settling time, the last 32 offsets drifting under 0.05 ps a cycle, and their mean within 1 ps of the 32 before; lock error over those last 32 |
+| settling run | detector, pump, the bias generator without its ring load path, forcing switches, filter and the kit drivers; ring and divider as a phase integrator fitted at that corner, FB high for one ring cycle as the divider holds it | the offsets after a 400 ps reference step, stopped once settled: past the model's settling time, the last 32 offsets drifting under 0.05 ps a cycle, and their mean within 1 ps of the 32 before; lock error over those last 32 |
 | model | the model proper, pump at the gain runs' gain, from its own lock with the same codes and step, beside the settling run | overshoot and settling time against the settling run |
 
 The settling run and the free runs with the transistor cycles run side by side. The settling run writes its
-waveform as it goes and is stopped once it has settled, so its length follows the corner (150, 179 and 125
-cycles). Its pacer windows follow the detector's measured reset width, and it takes about 280 time points a
-reference period in lock, against 420 before, with every offset within 0.39 ps of the earlier run at tt.
+waveform as it goes and is stopped once it has settled, so its length follows the corner (150, 180 and 125
+cycles). Its first setting paces only a lead-in around each REF and FB edge and leaves the switching to the
+devices' own truncation error, and it ran through at that setting at tt, ss and ff. Its bias generator is a
+copy that the bench writes without the ring load path, which keeps every mismatch draw in place, so the gain
+runs read the same charges as with the whole generator.
 
-Figures at the worst seed, from the `.ci/run` of commit cd36dbe, at the doubled wire load. All are from the
+Figures at the worst seed, from the clean-clone `.ci/run` of commit b0e13eb, at the doubled wire load. All are from the
 schematic (transistor runs, and the settling run's ring and divider a phase integrator fitted to the
 schematic at that corner), except the model's, which hold the behavioural model against the settling run:
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Worst seed, short-run / gain-run offset (ps) | 25, +6.80 / +6.51 | 9, -6.97 / -7.82 | 25, +2.82 / +3.16 | ±12.5 (project) |
+| Worst seed, short-run / gain-run offset (ps) | 25, +6.80 / +6.51 | 9, -6.97 / -7.82 | 25, +2.82 / +3.11 | ±12.5 (project) |
 | Transistor cycles: every count 19 and every judged charge within a factor of two | 1 | 1 | 1 | 1 |
 | Free runs; the seed's ring from its fit (%) | 3; +8.13 | 2; -3.93 | 3; +8.68 | |
-| Offset over the ten judged cycles, first and last (ps) | 44.07, 0.21 | 12.96, -19.21 | 49.53, 4.55 | |
-| Loop's own zero-charge offset in the transistor cycles (ps) | +8.78 | -15.38 | +3.58 | |
-| Reference spur, worse of VCTRL and edge phase (dBc) | -43.77 | -45.66 | -49.17 | ≤ -32 (stretch -35) |
+| Offset over the ten judged cycles, first and last (ps) | 44.95, 2.05 | 13.62, -16.23 | 50.30, 5.55 | |
+| Loop's own zero-charge offset in the transistor cycles (ps) | +11.28 | -11.96 | +5.37 | |
+| Reference spur, worse of VCTRL and edge phase (dBc) | -43.46 | -45.20 | -49.38 | ≤ -32 (stretch -35) |
 | Power (mW) | 3.571 | 2.806 | 4.803 | ≤ 20 at tt |
-| Lock error, largest of the last 32 cycles (ps) | 6.243 | 7.734 | 2.943 | ≤ 25 |
-| Static offset, mean of the last 32 cycles (ps) | +6.02 | -7.54 | +2.83 | |
-| Settled after (cycles), earliest allowed | 150, 56 | 179, 73 | 125, 44 | |
-| Overshoot after the 400 ps step, settling run / model (%) | 17.44 / 16.46 | 16.60 / 16.17 | 16.97 / 17.14 | |
-| Settling time into 20 ps, settling run / model (ns) | 202 / 206 | 262 / 274 | 142 / 158 | |
-| Model against settling run, overshoot / settling time (%) | 5.63 / 1.98 | 2.55 / 4.58 | 1.03 / 11.27 | ≤ 20 |
+| Lock error, largest of the last 32 cycles (ps) | 5.975 | 7.074 | 2.820 | ≤ 25 |
+| Static offset, mean of the last 32 cycles (ps) | +5.73 | -6.87 | +2.71 | |
+| Settled after (cycles), earliest allowed | 150, 57 | 180, 73 | 125, 44 | |
+| Overshoot after the 400 ps step, settling run / model (%) | 17.50 / 16.11 | 16.59 / 16.21 | 16.98 / 17.14 | |
+| Settling time into 20 ps, settling run / model (ns) | 202 / 210 | 258 / 274 | 142 / 158 | |
+| Model against settling run, overshoot / settling time (%) | 7.90 / 3.96 | 2.27 / 6.20 | 0.95 / 11.27 | ≤ 20 |
 
 `make full-loop` runs the specification's closed loop itself: the whole loop on transistors at the loop
 bench's worst seed, from the free-run preset with the 400 ps step, until it has settled by the same criterion.
-At tt (seed 25, commit cef01e6, on the present detector and before the force-switch change, whose leakage
-at tt is 2 nA) it settled after 140 cycles, against 150 for the settling run at the same seed:
+It was run at every corner on commit 3309297 (`ERRANT_WHOLE_LOOP=1 signoff sim`, the target's command), whose
+circuits are those of the `.ci/run` above, and it reads against the settling run at the same seed:
 
-| Figure at tt, seed 25 | Whole loop (`make full-loop`) | Settling run and transistor cycles (CI) |
-|---|---|---|
-| Lock error, largest of the last 32 cycles (ps) | 2.173 | 6.243 |
-| Static offset, mean of the last 32 cycles (ps) | +1.88 | +6.02 |
-| Tail drift (ps a cycle) | -0.0015 | -0.0104 |
-| Edge spur (dBc) | -44.22 | -43.77 |
-| Power (mW) | 3.622 | 3.571 |
+| Figure, whole loop / settling run | tt, seed 25 | ss, seed 9 | ff, seed 25 |
+|---|---|---|---|
+| Settled after (cycles) | 143 / 150 | 184 / 180 | 121 / 125 |
+| Static offset, mean of the last 32 cycles (ps) | +4.22 / +5.73 | -14.29 / -6.87 | +0.29 / +2.71 |
+| Lock error, largest of the last 32 cycles (ps) | 4.724 / 5.975 | 14.596 / 7.074 | 0.750 / 2.820 |
+| Edge spur (dBc) | -41.64 | -45.11 | -54.64 |
+| Power (mW) | 3.567 / 3.571 | 2.804 / 2.806 | 4.799 / 4.803 |
+| CPU (s) | 5072 | 5765 | 5590 |
 
-The two-run method reads the lock error 4 ps high at tt. The whole loop took 3354 CPU s. That run began from
-the second of two free runs, whose preset stood 5.7 mV short of the VCTRL where the ring runs at 4.75 GHz, so
-its first cycles carry a frequency error of about 0.8% as well as the phase step, and its overshoot is not
-comparable with the settling run's. A free-run search of up to three runs now starts the transistor cycles.
+The settling run stands within 2 ps of the whole loop at tt only. FB used to come straight from the divider's
+first cell and rose in 20.3 ps at ss, where the whole loop of commit dfbb48b settled at -17.71 ps. Two LVT
+stages now drive FB, which rises in about 6 ps, and the settling run's FB is high for one ring cycle as the
+divider holds it. About 7 ps at ss (125 °C, 0.665 V) still separates the transistor loop from the detector and
+pump alone, and its source is not found. `signoff/pending` lists it as `design/whole_loop_offset_ss`.
 
 The whole loop's static offset at tt had read -11 ps in a 220-cycle run on the detector before its voted
 drivers. Its causes were looked for in short runs at the nominal draw: the loop's own charge balance at tt
 puts the zero-charge offset at -2.5 to -3.2 ps, the divider's FB edge against a bench driver moves it by
 about +0.6 ps, ripple on VCTRL by under 0.03 ps, and the filter's leakage by -0.3 ps. At ss the leakage was
 61 nA through the force switches, about -9.4 ps, and the force switches now leak at most 1 nA there. The
-transistor cycles at ss still read the loop's zero-charge offset 7.6 ps below the gain runs', which the
-settling run does not carry; its source is not found, and it is listed in `signoff/pending`.
+transistor cycles at ss still read the loop's zero-charge offset 4.1 ps below the gain runs' with the FB
+buffer (-11.96 against -7.82 ps, 7.6 ps before it), which the settling run does not carry.
 
 The 10 mV VDD step at N = 19 (DR-9) runs under `make supply-step`. On commit c8be45a the model's peak phase
 error was 7.75, 48.19 and 3.30 ps at tt, ss and ff, and the settling run's was 18.58 ps at tt and 65.31 ps at

@@ -41,9 +41,9 @@ with the driver fault's, ring 10.2, ring start 6.4, pump 5.3, ring margin 4.8, d
 logic 0.3. That is within 30 minutes and 180 CPU minutes but over the 20 minutes and 130 CPU minutes that
 leave room for the detector bench and the flow, and `signoff/pending` lists it as `cpu/ci_total`, with the
 loop, duty, model and pump benches over their lines. The loop figures below are from that run. The other
-tables keep the figures of the run of commit cd36dbe; the divider, ring, duty, pump and model figures that
-they give at tt were read against that run's logs and agree to the digits shown, and the other corners were
-not compared. The ring bench's lock runs now hold the bias generator at its own operating point, which moved
+tables keep the figures of the run of commit cd36dbe; at tt the divider's highest input, the ring's band margin and
+pushing, the duty's extremes, the pump's static offset and the model's lock time and bandwidth margins were
+read against that run's logs and agree to the digits shown, and the rest was not compared. The ring bench's lock runs now hold the bias generator at its own operating point, which moved
 pushing at tt, -40 °C and 0.735 V from 0.528 to 0.534 MHz/mV in the runs of that change. An earlier
 clean-clone `.ci/run` of commit fb91933, with the benches as they were, took 3888 s and 350.6 CPU minutes on
 the machine of that session.

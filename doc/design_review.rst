@@ -520,7 +520,9 @@ and each finding stands in ``signoff/pending`` under the row named.
        and the settling run's behavioural FB has the divider's duty of one ring cycle. The whole loop's static
        offset is +4.22, -14.29 and +0.29 ps at tt, ss and ff against +5.73, -6.87 and
        +2.71 ps in the settling run at the same seeds, so tt is within 2 ps and ss (7.4 ps) and ff
-       (2.4 ps) are not.
+       (2.4 ps) are not. Short runs place the rest at ss in the operating point: the seed's transistor ring
+       runs 3.93% from the fitted table, the whole loop locks 35 mV lower, and gain runs there read -15.04 ps.
+       A settling run on the seed's own ring is not built yet.
      - ``make full-loop`` (``ERRANT_WHOLE_LOOP=1 signoff sim``) of commit 3309297 at tt, ss and ff beside the
        settling run of the clean-clone ``.ci/run`` of commit b0e13eb (``design/whole_loop_offset_ss``).
    * - P5-1

@@ -1139,7 +1139,15 @@ FB's duty in the settling run
    transistors FB falls about 210 ps after it rises, inside the reset at ss. The settling run now gives FB
    that duty. With the settings above its static offset reads +5.73, -6.87 and +2.71 ps at tt, ss and ff in
    the clean-clone ``.ci/run`` of commit b0e13eb, against +6.02, -7.54 and +2.83 ps in that of commit cd36dbe,
-   and the whole loop reads +4.22, -14.29 and +0.29 ps. About 7 ps at ss is still not found.
+   and the whole loop reads +4.22, -14.29 and +0.29 ps.
+
+Settling run at the fitted ring's VCTRL
+   The remaining 7 ps at ss is the operating point. The settling run's ring is the fitted table at the
+   nominal draw, while seed 9's transistor ring runs 3.93% from it, so the whole loop locks at VCTRL 0.2072 V
+   and the settling run at 0.2422 V. Gain runs at seed 9 with VCTRL held at 0.2072 V read the zero-charge
+   offset at -15.04 ps against -7.82 ps at 0.2422 V, and the ring attached to VCTRL moved it by 0.01 ps. The
+   fix is a settling run on the seed's own ring, scaled by the free runs' measured ratio and started from
+   their VCTRL, and it is not built yet.
 
 Ring transients with the whole bias generator
    Every ring transient carried the bias generator, 140 of about 310 devices, although VBP sits behind

@@ -169,8 +169,13 @@ circuits are those of the `.ci/run` above, and it reads against the settling run
 The settling run stands within 2 ps of the whole loop at tt only. FB used to come straight from the divider's
 first cell and rose in 20.3 ps at ss, where the whole loop of commit dfbb48b settled at -17.71 ps. Two LVT
 stages now drive FB, which rises in about 6 ps, and the settling run's FB is high for one ring cycle as the
-divider holds it. About 7 ps at ss (125 °C, 0.665 V) still separates the transistor loop from the detector and
-pump alone, and its source is not found. `signoff/pending` lists it as `design/whole_loop_offset_ss`.
+divider holds it. About 7 ps at ss (125 °C, 0.665 V) still separates the two, and short runs outside CI
+place it in the operating point. Seed 9's transistor ring runs 3.93% from the fitted table, so the whole loop
+locks at VCTRL 0.2072 V against the settling run's 0.2422 V, and gain runs with VCTRL held at 0.2072 V put the
+zero-charge offset at -15.04 ps against -7.82 ps, within 0.8 ps of the whole loop, while the ring itself on
+VCTRL moves it by 0.01 ps. The settling run's table must carry the seed's own ring before the lock rows at ss
+read what the transistor loop does, which is not built yet; `signoff/pending` lists it as
+`design/whole_loop_offset_ss`.
 
 The whole loop's static offset at tt had read -11 ps in a 220-cycle run on the detector before its voted
 drivers. Its causes were looked for in short runs at the nominal draw: the loop's own charge balance at tt
@@ -178,7 +183,8 @@ puts the zero-charge offset at -2.5 to -3.2 ps, the divider's FB edge against a 
 about +0.6 ps, ripple on VCTRL by under 0.03 ps, and the filter's leakage by -0.3 ps. At ss the leakage was
 61 nA through the force switches, about -9.4 ps, and the force switches now leak at most 1 nA there. The
 transistor cycles at ss still read the loop's zero-charge offset 4.1 ps below the gain runs' with the FB
-buffer (-11.96 against -7.82 ps, 7.6 ps before it), which the settling run does not carry.
+buffer (-11.96 against -7.82 ps, 7.6 ps before it), because the transistor loop sits at another VCTRL, as
+above.
 
 The 10 mV VDD step at N = 19 (DR-9) runs under `make supply-step`. On commit c8be45a the model's peak phase
 error was 7.75, 48.19 and 3.30 ps at tt, ss and ff, and the settling run's was 18.58 ps at tt and 65.31 ps at

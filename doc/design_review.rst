@@ -502,7 +502,7 @@ and each finding stands in ``signoff/pending`` under the row named.
        against 1795.8 s and 165.2 CPU minutes there. The settling run at tt stalls at its first setting in
        every run and starts again at 22 ps, on the critical path.
      - High
-     - Partly built. The settling run's first setting paces only a lead-in around each edge and runs through
+     - Partly built. The settling run's first setting paces only a narrow window around each edge and runs through
        at tt, ss and ff, the settling and gain decks carry a lean bias generator without the ring load path,
        the ring benches hold the bias generator at its own operating point, and the pump's held seeds start
        from chained nodesets. The loop bench stays over its line of 14 CPU minutes a corner, because the

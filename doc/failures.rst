@@ -1106,19 +1106,19 @@ Settling run stalled at its first setting
    ran again under the 22 ps sine (about 400 time points a period) in every run. Without any pacing it
    stalled at the first falling FB edge after the step. In lock REF and FB fall together and the pulse
    source's breakpoint shortens the step, but after the step FB falls alone, and a 40 ps step landed on the
-   start of its edge. The first setting now paces a lead-in of about 65 ps before every REF and FB edge and
-   100 ps after it under a 44 ps sine, and leaves the rest to the devices' own truncation error under chgtol
+   start of its edge. The first setting now paces a narrow window from about 65 ps before every REF and FB edge
+   to 100 ps after it under a 44 ps sine, and leaves the rest to the devices' own truncation error under chgtol
    1e-16. With reltol 2e-3 as well it took a quarter fewer time points, but it stalled at ff, seed 25, 80.7 ns
-   into the run, and with the lead-in ending 54 ps after each edge it stalled at ff 60 ps after a falling FB
+   into the run, and with the window ending 54 ps after each edge it stalled at ff 60 ps after a falling FB
    edge while the flip-flops behind it still switched. With FB's old square wave and reltol 2e-3 it stalled at
-   tt, where reltol 2e-3 also stalled the 22 and 20 ps retries. At the default reltol the first setting ran
-   through the first 28 cycles at ff, at about 375 time points a period against 420 to 480 under the 22 ps
+   tt, where reltol 2e-3 also stalled the 22 and 20 ps retries. In short decks outside CI, from the run folders of
+   the loop bench, the first setting at the default reltol ran through the first 28 cycles at ff, at about 375 time points a period against 420 to 480 under the 22 ps
    sine in the full windows.
 
 Settling-run settings that stalled
-   From the same start at tt, seed 25, each of these stalled within six cycles of the step and was
+   In short decks outside CI, from the same start at tt, seed 25, each of these stalled within six cycles of the step and was
    dropped: trtol 15, reltol 3e-3, chgtol 1e-15 (at the first REF edge), a step limit of 80 ps outside the
-   lead-in windows, and the lead-in windows without a pacer sine.
+   narrow windows, and the narrow windows without a pacer sine.
 
 Bias generator in the settling run
    The settling and gain decks carried the whole bias generator, whose ring load path (101 device lines of

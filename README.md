@@ -38,7 +38,7 @@ The clean-clone `.ci/run` of commit b0e13eb from an empty HOME, with nothing els
 machine, ended SIGNOFF OPEN with exit 0, 540 tests passed and the three faults caught. It took 1779.7 s for
 `make check` and 168.7 CPU minutes printed: loop 89.5, model 29.2 with the pump fault's reruns, duty 19.4
 with the driver fault's, ring 10.2, ring start 6.4, pump 5.3, ring margin 4.8, divider 2.7, forcing 0.9 and
-logic 0.3. That is within 30 minutes and 180 CPU minutes but over the 20 minutes and 130 CPU minutes that
+logic 0.4. That is within 30 minutes and 180 CPU minutes but over the 20 minutes and 130 CPU minutes that
 leave room for the detector bench and the flow, and `signoff/pending` lists it as `cpu/ci_total`, with the
 loop, duty, model and pump benches over their lines. The loop figures below are from that run. The other
 tables keep the figures of the run of commit cd36dbe; at tt the divider's highest input, the ring's band margin and
@@ -127,7 +127,7 @@ The loop bench starts the loop at N = 19 from a preset band, pump code and contr
 
 The settling run and the free runs with the transistor cycles run side by side. The settling run writes its
 waveform as it goes and is stopped once it has settled, so its length follows the corner (150, 180 and 125
-cycles). Its first setting paces only a lead-in around each REF and FB edge and leaves the switching to the
+cycles). Its first setting paces only a narrow window around each REF and FB edge and leaves the switching to the
 devices' own truncation error, and it ran through at that setting at tt, ss and ff. Its bias generator is a
 copy that the bench writes without the ring load path, which keeps every mismatch draw in place, so the gain
 runs read the same charges as with the whole generator.

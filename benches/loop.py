@@ -40,9 +40,9 @@ SEEDS = range(1, 31)
 # ss, seed 29, still 0.135 after 130, on a tail that falls by e in about 33 cycles. A run paused and resumed
 # in ngspice stalls 4 ps after the resume, so the run is one ngspice run that the bench kills
 SETTLING_CYCLES = 250
-# the first setting paces only a narrow window from about 65 ps before each REF and FB edge to 100 ps after it, so
-# that the step is short when an edge starts and while the flip-flops behind it switch, and leaves the rest
-# to the devices' own truncation error under chgtol. A 40 ps step that lands on the start of an FB edge
+# the first setting paces only a narrow window from about 65 ps before each REF and FB edge to 100 ps after
+# it, so that the step is short when an edge starts and while the flip-flops behind it switch, and leaves the
+# rest to the devices' own truncation error under chgtol. A 40 ps step that lands on the start of an FB edge
 # otherwise stalls Newton. The retries take the full windows under the 22 ps and then the 20 ps sine before
 # a 3 ps limit
 LEAD_WINDOWS = {"rise_center": -20e-12, "rise_lead": 46e-12, "rise_tail": 100e-12,

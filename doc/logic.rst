@@ -292,7 +292,10 @@ band 2 in the second trim and locks 3.740 µs after reset release, the slowest N
 A write of DIVIDE or of CTRL with START set returns the sequencer to START from any state but OFF, and
 N is latched again on entry to START. The band search and the trim therefore always run with the N that
 the loop will use, and the START wait lets VCTRL settle at VMID before the first band window. A loss of
-lock in LOCKED also returns to START. An acquisition that gives up after 16 windows returns to START as
+lock in LOCKED also returns to START. BAND and ICODE are held after calibration and do not follow a later
+change of the die's temperature, so a band found at one end of the temperature range can miss N at the
+other. At ss and 0.665 V, for example, the band found at -40 °C for N = 10 does not hold it at 125 °C, so
+LOCK falls and the calibration runs again. An acquisition that gives up after 16 windows returns to START as
 well, unless it is the third one in a row, which enters FAIL with LOCK_FAIL set. The count of acquisitions
 given up is cleared by a write of DIVIDE or START, by OFF and by reaching LOCKED. A new REF_LOST, seen on
 the REF side once REF runs again, returns every state but OFF and FAIL to START, because a window open

@@ -51,7 +51,7 @@ the machine of that session.
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | Band margin, worst N (%) | 38.54 | 23.33 | 44.47 | ≥ 10 | ring bench |
-| Band margin over -40 and 125 °C, 0.665 and 0.735 V (%) | 33.39 | 23.33 | 29.68 | ≥ 10 | ring bench, 4 combinations a corner |
+| Band margin over -40 and 125 °C, 0.665 and 0.735 V, each point calibrated there (%) | 33.39 | 23.33 | 29.68 | ≥ 10 | ring bench, 4 combinations a corner |
 | Supply pushing at the corner / worst of the box (MHz/mV) | 0.54 / 1.18 | 1.35 / 4.02 | 0.46 / 0.89 | ≤ 3 at the corner (project) | ring bench; 4.02 at ss, -40 °C, 0.665 V |
 | Kvco at the lock points (GHz/V) | 3.33 to 6.17 | 2.37 to 4.30 | 4.20 to 7.89 | 1.5 to 5 (plan) | ring bench; 8.48 at ff, -40 °C, 0.665 V |
 | Ring power at N = 19 (mW) | 3.20 | 2.63 | 4.40 | | ring bench |
